@@ -1,0 +1,83 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Cross-coupled pair: devices A (M1) and B (M2) with one dummy at each row end} 0 -200 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
+l=0.13u
+w=12u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=DA}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=CS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2
+l=0.13u
+w=12u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=CS}
+C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MD1
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 0 0 0 {name=MD2
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 570 -30 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 530 0 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 570 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 570 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MD3
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -30 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 0 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 0 0 0 {name=MD4
+l=0.13u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 870 -30 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 830 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 870 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 870 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {iopin.sym} -200 -100 0 0 {name=p1 lab=DA}
+C {iopin.sym} -200 -60 0 0 {name=p2 lab=DB}
+C {iopin.sym} -200 -20 0 0 {name=p3 lab=CS}
+C {iopin.sym} -200 20 0 0 {name=p4 lab=VSS}
