@@ -8,7 +8,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py)
 
-.PHONY: all gds netlists test signoff clean
+.PHONY: all gds netlists test signoff clean varactor-study
 .DELETE_ON_ERROR:
 
 all: gds netlists
@@ -34,3 +34,9 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Study outside CI: C and Q of one varactor unit at 20 GHz against VTUNE
+varactor-study:
+	@mkdir -p build/study
+	cp $(KIT)/libs.tech/ngspice/.spiceinit build/study/
+	cd build/study && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/varactor_unit.sp | grep '^vtune'

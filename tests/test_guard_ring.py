@@ -13,7 +13,7 @@ def one_hole(found):
 @pytest.mark.parametrize("kind, layers", [("ptap", ["Activ", "pSD", "Metal1"]), ("ntap", ["Activ", "Metal1"])])
 def test_ring_is_closed(tech, kind, layers):
     layout = new_layout()
-    cell = guard_ring.cell(layout, "ring", 6.0, 4.0, 0.5, kind)
+    cell = guard_ring.cell(layout, "ring", (0, 0, 6.0, 4.0), 0.5, kind)
     hole = db.Box(0, 0, 6000, 4000)
     for name in layers:
         found = region(tech, cell, name)
@@ -28,7 +28,7 @@ def test_ring_is_closed(tech, kind, layers):
 
 def test_contacts_on_every_side(tech):
     layout = new_layout()
-    cell = guard_ring.cell(layout, "ring", 6.0, 4.0, 0.5)
+    cell = guard_ring.cell(layout, "ring", (0, 0, 6.0, 4.0), 0.5)
     contacts = region(tech, cell, "Cont")
     sides = [db.Box(-500, -500, 6500, 0), db.Box(-500, 4000, 6500, 4500), db.Box(-500, 0, 0, 4000), db.Box(6000, 0, 6500, 4000)]
     for side in sides:
@@ -39,31 +39,35 @@ def test_contacts_on_every_side(tech):
 
 def test_label_names_the_net_on_metal1(tech):
     layout = new_layout()
-    cell = guard_ring.cell(layout, "ring", 6.0, 4.0, 0.5, net="VSS")
+    cell = guard_ring.cell(layout, "ring", (0, 0, 6.0, 4.0), 0.5, net="VSS")
     texts = labels(tech, cell, "Metal1")
     assert [text.string for text in texts] == ["VSS"]
     assert region(tech, cell, "Metal1").interacting(db.Region(db.Box(texts[0].position(), texts[0].position()).enlarged(1, 1))).count() == 1
 
 
-@pytest.mark.parametrize("sizes, message", [
-    ((6.0, 4.0, 0.295), "Cnt.a"),
-    ((6.0, 4.0, 0.14), "Act.a"),
-    ((6.002, 4.0, 0.5), "grid"),
-    ((6.0, 0.0, 0.5), "empty"),
+@pytest.mark.parametrize("box, width, message", [
+    ((0, 0, 6.0, 4.0), 0.295, "Cnt.a"),
+    ((0, 0, 6.0, 4.0), 0.14, "Act.a"),
+    ((0, 0, 6.002, 4.0), 0.5, "grid"),
+    ((0, 0, 6.0, 4.0), 0.5025, "grid"),
+    ((0, 0, 6.0, 0.0), 0.5, "empty"),
+    ((0, 4.0, 6.0, 0), 0.5, "empty"),
+    ((0, 0, 6.0), 0.5, "left, bottom, right, top"),
+    ((0, 0, "6", 4.0), 0.5, "number"),
 ])
-def test_bad_sizes_write_nothing(sizes, message):
+def test_bad_sizes_write_nothing(box, width, message):
     layout = new_layout()
     with pytest.raises(ValueError, match=message):
-        guard_ring.cell(layout, "ring", *sizes)
+        guard_ring.cell(layout, "ring", box, width)
     assert layout.cells() == 0
 
 
 def test_smallest_ring_width_is_drawn(tech):
     layout = new_layout()
-    cell = guard_ring.cell(layout, "ring", 6.0, 4.0, 0.3)
+    cell = guard_ring.cell(layout, "ring", (0, 0, 6.0, 4.0), 0.3)
     assert one_hole(region(tech, cell, "Activ"))
 
 
 def test_unknown_kind():
     with pytest.raises(ValueError, match="kind"):
-        guard_ring.cell(new_layout(), "ring", 6.0, 4.0, 0.5, "nwell")
+        guard_ring.cell(new_layout(), "ring", (0, 0, 6.0, 4.0), 0.5, "nwell")

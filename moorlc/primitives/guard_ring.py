@@ -20,8 +20,8 @@ def draw(sketch, inner, width, kind="ptap", net="VSS"):
     enclosure = nm(tech.rule("Cnt.c"))
     if width < contact + 2 * enclosure:
         raise ValueError(f"guard ring width {width / 1000:g} um is under Cnt.a + 2 Cnt.c ({(contact + 2 * enclosure) / 1000:g} um)")
-    if inner.width() <= 0 or inner.height() <= 0:
-        raise ValueError("guard ring inner box is empty")
+    if inner.empty() or inner.width() <= 0 or inner.height() <= 0:
+        raise ValueError("guard ring box is empty")
 
     outer = inner.enlarged(width, width)
     ring = db.Region(outer) - db.Region(inner)
@@ -47,12 +47,18 @@ def draw(sketch, inner, width, kind="ptap", net="VSS"):
     return outer
 
 
-def cell(layout, name, width_um, height_um, ring_um=0.5, kind="ptap", net="VSS", tech=None):
-    """A lone ring, its hole width_um by height_um, for tests and for checking the kit's decks."""
+def cell(layout, name, box, width=0.5, kind="ptap", net="VSS", tech=None):
+    """A lone ring around box (left, bottom, right, top, in um), its Activ width in um."""
     tech = tech or sg13g2()
-    for label, value in (("hole width", width_um), ("hole height", height_um), ("ring width", ring_um)):
+    if len(box) != 4:
+        raise ValueError(f"guard ring box must be (left, bottom, right, top), not {box!r}")
+    for label, value in zip(("box left", "box bottom", "box right", "box top"), box):
         check_grid(tech, label, value)
-    check_min(tech, "ring width", ring_um, "Act.a")
+    check_grid(tech, "ring width", width)
+    check_min(tech, "ring width", width, "Act.a")
+    left, bottom, right, top = (tech.nm(value) for value in box)
+    if right <= left or top <= bottom:
+        raise ValueError(f"guard ring box {tuple(box)} is empty: right must exceed left and top bottom")
     sketch = Sketch(tech)
-    draw(sketch, db.Box(0, 0, tech.nm(width_um), tech.nm(height_um)), tech.nm(ring_um), kind, net)
+    draw(sketch, db.Box(left, bottom, right, top), tech.nm(width), kind, net)
     return sketch.write(layout, name)

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan of the VCO was reviewed once before design work began. This table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. A finding whose test or run does not exist yet says so, and the pending item ``moorlc:review:table`` stays open until every row is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit's svaricap stops every transient above about 52 C with its well biased, so every tran row would fail at ss_hot and ff_hot.
+     - Serious
+     - Inversion-mode sg13_lv_nmos varactors, gate on the tank side, source and drain on VTUNE.
+     - Not built yet: the tran bench at ss_hot and ff_hot for VTUNE 0, 0.6 and 1.2 V.
+   * - R2
+     - A dead oscillator passed the start-up row, because the kick alone crossed 90 % of a settled swing of 5e-15 V, and a missing zero crossing voided a run.
+     - Serious
+     - Frequency and start-up computed by the post script. A run that has not settled, or whose swing is under 100 times the kick, reports its simulated length.
+     - Not built yet: the waveform cases of ``moorlc/measure.py`` and a quarter-width pair at ss_hot.
+   * - R3
+     - Whether the half-width pair fault is caught depends on the tail headroom.
+     - Serious
+     - The tail is sized for the design, saturated at 0.3 V at ss_hot. The start-up margin study states the fault's expected outcome.
+     - Not built yet: the width sweep at ss_hot and ss_cold and the fault run.
+   * - R4
+     - The one-turn spiral is written as ``inductor`` by the kit's deck and by KLayout-PEX, so a model named ``inductor2`` leaves ngspice with an unknown subcircuit.
+     - Serious
+     - Model subcircuits named ``inductor`` and ``inductor3`` in the deck's pin order.
+     - Not built yet: the test that every model name in the extracted netlists is defined.
+   * - R5
+     - Dropping the spiral metal from the own extraction leaves under half of Magic's capacitance, which sign-off refuses.
+     - Serious
+     - The extraction writes each inductor's oxide and substrate network as plain C and R on its terminal nets.
+     - Not built yet: ``signoff run --only pex`` on ``spiral_tank``, ``spiral_tail`` and ``vco``.
+   * - R6
+     - A gate tied to the tank sees up to 1.89 V at ff_cold, above the 1.65 V gate limit.
+     - Moderate
+     - A binding device_stress row, AC-coupled buffer gates, varactor gates as that row allows. The pair's dummies sit on their own Activ with gate, source and drain on VSS, so no dummy gate faces a tank node.
+     - Pair dummies: ``tests/test_xcp_pair.py`` (dummies tied to VSS alone). The device_stress row: not built yet.
+   * - R7
+     - The loop gain was 2.5 at tt, not 3.4, because the 1:15 mirror left the tail at 0.34 V with 2.72 mA.
+     - Moderate
+     - The plan states the measured figures, and the mirror must deliver its current at 0.3 V at ss_hot.
+     - Not built yet: the tt loop-gain bench and the mirror bench.
+   * - R8
+     - Leeson inputs taken with the pair in the loop are off by 1/|G-1|, 7.6 dB at tt.
+     - Moderate
+     - Loaded Q from the passive tank, noise factor from noise current densities at one node.
+     - Not built yet: the hand Leeson figure at tt against the noise bench.
+   * - R9
+     - The paper's FOM row is 185.67 dB, which the paper truncates to 185.
+     - Moderate
+     - The FOM test holds the exact values within 0.05 dB.
+     - Not built yet: the FOM pytest.
+   * - R10
+     - The FOM row limits the core current to 3.33 mA, while the plan counted on spare current under the core current row.
+     - Moderate
+     - The tail is budgeted against start-up, swing and FOM together.
+     - Not built yet: the noise bench at tt with tail currents of 3 and 3.5 mA.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised four more cases. Each held for the plan. None of the parts that they concern is built yet, so each rule below is a requirement on that part, and the case stands in ``signoff/pending`` under the part's row until the part meets it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - C1
+     - The spiral model carries neither the feed and tank-bus inductance nor the turn-to-turn capacitance. About 35 pH of feed on 0.6 nH (5.8 %) and 4 fF on 91 fF (4.4 %) lower f_max by about 5 %, so a reported 20.5 GHz is really near 19.5 GHz.
+     - Serious
+     - The lumped spiral model includes the drawn feed and tank-bus inductance and the sidewall capacitance between turns, both checked against a segment summation of the VCO layout with its feeds.
+     - Not built yet: pending under ``moorlc:model:spiral``.
+   * - C2
+     - The spiral's resistance has no temperature coefficient. TopMetal2 rises by 3800 ppm/K (SG13G2 Process Specification, Section 2.13), that is +37 % at 125 C and -25 % at -40 C, or about +18 % and -14 % where skin effect dominates. Hot swing and cold gate stress are then both understated.
+     - Serious
+     - The metal resistance of the model carries the kit's temperature coefficient of each metal, the skin-effect ladder is fitted at -40, 27 and 125 C, and the emitted subcircuit's R and Q are tested at all three.
+     - Not built yet: pending under ``moorlc:model:spiral``.
+   * - C3
+     - The kit's default sg13_lv_nmos model gives a varactor no channel loss. Its Q is exactly 1/(w Rg C) with a fixed gate resistance of 10.0 ohm for a 10 um unit of 10 fingers. Near threshold the channel dominates: at VTUNE 0.6 V and tt the model gives Q 58, against 13.6 for the channel alone by hand and 11.0 with the gate resistance in series (see below). The tran bench runs only VTUNE 0 and 1.2 V, where the loss is least.
+     - Serious
+     - The tran and noise benches place the calculated channel and gate loss, as a function of VTUNE, across the tank, and the tran deck adds tuning points around the lowest varactor Q (VTUNE near 0.6 to 0.7 V at tt). The varactor bench states the model's Q against the hand figure at each corner.
+     - Not built yet: pending under ``vco:spec:swing*``, ``vco:spec:startup*`` and ``moorlc:stretch:phase_noise``.
+   * - C4
+     - The charge pump has no defined inputs or switches, and its bench compares UP and DN currents at mid supply only. A pump whose UP input is active low sources its full current while a phase detector idles, and still meets the mismatch row.
+     - Serious
+     - The ``cp`` cell has a port table with UP and DN active high and a switch generator of its own, and its bench drives all four input states, checking the direction of the output current and the off-state current.
+     - Not built yet: pending under ``moorlc:cell:cp`` and ``moorlc:stretch:cp_mismatch``.
+
+The varactor figures of C3 come from ``make varactor-study``, which runs ``benches/varactor_unit.sp`` (one sg13_lv_nmos unit, w 10 um, 10 fingers, l 0.13 um, gate at 1.2 V, source and drain at VTUNE, .ac at 20 GHz, tt, 27 C). The model figures below are from its default form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTUNE (V)
+     - C (fF)
+     - Q, model
+     - Vth from .op (V)
+   * - 0
+     - 16.45
+     - 48.3
+     - 0.458
+   * - 0.6
+     - 13.70
+     - 58.0
+     - 0.518
+   * - 0.7
+     - 10.96
+     - 72.4
+     - 0.526
+   * - 1.2
+     - 9.18
+     - 86.5
+     - 0.567
+
+The hand figure takes the channel of each finger, contacted at both ends, as R = L / (12 u Cox W Vov), with u = 0.02 m2/Vs, Cox = 3.9 e0 / 2.2404 nm = 15.41 fF/um2 from the model card's oxide thickness, W = 1 um and L = 0.13 um. At VTUNE 0.6 V, Vov = 0.6 - 0.518 = 0.082 V, so R = 0.13e-6 / (12 x 0.02 x 0.01541 x 1e-6 x 0.0825) = 426 ohm a finger, 42.6 ohm for the unit, and Q = 1 / (1.2566e11 x 42.6 x 13.70e-15) = 13.6. The model's Q is 4.3 times that. At VTUNE 0 the channel alone gives Q 102, and with the 10.0 ohm gate resistance in series 32.8, so there the model's 48.3 is 1.5 times the hand figure. The strong-inversion expression is rough at an overdrive of 0.08 V, so the mid-range figure is an estimate of the size of the loss, not a value to design to. The same deck runs a second unit in the kit's RF form of the model (rfmode=1). It gives 20.6 to 12.7 fF and Q between 7.4 and 10.9 over the sweep, mostly from the model card's gate resistance offset rgo of 40 ohm, which that form switches on. Which form describes a varactor, and what the tank can then reach, is for the varactor bench to settle.
