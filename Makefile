@@ -1,14 +1,17 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
-CELLS := xcp_pair
+CELLS := xcp_pair mirror_n mirror_p cmim_array varactor_array varactor_coupled
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py)
 
-.PHONY: all gds netlists test signoff clean varactor-study
+.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study
 .DELETE_ON_ERROR:
 
 all: gds netlists
@@ -40,3 +43,29 @@ varactor-study:
 	@mkdir -p build/study
 	cp $(KIT)/libs.tech/ngspice/.spiceinit build/study/
 	cd build/study && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/varactor_unit.sp | grep '^vtune'
+
+# Primitive benches on the schematic and the extracted netlist, outside CI
+BENCH_CORNERS := tt ss_hot ff_cold
+primitive-benches: all
+	@mkdir -p build/bench
+	@for bench in mirror varactor; do for corner in $(BENCH_CORNERS); do \
+	  signoff sim signoff/vco.toml $$bench --corner $$corner --schematic --out build/bench/$$bench-$$corner-schematic \
+	    | sed -n "s/^$$bench $$corner: /$$bench $$corner schematic: /p"; \
+	  signoff sim signoff/vco.toml $$bench --corner $$corner --out build/bench/$$bench-$$corner-extracted \
+	    | sed -n "s/^$$bench $$corner: /$$bench $$corner extracted: /p"; \
+	done; done | tee build/bench/summary.txt
+	@for corner in ss_hot ff_hot; do \
+	  signoff sim signoff/vco.toml varactor_tran --corner $$corner --out build/bench/varactor_tran-$$corner-extracted \
+	    | sed -n "s/^varactor_tran $$corner: /varactor_tran $$corner extracted: /p"; \
+	done | tee -a build/bench/summary.txt
+
+# Study outside CI: bias of the tail mirror's output device at 0.3 V over the five corners
+MIRROR_CORNERS := tt:27 ss:-40 ss:125 ff:-40 ff:125
+mirror-study: build/netlist/mirror_n.spice
+	@mkdir -p build/study
+	cp $(KIT)/libs.tech/ngspice/.spiceinit build/study/
+	@cd build/study && for point in $(MIRROR_CORNERS); do \
+	  corner=$${point%%:*}; temp=$${point#*:}; \
+	  sed "s/CORNER_TEMP/$$corner $$temp/; s/mos_CORNER/mos_$$corner/; s/^.temp TEMP/.temp $$temp/" $(CURDIR)/benches/mirror_op.sp > mirror_op_$$corner$$temp.sp; \
+	  PDK=ihp-sg13g2 ngspice -b mirror_op_$$corner$$temp.sp | grep '^corner' || exit 1; \
+	done

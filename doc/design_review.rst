@@ -16,7 +16,7 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - The kit's svaricap stops every transient above about 52 C with its well biased, so every tran row would fail at ss_hot and ff_hot.
      - Serious
      - Inversion-mode sg13_lv_nmos varactors, gate on the tank side, source and drain on VTUNE.
-     - Not built yet: the tran bench at ss_hot and ff_hot for VTUNE 0, 0.6 and 1.2 V.
+     - ``benches/varactor_tran.sp`` on the extracted ``varactor_array`` at ss_hot and ff_hot, VTUNE 0, 0.6 and 1.2 V: all six runs reach their 2 ns end (``make primitive-benches``). Not built yet: the VCO's tran bench at those corners.
    * - R2
      - A dead oscillator passed the start-up row, because the kick alone crossed 90 % of a settled swing of 5e-15 V, and a missing zero crossing voided a run.
      - Serious
@@ -41,12 +41,12 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - A gate tied to the tank sees up to 1.89 V at ff_cold, above the 1.65 V gate limit.
      - Moderate
      - A binding device_stress row, AC-coupled buffer gates, varactor gates as that row allows. The pair's dummies sit on their own Activ with gate, source and drain on VSS, so no dummy gate faces a tank node.
-     - Pair dummies: ``tests/test_xcp_pair.py`` (dummies tied to VSS alone). The device_stress row: not built yet.
+     - Pair dummies: ``tests/test_xcp_pair.py`` (dummies tied to VSS alone). Both varactor forms are signed off as cells, ``varactor_array`` with gates tied to the tank and ``varactor_coupled`` with gates coupled through cap_cmim and biased through rppd (``signoff run``, drc, lvs and pex). The device_stress row: not built yet.
    * - R7
      - The loop gain was 2.5 at tt, not 3.4, because the 1:15 mirror left the tail at 0.34 V with 2.72 mA.
      - Moderate
-     - The plan states the measured figures, and the mirror must deliver its current at 0.3 V at ss_hot.
-     - Not built yet: the tt loop-gain bench and the mirror bench.
+     - The plan states the measured figures, and the mirror must deliver its current at 0.3 V at ss_hot. The tail mirror is 1:16 at l 1 um, since no 1:15 sg13_lv_nmos mirror reached 3 mA at 0.3 V.
+     - The mirror bench (``make primitive-benches``): the 1:16 ``mirror_n`` gives 3043 uA at 0.3 V at ss_hot, extracted, and ``make mirror-study`` shows its output device saturated there (Vdsat 0.257 V). Not built yet: the tt loop-gain bench.
    * - R8
      - Leeson inputs taken with the pair in the loop are off by 1/|G-1|, 7.6 dB at tt.
      - Moderate
@@ -90,7 +90,7 @@ A second reading of the plan and the specification raised four more cases. Each 
    * - C3
      - The kit's default sg13_lv_nmos model gives a varactor no channel loss. Its Q is exactly 1/(w Rg C) with a fixed gate resistance of 10.0 ohm for a 10 um unit of 10 fingers. Near threshold the channel dominates: at VTUNE 0.6 V and tt the model gives Q 58, against 13.6 for the channel alone by hand and 11.0 with the gate resistance in series (see below). The tran bench runs only VTUNE 0 and 1.2 V, where the loss is least.
      - Serious
-     - The tran and noise benches place the calculated channel and gate loss, as a function of VTUNE, across the tank, and the tran deck adds tuning points around the lowest varactor Q (VTUNE near 0.6 to 0.7 V at tt). The varactor bench states the model's Q against the hand figure at each corner.
+     - The tran and noise benches place the calculated channel and gate loss, as a function of VTUNE, across the tank, and the tran deck adds tuning points around the lowest varactor Q (VTUNE near 0.6 to 0.7 V at tt). The varactor bench's Q is compared with the hand figure at VTUNE 0.6 V at tt.
      - Not built yet: pending under ``vco:spec:swing*``, ``vco:spec:startup*`` and ``moorlc:stretch:phase_noise``.
    * - C4
      - The charge pump has no defined inputs or switches, and its bench compares UP and DN currents at mid supply only. A pump whose UP input is active low sources its full current while a phase detector idles, and still meets the mismatch row.
@@ -124,4 +124,4 @@ The varactor figures of C3 come from ``make varactor-study``, which runs ``bench
      - 86.5
      - 0.567
 
-The hand figure takes the channel of each finger, contacted at both ends, as R = L / (12 u Cox W Vov), with u = 0.02 m2/Vs, Cox = 3.9 e0 / 2.2404 nm = 15.41 fF/um2 from the model card's oxide thickness, W = 1 um and L = 0.13 um. At VTUNE 0.6 V, Vov = 0.6 - 0.518 = 0.082 V, so R = 0.13e-6 / (12 x 0.02 x 0.01541 x 1e-6 x 0.0825) = 426 ohm a finger, 42.6 ohm for the unit, and Q = 1 / (1.2566e11 x 42.6 x 13.70e-15) = 13.6. The model's Q is 4.3 times that. At VTUNE 0 the channel alone gives Q 102, and with the 10.0 ohm gate resistance in series 32.8, so there the model's 48.3 is 1.5 times the hand figure. The strong-inversion expression is rough at an overdrive of 0.08 V, so the mid-range figure is an estimate of the size of the loss, not a value to design to. The same deck runs a second unit in the kit's RF form of the model (rfmode=1). It gives 20.6 to 12.7 fF and Q between 7.4 and 10.9 over the sweep, mostly from the model card's gate resistance offset rgo of 40 ohm, which that form switches on. Which form describes a varactor, and what the tank can then reach, is for the varactor bench to settle.
+The hand figure takes the channel of each finger, contacted at both ends, as R = L / (12 u Cox W Vov), with u = 0.02 m2/Vs, Cox = 3.9 e0 / 2.2404 nm = 15.41 fF/um2 from the model card's oxide thickness, W = 1 um and L = 0.13 um. At VTUNE 0.6 V, Vov = 0.6 - 0.518 = 0.082 V, so R = 0.13e-6 / (12 x 0.02 x 0.01541 x 1e-6 x 0.0825) = 426 ohm a finger, 42.6 ohm for the unit, and Q = 1 / (1.2566e11 x 42.6 x 13.70e-15) = 13.6. The model's Q is 4.3 times that. At VTUNE 0 the channel alone gives Q 102, and with the 10.0 ohm gate resistance in series 32.8, so there the model's 48.3 is 1.5 times the hand figure. The strong-inversion expression is rough at an overdrive of 0.08 V, so the mid-range figure is an estimate of the size of the loss, not a value to design to. The same deck runs a second unit in the kit's RF form of the model (rfmode=1). It gives 20.6 to 12.7 fF and Q between 7.4 and 10.9 over the sweep, mostly from the model card's gate resistance offset rgo of 40 ohm, which that form switches on. The array's own bench repeats the comparison on ``varactor_array`` (see the primitives note): the model gives 4.3 times the hand Q at VTUNE 0.6 V, so the VCO benches carry the calculated loss rather than either form of the model.

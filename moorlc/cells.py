@@ -6,12 +6,28 @@ from pathlib import Path
 
 import klayout.db as db
 
-from moorlc.primitives import xcp_pair
+from moorlc.primitives import cmim_array, current_mirror, varactor_array, xcp_pair
 from moorlc.tech import DBU, KitError
 
-CELLS = {
-    "xcp_pair": lambda layout: xcp_pair.generate(layout, "xcp_pair", finger_width=1.5, fingers=8, length=0.13, dummies=1),
+# Sizes in um of each sign-off cell; the schematics are written from the same table
+SIZES = {
+    "xcp_pair": dict(finger_width=1.5, fingers=8, length=0.13, dummies=1),
+    "mirror_n": dict(kind="n", finger_width=8.0, fingers=4, ratio=16, length=1.0, dummies=1),
+    "mirror_p": dict(kind="p", finger_width=4.0, fingers=4, ratio=2, length=1.0, dummies=1),
+    "cmim_array": dict(width=18.2, length=18.2, rows=2, columns=2, dummies=0),
+    "varactor_array": dict(finger_width=2.0, fingers=20, rows=2, length=0.13, dummies=1),
+    "varactor_coupled": dict(finger_width=2.0, fingers=20, rows=2, length=0.13, dummies=1,
+                             coupling=dict(capacitor_width=25.8, capacitor_length=25.8, resistor_width=0.5, resistor_length=40.0)),
 }
+GENERATORS = {
+    "xcp_pair": xcp_pair.generate,
+    "mirror_n": current_mirror.generate,
+    "mirror_p": current_mirror.generate,
+    "cmim_array": cmim_array.generate,
+    "varactor_array": varactor_array.generate,
+    "varactor_coupled": varactor_array.generate,
+}
+CELLS = {name: (lambda layout, name=name: GENERATORS[name](layout, name, **SIZES[name])) for name in GENERATORS}
 
 
 def build(name, path):

@@ -77,17 +77,24 @@ class Sketch:
         self.shapes += other.shapes
         self.labels += other.labels
 
-    def turned(self, twice_x, twice_y, rename=None):
-        """A copy turned by 180 degrees about (twice_x / 2, twice_y / 2), with nets renamed."""
+    def transformed(self, trans, rename=None):
+        """A copy moved by trans, with nets renamed."""
         rename = rename or {}
-        turn = db.Trans(db.Trans.R180, db.Vector(twice_x, twice_y))
         copy = Sketch(self.tech)
         for shape in self.shapes:
-            copy.shapes.append(Shape(shape.layer, shape.region.transformed(turn), rename.get(shape.net, shape.net)))
+            copy.shapes.append(Shape(shape.layer, shape.region.transformed(trans), rename.get(shape.net, shape.net)))
         for label in self.labels:
-            point = turn * db.Point(label.x, label.y)
+            point = trans * db.Point(label.x, label.y)
             copy.labels.append(Label(label.layer, rename.get(label.text, label.text), point.x, point.y))
         return copy
+
+    def turned(self, twice_x, twice_y, rename=None):
+        """A copy turned by 180 degrees about (twice_x / 2, twice_y / 2), with nets renamed."""
+        return self.transformed(db.Trans(db.Trans.R180, db.Vector(twice_x, twice_y)), rename)
+
+    def mirrored(self, twice_x, rename=None):
+        """A copy mirrored about the vertical line x = twice_x / 2, with nets renamed."""
+        return self.transformed(db.Trans(db.Trans.M90, db.Vector(twice_x, 0)), rename)
 
     def write(self, layout, name):
         """Write the shapes into a new cell of layout, merged per layer."""

@@ -20,3 +20,15 @@ def check_count(label, value, multiple=1):
         raise ValueError(f"{label} must be a whole number of at least 1, not {value!r}")
     if value % multiple:
         raise ValueError(f"{label} must be a multiple of {multiple}, not {value}")
+
+
+def check_fingers(tech, finger_width, length, ring_width, dummies):
+    """Sizes that every row of gate fingers in a tap ring shares."""
+    for label, value in (("finger width", finger_width), ("length", length), ("ring width", ring_width)):
+        check_grid(tech, label, value)
+    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
+        raise ValueError(f"dummies must be a whole number of at least 0, not {dummies!r}")
+    check_min(tech, "length", length, "Gat.a1")
+    contacted = tech.rule("Cnt.a") + 2 * tech.rule("Cnt.c")
+    check_min(tech, "finger width", finger_width, "Cnt.c", contacted)
+    check_min(tech, "ring width", ring_width, "Cnt.c", contacted)

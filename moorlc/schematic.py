@@ -1,0 +1,118 @@
+"""Writes the primitive cells' xschem schematics: kit symbols joined by net labels.
+
+Run as `python -m moorlc.schematic [CELL ...]` to rewrite xschem/CELL.sch.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from moorlc.cells import SIZES
+from moorlc.primitives import varactor_array
+
+# Pin offsets of the kit's sg13g2_pr symbols, from their .sym files
+PINS = {
+    "sg13_lv_nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    "sg13_lv_pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
+    "cap_cmim": {"c0": (0, -30), "c1": (0, 30)},
+    "rppd": {"P": (0, -30), "M": (0, 30)},
+}
+PARAMETERS = {
+    "sg13_lv_nmos": ["l", "w", "ng", "m"],
+    "sg13_lv_pmos": ["l", "w", "ng", "m"],
+    "cap_cmim": ["w", "l", "m"],
+    "rppd": ["w", "l", "b", "m", "body"],
+}
+SPACING = 160
+
+
+def mos(name, model, drain, gate, source, body, w, l, ng):
+    return (name, model, {"D": drain, "G": gate, "S": source, "B": body}, {"w": w, "l": l, "ng": ng, "m": 1})
+
+
+def attribute(key, value):
+    """One instance attribute. Lengths are in um; a net (rppd's body) is written as it is."""
+    if isinstance(value, str):
+        return f"{key}={value}"
+    return f"{key}={value:g}{'u' if key in ('w', 'l') else ''}"
+
+
+def text(title, devices, ports):
+    """The schematic as text. devices: (name, model, {pin: net}, {parameter: value}); ports in subcircuit order."""
+    lines = ["v {xschem version=3.4.8RC file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"T {{{title}}} 0 -200 0 0 0.4 0.4 {{}}",
+             "T {Written by moorlc/schematic.py} 0 -160 0 0 0.3 0.3 {}"]
+    label = 0
+    for index, (name, model, nets, values) in enumerate(devices):
+        x = index * SPACING
+        attributes = "\n".join(attribute(key, values[key]) for key in PARAMETERS[model])
+        lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} 0 0 0 {{name={name}\n{attributes}\nmodel={model}\nspiceprefix=X\n}}")
+        for pin, net in nets.items():
+            dx, dy = PINS[model][pin]
+            label += 1
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {dy} 0 0 {{name=l{label} sig_type=std_logic lab={net}}}")
+    for index, port in enumerate(ports):
+        lines.append(f"C {{iopin.sym}} -200 {-100 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+    return "\n".join(lines) + "\n"
+
+
+def mirror(kind, finger_width, fingers, ratio, length, dummies):
+    """Reference, output and the dummies (two rows, one group at each row end)."""
+    model, rail = ("sg13_lv_nmos", "VSS") if kind == "n" else ("sg13_lv_pmos", "VDD")
+    devices = [mos("M1", model, "IN", "IN", rail, rail, fingers * finger_width, length, fingers),
+               mos("M2", model, "OUT", "IN", rail, rail, ratio * fingers * finger_width, length, ratio * fingers)]
+    for index in range(4 * dummies):
+        devices.append(mos(f"MD{index + 1}", model, rail, rail, rail, rail, finger_width, length, 1))
+    return devices
+
+
+def varactor(finger_width, fingers, rows, length, dummies, gates=("VP", "VN")):
+    """One device for each half, gates on the tank side, and the dummies on VTUNE."""
+    width = rows * fingers * finger_width
+    devices = [mos("MVP", "sg13_lv_nmos", "VTUNE", gates[0], "VTUNE", "VSS", width, length, rows * fingers),
+               mos("MVN", "sg13_lv_nmos", "VTUNE", gates[1], "VTUNE", "VSS", width, length, rows * fingers)]
+    for index in range(4 * rows * dummies):
+        devices.append(mos(f"MD{index + 1}", "sg13_lv_nmos", "VTUNE", "VTUNE", "VTUNE", "VSS", finger_width, length, 1))
+    return devices
+
+
+def coupled(finger_width, fingers, rows, length, dummies, coupling):
+    """The varactor with each half's gates on their own node: cap_cmim from the tank port, rppd from VB."""
+    sizes = varactor_array.coupling_sizes(coupling)
+    devices = varactor(finger_width, fingers, rows, length, dummies, gates=("GP", "GN"))
+    for side in ("P", "N"):
+        devices.append((f"C{side}", "cap_cmim", {"c0": f"G{side}", "c1": f"V{side}"},
+                        {"w": sizes["capacitor_width"], "l": sizes["capacitor_length"], "m": 1}))
+        devices.append((f"R{side}", "rppd", {"P": "VB", "M": f"G{side}"},
+                        {"w": sizes["resistor_width"], "l": sizes["resistor_length"], "b": 0, "m": 1, "body": "VSS"}))
+    return devices
+
+
+SCHEMATICS = {
+    "mirror_n": lambda: text("Tail mirror, 1:16, with one dummy at each row end",
+                             mirror(**SIZES["mirror_n"]), ["IN", "OUT", "VSS"]),
+    "mirror_p": lambda: text("Charge pump source mirror, 1:2, with one dummy at each row end",
+                             mirror(**SIZES["mirror_p"]), ["IN", "OUT", "VDD"]),
+    "varactor_array": lambda: text("Varactor array, 80 um on each tank side, with one dummy at each row end",
+                                   varactor(**SIZES["varactor_array"]), ["VP", "VN", "VTUNE", "VSS"]),
+    "varactor_coupled": lambda: text("Varactor array, 80 um on each tank side, gates coupled through 1 pF cap_cmim "
+                                     "and biased from VB through 20 kOhm rppd",
+                                     coupled(**SIZES["varactor_coupled"]), ["VP", "VN", "VTUNE", "VB", "VSS"]),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m moorlc.schematic", description="Rewrite xschem/CELL.sch.")
+    parser.add_argument("cells", nargs="*", help=f"default: all of {', '.join(SCHEMATICS)}")
+    parser.add_argument("--to", type=Path, default=Path("xschem"))
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in SCHEMATICS]
+    if unknown:
+        parser.error(f"no schematic {', '.join(unknown)}")
+    for name in args.cells or SCHEMATICS:
+        (args.to / f"{name}.sch").write_text(SCHEMATICS[name]())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

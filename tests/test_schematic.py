@@ -1,0 +1,21 @@
+from pathlib import Path
+
+import pytest
+
+from moorlc import schematic
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.mark.parametrize("name", sorted(schematic.SCHEMATICS))
+def test_committed_schematic_is_current(name):
+    # The schematics are written from the cells' size table; rerun python -m moorlc.schematic after a change
+    assert (ROOT / "xschem" / f"{name}.sch").read_text() == schematic.SCHEMATICS[name]()
+
+
+def test_mirror_devices_follow_the_sizes():
+    devices = schematic.mirror(kind="n", finger_width=8.0, fingers=4, ratio=16, length=1.0, dummies=1)
+    reference, output, *dummies = devices
+    assert reference[2] == {"D": "IN", "G": "IN", "S": "VSS", "B": "VSS"}
+    assert reference[3]["w"] == 32.0 and output[3]["w"] == 512.0 and output[3]["ng"] == 64
+    assert len(dummies) == 4 and all(set(nets.values()) == {"VSS"} for _, _, nets, _ in dummies)

@@ -1,0 +1,173 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Varactor array, 80 um on each tank side, gates coupled through 1 pF cap_cmim and biased from VB through 20 kOhm rppd} 0 -200 0 0 0.4 0.4 {}
+T {Written by moorlc/schematic.py} 0 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MVP
+l=0.13u
+w=80u
+ng=40
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=MVN
+l=0.13u
+w=80u
+ng=40
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 180 -30 0 0 {name=l5 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 140 0 0 0 {name=l6 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 180 30 0 0 {name=l7 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 180 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MD1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 -30 0 0 {name=l9 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 300 0 0 0 {name=l10 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 340 30 0 0 {name=l11 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 340 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MD2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 500 -30 0 0 {name=l13 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 460 0 0 0 {name=l14 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 500 30 0 0 {name=l15 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 500 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MD3
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 660 -30 0 0 {name=l17 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 620 0 0 0 {name=l18 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 660 30 0 0 {name=l19 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 660 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MD4
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -30 0 0 {name=l21 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 780 0 0 0 {name=l22 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 820 30 0 0 {name=l23 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 820 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MD5
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 980 -30 0 0 {name=l25 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 940 0 0 0 {name=l26 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 980 30 0 0 {name=l27 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 980 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=MD6
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 -30 0 0 {name=l29 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 1100 0 0 0 {name=l30 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 1140 30 0 0 {name=l31 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 1140 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MD7
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -30 0 0 {name=l33 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 1260 0 0 0 {name=l34 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 1300 30 0 0 {name=l35 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 1300 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MD8
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1460 -30 0 0 {name=l37 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 1420 0 0 0 {name=l38 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 1460 30 0 0 {name=l39 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 1460 0 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CP
+w=25.8u
+l=25.8u
+m=1
+model=cap_cmim
+spiceprefix=X
+}
+C {lab_pin.sym} 1600 -30 0 0 {name=l41 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 1600 30 0 0 {name=l42 sig_type=std_logic lab=VP}
+C {sg13g2_pr/rppd.sym} 1760 0 0 0 {name=RP
+w=0.5u
+l=40u
+b=0
+m=1
+body=VSS
+model=rppd
+spiceprefix=X
+}
+C {lab_pin.sym} 1760 -30 0 0 {name=l43 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 1760 30 0 0 {name=l44 sig_type=std_logic lab=GP}
+C {sg13g2_pr/cap_cmim.sym} 1920 0 0 0 {name=CN
+w=25.8u
+l=25.8u
+m=1
+model=cap_cmim
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 -30 0 0 {name=l45 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 1920 30 0 0 {name=l46 sig_type=std_logic lab=VN}
+C {sg13g2_pr/rppd.sym} 2080 0 0 0 {name=RN
+w=0.5u
+l=40u
+b=0
+m=1
+body=VSS
+model=rppd
+spiceprefix=X
+}
+C {lab_pin.sym} 2080 -30 0 0 {name=l47 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2080 30 0 0 {name=l48 sig_type=std_logic lab=GN}
+C {iopin.sym} -200 -100 0 0 {name=p1 lab=VP}
+C {iopin.sym} -200 -60 0 0 {name=p2 lab=VN}
+C {iopin.sym} -200 -20 0 0 {name=p3 lab=VTUNE}
+C {iopin.sym} -200 20 0 0 {name=p4 lab=VB}
+C {iopin.sym} -200 60 0 0 {name=p5 lab=VSS}

@@ -16,6 +16,13 @@ make test   # the tests
 | Cell | Generator | Contents |
 |---|---|---|
 | `xcp_pair` | `moorlc/primitives/xcp_pair.py` | Two cross-coupled sg13_lv_nmos devices (8 fingers of 1.5 um, l 0.13 um each) in two common-centroid rows, one dummy at each row end, substrate guard ring |
+| `mirror_n` | `moorlc/primitives/current_mirror.py` | VCO tail, sg13_lv_nmos 1:16 (32 um to 512 um, l 1 um), common-centroid, end dummies, substrate guard ring |
+| `mirror_p` | `moorlc/primitives/current_mirror.py` | Charge pump source, sg13_lv_pmos 1:2 (16 um to 32 um, l 1 um), common-centroid, end dummies, n-well tap ring |
+| `cmim_array` | `moorlc/primitives/cmim_array.py` | Tail shunt, 2 x 2 cap_cmim units of 18.2 x 18.2 um, 2.0 pF |
+| `varactor_array` | `moorlc/primitives/varactor_array.py` | Inversion-mode sg13_lv_nmos varactors, 80 um a side (l 0.13 um) in two mirrored halves, gates tied to the tank ports, substrate guard ring |
+| `varactor_coupled` | `moorlc/primitives/varactor_array.py` | The same array with each half's gates coupled to its tank port through a 1 pF cap_cmim and biased from VB through a 20 kOhm rppd |
+
+Sizes live in one table, `SIZES` in `moorlc/cells.py`. The schematics of the mirrors and the varactor array are written from it by `python -m moorlc.schematic`, and a test fails when a committed schematic differs from what it writes. Rows of gate fingers are drawn by `moorlc/primitives/fingers.py` for the pair, the mirrors and the varactors alike.
 
 The guard ring (`moorlc/primitives/guard_ring.py`) is drawn inside every cell and has no cell of its own. Layer numbers come from the kit's KLayout layer properties and rule values from the kit's DRC deck, both read at run time by `moorlc/tech.py`.
 
@@ -29,6 +36,31 @@ The guard ring (`moorlc/primitives/guard_ring.py`) is drawn inside every cell an
 | VSS | guard ring, dummies and substrate (Metal1) |
 
 Each row reads ABBA repeated, so the two fingers that share a drain belong to one device, and the lower row is the upper one with A and B exchanged. The pair is common-centroid, and the whole cell turns onto itself by 180 degrees with DA and DB exchanged, so the two drains see the same parasitics. That order needs a multiple of 4 fingers per device, so the first cut's 12 um is drawn as 8 fingers of 1.5 um rather than 6 of 2 um. The shorter fingers also bring the gate resistance of each device down to about 0.56 of what 6 fingers of 2 um would give.
+
+### mirror_n and mirror_p
+
+| Port | mirror_n | mirror_p |
+|---|---|---|
+| IN | reference drain and every gate, 200 uA flowing in (Metal3) | reference drain and every gate, 50 uA flowing out (Metal3) |
+| OUT | output drain, 3 mA at 0.3 V (Metal3) | output drain, 100 uA (Metal3) |
+| VSS, VDD | VSS: sources, dummies, substrate ring (Metal1) | VDD: sources, dummies, n-well ring (Metal1) |
+
+### cmim_array
+
+| Port | Net |
+|---|---|
+| TOP | top plates (TopMetal1) |
+| BOTTOM | bottom plates (Metal5) |
+
+### varactor_array
+
+| Port | Net |
+|---|---|
+| VP, VN | gates of each half, to the tank sides (Metal3) |
+| VTUNE | sources and drains of both halves, and the dummies (Metal3) |
+| VSS | substrate ring (Metal1) |
+
+`varactor_coupled` has the ports VP, VN (bottom plates of the coupling capacitors, Metal5), VTUNE (Metal3), VB (bias of both gate nodes through the resistors, Metal1) and VSS (Metal1), in that order.
 
 ## Tools
 

@@ -23,3 +23,95 @@ The figures below come from `signoff run signoff/vco.toml` on the cell as it is 
 | CS to VSS | 0.92 fF |
 
 DA and DB carry equal wiring capacitance to every other net. The largest term is the coupling of each drain to the common source. Their Metal2 tracks run side by side, 0.21 um apart, over each row, which is likely the main part (the extraction does not split it by layer). The common source is a virtual ground for the differential signal, so the pair's wiring adds about 5.3 fF across the tank (2.48 fF from the two source couplings in series, 1.05 fF from the two VSS terms, 1.75 fF directly). That is part of the 25 fF of differential layout parasitics that the VCO sizing leaves room for.
+
+## Current mirrors (`mirror_n`, `mirror_p`)
+
+Both mirrors come from one generator. The reference and output fingers share two rows, and fingers go in pairs that share a drain, so each pair belongs to one device. The reference pairs sit in the middle of the upper row, the lower row is the upper one turned by 180 degrees, and the whole cell turns onto itself. Every row ends on a source, so the end dummies share the rail diffusion, with their gates tied to the end strap. The gates are contacted above each row and joined on Metal1 and Metal2, and IN and OUT reach Metal3 spines at both sides. The NMOS mirror sits in a substrate ring on VSS, and the PMOS mirror in an n-well tap ring on VDD.
+
+| Cell | Device | Reference | Output | Ratio | Area | Wiring |
+|---|---|---|---|---|---|---|
+| `mirror_n` (VCO tail) | sg13_lv_nmos, l 1.0 um | 4 fingers of 8 um | 64 fingers of 8 um | 1:16 | 1062.2 um2 | 181 fF |
+| `mirror_p` (charge pump source) | sg13_lv_pmos, l 1.0 um | 4 fingers of 4 um | 8 fingers of 4 um | 1:2 | 197.6 um2 | 30.2 fF |
+
+Area and wiring come from `signoff run signoff/vco.toml` (Magic's extraction). The wiring of `mirror_n` is mostly IN to VSS (116.5 fF), beside some 5 pF of gate capacitance on that node.
+
+The tail must give 3 mA from the 200 uA reference with its drain at 0.3 V at ss and 125 C (finding R7). A 1:15 mirror cannot do that with sg13_lv_nmos. At 0.3 V the output sits about 0.15 V below the reference's drain, and the drain conductance costs 5 to 7 % of the current even at l 2 um, which left a 1:15 mirror near 2.8 mA in every sweep that we ran. The tail is therefore 1:16, so that it delivers 3.2 mA at equal drain voltages and just over 3 mA at 0.3 V. The long channel also lowers the tail's flicker noise, and the large drain capacitance does no harm, because the 2 pF shunt sits on the same node.
+
+The mirror bench (`benches/mirror_dc.sp`, figures by `moorlc/characterise.py`) sweeps OUT from 0 to 1.2 V with 200 uA into `mirror_n` and 50 uA out of `mirror_p`. The ratio error is 100 (I_out / (N I_ref) - 1). Compliance is the lowest OUT (highest for `mirror_p`) at which the current stays within 2 % of its value at OUT = V(IN). The table comes from `make primitive-benches`, which runs `signoff sim signoff/vco.toml mirror` at each corner on the schematic and on the extracted netlist. The two agree to the last digit printed, since no wiring sits in series with a device.
+
+| Corner | I_out at 0.3 V | Error at 0.3 V | V(IN) | Error at V(IN) | Compliance |
+|---|---|---|---|---|---|
+| tt | 3058.5 uA | -4.42 % | 0.416 V | +0.001 % | 0.361 V |
+| ss_hot | 3043.3 uA | -4.90 % | 0.445 V | +0.001 % | 0.380 V |
+| ff_cold | 3081.1 uA | -3.72 % | 0.384 V | +0.001 % | 0.338 V |
+
+`make mirror-study` prints the bias of the output device at OUT = 0.3 V on the schematic at all five corners (`benches/mirror_op.sp`).
+
+| Corner | I_out | Vdsat | gm | gds |
+|---|---|---|---|---|
+| tt | 3058 uA | 0.197 V | 29.2 mS | 1.32 mS |
+| ss_cold | 2977 uA | 0.161 V | 34.7 mS | 1.43 mS |
+| ss_hot | 3043 uA | 0.257 V | 21.5 mS | 1.36 mS |
+| ff_cold | 3081 uA | 0.160 V | 36.6 mS | 1.47 mS |
+| ff_hot | 3131 uA | 0.255 V | 22.5 mS | 1.37 mS |
+
+The output is in saturation at 0.3 V at every corner, with 43 mV to spare at ss_hot. At ss and -40 C the tail gives 2977 uA, 0.8 % under 3 mA. R7 asks for the current at ss_hot, and the VCO sizing must take the cold figure into account where the tail sits near 0.3 V there.
+
+One point is checked by hand. At OUT = V(IN) every output finger is biased exactly as a reference finger, so the output must be 16 x 200 uA = 3200 uA. The bench gives an error of +0.001 % there at every corner, which rules out a wrong ratio, a factor of 2 or a reversed current.
+
+`mirror_p` is judged at OUT = 0.6 V, where the charge pump's output rests. It gives 99.85 uA at tt, 99.69 uA at ss_hot and 100.21 uA at ff_cold (errors -0.15 %, -0.31 % and +0.21 %), and holds its current within 2 % up to OUT = 0.79 V at ss_hot. The cell has no substrate tap of its own, so Magic reports an untied substrate under its well. The charge pump's ring will tie it.
+
+## cap_cmim array (`cmim_array`)
+
+The array places cap_cmim units on a shared Metal5 bottom plate (BOTTOM) and a shared TopMetal1 top plate (TOP). Each unit's Metal5 plate is 0.6 um wider than its MIM on every side (Mim.c), the TopMetal1 plate covers the MIM, and Vmim cuts of 0.42 um sit 0.42 um inside the MIM. Optional rings of dummy units have both plates on a tie net. The tail shunt needs no matching, so the cell has no dummies. A MIM has no substrate terminal, so the cell has no tap ring.
+
+| Figure | Value |
+|---|---|
+| Units | 2 x 2, each 18.2 x 18.2 um |
+| Capacitance, kit model at tt | 1999.1 fF (1.5 fF/um2 x area + 0.04 fF/um x perimeter, a unit 499.8 fF) |
+| Area | 1552.4 um2 |
+| Wiring | 29.65 fF: BOTTOM to TOP 8.77 fF, BOTTOM to substrate 15.42 fF, TOP to substrate 5.47 fF |
+
+The capacitance is the kit model's formula, which an ngspice operating point on the netlist also gave (1.999088 pF at tt). Area and wiring come from `signoff run signoff/vco.toml`.
+
+## MOS varactor array (`varactor_array`)
+
+The varactor array holds inversion-mode sg13_lv_nmos fingers in two halves that mirror each other about the cell's vertical axis, one half for each tank side. The gates are on VP or VN, sources and drains on VTUNE, and the body is the substrate, tied by a ring on VSS. Each half has two rows of 20 fingers of 2 um at l 0.13 um (80 um), with a dummy at each row end whose gate sits on VTUNE. Every gate is contacted at both ends, which cuts the poly's share of the gate resistance to a quarter of a one-sided contact. VTUNE runs on a Metal3 spine on the axis, VP and VN on spines at the outer sides. The kit's sg13_hv_svaricap is not used (finding R1).
+
+| Figure | Value |
+|---|---|
+| Area | 217.7 um2 |
+| Wiring | 36.3 fF: VP and VN to VTUNE 9.61 fF each, to VSS 7.29 fF each, VSS to VTUNE 2.47 fF |
+
+The varactor bench (`benches/varactor_ac.sp`, figures by `moorlc/characterise.py`) drives 1 V differentially between VP and VN around a common mode of 1.2 V, at 20 GHz, and steps VTUNE from 0 to 1.2 V in 0.1 V steps. C is the capacitance of one side, 2 Im(Y) / w, and Q is Im(Y) / Re(Y). The table comes from `make primitive-benches` (`signoff sim signoff/vco.toml varactor` at each corner).
+
+| Corner | Netlist | C max | C min | Ratio | Q least (at VTUNE) | Q at 0.6 V |
+|---|---|---|---|---|---|---|
+| tt | schematic | 128.6 fF | 70.6 fF | 1.82 | 49.4 (0 V) | 59.0 |
+| tt | extracted | 135.1 fF | 97.0 fF | 1.39 | 61.5 (0 V) | 70.7 |
+| ss_hot | schematic | 122.0 fF | 67.2 fF | 1.82 | 52.0 (0 V) | 63.9 |
+| ss_hot | extracted | 130.7 fF | 94.7 fF | 1.38 | 64.2 (0 V) | 75.2 |
+| ff_cold | schematic | 135.4 fF | 74.1 fF | 1.83 | 46.9 (0 V) | 53.5 |
+| ff_cold | extracted | 139.6 fF | 99.4 fF | 1.40 | 58.9 (0 V) | 65.4 |
+
+Extraction lowers the tuning ratio from 1.82 to 1.39, and the VCO must be sized on the extracted figures. The wiring adds 16.9 fF a side. The rest comes from the devices themselves. Magic writes each finger as a device of its own with pre_layout=0, and the kit's model card then shortens the gate overlap and gives every device its own fringe term. With the wiring left out, the extracted netlist gives 118.2 fF at VTUNE 0 and 80.1 fF at 1.2 V at tt, against 128.6 and 70.6 fF for the schematic's single device of 40 fingers. The span of one side is therefore 38 fF extracted against 58 fF in the schematic.
+
+The model's Q is checked by hand at VTUNE 0.6 V at tt, on the schematic, where the gate sits at Vgs = 0.6 V just above the threshold of 0.510 V that the operating point gives. Each finger's channel, contacted at both ends, gives R = L / (12 u Cox W Vov) with u = 0.02 m2/Vs, Cox = 3.9 e0 / 2.2404 nm = 15.41 fF/um2 (the model card's oxide thickness), W = 2 um, L = 0.13 um and Vov = 0.090 V, that is 195.0 ohm a finger and 4.88 ohm for 40 fingers. The gate adds, per finger, the salicided poly (7.0 ohm/sq, SG13G2 Process Specification, Section 2.7) contacted at both ends, 7.0 x 2 / 0.13 / 12 = 8.97 ohm, and one contact (15 ohm) and one Via1 (9 ohm) at each end in parallel, 12 ohm (Section 2.14), so 0.52 ohm for the half. With C = 107.6 fF from the bench, Q = 1 / (2 pi 20 GHz x 5.40 ohm x 107.6 fF) = 13.7.
+
+**The model's Q of 59.0 is 4.3 times the hand figure, well over the 1.5 allowed, so the model overstates the varactor's Q near threshold.** At VTUNE 0 the channel is strongly inverted (Vov 0.749 V) and the hand figure is 55.7 against the model's 49.4, so there the two agree. The loss peaks at mid tuning, where the tank's loss budget is set. The VCO benches must carry the calculated channel and gate loss across the tank as a function of VTUNE (second review, case C3), and must not rely on the model's Q.
+
+Finding R1 is checked on the array itself by `benches/varactor_tran.sp`, run by `make primitive-benches` at ss_hot and ff_hot (both at 125 C) on the extracted netlist. It drives each side with 0.5 V peak at 20 GHz about 1.2 V for 2 ns at VTUNE 0, 0.6 and 1.2 V. All six runs reached 2 ns. The peak current of one side at VTUNE 0 was 8.24 mA at ss_hot and 8.64 mA at ff_hot. By hand, 2 pi 20 GHz x 130.7 fF x 0.5 V = 8.21 mA at ss_hot, within 0.4 %, using the extracted C from the table.
+
+### Coupled form (`varactor_coupled`)
+
+The same generator takes a `coupling` option for when the device_stress row rules out a gate tied to the tank (finding R6). Each half's gates then form a node of their own (GP, GN). A cap_cmim couples that node to the tank port, and an rppd biases it from the port VB, so the gates sit at a DC bias of our choice and see the coupled part of the tank swing. The bottom plate faces the tank port, because its Metal5 has the larger capacitance to the substrate, which the tank absorbs while the gate node would lose swing to it. The capacitors sit outside the guard ring, and the resistors run below it with one VB strap across the axis.
+
+| Figure | Value |
+|---|---|
+| Coupling capacitor | 25.8 x 25.8 um, 1.003 pF by the kit model's formula, 7.8 times the half's largest C on the tt schematic |
+| Bias resistor | rppd 0.5 x 40 um, 20.45 kOhm |
+| Bias corner, 1 / (2 pi R C) | 7.8 MHz |
+| Area | 2506.8 um2 |
+| Wiring on each gate node | 12.9 fF to VSS, 9.8 fF to VTUNE, 2.4 fF to its tank port |
+
+The cell passes DRC, LVS (two cap_cmim, two rppd and 80 fingers, sizes compared) and the pex check in `signoff run signoff/vco.toml`. The varactor bench has not been run on this form. Its tuning range and Q against the tied form are for the VCO sizing, once the device_stress row shows which form the VCO needs.
