@@ -61,3 +61,12 @@ def nets(tech, cell):
 
 def terminals(device):
     return {terminal.name: device.net_for_terminal(terminal.id()).name for terminal in device.device_class().terminal_definitions()}
+
+
+def placed_labels(tech, cell, metals=("Metal1", "Metal3")):
+    """(text, metal) for every pin label on the given metals, each checked to sit on a shape of its metal."""
+    found = [(text, metal) for metal in metals for text in labels(tech, cell, metal)]
+    for text, metal in found:
+        spot = db.Region(db.Box(text.position(), text.position()).enlarged(1, 1))
+        assert not region(tech, cell, metal).interacting(spot).is_empty(), f"{text.string} is not on {metal}"
+    return found

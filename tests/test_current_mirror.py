@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from conftest import labels, nets, new_layout, region, terminals
+from conftest import nets, new_layout, placed_labels, region, terminals
 from moorlc.primitives import current_mirror
 
 DRAWN = ["Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
@@ -83,11 +83,7 @@ def test_pin_labels_sit_on_their_own_nets(tech, kind, rail):
     cell = mirror.cell
     extractor, circuit = nets(tech, cell)
     assert sorted(net.name for net in circuit.each_net()) == sorted(["IN", "OUT", rail])
-    texts = [(text, "Metal3") for text in labels(tech, cell, "Metal3")] + [(text, "Metal1") for text in labels(tech, cell, "Metal1")]
-    assert sorted(text.string for text, _ in texts) == sorted(["IN", "OUT", rail])
-    for text, metal in texts:
-        spot = db.Region(db.Box(text.position(), text.position()).enlarged(1, 1))
-        assert not region(tech, cell, metal).interacting(spot).is_empty(), f"{text.string} is not on {metal}"
+    assert sorted(text.string for text, _ in placed_labels(tech, cell)) == sorted(["IN", "OUT", rail])
 
 
 def test_pmos_sits_in_a_well_with_its_implant(tech):

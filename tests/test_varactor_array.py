@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from conftest import labels, nets, new_layout, region, terminals
+from conftest import labels, nets, new_layout, placed_labels, region, terminals
 from moorlc.primitives import varactor_array
 
 DRAWN = ["Activ", "GatPoly", "pSD", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
@@ -83,11 +83,7 @@ def test_pin_labels_sit_on_their_own_nets(tech):
     cell = array.cell
     extractor, circuit = nets(tech, cell)
     assert sorted(net.name for net in circuit.each_net()) == ["VN", "VP", "VSS", "VTUNE"]
-    texts = [(text, "Metal3") for text in labels(tech, cell, "Metal3")] + [(text, "Metal1") for text in labels(tech, cell, "Metal1")]
-    assert sorted(text.string for text, _ in texts) == ["VN", "VP", "VSS", "VTUNE"]
-    for text, metal in texts:
-        spot = db.Region(db.Box(text.position(), text.position()).enlarged(1, 1))
-        assert not region(tech, cell, metal).interacting(spot).is_empty(), f"{text.string} is not on {metal}"
+    assert sorted(text.string for text, _ in placed_labels(tech, cell)) == ["VN", "VP", "VSS", "VTUNE"]
 
 
 def test_substrate_ring_is_closed(tech):
@@ -192,12 +188,9 @@ def test_coupled_labels_sit_on_their_own_nets(tech):
     cell = array.cell
     extractor, circuit = coupled_nets(tech, cell)
     assert sorted(net.name for net in circuit.each_net() if net.name) == PORTS
-    found = [(text, name) for name in LABELLED for text in labels(tech, cell, name)]
+    found = placed_labels(tech, cell, LABELLED)
     assert sorted(text.string for text, _ in found) == PORTS
     assert {text.string: name for text, name in found}["VP"] == "Metal5"
-    for text, metal in found:
-        spot = db.Region(db.Box(text.position(), text.position()).enlarged(1, 1))
-        assert not region(tech, cell, metal).interacting(spot).is_empty(), f"{text.string} is not on {metal}"
 
 
 def test_tank_ports_reach_only_the_bottom_plates(tech):

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from conftest import labels, nets, new_layout, region, terminals
+from conftest import labels, nets, new_layout, placed_labels, region, terminals
 from moorlc.primitives import xcp_pair
 
 DRAWN = ["Activ", "GatPoly", "pSD", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
@@ -105,11 +105,7 @@ def test_pin_labels_sit_on_their_own_nets(tech):
     cell = pair.cell
     extractor, circuit = nets(tech, cell)
     assert sorted(net.name for net in circuit.each_net()) == ["CS", "DA", "DB", "VSS"]
-    texts = [(text, "Metal3") for text in labels(tech, cell, "Metal3")] + [(text, "Metal1") for text in labels(tech, cell, "Metal1")]
-    assert sorted(text.string for text, _ in texts) == ["CS", "DA", "DB", "VSS"]
-    for text, metal in texts:
-        spot = db.Region(db.Box(text.position(), text.position()).enlarged(1, 1))
-        assert not region(tech, cell, metal).interacting(spot).is_empty(), f"{text.string} is not on {metal}"
+    assert sorted(text.string for text, _ in placed_labels(tech, cell)) == ["CS", "DA", "DB", "VSS"]
 
 
 @pytest.mark.parametrize("sizes, message", [
