@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
-CELLS := xcp_pair mirror_n mirror_p cmim_array varactor_array varactor_coupled
+CELLS := xcp_pair mirror_n mirror_p cmim_array varactor_array varactor_coupled spiral_tank spiral_tail
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py)
@@ -14,7 +14,7 @@ SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py)
 .PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study
 .DELETE_ON_ERROR:
 
-all: gds netlists
+all: gds netlists build/models/spiral.lib pex
 
 gds: $(GDS)
 netlists: $(NETLISTS)
@@ -22,12 +22,36 @@ netlists: $(NETLISTS)
 build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m moorlc.cells $* --to build/gds
 
+build/models/spiral.lib: moorlc/spiral_model.py moorlc/tech.py
+	$(PYTHON) -m moorlc.spiral_model --to $@
+
 # xschem reads the kit's xschemrc, which picks the kit from PDK.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist build/xschem/$*
 	cd build/xschem/$* && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/netlist $(CURDIR)/$<
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* to $@" >&2; exit 1; }
+
+# KLayout-PEX installs on Python 3.12 only, so it lives in a virtual environment of its own
+# outside the repository. The stamp is a copy of the requirements it was installed from.
+KPEX_VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/moorlc/kpex
+PYTHON312 ?= $(or $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12.*/bin/python /root/.pyenv/versions/3.12.*/bin/python)),python3.12)
+PEX_CELLS := spiral_tank spiral_tail
+
+.PHONY: kpex pex
+kpex: $(KPEX_VENV)/installed
+pex: $(PEX_CELLS:%=build/pex/%.spice)
+
+$(KPEX_VENV)/installed: requirements-kpex.txt
+	@$(PYTHON312) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null || \
+	  { echo "KLayout-PEX needs Python 3.12, and $(PYTHON312) is missing or another version (set PYTHON312)" >&2; exit 1; }
+	rm -rf $(KPEX_VENV)
+	$(PYTHON312) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r $<
+	cp $< $@
+
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice moorlc/extract.py moorlc/spiral_model.py $(KPEX_VENV)/installed
+	KPEX_VENV=$(KPEX_VENV) $(PYTHON) -m moorlc.extract $*
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -57,6 +81,10 @@ primitive-benches: all
 	@for corner in ss_hot ff_hot; do \
 	  signoff sim signoff/vco.toml varactor_tran --corner $$corner --out build/bench/varactor_tran-$$corner-extracted \
 	    | sed -n "s/^varactor_tran $$corner: /varactor_tran $$corner extracted: /p"; \
+	done | tee -a build/bench/summary.txt
+	@for corner in $(BENCH_CORNERS); do \
+	  signoff sim signoff/vco.toml spiral_ac --corner $$corner --out build/bench/spiral_ac-$$corner-extracted \
+	    | sed -n "s/^spiral_ac $$corner: /spiral_ac $$corner extracted: /p"; \
 	done | tee -a build/bench/summary.txt
 
 # Study outside CI: bias of the tail mirror's output device at 0.3 V over the five corners

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from moorlc.primitives import cmim_array, current_mirror, varactor_array, xcp_pair
+from moorlc.primitives import cmim_array, current_mirror, spiral, varactor_array, xcp_pair
 from moorlc.tech import DBU, KitError
 
 # Sizes in um of each sign-off cell; the schematics are written from the same table
@@ -18,6 +18,8 @@ SIZES = {
     "varactor_array": dict(finger_width=2.0, fingers=20, rows=2, length=0.13, dummies=1),
     "varactor_coupled": dict(finger_width=2.0, fingers=20, rows=2, length=0.13, dummies=1,
                              coupling=dict(capacitor_width=25.8, capacitor_length=25.8, resistor_width=0.5, resistor_length=40.0)),
+    "spiral_tank": dict(width=8.0, space=2.0, outer_diameter=111.0, turns=2),
+    "spiral_tail": dict(width=8.0, space=2.0, outer_diameter=170.0, turns=1),
 }
 GENERATORS = {
     "xcp_pair": xcp_pair.generate,
@@ -26,6 +28,8 @@ GENERATORS = {
     "cmim_array": cmim_array.generate,
     "varactor_array": varactor_array.generate,
     "varactor_coupled": varactor_array.generate,
+    "spiral_tank": spiral.generate,
+    "spiral_tail": spiral.generate,
 }
 CELLS = {name: (lambda layout, name=name: GENERATORS[name](layout, name, **SIZES[name])) for name in GENERATORS}
 

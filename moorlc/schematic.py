@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from moorlc.cells import SIZES
-from moorlc.primitives import varactor_array
+from moorlc.primitives import spiral, varactor_array
 
 # Pin offsets of the kit's sg13g2_pr symbols, from their .sym files
 PINS = {
@@ -88,6 +88,21 @@ def coupled(finger_width, fingers, rows, length, dummies, coupling):
     return devices
 
 
+def inductor(title, sizes, ports):
+    """One kit inductor with the w, s, d and nr_r that the kit's LVS deck reports, its substrate pin on VSS."""
+    found = spiral.device(**sizes)
+    model = found["model"]
+    # Pin offsets of the kit's inductor.sym and inductor3.sym
+    pins = {"inductor": {"LA": (0, -30), "LB": (0, 30), "VSS": (30, 30)},
+            "inductor3": {"LA": (0, -30), "LC": (-40, 0), "LB": (0, 30), "VSS": (30, 30)}}[model]
+    attributes = f"name=L1\nw={found['w']:g}u\ns={found['s']:g}u\nd={found['d']:g}u\nnr_r={found['nr_r']}\nm=1\n" \
+                 f"device={model}\nspiceprefix=X\n"
+    lines = [f"C {{sg13g2_pr/{model}.sym}} 0 0 0 0 {{{attributes}}}"]
+    for index, (net, (dx, dy)) in enumerate(pins.items()):
+        lines.append(f"C {{lab_pin.sym}} {dx} {dy} 0 0 {{name=l{index + 1} sig_type=std_logic lab={net}}}")
+    return text(title, [], ports) + "\n".join(lines) + "\n"
+
+
 SCHEMATICS = {
     "mirror_n": lambda: text("Tail mirror, 1:16, with one dummy at each row end",
                              mirror(**SIZES["mirror_n"]), ["IN", "OUT", "VSS"]),
@@ -98,6 +113,9 @@ SCHEMATICS = {
     "varactor_coupled": lambda: text("Varactor array, 80 um on each tank side, gates coupled through 1 pF cap_cmim "
                                      "and biased from VB through 20 kOhm rppd",
                                      coupled(**SIZES["varactor_coupled"]), ["VP", "VN", "VTUNE", "VB", "VSS"]),
+    "spiral_tank": lambda: inductor("Tank spiral, 2 turns, centre-tapped, w 8 um, s 2 um, 111 um across",
+                                    SIZES["spiral_tank"], ["LA", "LB", "LC", "VSS"]),
+    "spiral_tail": lambda: inductor("Tail spiral, 1 turn, w 8 um, 170 um across", SIZES["spiral_tail"], ["LA", "LB", "VSS"]),
 }
 
 

@@ -21,6 +21,8 @@ make test   # the tests
 | `cmim_array` | `moorlc/primitives/cmim_array.py` | Tail shunt, 2 x 2 cap_cmim units of 18.2 x 18.2 um, 2.0 pF |
 | `varactor_array` | `moorlc/primitives/varactor_array.py` | Inversion-mode sg13_lv_nmos varactors, 80 um a side (l 0.13 um) in two mirrored halves, gates tied to the tank ports, substrate guard ring |
 | `varactor_coupled` | `moorlc/primitives/varactor_array.py` | The same array with each half's gates coupled to its tank port through a 1 pF cap_cmim and biased from VB through a 20 kOhm rppd |
+| `spiral_tank` | `moorlc/primitives/spiral.py` | Tank spiral, kit device inductor3: two octagonal turns on TopMetal2, w 8 um, s 2 um, 111 um across, centre tap, substrate ring 15 um out |
+| `spiral_tail` | `moorlc/primitives/spiral.py` | Source spiral, kit device inductor2: one turn, w 8 um, 170 um across, substrate ring 15 um out |
 
 Sizes live in one table, `SIZES` in `moorlc/cells.py`. The schematics of the mirrors and the varactor array are written from it by `python -m moorlc.schematic`, and a test fails when a committed schematic differs from what it writes. Rows of gate fingers are drawn by `moorlc/primitives/fingers.py` for the pair, the mirrors and the varactors alike.
 
@@ -62,6 +64,16 @@ Each row reads ABBA repeated, so the two fingers that share a drain belong to on
 
 `varactor_coupled` has the ports VP, VN (bottom plates of the coupling capacitors, Metal5), VTUNE (Metal3), VB (bias of both gate nodes through the resistors, Metal1) and VSS (Metal1), in that order.
 
+### spiral_tank and spiral_tail
+
+| Port | Net |
+|---|---|
+| LA, LB | ends of the spiral (TopMetal2 feeds) |
+| LC | centre tap, `spiral_tank` only (TopMetal2) |
+| VSS | substrate ring (Metal1) |
+
+Magic cannot extract an inductor, so sign-off simulates these two cells on our own extraction, `build/pex/CELL.spice`, written by `moorlc/extract.py` through KLayout-PEX, with the lumped model `build/models/spiral.lib` from `moorlc/spiral_model.py`.
+
 ## Tools
 
 | Tool | Use |
@@ -71,6 +83,7 @@ Each row reads ABBA repeated, so the two fingers that share a drain belong to on
 | xschem, with the kit's `xschemrc` and `sg13g2_pr` symbols | schematics and their netlists |
 | ngspice 45, with the kit's `.spiceinit` and corner libraries | benches |
 | Magic | extraction inside sign-off |
+| KLayout-PEX 0.6.12 (`requirements-kpex.txt`), in a Python 3.12 virtual environment under `${XDG_CACHE_HOME:-$HOME/.cache}/moorlc/kpex` that `make` creates | our own extraction of the spiral cells |
 | `signoff` | sign-off; the project needs it and does not provide it |
 
 The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. Every package in `requirements.txt` is served by PyPI, so none stands in for another.

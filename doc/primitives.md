@@ -115,3 +115,47 @@ The same generator takes a `coupling` option for when the device_stress row rule
 | Wiring on each gate node | 12.9 fF to VSS, 9.8 fF to VTUNE, 2.4 fF to its tank port |
 
 The cell passes DRC, LVS (two cap_cmim, two rppd and 80 fingers, sizes compared) and the pex check in `signoff run signoff/vco.toml`. The varactor bench has not been run on this form. Its tuning range and Q against the tied form are for the VCO sizing, once the device_stress row shows which form the VCO needs.
+
+## Spirals (`spiral_tank`, `spiral_tail`)
+
+The spirals are regular octagons on TopMetal2, with TopMetal1 underpasses and TopVia2 arrays at the crossings. `spiral_tank` has two turns and a centre tap and is the kit's `inductor3`. `spiral_tail` has one turn and is the kit's `inductor2`, which the kit's deck writes as class `inductor`. Both carry the IND marker, the device text and the IND pins with their LA, LB (and LC) texts where the feeds meet the marker's edge, so the kit's KLayout LVS deck recognises them. A closed substrate ring on VSS sits 15 um outside every turn (the inductor_keepout row), and the feeds cross it on TopMetal2. The deck measures d as the marker's extent less 2 n w and 2 (n - 1) s, which is the inner width of the innermost turn across its flats. The generator takes the outer width across the flats and states d from it.
+
+| Cell | Device | w | s | Outer | d (deck) | Turns | Cell area |
+|---|---|---|---|---|---|---|---|
+| `spiral_tank` | inductor3 | 8 um | 2 um | 111 um | 75 um | 2 | 20318 um2 |
+| `spiral_tail` | inductor (inductor2) | 8 um | 2 um (feed gap) | 170 um | 154 um | 1 | 40618 um2 |
+
+Areas come from `signoff run signoff/vco.toml`. The kit's LVS deck reads w, s, d and nr_r exactly as the schematics state them. A lone spiral fails the kit's global density rules (TopMetal1, TopMetal2 and the lower metals), which `signoff run` does not judge on these cells. No filler is drawn inside the IND marker.
+
+### Model
+
+`moorlc/spiral_model.py` writes `build/models/spiral.lib` with the subcircuits `inductor` (LA, LB, SUB) and `inductor3` (LA, LC, LB, SUB), in the pin order that the kit's deck writes (it sorts the ports by position). Each takes w, s, d and nr_r and holds only the inductance and the metal resistance.
+
+- The inductance is the current-sheet expression for an octagon (Mohan et al., Simple Accurate Expressions for Planar Spiral Inductances, Section III). For `inductor3`, each half is a current sheet of half the turns on the same mean diameter, and the coupling between the halves follows from the whole.
+- The resistance comes from the sheet resistances of TopMetal2 (11 mOhm/sq) and TopMetal1 (18 mOhm/sq) and 1.1 ohm per TopVia2 (SG13G2 Process Specification, Sections 2.13 and 2.14), with their temperature coefficients (3800 and 3700 ppm/K, Section 2.13). Skin effect follows R/Rdc = (t/delta) / (1 - exp(-t/delta)), and a two-branch ladder is fitted to it at 20 and 40 GHz. It stays within 1.1 % of the skin-effect value at -40, 27 and 125 C.
+- The extraction writes, on each end terminal, the oxide capacitance of half the spiral's metal to a substrate node, with the substrate's resistance and capacitance below it (substrate resistivity 50 ohm cm, Section 2.13), and, between LA and LB, the turn-to-turn sidewall capacitance and the underpass overlap.
+
+The figures below are metal only, printed by `python3 -m moorlc.spiral_model --show` at 27 C.
+
+| Cell | L at 20 GHz | R at 20 GHz | Q at 20 GHz | L at 40 GHz | R at 40 GHz | Q at 40 GHz | R at DC |
+|---|---|---|---|---|---|---|---|
+| `spiral_tank` | 626.5 pH | 4.00 ohm | 19.7 | 612.9 pH | 5.54 ohm | 27.8 | 0.981 ohm |
+| `spiral_tail` | 423.9 pH | 3.39 ohm | 15.7 | 411.9 pH | 4.76 ohm | 21.8 | 0.724 ohm |
+
+Q at 20 GHz falls to 16.7 (tank) and 13.3 (tail) at 125 C, and rises to 22.5 and 18.0 at -40 C, from the metals' temperature coefficients (second review, C2). The fitted ladder also moves L by about 0.5 % over that range.
+
+The current-sheet inductance is checked against a Greenhouse summation of the same octagons, our own code in `tests/test_spiral_model.py` (segments' self-inductance and every pair's mutual inductance). It gives 580.4 pH for the tank against 619.7 pH from the current sheet (+6.8 %), and 383.9 pH for the tail against 417.9 pH (+8.9 %), both inside the 10 % limit. The tail is also worked by hand in the same file. The emitted subcircuits match the Python model in an ngspice .ac run to 0.01 %.
+
+### Extracted cells
+
+`moorlc/extract.py` runs KLayout-PEX 0.6.12 (2.5D engine) on each spiral cell and writes `build/pex/CELL.spice`, with the model's oxide and substrate network on the terminal nets. Both KLayout-PEX and the kit's deck leave the metal inside the IND marker out of the wiring, so the spiral's own capacitance comes only from that network, and nothing is counted twice (finding R5). The bench `benches/spiral_ac.sp` drives each cell with 1 V between LA and LB on the extracted netlist. The table comes from `make primitive-benches` (`signoff sim signoff/vco.toml spiral_ac`).
+
+| Corner | Tank L, 20 GHz | Tank Q, 20 GHz | Tank L, 40 GHz | Tank Q, 40 GHz | Tail L, 20 GHz | Tail Q, 20 GHz | Tail L, 40 GHz | Tail Q, 40 GHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | 696.9 pH | 16.4 | 1014.3 pH | 13.7 | 442.8 pH | 14.2 | 494.4 pH | 15.8 |
+| ss_hot | 701.1 pH | 14.0 | 1017.4 pH | 11.9 | 446.2 pH | 12.1 | 496.0 pH | 13.6 |
+| ff_cold | 694.0 pH | 18.5 | 1012.2 pH | 15.3 | 440.6 pH | 16.2 | 493.3 pH | 17.7 |
+
+The shunt capacitance raises the apparent inductance towards self-resonance, so the tank reads 697 pH at 20 GHz against 627 pH of metal alone. The tank is used at 20 GHz and the tail at 40 GHz. One point is checked by hand. For the tail at 20 GHz and tt, each terminal sees its 27.8 fF of oxide in series with the 22.1 fF below it (the 2389 ohm in parallel is 6.6 times the capacitor's reactance there), 12.3 fF, so 6.2 fF differentially, plus 0.3 fF of feed. With 423.9 pH, w^2 L C = 1.579e22 x 423.9e-12 x 6.4e-15 = 0.043, and L / (1 - 0.043) = 442.9 pH, against 442.8 pH from the bench.
+
+On `xcp_pair`, where Magic can extract too, KLayout-PEX finds 11.24 fF of wiring capacitance and sign-off's Magic 16.77 fF, 33 % apart, over the 30 % that the plan allows. The gap is in the sidewall terms. On two Metal1 lines 20 um long, 0.5 um wide and 0.18 um apart, KLayout-PEX gives 2.34 fF between them, Magic 8.3.629 (in a scratch `signoff extract`) 4.42 fF, and a hand estimate 2.21 fF (Sakurai and Tamaru's fit, in `tests/test_extract.py`), while their capacitances to the substrate agree within 1 %. We take KLayout-PEX's figure as the nearer one. The miss is listed in `signoff/pending` under `moorlc:extract:own` as a tool item, and the test stays in as an expected failure.
