@@ -8,13 +8,14 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
 CELLS := xcp_pair mirror_n mirror_p cmim_array varactor_array varactor_coupled spiral_tank spiral_tail
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BLOCKS := vco
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py)
 
 .PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study
 .DELETE_ON_ERROR:
 
-all: gds netlists build/models/spiral.lib pex
+all: gds netlists build/models/spiral.lib build/benches/vco_loopgain.sp pex
 
 gds: $(GDS)
 netlists: $(NETLISTS)
@@ -26,11 +27,15 @@ build/models/spiral.lib: moorlc/spiral_model.py moorlc/tech.py
 	$(PYTHON) -m moorlc.spiral_model --to $@
 
 # xschem reads the kit's xschemrc, which picks the kit from PDK.
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	@mkdir -p build/netlist build/xschem/$*
 	cd build/xschem/$* && PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/netlist $(CURDIR)/$<
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o $(CURDIR)/build/netlist $(CURDIR)/$<
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* to $@" >&2; exit 1; }
+
+# The loop-gain bench reaches the tank, so it carries the vco's netlist inlined
+build/benches/vco_loopgain.sp: benches/vco_loopgain.sp benches/inline_vco.py build/netlist/vco.spice
+	$(PYTHON) benches/inline_vco.py $< build/netlist/vco.spice $@
 
 # KLayout-PEX installs on Python 3.12 only, so it lives in a virtual environment of its own
 # outside the repository. The stamp is a copy of the requirements it was installed from.

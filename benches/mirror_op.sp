@@ -16,6 +16,7 @@ let ids = @n.x1.xm2.nsg13_lv_nmos[ids]
 let gm = @n.x1.xm2.nsg13_lv_nmos[gm]
 let gds = @n.x1.xm2.nsg13_lv_nmos[gds]
 let vgate = v(in)
-echo corner CORNER_TEMP vgate $&vgate vdsat $&vdsat ids $&ids gm $&gm gds $&gds
+let cgate = (@n.x1.xm1.nsg13_lv_nmos[cgg] + @n.x1.xm2.nsg13_lv_nmos[cgg]) * 1e12
+echo corner CORNER_TEMP vgate $&vgate vdsat $&vdsat ids $&ids gm $&gm gds $&gds cgate_pf $&cgate
 .endc
 .end

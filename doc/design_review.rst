@@ -21,12 +21,12 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - A dead oscillator passed the start-up row, because the kick alone crossed 90 % of a settled swing of 5e-15 V, and a missing zero crossing voided a run.
      - Serious
      - Frequency and start-up computed by the post script. A run that has not settled, or whose swing is under 100 times the kick, reports its simulated length.
-     - Not built yet: the waveform cases of ``moorlc/measure.py`` and a quarter-width pair at ss_hot.
+     - ``tests/test_measure.py`` (a kick that only decays, a tank still growing, a normal start with a hand-computed start-up time), and ``python3 benches/vco_study.py width``: the quarter-width pair (3 um) at ss_hot gives no oscillation and reports the 25 ns run length (VCO sizing note).
    * - R3
      - Whether the half-width pair fault is caught depends on the tail headroom.
      - Serious
      - The tail is sized for the design, saturated at 0.3 V at ss_hot. The start-up margin study states the fault's expected outcome.
-     - Not built yet: the width sweep at ss_hot and ss_cold and the fault run.
+     - ``python3 benches/vco_study.py width`` on the schematic: 6 um (half width) starts in 18.8 ns at ss_hot, so the fault is expected to escape (VCO sizing note). Not built yet: the sweep on the extracted VCO and the fault run.
    * - R4
      - The one-turn spiral is written as ``inductor`` by the kit's deck and by KLayout-PEX, so a model named ``inductor2`` leaves ngspice with an unknown subcircuit.
      - Serious
@@ -41,12 +41,12 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - A gate tied to the tank sees up to 1.89 V at ff_cold, above the 1.65 V gate limit.
      - Moderate
      - A binding device_stress row, AC-coupled buffer gates, varactor gates as that row allows. The pair's dummies sit on their own Activ with gate, source and drain on VSS, so no dummy gate faces a tank node.
-     - Pair dummies: ``tests/test_xcp_pair.py`` (dummies tied to VSS alone). Both varactor forms are signed off as cells, ``varactor_array`` with gates tied to the tank and ``varactor_coupled`` with gates coupled through cap_cmim and biased through rppd (``signoff run``, drc, lvs and pex). The device_stress row: not built yet.
+     - Pair dummies: ``tests/test_xcp_pair.py`` (dummies tied to VSS alone). Both varactor forms are signed off as cells, ``varactor_array`` with gates tied to the tank and ``varactor_coupled`` with gates coupled through cap_cmim and biased through rppd (``signoff run``, drc, lvs and pex). The device_stress row holds on the schematic at all five corners, 1.563 V at worst at ss_cold (``signoff sim signoff/vco.toml tran --schematic``), with the VCO's varactors in the coupled form. Not built yet: the row on the extracted VCO.
    * - R7
      - The loop gain was 2.5 at tt, not 3.4, because the 1:15 mirror left the tail at 0.34 V with 2.72 mA.
      - Moderate
-     - The plan states the measured figures, and the mirror must deliver its current at 0.3 V at ss_hot. The tail mirror is 1:16 at l 1 um, since no 1:15 sg13_lv_nmos mirror reached 3 mA at 0.3 V.
-     - The mirror bench (``make primitive-benches``): the 1:16 ``mirror_n`` gives 3043 uA at 0.3 V at ss_hot, extracted, and ``make mirror-study`` shows its output device saturated there (Vdsat 0.257 V). Not built yet: the tt loop-gain bench.
+     - The plan states the measured figures, and the mirror must deliver its current at 0.3 V at ss_hot. The VCO sizing set the tail to 1:9 at l 1 um (1.8 mA nominal), to keep the swing inside the device_stress row.
+     - ``make mirror-study``: the 1:9 ``mirror_n`` gives 1712 uA at 0.3 V at ss_hot with its output device saturated (Vdsat 0.257 V), and the mirror bench (``make primitive-benches``) gives the ratio error there. ``benches/vco_loopgain.sp`` at tt prints gm 5.43 mS a device, the common source at 0.398 V, 2.06 mA of core current and a loop gain of 2.37 to 3.09 over VTUNE (VCO sizing note).
    * - R8
      - Leeson inputs taken with the pair in the loop are off by 1/|G-1|, 7.6 dB at tt.
      - Moderate
@@ -56,12 +56,12 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - The paper's FOM row is 185.67 dB, which the paper truncates to 185.
      - Moderate
      - The FOM test holds the exact values within 0.05 dB.
-     - Not built yet: the FOM pytest.
+     - ``tests/test_fom.py``: 185.667 and 184.457 dB within 0.05 dB, cases 0.06 dB past each side, and exchanged arguments.
    * - R10
      - The FOM row limits the core current to 3.33 mA, while the plan counted on spare current under the core current row.
      - Moderate
      - The tail is budgeted against start-up, swing and FOM together.
-     - Not built yet: the noise bench at tt with tail currents of 3 and 3.5 mA.
+     - The tail is 1.8 mA nominal and the core draws 2.14 mA at tt on the schematic, inside the 3.33 mA budget (VCO sizing note). Not built yet: the noise bench.
 
 Second review
 -------------

@@ -7,7 +7,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from moorlc.cells import SIZES
+from moorlc.cells import SIZES, VCO_SIZES
 from moorlc.primitives import spiral, varactor_array
 
 # Pin offsets of the kit's sg13g2_pr symbols, from their .sym files
@@ -68,9 +68,12 @@ def mirror(kind, finger_width, fingers, ratio, length, dummies):
 
 def varactor(finger_width, fingers, rows, length, dummies, gates=("VP", "VN")):
     """One device for each half, gates on the tank side, and the dummies on VTUNE."""
-    width = rows * fingers * finger_width
-    devices = [mos("MVP", "sg13_lv_nmos", "VTUNE", gates[0], "VTUNE", "VSS", width, length, rows * fingers),
-               mos("MVN", "sg13_lv_nmos", "VTUNE", gates[1], "VTUNE", "VSS", width, length, rows * fingers)]
+    # One instance a finger, as the layout is extracted: the kit's model gives a device of many fingers
+    # a smaller fixed capacitance than the same fingers apart
+    devices = []
+    for side, gate in zip("PN", gates):
+        for index in range(rows * fingers):
+            devices.append(mos(f"MV{side}{index + 1}", "sg13_lv_nmos", "VTUNE", gate, "VTUNE", "VSS", finger_width, length, 1))
     for index in range(4 * rows * dummies):
         devices.append(mos(f"MD{index + 1}", "sg13_lv_nmos", "VTUNE", "VTUNE", "VTUNE", "VSS", finger_width, length, 1))
     return devices
@@ -103,6 +106,85 @@ def inductor(title, sizes, ports):
     return text(title, [], ports) + "\n".join(lines) + "\n"
 
 
+def symbol(ports):
+    """An xschem symbol for one of our cells: a box with its ports down the left side, in subcircuit order."""
+    height = 20 * len(ports) + 20
+    lines = ["v {xschem version=3.4.8RC file_version=1.2}", "G {}",
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
+             f"L 4 0 -10 120 -10 {{}}", f"L 4 0 {height - 10} 120 {height - 10} {{}}",
+             f"L 4 120 -10 120 {height - 10} {{}}", f"L 4 0 -10 0 {height - 10} {{}}",
+             "T {@symname} 60 -30 0 0 0.3 0.3 {hcenter=true}", "T {@name} 60 " + str(height - 5) + " 0 0 0.3 0.3 {hcenter=true}"]
+    for index, port in enumerate(ports):
+        y = 20 * index + 10
+        lines.append(f"B 5 -2.5 {y - 2.5} 2.5 {y + 2.5} {{name={port} dir=inout}}")
+        lines.append(f"T {{{port}}} 5 {y - 6} 0 0 0.2 0.2 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def block(title, instances, devices, ports):
+    """A schematic of our cells' symbols and kit devices. instances: (name, cell, {port: net})."""
+    lines = [text(title, devices, ports).rstrip("\n")]
+    label = 1000
+    for index, (name, cell, nets) in enumerate(instances):
+        x, y = index * 200, 400
+        lines.append(f"C {{{cell}.sym}} {x} {y} 0 0 {{name={name}}}")
+        for row, port in enumerate(CELL_PORTS[cell]):
+            label += 1
+            lines.append(f"C {{lab_pin.sym}} {x} {y + 20 * row + 10} 0 0 {{name=l{label} sig_type=std_logic lab={nets[port]}}}")
+    return "\n".join(lines) + "\n"
+
+
+# Ports of the cells that the blocks place, in subcircuit order, as signoff/vco.toml lists them
+CELL_PORTS = {
+    "xcp_pair": ["DA", "DB", "CS", "VSS"],
+    "mirror_n": ["IN", "OUT", "VSS"],
+    "cmim_array": ["TOP", "BOTTOM"],
+    "varactor_array": ["VP", "VN", "VTUNE", "VSS"],
+    "varactor_coupled": ["VP", "VN", "VTUNE", "VB", "VSS"],
+    "spiral_tank": ["LA", "LB", "LC", "VSS"],
+    "spiral_tail": ["LA", "LB", "VSS"],
+}
+
+
+def vco():
+    """The VCO: pair, tank spiral with its centre tap on VDD, varactors, tail mirror and shunt, source spiral,
+    and the two open-drain buffers with gates coupled through cap_cmim and biased through rppd."""
+    buffer = VCO_SIZES["buffer"]
+    bias = VCO_SIZES["bias"]
+    instances = [
+        ("xpair", "xcp_pair", {"DA": "TP", "DB": "TN", "CS": "CS", "VSS": "VSS"}),
+        ("xtank", "spiral_tank", {"LA": "TP", "LB": "TN", "LC": "VDD", "VSS": "VSS"}),
+        ("xvar", "varactor_coupled", {"VP": "TP", "VN": "TN", "VTUNE": "VTUNE", "VB": "VVAR", "VSS": "VSS"}),
+        ("xmirror", "mirror_n", {"IN": "IBIAS", "OUT": "TAIL", "VSS": "VSS"}),
+        ("xshunt", "cmim_array", {"TOP": "TAIL", "BOTTOM": "VSS"}),
+        ("xsource", "spiral_tail", {"LA": "TAIL", "LB": "CS", "VSS": "VSS"}),
+    ]
+    devices = []
+    for side, tank, out in (("P", "TP", "OUTP"), ("N", "TN", "OUTN")):
+        devices.append(mos(f"MB{side}", "sg13_lv_nmos", out, f"GB{side}", "VSS", "VSS",
+                           buffer["fingers"] * buffer["finger_width"], buffer["length"], buffer["fingers"]))
+        devices.append((f"CB{side}", "cap_cmim", {"c0": f"GB{side}", "c1": tank},
+                        {"w": buffer["capacitor"], "l": buffer["capacitor"], "m": 1}))
+        devices.append((f"RB{side}", "rppd", {"P": "VBUF", "M": f"GB{side}"},
+                        {"w": bias["width"], "l": bias["length"], "b": 0, "m": 1, "body": "VSS"}))
+    # Buffer gate bias from a divider across the supply
+    devices.append(("RBH", "rppd", {"P": "VDD", "M": "VBUF"},
+                    {"w": bias["width"], "l": bias["upper"], "b": 0, "m": 1, "body": "VSS"}))
+    devices.append(("RBL", "rppd", {"P": "VBUF", "M": "VSS"},
+                    {"w": bias["width"], "l": bias["lower"], "b": 0, "m": 1, "body": "VSS"}))
+    # Varactor gate bias from a second divider
+    varactor_bias = VCO_SIZES["varactor_bias"]
+    devices.append(("RVH", "rppd", {"P": "VDD", "M": "VVAR"},
+                    {"w": varactor_bias["width"], "l": varactor_bias["upper"], "b": 0, "m": 1, "body": "VSS"}))
+    devices.append(("RVL", "rppd", {"P": "VVAR", "M": "VSS"},
+                    {"w": varactor_bias["width"], "l": varactor_bias["lower"], "b": 0, "m": 1, "body": "VSS"}))
+    return block("VCO: cross-coupled pair, centre-tapped tank, MOS varactors, filtered tail, open-drain buffers",
+                 instances, devices, ["VDD", "VSS", "VTUNE", "IBIAS", "OUTP", "OUTN"])
+
+
+SYMBOLS = {name: (lambda ports=ports: symbol(ports)) for name, ports in CELL_PORTS.items()}
+
+
 SCHEMATICS = {
     "mirror_n": lambda: text("Tail mirror, 1:16, with one dummy at each row end",
                              mirror(**SIZES["mirror_n"]), ["IN", "OUT", "VSS"]),
@@ -116,6 +198,7 @@ SCHEMATICS = {
     "spiral_tank": lambda: inductor("Tank spiral, 2 turns, centre-tapped, w 8 um, s 2 um, 111 um across",
                                     SIZES["spiral_tank"], ["LA", "LB", "LC", "VSS"]),
     "spiral_tail": lambda: inductor("Tail spiral, 1 turn, w 8 um, 170 um across", SIZES["spiral_tail"], ["LA", "LB", "VSS"]),
+    "vco": vco,
 }
 
 
@@ -129,6 +212,8 @@ def main(argv=None):
         parser.error(f"no schematic {', '.join(unknown)}")
     for name in args.cells or SCHEMATICS:
         (args.to / f"{name}.sch").write_text(SCHEMATICS[name]())
+    for name in SYMBOLS:
+        (args.to / f"{name}.sym").write_text(SYMBOLS[name]())
     return 0
 
 

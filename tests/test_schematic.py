@@ -19,3 +19,14 @@ def test_mirror_devices_follow_the_sizes():
     assert reference[2] == {"D": "IN", "G": "IN", "S": "VSS", "B": "VSS"}
     assert reference[3]["w"] == 32.0 and output[3]["w"] == 512.0 and output[3]["ng"] == 64
     assert len(dummies) == 4 and all(set(nets.values()) == {"VSS"} for _, _, nets, _ in dummies)
+
+
+@pytest.mark.parametrize("name", sorted(schematic.SYMBOLS))
+def test_committed_symbol_is_current(name):
+    assert (ROOT / "xschem" / f"{name}.sym").read_text() == schematic.SYMBOLS[name]()
+
+
+def test_vco_places_every_cell_once():
+    text = schematic.vco()
+    for cell in ("xcp_pair", "spiral_tank", "varactor_coupled", "mirror_n", "cmim_array", "spiral_tail"):
+        assert text.count(f"C {{{cell}.sym}}") == 1, cell

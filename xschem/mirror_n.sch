@@ -20,8 +20,8 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=M2
 l=1u
-w=512u
-ng=64
+w=288u
+ng=36
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -13,7 +13,7 @@ C {iopin.sym} -200 20 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/inductor3.sym} 0 0 0 0 {name=L1
 w=8u
 s=2u
-d=75u
+d=72u
 nr_r=2
 m=1
 device=inductor3

@@ -1,0 +1,307 @@
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from moorlc import measure
+from moorlc.measure import DataError
+
+CASES = Path(__file__).parent / "cases"
+
+STEP = 0.5e-12
+LENGTH = 10e-9
+FREQUENCY = 20e9
+KICK = measure.KICK_V
+
+# Vectors that the stand-in vco in measure_cells.spice needs, placed by measure_run.sp
+QUIET = {"v(vdd)": 1.2, "v(outp)": 1.0, "v(xdut.tail)": 0.1, "v(xdut.x1.gate)": 0.5, "i(vdd)": -3e-3}
+
+
+def steady(amplitude, frequency=FREQUENCY):
+    return lambda time: amplitude * np.sin(2 * math.pi * frequency * time)
+
+
+def raw_text(vectors):
+    """An ngspice ASCII raw file of one transient plot; vectors maps name to samples, time first."""
+    names = list(vectors)
+    table = np.column_stack([vectors[name] for name in names])
+    kinds = ["time" if name == "time" else "current" if name.startswith("i(") or name.endswith("#branch")
+             else "voltage" for name in names]
+    lines = ["Title: * tran bench stand-in", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    for index, row in enumerate(table):
+        lines.append(f" {index}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+def point(difference, length=LENGTH, time=None, **nets):
+    """Vectors of one tuning point: the differential tank voltage as a function of time, about 0.6 V,
+    and the other nets constant unless given as arrays or functions."""
+    time = np.linspace(0, length, round(length / STEP) + 1) if time is None else time
+    tank = difference(time)
+    vectors = {"time": time, "v(xdut.tp)": 0.6 + tank / 2, "v(xdut.tn)": 0.6 - tank / 2}
+    for name, value in (QUIET | nets).items():
+        value = value(time) if callable(value) else value
+        vectors[name] = np.broadcast_to(np.asarray(value, dtype=float), time.shape)
+    return vectors
+
+
+def run_folder(folder, points):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / "measure_cells.spice", folder / "cells.spice")
+    shutil.copy(CASES / "measure_run.sp", folder / "run.sp")
+    for label, vectors in points.items():
+        (folder / f"tran_{label}.raw").write_text(raw_text(vectors))
+    return folder
+
+
+def printed(folder, capsys):
+    assert measure.main([str(folder)]) == 0, capsys.readouterr().err
+    lines = capsys.readouterr().out.splitlines()
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line)}
+
+
+def single(folder, difference, **keywords):
+    """Figures of one tuning point, before the worst is taken across points."""
+    run_folder(folder, {"vt060": point(difference, **keywords)})
+    return measure.point_figures(folder / "tran_vt060.raw", measure.run_devices(folder))
+
+
+def triangle(apex, height, half_width, base):
+    return lambda time: base + height * np.clip(1 - np.abs(time - apex) / half_width, 0, None)
+
+
+# READING
+
+def test_netlist_names_every_device_as_ngspice_does():
+    cells, nets = measure.read_cells(CASES / "measure_cells.spice")
+    nodes, deck_nets = measure.read_instance(CASES / "measure_run.sp")
+    assert nodes == ["vdd", "0", "vtune", "ibias", "outp", "outn"]
+    assert measure.devices(cells, nets | deck_nets, nodes) == [
+        ("xdut.xm1", {"d": "xdut.tp", "g": "xdut.tn", "s": "xdut.tail", "b": "0"}),
+        ("xdut.xm2", {"d": "xdut.tn", "g": "xdut.tp", "s": "xdut.tail", "b": "0"}),
+        ("xdut.x1.xp1", {"d": "outp", "g": "xdut.x1.gate", "s": "vdd", "b": "vdd"}),
+    ]
+
+
+def test_vector_names_in_any_case_and_spelling(tmp_path):
+    vectors = point(steady(0.8))
+    renamed = {{"v(xdut.tp)": "XDUT.TP", "v(xdut.tn)": "V(xDut.Tn)", "i(vdd)": "vdd#branch"}.get(name, name): value
+               for name, value in vectors.items()}
+    path = tmp_path / "tran_vt000.raw"
+    path.write_text(raw_text(renamed))
+    waves = measure.read_raw(path)
+    assert waves["v(xdut.tp)"] == pytest.approx(vectors["v(xdut.tp)"])
+    assert waves["v(xdut.tn)"] == pytest.approx(vectors["v(xdut.tn)"])
+    assert waves["i(vdd)"] == pytest.approx(vectors["i(vdd)"])
+
+
+def test_raw_file_that_ngspice_writes(tmp_path):
+    # Sources of 0.6 +- 0.3 V at 20 GHz on the tank; 1.2 V into 400 ohm and into 1 kohm with 1 pF to ground.
+    # Core current over 3 to 5 ns: 3 mA + 1.2 mA (e^-3 - e^-5) / 2 = 3.0258 mA.
+    # Stress: the gate of XM3 is the RC node, 1.2 (1 - e^-5) = 1.1919 V at 5 ns.
+    shutil.copy(CASES / "measure_ngspice.sp", tmp_path / "run.sp")
+    shutil.copy(CASES / "measure_ngspice_cells.spice", tmp_path / "cells.spice")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
+
+    waves = measure.read_raw(tmp_path / "tran_vt000.raw")
+    assert {"time", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.x1.mid)", "i(vdd)", "v(vdd)"} <= set(waves)
+    time = waves["time"]
+    assert time[-1] == pytest.approx(5e-9)
+    assert np.interp(1e-9, time, waves["v(xdut.x1.mid)"]) == pytest.approx(1.2 * (1 - math.exp(-1)), rel=2e-3)
+
+    figures, _ = measure.measure(tmp_path)
+    assert figures["f_min_ghz"] == pytest.approx(20, rel=1e-5)
+    assert figures["swing_vpk"] == pytest.approx(0.6, rel=2e-3)
+    assert figures["startup_ns"] == pytest.approx(0.0125, abs=1e-3)
+    assert figures["core_ma"] == pytest.approx(3 + 1.2 * (math.exp(-3) - math.exp(-5)) / 2, rel=1e-3)
+    assert figures["stress_v"] == pytest.approx(1.2 * (1 - math.exp(-5)), rel=1e-3)
+
+
+# FIGURES OF ONE POINT
+
+def test_normal_start_against_hand_calculation(tmp_path):
+    # 1e-4 e^(t / 0.5 ns) reaches 0.9 x 0.8 V at 0.5 ns x ln(7200) = 4.4409 ns, between the half-cycle peaks
+    # at 4.4375 ns (0.715 V) and 4.4625 ns (0.752 V), so the first peak at 90 % is the one at 4.4625 ns.
+    # It saturates at 0.8 V from 4.49 ns, so both 2 ns windows hold 0.8 V.
+    figures = single(tmp_path, lambda time: np.minimum(KICK * np.exp(time / 0.5e-9), 0.8) * steady(1)(time))
+    assert figures["startup_s"] == pytest.approx(4.4625e-9, abs=1e-13)
+    assert figures["settled"]
+    assert figures["frequency_hz"] == pytest.approx(20e9, rel=1e-6)
+    assert figures["swing_v"] == pytest.approx(0.8, rel=1e-9)
+    assert figures["core_a"] == pytest.approx(3e-3)
+    # Each of the pair sees |Vgs| = 0.6 + 0.4 - 0.1 V on its gate's peak
+    assert figures["stress_v"] == pytest.approx(0.9, rel=1e-9)
+    assert figures["stress_at"] in ("xdut.xm1 |Vgs|", "xdut.xm2 |Vgs|")
+
+
+def test_kick_that_only_decays(tmp_path):
+    figures = single(tmp_path, lambda time: KICK * np.exp(-time / 0.3e-9) * steady(1)(time))
+    assert figures["swing_v"] < 1e-15
+    assert figures["startup_s"] == pytest.approx(LENGTH)
+    assert figures["frequency_hz"] == 0
+
+
+def test_tank_still_growing_at_the_end(tmp_path):
+    # 1e-4 e^(t / 1.2 ns) grows 5.3 times over the last 2 ns. The swing is the mean of the last two peaks,
+    # at 9.9625 and 9.9875 ns.
+    figures = single(tmp_path, lambda time: KICK * np.exp(time / 1.2e-9) * steady(1)(time))
+    last_peaks = KICK * (math.exp(9.9625 / 1.2) + math.exp(9.9875 / 1.2)) / 2
+    assert figures["swing_v"] == pytest.approx(last_peaks, rel=1e-6)
+    assert not figures["settled"]
+    assert figures["startup_s"] == pytest.approx(LENGTH)
+
+
+@pytest.mark.parametrize("ratio, settled", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_settling_limit_both_ways(tmp_path, ratio, settled):
+    # 0.5 V up to 8 ns, then 0.5 V x ratio; a settled run starts at its first peak, a quarter period in.
+    figures = single(tmp_path, lambda time: np.where(time < 8e-9, 0.5, 0.5 * ratio) * steady(1)(time))
+    assert figures["swing_v"] == pytest.approx(0.5 * ratio)
+    assert figures["settled"] == settled
+    assert figures["startup_s"] == pytest.approx(12.5e-12 if settled else LENGTH)
+
+
+@pytest.mark.parametrize("swing, alive", [(0.0101, True), (0.0099, False)])
+def test_swing_limit_of_a_hundred_kicks(tmp_path, swing, alive):
+    figures = single(tmp_path, steady(swing))
+    assert figures["settled"]
+    assert figures["startup_s"] == pytest.approx(12.5e-12 if alive else LENGTH)
+    assert figures["frequency_hz"] == (pytest.approx(20e9) if alive else 0)
+
+
+def test_core_current_sign_and_time_weighting(tmp_path):
+    # 2 mA to 9 ns on 0.5 ps steps, 4 mA after on 10 ps steps: 3 mA over the last 2 ns by time,
+    # where a mean of the samples would give 2.1 mA. The step itself spans one 0.5 ps interval, worth 0.25 uA.
+    time = np.concatenate((np.arange(0, 18000) * STEP, 9e-9 + np.arange(0, 101) * 10e-12))
+    current = lambda time: np.where(time < 9e-9, -2e-3, -4e-3)
+    weighted = single(tmp_path / "weighted", steady(0.8), time=time, **{"i(vdd)": current})
+    assert weighted["core_a"] == pytest.approx(3e-3, abs=3e-7)
+    sinking = single(tmp_path / "sinking", steady(0.8), **{"i(vdd)": 3e-3})
+    assert sinking["core_a"] == pytest.approx(-3e-3)
+
+
+def test_stress_against_hand_calculation(tmp_path):
+    # In the window OUTP rises to 2.0 V at 9.3 ns, so XP1 (gate 0.5 V, drain OUTP) sees |Vgd| = 1.5 V.
+    # TAIL falls to -1.5 V at 5 ns and at 7.98 ns, so the pair sees up to 2.5 V before the window only.
+    tail = lambda time: (triangle(5e-9, -1.6, 10e-12, 0.1)(time) + triangle(7.98e-9, -1.6, 10e-12, 0.1)(time) - 0.1)
+    figures = single(tmp_path, steady(0.8), **{"v(outp)": triangle(9.3e-9, 1.0, 20e-12, 1.0), "v(xdut.tail)": tail})
+    assert figures["stress_v"] == pytest.approx(1.5, rel=1e-9)
+    assert figures["stress_at"] == "xdut.x1.xp1 |Vgd|"
+
+
+# FIGURES ACROSS POINTS
+
+@pytest.mark.parametrize("order", ["low first", "high first"])
+def test_worst_of_unequal_points_in_both_orders(tmp_path, order, capsys):
+    # 18 and 22 GHz give 200 x 4 / 40 = 20 %. Steady sines start at their first peak, a quarter period in:
+    # 13.889 ps at 18 GHz. The pair's |Vgs| is 0.5 V plus half the swing: 0.85 V at 0.7 V swing.
+    low = point(steady(0.70, 18e9), **{"i(vdd)": -3e-3})
+    high = point(steady(0.65, 22e9), **{"i(vdd)": -5e-3})
+    first, second = (low, high) if order == "low first" else (high, low)
+    figures = printed(run_folder(tmp_path, {"vt000": first, "vt120": second}), capsys)
+    assert figures["f_min_ghz"] == pytest.approx(18, rel=1e-5)
+    assert figures["f_max_ghz"] == pytest.approx(22, rel=1e-5)
+    assert figures["range_pct"] == pytest.approx(20, rel=1e-4)
+    assert figures["swing_vpk"] == pytest.approx(0.65, rel=1e-5)
+    assert figures["core_ma"] == pytest.approx(5)
+    assert figures["startup_ns"] == pytest.approx(1 / 18e9 / 4 * 1e9, abs=5e-4)
+    assert figures["stress_v"] == pytest.approx(0.85, rel=1e-5)
+    assert figures["freq_ghz_vt000"] == pytest.approx(18 if order == "low first" else 22, rel=1e-5)
+
+
+def test_swing_just_under_the_row(tmp_path, capsys):
+    figures = printed(run_folder(tmp_path, {"vt000": point(steady(0.599))}), capsys)
+    assert figures["swing_vpk"] == 0.599 and figures["swing_vpk"] < 0.6
+    assert figures["swing_v_vt000"] == 0.599
+
+
+def test_dead_point_gives_figures(tmp_path, capsys):
+    dead = point(lambda time: KICK * np.exp(-time / 0.3e-9) * steady(1)(time))
+    figures = printed(run_folder(tmp_path, {"vt000": dead, "vt120": point(steady(0.8))}), capsys)
+    assert figures["f_min_ghz"] == 0 and figures["f_max_ghz"] == pytest.approx(20)
+    assert figures["range_pct"] == pytest.approx(200)
+    assert figures["startup_ns"] == pytest.approx(10)
+    assert figures["startup_ns_vt120"] == pytest.approx(0.0125)
+
+
+# BAD RUNS
+
+def remove(pattern):
+    def damage(folder):
+        for path in folder.glob(pattern):
+            path.unlink()
+    return damage
+
+
+def edit(name, change):
+    def damage(folder):
+        path = folder / name
+        path.write_text(change(path.read_text()))
+    return damage
+
+
+def rewrite(**keywords):
+    def damage(folder):
+        (folder / "tran_vt000.raw").write_text(raw_text(point(steady(0.8), **keywords)))
+    return damage
+
+
+def without(name):
+    def damage(folder):
+        vectors = point(steady(0.8))
+        del vectors[name]
+        (folder / "tran_vt000.raw").write_text(raw_text(vectors))
+    return damage
+
+
+@pytest.mark.parametrize("damage, message", [
+    (remove("tran_*.raw"), "no tran_"),
+    (edit("tran_vt000.raw", lambda text: text[:len(text) // 2]), "cut short"),
+    (edit("tran_vt000.raw", lambda text: text.replace("\t1.200000000000000e+00", "\t1.2.0", 1)), "not a number"),
+    (edit("tran_vt000.raw", lambda text: text.replace("\t1.200000000000000e+00", "\tnan", 1)), "not finite"),
+    (edit("tran_vt000.raw", lambda text: text.replace("Values:", "Binary:")), "binary"),
+    (edit("tran_vt000.raw", lambda text: text + text), "more than one plot"),
+    (without("v(xdut.tn)"), r"no vector v\(xdut.tn\)"),
+    (without("i(vdd)"), r"no vector i\(vdd\)"),
+    (without("v(xdut.x1.gate)"), r"no vector v\(xdut.x1.gate\)"),
+    (rewrite(length=3.9e-9), "shorter than"),
+    (remove("cells.spice"), "can't be read"),
+    (remove("run.sp"), "can't be read"),
+    (edit("cells.spice", lambda text: (CASES / "measure_no_vco.spice").read_text()), "no subcircuit vco"),
+    (edit("cells.spice", lambda text: text.replace("sg13_lv_", "sg13_hv_")), "no sg13_lv_nmos"),
+    (edit("cells.spice", lambda text: text.replace("X1 OUTP VDD buffer", "X1 OUTP buffer")), "1 nodes"),
+    (edit("run.sp", lambda text: text.replace("xdut ", "xvco ")), "0 instances named xdut"),
+])
+def test_bad_run_prints_no_figure(tmp_path, capsys, damage, message):
+    folder = run_folder(tmp_path, {"vt000": point(steady(0.8))})
+    damage(folder)
+    assert measure.main([str(folder)]) == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert captured.err.startswith("measure: ")
+    with pytest.raises(DataError, match=message):
+        measure.measure(folder)
+
+
+def test_main_reads_signoff_dir(tmp_path, monkeypatch, capsys):
+    run_folder(tmp_path, {"vt000": point(steady(0.8))})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main([]) == 0
+    assert "swing_vpk = 0.8" in capsys.readouterr().out.splitlines()
+
+
+def test_main_needs_a_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main([]) == 2
+    assert measure.main(["a", "b"]) == 2
+    assert "=" not in capsys.readouterr().out

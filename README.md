@@ -16,12 +16,12 @@ make test   # the tests
 | Cell | Generator | Contents |
 |---|---|---|
 | `xcp_pair` | `moorlc/primitives/xcp_pair.py` | Two cross-coupled sg13_lv_nmos devices (8 fingers of 1.5 um, l 0.13 um each) in two common-centroid rows, one dummy at each row end, substrate guard ring |
-| `mirror_n` | `moorlc/primitives/current_mirror.py` | VCO tail, sg13_lv_nmos 1:16 (32 um to 512 um, l 1 um), common-centroid, end dummies, substrate guard ring |
+| `mirror_n` | `moorlc/primitives/current_mirror.py` | VCO tail, sg13_lv_nmos 1:9 (32 um to 288 um, l 1 um), common-centroid, end dummies, substrate guard ring |
 | `mirror_p` | `moorlc/primitives/current_mirror.py` | Charge pump source, sg13_lv_pmos 1:2 (16 um to 32 um, l 1 um), common-centroid, end dummies, n-well tap ring |
 | `cmim_array` | `moorlc/primitives/cmim_array.py` | Tail shunt, 2 x 2 cap_cmim units of 18.2 x 18.2 um, 2.0 pF |
 | `varactor_array` | `moorlc/primitives/varactor_array.py` | Inversion-mode sg13_lv_nmos varactors, 80 um a side (l 0.13 um) in two mirrored halves, gates tied to the tank ports, substrate guard ring |
-| `varactor_coupled` | `moorlc/primitives/varactor_array.py` | The same array with each half's gates coupled to its tank port through a 1 pF cap_cmim and biased from VB through a 20 kOhm rppd |
-| `spiral_tank` | `moorlc/primitives/spiral.py` | Tank spiral, kit device inductor3: two octagonal turns on TopMetal2, w 8 um, s 2 um, 111 um across, centre tap, substrate ring 15 um out |
+| `varactor_coupled` | `moorlc/primitives/varactor_array.py` | The same array at l 0.18 um, with each half's gates coupled to its tank port through a 1.18 pF cap_cmim (28 x 28 um) and biased from VB through a 20 kOhm rppd |
+| `spiral_tank` | `moorlc/primitives/spiral.py` | Tank spiral, kit device inductor3: two octagonal turns on TopMetal2, w 8 um, s 2 um, 108 um across, centre tap, substrate ring 15 um out |
 | `spiral_tail` | `moorlc/primitives/spiral.py` | Source spiral, kit device inductor2: one turn, w 8 um, 170 um across, substrate ring 15 um out |
 
 Sizes live in one table, `SIZES` in `moorlc/cells.py`. The schematics of the mirrors and the varactor array are written from it by `python -m moorlc.schematic`, and a test fails when a committed schematic differs from what it writes. Rows of gate fingers are drawn by `moorlc/primitives/fingers.py` for the pair, the mirrors and the varactors alike.
@@ -44,7 +44,7 @@ Each row reads ABBA repeated, so the two fingers that share a drain belong to on
 | Port | mirror_n | mirror_p |
 |---|---|---|
 | IN | reference drain and every gate, 200 uA flowing in (Metal3) | reference drain and every gate, 50 uA flowing out (Metal3) |
-| OUT | output drain, 3 mA at 0.3 V (Metal3) | output drain, 100 uA (Metal3) |
+| OUT | output drain, 1.8 mA (Metal3) | output drain, 100 uA (Metal3) |
 | VSS, VDD | VSS: sources, dummies, substrate ring (Metal1) | VDD: sources, dummies, n-well ring (Metal1) |
 
 ### cmim_array
@@ -73,6 +73,28 @@ Each row reads ABBA repeated, so the two fingers that share a drain belong to on
 | VSS | substrate ring (Metal1) |
 
 Magic cannot extract an inductor, so sign-off simulates these two cells on our own extraction, `build/pex/CELL.spice`, written by `moorlc/extract.py` through KLayout-PEX, with the lumped model `build/models/spiral.lib` from `moorlc/spiral_model.py`.
+
+## VCO
+
+`xschem/vco.sch` places the cells above with the buffers and their bias, and is written by `python -m moorlc.schematic` from the same size table. It has no layout yet. Its sizing, the figures at the five corners and the studies behind them are in `doc/vco.md`.
+
+| Port | Function |
+|---|---|
+| VDD | 1.2 V supply, tank centre tap, bias dividers |
+| VSS | ground and substrate |
+| VTUNE | varactor sources and drains, 0 to 1.2 V |
+| IBIAS | 200 uA into the tail mirror |
+| OUTP, OUTN | open drains of the buffers, for 50 ohm through bias tees off chip |
+
+## Benches
+
+| Bench | Deck | Figures |
+|---|---|---|
+| `tran` | `benches/vco_tran.sp` | the specification's tran rows, by `moorlc/measure.py` |
+| `loopgain` | `benches/vco_loopgain.sp`, with the vco inlined by `benches/inline_vco.py` | gm, common-source voltage, core current and loop gain |
+| `mirror`, `varactor`, `varactor_tran`, `spiral_ac` | `benches/` | the primitives' figures, by `moorlc/characterise.py` where they are computed |
+
+`make primitive-benches`, `make mirror-study` and `python3 benches/vco_study.py allowance|loss|width|extracted` run the studies outside CI.
 
 ## Tools
 
