@@ -2,6 +2,7 @@
 
     python3 benches/vco_study.py allowance   25 fF across the tank, at the five corners
     python3 benches/vco_study.py loss        the varactor's hand-calculated channel and gate loss across the tank
+    python3 benches/vco_study.py loss_channel  the same, with only the channel's share of the capacitance behind it
     python3 benches/vco_study.py width       the pair's width against start-up at ss_hot and ss_cold
     python3 benches/vco_study.py extracted   every cell from its extracted netlist (after signoff run), no routing
 
@@ -125,24 +126,37 @@ def series_resistance(overdrive, temp, finger_width, length, fingers):
     return (channel + gate) / fingers
 
 
-def added_resistance(capacitance, model_q, series):
-    """Differential resistance across the tank that adds the hand loss the model lacks, hand Q; None if none."""
+def added_resistance(capacitance, model_q, series, channel=None, gate=0.0):
+    """Differential resistance across the tank that adds the hand loss the model lacks, hand Q; None if none.
+
+    With channel (F), only that share of the capacitance sits behind the channel's part of the series
+    resistance (series - gate); the gate's part still carries all of it.
+    """
     omega = 2 * math.pi * FREQUENCY
-    hand_q = 1 / (omega * series * capacitance)
+    if channel is None:
+        hand_q = 1 / (omega * series * capacitance)
+    else:
+        hand_q = capacitance / (omega * (channel ** 2 * (series - gate) + capacitance ** 2 * gate))
     extra = omega * capacitance * (1 / hand_q - 1 / model_q)
     return (2 / extra if extra > 0 else None), hand_q
 
 
-def hand_loss(corner, tune):
+def hand_loss(corner, tune, channel_only=False):
     """Differential resistance for the varactor's missing loss at one tuning voltage, with the figures behind it."""
     sizes = SIZES["varactor_coupled"]
+    fingers = sizes["rows"] * sizes["fingers"]
     vth, capacitance, model_q, bias = varactor_point(corner, tune)
     overdrive = bias - tune - vth
     if overdrive <= 0.02:  # no channel to speak of: the strong-inversion expression does not apply
         return None, vth, capacitance, model_q, None
-    series = series_resistance(overdrive, CORNERS[corner][1], sizes["finger_width"], sizes["length"],
-                               sizes["rows"] * sizes["fingers"])
-    resistance, hand_q = added_resistance(capacitance, model_q, series)
+    series = series_resistance(overdrive, CORNERS[corner][1], sizes["finger_width"], sizes["length"], fingers)
+    if not channel_only:
+        resistance, hand_q = added_resistance(capacitance, model_q, series)
+    else:
+        # The capacitance with the channel gone (VTUNE 1.2 V) is the fixed share
+        fixed = varactor_point(corner, 1.2)[1]
+        gate = series_resistance(1e9, CORNERS[corner][1], sizes["finger_width"], sizes["length"], fingers)
+        resistance, hand_q = added_resistance(capacitance, model_q, series, max(capacitance - fixed, 0.0), gate)
     return resistance, vth, capacitance, model_q, hand_q
 
 
@@ -153,15 +167,15 @@ def main(argv):
         for corner in CORNERS:
             jobs.append((f"allowance {corner}", lambda corner=corner: tran(f"allowance_{corner}", corner, (0.0, 0.6, 1.2),
                                                                             ["Callowance TP TN 25f"])))
-    elif study == "loss":
+    elif study in ("loss", "loss_channel"):
         for corner in ("tt", "ss_hot", "ff_hot"):
             for tune in TUNES:
-                resistance, vth, capacitance, model_q, hand_q = hand_loss(corner, tune)
-                print(f"loss {corner} vtune {tune}: vth {vth:.3f} V, C {capacitance * 1e15:.1f} fF a side, model Q {model_q:.1f}, "
-                      f"hand Q {hand_q:.1f}" if hand_q else f"loss {corner} vtune {tune}: below threshold, no loss added", flush=True)
+                resistance, vth, capacitance, model_q, hand_q = hand_loss(corner, tune, study == "loss_channel")
+                print(f"{study} {corner} vtune {tune}: vth {vth:.3f} V, C {capacitance * 1e15:.1f} fF a side, model Q {model_q:.1f}, "
+                      f"hand Q {hand_q:.1f}" if hand_q else f"{study} {corner} vtune {tune}: below threshold, no loss added", flush=True)
                 lines = [f"Rloss TP TN {resistance:.6g}"] if resistance else []
-                jobs.append((f"loss {corner} vtune {tune}", lambda corner=corner, tune=tune, lines=lines:
-                             tran(f"loss_{corner}_{int(round(tune * 100))}", corner, (tune,), lines)))
+                jobs.append((f"{study} {corner} vtune {tune}", lambda corner=corner, tune=tune, lines=lines:
+                             tran(f"{study}_{corner}_{int(round(tune * 100))}", corner, (tune,), lines)))
     elif study == "width":
         for corner in ("ss_hot", "ss_cold"):
             for scale in (1.0, 0.75, 0.5, 0.375, 0.25):

@@ -90,8 +90,8 @@ A second reading of the plan and the specification raised four more cases. Each 
    * - C3
      - The kit's default sg13_lv_nmos model gives a varactor no channel loss. Its Q is exactly 1/(w Rg C) with a fixed gate resistance of 10.0 ohm for a 10 um unit of 10 fingers. Near threshold the channel dominates: at VTUNE 0.6 V and tt the model gives Q 58, against 13.6 for the channel alone by hand and 11.0 with the gate resistance in series (see below). The tran bench runs only VTUNE 0 and 1.2 V, where the loss is least.
      - Serious
-     - The tran and noise benches place the calculated channel and gate loss, as a function of VTUNE, across the tank, and the tran deck adds tuning points around the lowest varactor Q (VTUNE near 0.6 to 0.7 V at tt). The varactor bench's Q is compared with the hand figure at VTUNE 0.6 V at tt.
-     - Not built yet: pending under ``vco:spec:swing*``, ``vco:spec:startup*`` and ``moorlc:stretch:phase_noise``.
+     - The calculated channel and gate loss, as a function of VTUNE, goes across the tank: in a study beside the tran bench, since a deck reaches the vco only through its ports, and in the noise bench. The tran deck adds tuning points around the lowest varactor Q (VTUNE 0.3 to 0.5 V for the coupled form with its gates at 0.9 V). The varactor bench's Q is compared with the hand figure at VTUNE 0.6 V at tt.
+     - ``benches/vco_tran.sp`` runs VTUNE 0.3, 0.4 and 0.5 V, where the coupled varactor's gates cross threshold. ``python3 benches/vco_study.py loss`` and ``loss_channel`` add the hand loss across the tank: by the strict estimate the VCO stops between 0.3 and 0.5 V, by the lenient one it swings 0.507 V at ss_hot (VCO sizing note). Still open under ``vco:spec:swing*``, ``vco:spec:startup*`` and ``moorlc:stretch:phase_noise``.
    * - C4
      - The charge pump has no defined inputs or switches, and its bench compares UP and DN currents at mid supply only. A pump whose UP input is active low sources its full current while a phase detector idles, and still meets the mismatch row.
      - Serious

@@ -74,3 +74,13 @@ def test_inline_refuses_a_bad_input(tmp_path, template, netlist, message):
     (tmp_path / "vco.spice").write_text(netlist)
     with pytest.raises(SystemExit, match=message):
         inline.main(tmp_path / "t.sp", tmp_path / "vco.spice", tmp_path / "out.sp")
+
+
+def test_channel_share_by_hand():
+    # 100 fF with 40 fF behind the channel: Q = C / (w (Cch^2 (R - Rg) + C^2 Rg)) with R 5 ohm and Rg 0.5 ohm,
+    # = 1e-13 / (1.2566e11 x (1.6e-27 x 4.5 + 1e-26 x 0.5)) = 1e-13 / (1.2566e11 x 1.22e-26) = 65.2.
+    _, hand_q = study.added_resistance(100e-15, 1e3, 5.0, channel=40e-15, gate=0.5)
+    assert hand_q == pytest.approx(65.2, abs=0.1)
+    # With the whole capacitance behind the channel it is the plain 1 / (w R C) = 15.92
+    _, whole = study.added_resistance(100e-15, 1e3, 5.0, channel=100e-15, gate=0.5)
+    assert whole == pytest.approx(1 / (2 * math.pi * 20e9 * 5.0 * 100e-15), rel=1e-9)

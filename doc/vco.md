@@ -91,7 +91,7 @@ The smallest width that starts within 20 ns is 6 um at ss_hot and 4.5 um at ss_c
 
 ## Varactor channel loss
 
-The kit's quasi-static model gives the varactor no channel loss worth the name (second review, C3, and the primitives note). `python3 benches/vco_study.py loss` adds, across the tank, a resistor for the loss that the model lacks: the hand figure of each side's channel, R = L / (12 u Cox W Vov) a finger with u scaled as T^-1.5 from 0.02 m2/Vs, and its gate (salicided poly contacted at both ends, with a contact and a Via1 at each end), against the model's Q. Vth, C and the model's Q come from an operating point and an .ac of the 40 fingers of one side at each tuning voltage and corner. Where Vov is under 20 mV no loss is added.
+The kit's quasi-static model gives the varactor no channel loss worth the name (second review, C3, and the primitives note). The sign-off tran bench cannot carry the missing loss, because it reaches the vco only through its ports and the tank nets are inside it, so the loss is studied beside it. `python3 benches/vco_study.py loss` adds, across the tank, a resistor for the loss that the model lacks: the hand figure of each side's channel, R = L / (12 u Cox W Vov) a finger with u scaled as T^-1.5 from 0.02 m2/Vs, and its gate (salicided poly contacted at both ends, with a contact and a Via1 at each end), against the model's Q. Vth, C and the model's Q come from an operating point and an .ac of the 40 fingers of one side at each tuning voltage and corner. Where Vov is under 20 mV no loss is added.
 
 | Corner | VTUNE | Vov | Hand Q | Model Q | Swing with the loss | Start-up |
 |---|---|---|---|---|---|---|
@@ -106,4 +106,15 @@ The kit's quasi-static model gives the varactor no channel loss worth the name (
 | ff_hot | 0.4 V | 0.169 V | 7.2 | 47.5 | no oscillation | |
 | ff_hot | 0.5 V | 0.059 V | 3.0 | 54.0 | no oscillation | |
 
-By this estimate the VCO stops over part of its tuning range at every corner studied, between VTUNE 0.3 and 0.5 V, and the swing row fails at VTUNE 0.3 V even at tt. The strong-inversion expression overstates the loss close to threshold, because it puts the whole capacitance behind the channel's resistance. It is the only estimate we have, so the swing and startup rows stay open in `signoff/pending` with this reason. Curing it needs more loop gain at mid-tuning than the stress row leaves room for at the ends, or a varactor of better Q, or a measured varactor Q in place of the estimate.
+By this estimate the VCO stops over part of its tuning range at every corner studied, between VTUNE 0.3 and 0.5 V, and the swing row fails at VTUNE 0.3 V even at tt. The expression overstates the loss close to threshold, because it puts the whole capacitance behind the channel's resistance, while the fringe and overlap share does not pass through the channel. `python3 benches/vco_study.py loss_channel` puts only the capacitance above its value at VTUNE 1.2 V (channel gone) behind the channel, and the whole of it behind the gate. That estimate is the lenient bound.
+
+| Corner | VTUNE | Hand Q, channel share only | Model Q | Swing with the loss | Start-up |
+|---|---|---|---|---|---|
+| tt | 0.3 V | 36.5 | 46.9 | 0.744 V | 5.7 ns |
+| tt | 0.4 V | 26.1 | 53.0 | 0.577 V | 5.9 ns |
+| ss_hot | 0.3 V | 31.3 | 49.7 | 0.671 V | 8.4 ns |
+| ss_hot | 0.4 V | 21.9 | 56.1 | 0.507 V | 9.1 ns |
+| ff_hot | 0.4 V | 29.2 | 47.5 | 0.676 V | 6.9 ns |
+| ff_hot | 0.5 V | 20.2 | 54.0 | 0.520 V | 7.6 ns |
+
+With the lenient bound the VCO starts at every point, but the least swing falls to 0.507 V (ss_hot, VTUNE 0.4 V), under the 0.6 V row. So the swing row fails at mid-tuning by both estimates, and the startup row by the strict one. Both rows stay open in `signoff/pending` with this reason. The swing moves by a factor of 2.4 over the tuning range (0.63 V at VTUNE 0.4 V to 1.51 V at 1.2 V, ss_cold), so more tail current would lift the least swing only by pushing the largest past the stress row. Curing it needs a flatter swing over tuning (amplitude control, or a tank whose Rp varies less), a varactor of better Q, or a measured varactor Q in place of the estimates.
