@@ -30,6 +30,10 @@ def mos(name, model, drain, gate, source, body, w, l, ng):
     return (name, model, {"D": drain, "G": gate, "S": source, "B": body}, {"w": w, "l": l, "ng": ng, "m": 1})
 
 
+def rppd(name, plus, minus, width, length):
+    return (name, "rppd", {"P": plus, "M": minus}, {"w": width, "l": length, "b": 0, "m": 1, "body": "VSS"})
+
+
 def attribute(key, value):
     """One instance attribute. Lengths are in um; a net (rppd's body) is written as it is."""
     if isinstance(value, str):
@@ -86,8 +90,7 @@ def coupled(finger_width, fingers, rows, length, dummies, coupling):
     for side in ("P", "N"):
         devices.append((f"C{side}", "cap_cmim", {"c0": f"G{side}", "c1": f"V{side}"},
                         {"w": sizes["capacitor_width"], "l": sizes["capacitor_length"], "m": 1}))
-        devices.append((f"R{side}", "rppd", {"P": "VB", "M": f"G{side}"},
-                        {"w": sizes["resistor_width"], "l": sizes["resistor_length"], "b": 0, "m": 1, "body": "VSS"}))
+        devices.append(rppd(f"R{side}", "VB", f"G{side}", sizes["resistor_width"], sizes["resistor_length"]))
     return devices
 
 
@@ -165,19 +168,13 @@ def vco():
                            buffer["fingers"] * buffer["finger_width"], buffer["length"], buffer["fingers"]))
         devices.append((f"CB{side}", "cap_cmim", {"c0": f"GB{side}", "c1": tank},
                         {"w": buffer["capacitor"], "l": buffer["capacitor"], "m": 1}))
-        devices.append((f"RB{side}", "rppd", {"P": "VBUF", "M": f"GB{side}"},
-                        {"w": bias["width"], "l": bias["length"], "b": 0, "m": 1, "body": "VSS"}))
-    # Buffer gate bias from a divider across the supply
-    devices.append(("RBH", "rppd", {"P": "VDD", "M": "VBUF"},
-                    {"w": bias["width"], "l": bias["upper"], "b": 0, "m": 1, "body": "VSS"}))
-    devices.append(("RBL", "rppd", {"P": "VBUF", "M": "VSS"},
-                    {"w": bias["width"], "l": bias["lower"], "b": 0, "m": 1, "body": "VSS"}))
-    # Varactor gate bias from a second divider
+        devices.append(rppd(f"RB{side}", "VBUF", f"GB{side}", bias["width"], bias["length"]))
+    # Buffer gate bias, then the varactor gate bias, each from a divider across the supply
     varactor_bias = VCO_SIZES["varactor_bias"]
-    devices.append(("RVH", "rppd", {"P": "VDD", "M": "VVAR"},
-                    {"w": varactor_bias["width"], "l": varactor_bias["upper"], "b": 0, "m": 1, "body": "VSS"}))
-    devices.append(("RVL", "rppd", {"P": "VVAR", "M": "VSS"},
-                    {"w": varactor_bias["width"], "l": varactor_bias["lower"], "b": 0, "m": 1, "body": "VSS"}))
+    devices += [rppd("RBH", "VDD", "VBUF", bias["width"], bias["upper"]),
+                rppd("RBL", "VBUF", "VSS", bias["width"], bias["lower"]),
+                rppd("RVH", "VDD", "VVAR", varactor_bias["width"], varactor_bias["upper"]),
+                rppd("RVL", "VVAR", "VSS", varactor_bias["width"], varactor_bias["lower"])]
     return block("VCO: cross-coupled pair, centre-tapped tank, MOS varactors, filtered tail, open-drain buffers",
                  instances, devices, ["VDD", "VSS", "VTUNE", "IBIAS", "OUTP", "OUTN"])
 
@@ -185,19 +182,38 @@ def vco():
 SYMBOLS = {name: (lambda ports=ports: symbol(ports)) for name, ports in CELL_PORTS.items()}
 
 
+def _mirror_title(name, role):
+    sizes = SIZES[name]
+    return f"{role}, 1:{sizes['ratio']}, with {sizes['dummies']} dummy at each row end"
+
+
+def _varactor_title(name):
+    sizes = SIZES[name]
+    title = (f"Varactor array, {sizes['rows'] * sizes['fingers'] * sizes['finger_width']:g} um on each tank side, "
+             f"l {sizes['length']:g} um, with {sizes['dummies']} dummy at each row end")
+    if "coupling" in sizes:
+        coupling = varactor_array.coupling_sizes(sizes["coupling"])
+        title += (f", gates coupled through {coupling['capacitor_width']:g} x {coupling['capacitor_length']:g} um cap_cmim "
+                  f"and biased from VB through {coupling['resistor_width']:g} x {coupling['resistor_length']:g} um rppd")
+    return title
+
+
+def _spiral_title(name, role):
+    sizes = SIZES[name]
+    turns = "1 turn" if sizes["turns"] == 1 else f"{sizes['turns']} turns, centre-tapped"
+    return f"{role}, {turns}, w {sizes['width']:g} um, s {sizes['space']:g} um, {sizes['outer_diameter']:g} um across"
+
+
 SCHEMATICS = {
-    "mirror_n": lambda: text("Tail mirror, 1:16, with one dummy at each row end",
-                             mirror(**SIZES["mirror_n"]), ["IN", "OUT", "VSS"]),
-    "mirror_p": lambda: text("Charge pump source mirror, 1:2, with one dummy at each row end",
-                             mirror(**SIZES["mirror_p"]), ["IN", "OUT", "VDD"]),
-    "varactor_array": lambda: text("Varactor array, 80 um on each tank side, with one dummy at each row end",
-                                   varactor(**SIZES["varactor_array"]), ["VP", "VN", "VTUNE", "VSS"]),
-    "varactor_coupled": lambda: text("Varactor array, 80 um on each tank side, gates coupled through 1 pF cap_cmim "
-                                     "and biased from VB through 20 kOhm rppd",
-                                     coupled(**SIZES["varactor_coupled"]), ["VP", "VN", "VTUNE", "VB", "VSS"]),
-    "spiral_tank": lambda: inductor("Tank spiral, 2 turns, centre-tapped, w 8 um, s 2 um, 111 um across",
-                                    SIZES["spiral_tank"], ["LA", "LB", "LC", "VSS"]),
-    "spiral_tail": lambda: inductor("Tail spiral, 1 turn, w 8 um, 170 um across", SIZES["spiral_tail"], ["LA", "LB", "VSS"]),
+    "mirror_n": lambda: text(_mirror_title("mirror_n", "Tail mirror"), mirror(**SIZES["mirror_n"]), ["IN", "OUT", "VSS"]),
+    "mirror_p": lambda: text(_mirror_title("mirror_p", "Charge pump source mirror"), mirror(**SIZES["mirror_p"]),
+                             ["IN", "OUT", "VDD"]),
+    "varactor_array": lambda: text(_varactor_title("varactor_array"), varactor(**SIZES["varactor_array"]),
+                                   ["VP", "VN", "VTUNE", "VSS"]),
+    "varactor_coupled": lambda: text(_varactor_title("varactor_coupled"), coupled(**SIZES["varactor_coupled"]),
+                                     ["VP", "VN", "VTUNE", "VB", "VSS"]),
+    "spiral_tank": lambda: inductor(_spiral_title("spiral_tank", "Tank spiral"), SIZES["spiral_tank"], ["LA", "LB", "LC", "VSS"]),
+    "spiral_tail": lambda: inductor(_spiral_title("spiral_tail", "Tail spiral"), SIZES["spiral_tail"], ["LA", "LB", "VSS"]),
     "vco": vco,
 }
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Charge pump source mirror, 1:2, with one dummy at each row end} 0 -200 0 0 0.4 0.4 {}
+T {Charge pump source mirror, 1:2, with 1 dummy at each row end} 0 -200 0 0 0.4 0.4 {}
 T {Written by moorlc/schematic.py} 0 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
 l=1u

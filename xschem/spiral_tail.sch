@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Tail spiral, 1 turn, w 8 um, 170 um across} 0 -200 0 0 0.4 0.4 {}
+T {Tail spiral, 1 turn, w 8 um, s 2 um, 170 um across} 0 -200 0 0 0.4 0.4 {}
 T {Written by moorlc/schematic.py} 0 -160 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=LA}
 C {iopin.sym} -200 -60 0 0 {name=p2 lab=LB}

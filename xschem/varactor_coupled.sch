@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Varactor array, 80 um on each tank side, gates coupled through 1 pF cap_cmim and biased from VB through 20 kOhm rppd} 0 -200 0 0 0.4 0.4 {}
+T {Varactor array, 80 um on each tank side, l 0.18 um, with 1 dummy at each row end, gates coupled through 28 x 28 um cap_cmim and biased from VB through 0.5 x 40 um rppd} 0 -200 0 0 0.4 0.4 {}
 T {Written by moorlc/schematic.py} 0 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MVP1
 l=0.18u
