@@ -12,7 +12,7 @@ BLOCKS := vco
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py)
 
-.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study
+.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements
 .DELETE_ON_ERROR:
 
 all: gds netlists build/models/spiral.lib build/benches/vco_loopgain.sp pex
@@ -20,10 +20,20 @@ all: gds netlists build/models/spiral.lib build/benches/vco_loopgain.sp pex
 gds: $(GDS)
 netlists: $(NETLISTS)
 
-build/gds/%.gds: $(SOURCES)
+# Python packages of the generators and tests. The stamp is a copy of the requirements they were installed
+# from. It is an order-only prerequisite, so installing them rebuilds nothing that is already built.
+REQUIREMENTS := build/requirements.installed
+requirements: $(REQUIREMENTS)
+
+$(REQUIREMENTS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $<
+	cp $< $@
+
+build/gds/%.gds: $(SOURCES) | $(REQUIREMENTS)
 	$(PYTHON) -m moorlc.cells $* --to build/gds
 
-build/models/spiral.lib: moorlc/spiral_model.py moorlc/tech.py
+build/models/spiral.lib: moorlc/spiral_model.py moorlc/tech.py | $(REQUIREMENTS)
 	$(PYTHON) -m moorlc.spiral_model --to $@
 
 # xschem reads the kit's xschemrc, which picks the kit from PDK.
@@ -34,7 +44,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* to $@" >&2; exit 1; }
 
 # The loop-gain bench reaches the tank, so it carries the vco's netlist inlined
-build/benches/vco_loopgain.sp: benches/vco_loopgain.sp benches/inline_vco.py build/netlist/vco.spice
+build/benches/vco_loopgain.sp: benches/vco_loopgain.sp benches/inline_vco.py build/netlist/vco.spice | $(REQUIREMENTS)
 	$(PYTHON) benches/inline_vco.py $< build/netlist/vco.spice $@
 
 # KLayout-PEX installs on Python 3.12 only, so it lives in a virtual environment of its own
@@ -55,10 +65,10 @@ $(KPEX_VENV)/installed: requirements-kpex.txt
 	$(KPEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r $<
 	cp $< $@
 
-build/pex/%.spice: build/gds/%.gds build/netlist/%.spice moorlc/extract.py moorlc/spiral_model.py $(KPEX_VENV)/installed
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice moorlc/extract.py moorlc/spiral_model.py $(KPEX_VENV)/installed | $(REQUIREMENTS)
 	KPEX_VENV=$(KPEX_VENV) $(PYTHON) -m moorlc.extract $*
 
-test:
+test: | $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

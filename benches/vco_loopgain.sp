@@ -1,4 +1,4 @@
-* vco small-signal loop gain at its balanced operating point, VTUNE 0, 0.6 and 1.2 V
+* vco small-signal loop gain at its balanced operating point, VTUNE 0, 0.3 and 1.2 V
 .param vdd=1.2 vt=0
 
 vdd vdd 0 dc {vdd}
@@ -22,9 +22,12 @@ iac_n 0 tn dc 0 ac 0.5 180
 .control
 set num_threads=1
 let point = 0
+let tunes = vector(3)
+let tunes[1] = 0.3
+let tunes[2] = 1.2
 while point < 3
-  let bias = point * 0.6
-  let tenths = point * 6
+  let bias = tunes[point]
+  let tenths = bias * 10
   alterparam vt = $&bias
   reset
   op

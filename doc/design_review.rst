@@ -16,17 +16,17 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - The kit's svaricap stops every transient above about 52 C with its well biased, so every tran row would fail at ss_hot and ff_hot.
      - Serious
      - Inversion-mode sg13_lv_nmos varactors, gate on the tank side, source and drain on VTUNE.
-     - ``benches/varactor_tran.sp`` on the extracted ``varactor_array`` at ss_hot and ff_hot, VTUNE 0, 0.6 and 1.2 V: all six runs reach their 2 ns end (``make primitive-benches``). Not built yet: the VCO's tran bench at those corners.
+     - ``benches/varactor_tran.sp`` on the extracted ``varactor_array`` at ss_hot and ff_hot, VTUNE 0, 0.6 and 1.2 V: all six runs reach their 2 ns end (``make primitive-benches``). The VCO's tran bench runs its six tuning points to their 30 ns end at ss_hot and ff_hot on the RF-form schematic (``signoff sim signoff/vco.toml tran --schematic``, VCO sizing note). Not built yet: the extracted VCO.
    * - R2
      - A dead oscillator passed the start-up row, because the kick alone crossed 90 % of a settled swing of 5e-15 V, and a missing zero crossing voided a run.
      - Serious
      - Frequency and start-up computed by the post script. A run that has not settled, or whose swing is under 100 times the kick, reports its simulated length.
-     - ``tests/test_measure.py`` (a kick that only decays, a tank still growing, a normal start with a hand-computed start-up time), and ``python3 benches/vco_study.py width``: the quarter-width pair (3 um) at ss_hot gives no oscillation and reports the 25 ns run length (VCO sizing note).
+     - ``tests/test_measure.py`` (a kick that only decays, a tank still growing, a normal start with a hand-computed start-up time), a point that stops short of the deck's stop time fails, and ``python3 benches/vco_study.py width`` at the step-4 sizes: the quarter-width pair (3 um) at ss_hot gave no oscillation and reported its 25 ns run length.
    * - R3
      - Whether the half-width pair fault is caught depends on the tail headroom.
      - Serious
      - The tail is sized for the design, saturated at 0.3 V at ss_hot. The start-up margin study states the fault's expected outcome.
-     - ``python3 benches/vco_study.py width`` on the schematic: 6 um (half width) starts in 18.8 ns at ss_hot, so the fault is expected to escape (VCO sizing note). Not built yet: the sweep on the extracted VCO and the fault run.
+     - ``python3 benches/vco_study.py width 0.5`` on the RF-form schematic (VCO sizing note, Start-up margin). At the step-4 sizes on the quasi-static model the half-width pair started in 18.8 ns at ss_hot. Not built yet: the sweep on the extracted VCO and the fault run (step 8).
    * - R4
      - The one-turn spiral is written as ``inductor`` by the kit's deck and by KLayout-PEX, so a model named ``inductor2`` leaves ngspice with an unknown subcircuit.
      - Serious
@@ -41,12 +41,12 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - A gate tied to the tank sees up to 1.89 V at ff_cold, above the 1.65 V gate limit.
      - Moderate
      - A binding device_stress row, AC-coupled buffer gates, varactor gates as that row allows. The pair's dummies sit on their own Activ with gate, source and drain on VSS, so no dummy gate faces a tank node.
-     - Pair dummies: ``tests/test_xcp_pair.py`` (dummies tied to VSS alone). Both varactor forms are signed off as cells, ``varactor_array`` with gates tied to the tank and ``varactor_coupled`` with gates coupled through cap_cmim and biased through rppd (``signoff run``, drc, lvs and pex). The device_stress row holds on the schematic at all five corners, 1.563 V at worst at ss_cold (``signoff sim signoff/vco.toml tran --schematic``), with the VCO's varactors in the coupled form. Not built yet: the row on the extracted VCO.
+     - Pair dummies: ``tests/test_xcp_pair.py`` (dummies tied to VSS alone). Both varactor forms are signed off as cells, ``varactor_array`` with gates tied to the tank and ``varactor_coupled`` with gates coupled through cap_cmim and biased through rppd (``signoff run``, drc, lvs and pex). The device_stress row holds on the RF-form schematic at all five corners, STRESS_WORST (``signoff sim signoff/vco.toml tran --schematic``), with the VCO's varactors in the coupled form and their gates at 0.8 V. Not built yet: the row on the extracted VCO.
    * - R7
      - The loop gain was 2.5 at tt, not 3.4, because the 1:15 mirror left the tail at 0.34 V with 2.72 mA.
      - Moderate
      - The plan states the measured figures, and the mirror must deliver its current at 0.3 V at ss_hot. The VCO sizing set the tail to 1:9 at l 1 um (1.8 mA nominal), to keep the swing inside the device_stress row.
-     - ``make mirror-study``: the 1:9 ``mirror_n`` gives 1712 uA at 0.3 V at ss_hot with its output device saturated (Vdsat 0.257 V), and the mirror bench (``make primitive-benches``) gives the ratio error there. ``benches/vco_loopgain.sp`` at tt prints gm 5.43 mS a device, the common source at 0.398 V, 2.06 mA of core current and a loop gain of 2.37 to 3.09 over VTUNE (VCO sizing note).
+     - ``make mirror-study``: the 1:13 ``mirror_n`` gives 2.47 mA at 0.3 V at ss_hot with its output device saturated (Vdsat 0.257 V), and the mirror bench (``make primitive-benches``) gives the ratio error there (at the 1:9 size). ``benches/vco_loopgain.sp`` on the RF-form schematic prints gm 7.55 mS a device, the common source at 0.376 V, 3.04 mA of core current and a loop gain of 2.08 to 2.48 over VTUNE at tt, and 1.69 at least at ss_hot (VCO sizing note).
    * - R8
      - Leeson inputs taken with the pair in the loop are off by 1/|G-1|, 7.6 dB at tt.
      - Moderate
@@ -61,7 +61,47 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - The FOM row limits the core current to 3.33 mA, while the plan counted on spare current under the core current row.
      - Moderate
      - The tail is budgeted against start-up, swing and FOM together.
-     - The tail is 1.8 mA nominal and the core draws 2.14 mA at tt on the schematic, inside the 3.33 mA budget (VCO sizing note). Not built yet: the noise bench.
+     - The tail is 2.6 mA nominal and the core draws CORE_WORST on the RF-form schematic, inside the 3.33 mA budget (VCO sizing note). Not built yet: the noise bench.
+
+Second round
+------------
+
+A second reading of the revised plan, before the VCO layout, raised five more findings (R11 to R15). They are numbered on from the first round. Where the part they concern is not built yet, the row names the step of the plan that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The varactor's loss never reached sign-off. The tran rows, the start-up margin and the pair fault were judged on the quasi-static model, and the loss study stopped at 20 ns and edited a pair width that an extracted netlist does not contain.
+     - Serious
+     - The pair, the varactor fingers and the buffers carry the kit's RF form (rfmode=1) in every netlist that sign-off simulates. Studies run 30 ns and print whether each swing settled, and a width sweep that changes nothing fails.
+     - The schematics place those devices with the kit's ``sg13_lv_rf_nmos`` symbol (``python -m moorlc.schematic``), and ``signoff run`` passes lvs and pex on ``xcp_pair``, ``varactor_array`` and ``varactor_coupled`` with it. The five corners of the tran bench on that schematic are in the VCO sizing note. ``tests/test_vco_study.py`` holds the 30 ns length, the deck's own tuning points and a width edit that matches nothing. Not built yet: the RF form in our own extraction of the VCO (step 7).
+   * - R12
+     - The faults would void their runs, since the bench wrote the varactor gate nets by name and a missing ``.ic`` node is only a warning.
+     - Serious
+     - The bench writes every net without a list, and a run fails when the kick did not reach the tank.
+     - ``benches/vco_tran.sp`` saves with ``save nointernals`` (every net and source current, no list of names, and none of the RF model's internal nodes) and writes with no list. ``tests/test_measure.py``: a raw file without the kick at t = 0, or with the kick reversed or 10 % off, fails, and so does a point that stops short of the deck's stop time. Not built yet: the labelled nets of the top cell (step 6) and the ``varactor_cut`` fault run (step 8).
+   * - R13
+     - Our extraction and Magic's differ in device capacitance, and KLayout-PEX 0.6.12 halves the kit's sidewall coefficient.
+     - Serious
+     - One stated device convention, a node-capacitance comparison between the two extractors, and a corrected sidewall coupling.
+     - Not built yet: step 7. The open item ``moorlc:extract:own`` in ``signoff/pending`` states the sidewall facts.
+   * - R14
+     - Nested guard rings could hide the guard ring fault.
+     - Serious
+     - Only the innermost closed ring within a stated distance of a gate guards it.
+     - Not built yet: the layout check and the fault (step 6).
+   * - R15
+     - The CI budget was set from a toy run.
+     - Moderate
+     - Time one extracted corner as soon as the netlist exists and keep the CI stages in the budget table.
+     - The schematic tran bench with the RF form takes TIMING (VCO sizing note). Not built yet: the extracted corner (step 7).
 
 Second review
 -------------
@@ -90,8 +130,8 @@ A second reading of the plan and the specification raised four more cases. Each 
    * - C3
      - The kit's default sg13_lv_nmos model gives a varactor no channel loss. Its Q is exactly 1/(w Rg C) with a fixed gate resistance of 10.0 ohm for a 10 um unit of 10 fingers. Near threshold the channel dominates: at VTUNE 0.6 V and tt the model gives Q 58, against 13.6 for the channel alone by hand and 11.0 with the gate resistance in series (see below). The tran bench runs only VTUNE 0 and 1.2 V, where the loss is least.
      - Serious
-     - The calculated channel and gate loss, as a function of VTUNE, goes across the tank: in a study beside the tran bench, since a deck reaches the vco only through its ports, and in the noise bench. The tran deck adds tuning points around the lowest varactor Q (VTUNE 0.3 to 0.5 V for the coupled form with its gates at 0.9 V). The varactor bench's Q is compared with the hand figure at VTUNE 0.6 V at tt.
-     - ``benches/vco_tran.sp`` runs VTUNE 0.3, 0.4 and 0.5 V, where the coupled varactor's gates cross threshold. ``python3 benches/vco_study.py loss`` and ``loss_channel`` add the hand loss across the tank: by the strict estimate the VCO stops between 0.3 and 0.5 V, by the lenient one it swings 0.507 V at ss_hot (VCO sizing note). Still open under ``vco:spec:swing*``, ``vco:spec:startup*`` and ``moorlc:stretch:phase_noise``.
+     - The loss reaches the netlists themselves through the kit's RF form (R11), which replaced the study that put the hand loss across the tank. The tran deck runs tuning points around the lowest varactor Q, and the model's Q is printed beside the two hand bounds.
+     - ``benches/vco_tran.sp`` runs VTUNE 0.2, 0.25, 0.3 and 0.35 V, which hold the RF form's least Q at every corner with the gates at 0.8 V (``python3 -m moorlc.varactor``). On the RF-form schematic every tran row holds at the five corners (VCO sizing note). Not built yet: the noise bench (``moorlc:stretch:phase_noise``).
    * - C4
      - The charge pump has no defined inputs or switches, and its bench compares UP and DN currents at mid supply only. A pump whose UP input is active low sources its full current while a phase detector idles, and still meets the mismatch row.
      - Serious
@@ -124,4 +164,4 @@ The varactor figures of C3 come from ``make varactor-study``, which runs ``bench
      - 86.5
      - 0.567
 
-The hand figure takes the channel of each finger, contacted at both ends, as R = L / (12 u Cox W Vov), with u = 0.02 m2/Vs, Cox = 3.9 e0 / 2.2404 nm = 15.41 fF/um2 from the model card's oxide thickness, W = 1 um and L = 0.13 um. At VTUNE 0.6 V, Vov = 0.6 - 0.518 = 0.082 V, so R = 0.13e-6 / (12 x 0.02 x 0.01541 x 1e-6 x 0.0825) = 426 ohm a finger, 42.6 ohm for the unit, and Q = 1 / (1.2566e11 x 42.6 x 13.70e-15) = 13.6. The model's Q is 4.3 times that. At VTUNE 0 the channel alone gives Q 102, and with the 10.0 ohm gate resistance in series 32.8, so there the model's 48.3 is 1.5 times the hand figure. The strong-inversion expression is rough at an overdrive of 0.08 V, so the mid-range figure is an estimate of the size of the loss, not a value to design to. The same deck runs a second unit in the kit's RF form of the model (rfmode=1). It gives 20.6 to 12.7 fF and Q between 7.4 and 10.9 over the sweep, mostly from the model card's gate resistance offset rgo of 40 ohm, which that form switches on. The array's own bench repeats the comparison on ``varactor_array`` (see the primitives note): the model gives 4.3 times the hand Q at VTUNE 0.6 V, so the VCO benches carry the calculated loss rather than either form of the model.
+The hand figure takes the channel of each finger, contacted at both ends, as R = L / (12 u Cox W Vov), with u = 0.02 m2/Vs, Cox = 3.9 e0 / 2.2404 nm = 15.41 fF/um2 from the model card's oxide thickness, W = 1 um and L = 0.13 um. At VTUNE 0.6 V, Vov = 0.6 - 0.518 = 0.082 V, so R = 0.13e-6 / (12 x 0.02 x 0.01541 x 1e-6 x 0.0825) = 426 ohm a finger, 42.6 ohm for the unit, and Q = 1 / (1.2566e11 x 42.6 x 13.70e-15) = 13.6. The model's Q is 4.3 times that. At VTUNE 0 the channel alone gives Q 102, and with the 10.0 ohm gate resistance in series 32.8, so there the model's 48.3 is 1.5 times the hand figure. The strong-inversion expression is rough at an overdrive of 0.08 V, so the mid-range figure is an estimate of the size of the loss, not a value to design to. The same deck runs a second unit in the kit's RF form of the model (rfmode=1). It gives 20.6 to 12.7 fF and Q between 7.4 and 10.9 over the sweep, mostly from the model card's gate resistance offset rgo of 40 ohm, which that form switches on. The array's own bench repeats the comparison on ``varactor_array`` (see the primitives note): the quasi-static model gives 4.3 times the hand Q at VTUNE 0.6 V. Since the second round (R11) the VCO's netlists carry the RF form itself, and ``python3 -m moorlc.varactor`` prints both forms beside the two hand bounds (VCO sizing note).

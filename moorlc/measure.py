@@ -7,11 +7,13 @@ from pathlib import Path
 import numpy as np
 
 KICK_V = 1e-4
+KICK_TOLERANCE = 0.1  # of KICK_V, on the tank at t = 0
 WINDOW_S = 2e-9
 SETTLE_PCT = 5.0
 STARTUP_FRACTION = 0.9
 LIVE_SWING_V = 100 * KICK_V
 SHORTEST_RUN_S = 2 * WINDOW_S
+STOP_TOLERANCE = 1e-6
 
 RAW_PATTERN = "tran_*.raw"
 CELLS_FILE = "cells.spice"
@@ -100,6 +102,17 @@ def read_raw(path):
     if not np.all(np.isfinite(table)):
         raise DataError(f"{path}: a value that is not finite")
     return {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number such as 30n, 2.5p or 1e-8, with its scale suffix and any unit after it."""
+    found = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not found:
+        raise DataError(f"{text!r} is not a number")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
 
 
 def vector(waves, key, path):
@@ -309,6 +322,15 @@ def point_figures(path, mos):
 
     plus, minus = (vector(waves, f"v({INSTANCE}.{net})", path) for net in TANK_NETS)
     difference = plus - minus
+
+    # ngspice only warns when an .ic names a net that does not exist, and the run then starts balanced.
+    # A kick of the other sign fails as well, because the deck raises tp, so the nets read here would
+    # not be the ones that the .ic kicked.
+    kick = float(difference[0])
+    if abs(kick - KICK_V) > KICK_TOLERANCE * KICK_V:
+        raise DataError(f"{path}: {' - '.join(TANK_NETS)} is {kick * 1e3:.4g} mV at t = 0, where the .ic kicks it to "
+                        f"{KICK_V * 1e3:g} mV, so the kick did not reach the tank")
+
     start, earlier = length - WINDOW_S, length - 2 * WINDOW_S
     final = swing(time, difference, start, length)
     before = swing(time, difference, earlier, start)
@@ -379,13 +401,33 @@ def run_devices(folder):
     return devices(cells, cell_globals | deck_globals, nodes)
 
 
-def measure(folder):
-    """(figures, table lines) for a run folder of the tran bench."""
+def deck_stop(path):
+    """The stop time of the deck's tran command, which every tuning point must reach."""
+    path = Path(path)
+    try:
+        lines = spice_lines(path.read_text(), skip_title=True)
+    except OSError as error:
+        raise DataError(f"{path}: can't be read ({error.strerror or error})") from None
+    stops = set()
+    for line in lines:
+        words = line.split()
+        if words[0] in ("tran", ".tran"):
+            if len(words) < 3:
+                raise DataError(f"{path}: the tran line {line!r} gives no stop time")
+            stops.add(spice_number(words[2]))
+    if len(stops) != 1:
+        raise DataError(f"{path}: {len(stops)} tran stop times, where the bench runs one")
+    return stops.pop()
+
+
+def run_points(folder):
+    """{label: point figures} for every tuning point in a run folder of the tran bench."""
     folder = Path(folder)
     raws = sorted(folder.glob(RAW_PATTERN))
     if not raws:
         raise DataError(f"{folder}: no {RAW_PATTERN}, so the deck wrote no tuning point")
     mos = run_devices(folder)
+    stop = deck_stop(folder / DECK_FILE)
 
     points = {}
     for raw in raws:
@@ -393,6 +435,16 @@ def measure(folder):
         if not re.fullmatch(r"\w+", label):
             raise DataError(f"{raw}: the label {label!r} can't end a figure's name")
         points[label] = point_figures(raw, mos)
+        # A transient that stops with 'timestep too small' still writes what it has, and ngspice exits 0
+        if points[label]["length_s"] < stop * (1 - STOP_TOLERANCE):
+            raise DataError(f"{raw}: the run ends at {points[label]['length_s'] * 1e9:.4g} ns, short of the deck's "
+                            f"{stop * 1e9:.4g} ns, so the transient stopped early")
+    return points
+
+
+def measure(folder):
+    """(figures, table lines) for a run folder of the tran bench."""
+    points = run_points(folder)
     table = ["point   f_ghz  swing_v  settled  startup_ns  core_ma  stress_v  worst_device"]
     for label, point in points.items():
         table.append(f"{label:6s} {point['frequency_hz'] / 1e9:7.3f} {point['swing_v']:8.4f} "

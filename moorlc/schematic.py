@@ -14,20 +14,27 @@ from moorlc.primitives import spiral, varactor_array
 PINS = {
     "sg13_lv_nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "sg13_lv_pmos": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
+    "sg13_lv_rf_nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "cap_cmim": {"c0": (0, -30), "c1": (0, 30)},
     "rppd": {"P": (0, -30), "M": (0, 30)},
 }
 PARAMETERS = {
     "sg13_lv_nmos": ["l", "w", "ng", "m"],
     "sg13_lv_pmos": ["l", "w", "ng", "m"],
+    "sg13_lv_rf_nmos": ["l", "w", "ng", "m", "rfmode"],
     "cap_cmim": ["w", "l", "m"],
     "rppd": ["w", "l", "b", "m", "body"],
 }
+# The kit's RF symbol writes the same model with rfmode=1, its non-quasi-static form with gate and bulk networks
+MODELS = {"sg13_lv_rf_nmos": "sg13_lv_nmos"}
 SPACING = 160
 
 
 def mos(name, model, drain, gate, source, body, w, l, ng):
-    return (name, model, {"D": drain, "G": gate, "S": source, "B": body}, {"w": w, "l": l, "ng": ng, "m": 1})
+    values = {"w": w, "l": l, "ng": ng, "m": 1}
+    if model in MODELS:
+        values["rfmode"] = 1
+    return (name, model, {"D": drain, "G": gate, "S": source, "B": body}, values)
 
 
 def rppd(name, plus, minus, width, length):
@@ -50,7 +57,7 @@ def text(title, devices, ports):
     for index, (name, model, nets, values) in enumerate(devices):
         x = index * SPACING
         attributes = "\n".join(attribute(key, values[key]) for key in PARAMETERS[model])
-        lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} 0 0 0 {{name={name}\n{attributes}\nmodel={model}\nspiceprefix=X\n}}")
+        lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} 0 0 0 {{name={name}\n{attributes}\nmodel={MODELS.get(model, model)}\nspiceprefix=X\n}}")
         for pin, net in nets.items():
             dx, dy = PINS[model][pin]
             label += 1
@@ -70,6 +77,16 @@ def mirror(kind, finger_width, fingers, ratio, length, dummies):
     return devices
 
 
+def pair(finger_width, fingers, length, dummies):
+    """Devices A and B cross-coupled in the RF form, and the dummies at the row ends on VSS."""
+    width = fingers * finger_width
+    devices = [mos("M1", "sg13_lv_rf_nmos", "DA", "DB", "CS", "VSS", width, length, fingers),
+               mos("M2", "sg13_lv_rf_nmos", "DB", "DA", "CS", "VSS", width, length, fingers)]
+    for index in range(4 * dummies):
+        devices.append(mos(f"MD{index + 1}", "sg13_lv_nmos", "VSS", "VSS", "VSS", "VSS", finger_width, length, 1))
+    return devices
+
+
 def varactor(finger_width, fingers, rows, length, dummies, gates=("VP", "VN")):
     """One device for each half, gates on the tank side, and the dummies on VTUNE."""
     # One instance a finger, as the layout is extracted: the kit's model gives a device of many fingers
@@ -77,7 +94,7 @@ def varactor(finger_width, fingers, rows, length, dummies, gates=("VP", "VN")):
     devices = []
     for side, gate in zip("PN", gates):
         for index in range(rows * fingers):
-            devices.append(mos(f"MV{side}{index + 1}", "sg13_lv_nmos", "VTUNE", gate, "VTUNE", "VSS", finger_width, length, 1))
+            devices.append(mos(f"MV{side}{index + 1}", "sg13_lv_rf_nmos", "VTUNE", gate, "VTUNE", "VSS", finger_width, length, 1))
     for index in range(4 * rows * dummies):
         devices.append(mos(f"MD{index + 1}", "sg13_lv_nmos", "VTUNE", "VTUNE", "VTUNE", "VSS", finger_width, length, 1))
     return devices
@@ -164,7 +181,7 @@ def vco():
     ]
     devices = []
     for side, tank, out in (("P", "TP", "OUTP"), ("N", "TN", "OUTN")):
-        devices.append(mos(f"MB{side}", "sg13_lv_nmos", out, f"GB{side}", "VSS", "VSS",
+        devices.append(mos(f"MB{side}", "sg13_lv_rf_nmos", out, f"GB{side}", "VSS", "VSS",
                            buffer["fingers"] * buffer["finger_width"], buffer["length"], buffer["fingers"]))
         devices.append((f"CB{side}", "cap_cmim", {"c0": f"GB{side}", "c1": tank},
                         {"w": buffer["capacitor"], "l": buffer["capacitor"], "m": 1}))
@@ -205,6 +222,8 @@ def _spiral_title(name, role):
 
 
 SCHEMATICS = {
+    "xcp_pair": lambda: text(f"Cross-coupled pair: devices A (M1) and B (M2) with {SIZES['xcp_pair']['dummies']} dummy at each row end",
+                             pair(**SIZES["xcp_pair"]), ["DA", "DB", "CS", "VSS"]),
     "mirror_n": lambda: text(_mirror_title("mirror_n", "Tail mirror"), mirror(**SIZES["mirror_n"]), ["IN", "OUT", "VSS"]),
     "mirror_p": lambda: text(_mirror_title("mirror_p", "Charge pump source mirror"), mirror(**SIZES["mirror_p"]),
                              ["IN", "OUT", "VDD"]),

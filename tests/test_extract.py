@@ -308,9 +308,11 @@ def test_kit_spiral_stays_a_model_instance_with_its_network(tech, tmp_path, devi
 
 # AGAINST MAGIC AND THE MODEL FILE
 
-# A listed miss: Magic 8.3.629 in signoff gives about twice KLayout-PEX's sidewall capacitance between two
-# Metal1 lines (4.42 fF against 2.34 fF, 20 um long and 0.18 um apart), and the pair's nets are mostly sidewall.
-@pytest.mark.xfail(strict=True, reason="KLayout-PEX 11.24 fF against Magic 16.77 fF on xcp_pair, 33 % apart, over 30 %")
+# A listed miss: KLayout-PEX 0.6.12 halves the kit's sidewall coefficient, while Magic 8.3.629 in signoff is high
+# near minimum spacing (4.42 fF against 2.34 fF between two Metal1 lines 20 um long and 0.18 um apart), and the
+# pair's nets are mostly sidewall.
+@pytest.mark.xfail(strict=True, reason="KLayout-PEX 11.17 fF against Magic 15.97 fF on xcp_pair (4 fingers of 3.5 um), "
+                                       "30.1 % apart, over 30 %")
 def test_xcp_pair_wiring_capacitance_agrees_with_magic():
     venv = installed_venv()
     for path in (BUILD / "gds/xcp_pair.gds", BUILD / "netlist/xcp_pair.spice"):

@@ -42,11 +42,12 @@ def raw_text(vectors):
     return "\n".join(lines) + "\n"
 
 
-def point(difference, length=LENGTH, time=None, **nets):
+def point(difference, length=LENGTH, time=None, kick=KICK, **nets):
     """Vectors of one tuning point: the differential tank voltage as a function of time, about 0.6 V,
-    and the other nets constant unless given as arrays or functions."""
+    with the kick added at t = 0 as the bench's .ic puts it, and the other nets constant unless given
+    as arrays or functions."""
     time = np.linspace(0, length, round(length / STEP) + 1) if time is None else time
-    tank = difference(time)
+    tank = difference(time) + np.where(time == 0, kick, 0.0)
     vectors = {"time": time, "v(xdut.tp)": 0.6 + tank / 2, "v(xdut.tn)": 0.6 - tank / 2}
     for name, value in (QUIET | nets).items():
         value = value(time) if callable(value) else value
@@ -105,7 +106,8 @@ def test_vector_names_in_any_case_and_spelling(tmp_path):
 
 
 def test_raw_file_that_ngspice_writes(tmp_path):
-    # Sources of 0.6 +- 0.3 V at 20 GHz on the tank; 1.2 V into 400 ohm and into 1 kohm with 1 pF to ground.
+    # Sources of 0.6 +- 0.3 V at 20 GHz on the tank, 0.1 mV apart at t = 0 for the kick; 1.2 V into 400 ohm
+    # and into 1 kohm with 1 pF to ground.
     # Core current over 3 to 5 ns: 3 mA + 1.2 mA (e^-3 - e^-5) / 2 = 3.0258 mA.
     # Stress: the gate of XM3 is the RC node, 1.2 (1 - e^-5) = 1.1919 V at 5 ns.
     shutil.copy(CASES / "measure_ngspice.sp", tmp_path / "run.sp")
@@ -199,6 +201,18 @@ def test_stress_against_hand_calculation(tmp_path):
     assert figures["stress_at"] == "xdut.x1.xp1 |Vgd|"
 
 
+@pytest.mark.parametrize("ratio", [0.901, 1.099])
+def test_kick_inside_the_tolerance(tmp_path, ratio):
+    figures = single(tmp_path, steady(0.8), kick=ratio * KICK)
+    assert figures["swing_v"] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("ratio", [0.899, 1.101])
+def test_kick_outside_the_tolerance(tmp_path, ratio):
+    with pytest.raises(DataError, match="kick did not reach the tank"):
+        single(tmp_path, steady(0.8), kick=ratio * KICK)
+
+
 # FIGURES ACROSS POINTS
 
 @pytest.mark.parametrize("order", ["low first", "high first"])
@@ -275,6 +289,13 @@ def without(name):
     (without("i(vdd)"), r"no vector i\(vdd\)"),
     (without("v(xdut.x1.gate)"), r"no vector v\(xdut.x1.gate\)"),
     (rewrite(length=3.9e-9), "shorter than"),
+    (rewrite(length=9.9e-9), "stopped early"),  # 'timestep too small' leaves a short raw file
+    (edit("run.sp", lambda text: text.replace("tran 0.5p 10n", "op")), "0 tran stop times"),
+    (edit("run.sp", lambda text: text.replace("tran 0.5p 10n", "tran 0.5p 10n\ntran 0.5p 20n")), "2 tran stop times"),
+    (edit("run.sp", lambda text: text.replace("tran 0.5p 10n", "tran 0.5p ten")), "not a number"),
+    (edit("run.sp", lambda text: text.replace("tran 0.5p 10n", "tran 0.5p")), "no stop time"),
+    (rewrite(kick=0), "kick did not reach the tank"),
+    (rewrite(kick=-KICK), "kick did not reach the tank"),  # the deck raises tp, never tn
     (remove("cells.spice"), "can't be read"),
     (remove("run.sp"), "can't be read"),
     (edit("cells.spice", lambda text: (CASES / "measure_no_vco.spice").read_text()), "no subcircuit vco"),
@@ -291,6 +312,19 @@ def test_bad_run_prints_no_figure(tmp_path, capsys, damage, message):
     assert captured.err.startswith("measure: ")
     with pytest.raises(DataError, match=message):
         measure.measure(folder)
+
+
+@pytest.mark.parametrize("text, value", [("30n", 30e-9), ("2.5p", 2.5e-12), ("1e-8", 1e-8), ("10ns", 10e-9),
+                                         ("1meg", 1e6), ("3m", 3e-3)])
+def test_spice_numbers(text, value):
+    assert measure.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_run_that_reaches_the_stop_time(tmp_path):
+    # The stand-in deck stops at 10 ns, and a point of exactly that length passes.
+    folder = run_folder(tmp_path, {"vt000": point(steady(0.8), length=10e-9)})
+    assert measure.deck_stop(folder / "run.sp") == pytest.approx(10e-9)
+    assert measure.run_points(folder)["vt000"]["length_s"] == pytest.approx(10e-9)
 
 
 def test_main_reads_signoff_dir(tmp_path, monkeypatch, capsys):

@@ -1,5 +1,4 @@
 import importlib.util
-import math
 from pathlib import Path
 
 import pytest
@@ -16,33 +15,6 @@ def load(name):
 
 study = load("vco_study")
 inline = load("inline_vco")
-
-
-def test_series_resistance_by_hand():
-    # The primitives note's point: W 2 um, L 0.13 um, 40 fingers, Vov 0.0901 V at 27 C.
-    # Channel 0.13e-6 / (12 x 0.02 x 15.41e-3 x 2e-6 x 0.0901) = 195.0 ohm a finger, 4.876 ohm for 40.
-    # Gate 7.0 x 2 / 0.13 / 12 = 8.97 ohm and (15 + 9) / 2 = 12 ohm a finger, 0.524 ohm for 40.
-    assert study.series_resistance(0.0901, 27, 2.0, 0.13, 40) == pytest.approx(5.400, abs=0.005)
-
-
-def test_hot_channel_is_more_resistive():
-    cold, hot = study.series_resistance(0.1, -40, 2.0, 0.18, 40), study.series_resistance(0.1, 125, 2.0, 0.18, 40)
-    assert hot > cold
-    assert study.series_resistance(0.05, 27, 2.0, 0.18, 40) > study.series_resistance(0.1, 27, 2.0, 0.18, 40)
-
-
-def test_added_resistance_by_hand():
-    # C 107.6 fF and 5.400 ohm give Q 13.70; against a model Q of 59.0 the missing conductance is
-    # w C (1 / 13.70 - 1 / 59.0) = 1.3521e-2 x 0.05605 = 7.578e-4 S a side, so 2639 ohm across the tank.
-    resistance, hand_q = study.added_resistance(107.6e-15, 59.0, 5.400)
-    assert hand_q == pytest.approx(13.70, abs=0.01)
-    assert resistance == pytest.approx(2 / (2 * math.pi * 20e9 * 107.6e-15 * (1 / hand_q - 1 / 59.0)), rel=1e-9)
-    assert resistance == pytest.approx(2639, rel=0.002)
-
-
-def test_no_resistance_where_the_model_is_lossier():
-    resistance, hand_q = study.added_resistance(100e-15, 10.0, 1.0)
-    assert hand_q > 10.0 and resistance is None
 
 
 VCO = """* vco
@@ -76,11 +48,204 @@ def test_inline_refuses_a_bad_input(tmp_path, template, netlist, message):
         inline.main(tmp_path / "t.sp", tmp_path / "vco.spice", tmp_path / "out.sp")
 
 
-def test_channel_share_by_hand():
-    # 100 fF with 40 fF behind the channel: Q = C / (w (Cch^2 (R - Rg) + C^2 Rg)) with R 5 ohm and Rg 0.5 ohm,
-    # = 1e-13 / (1.2566e11 x (1.6e-27 x 4.5 + 1e-26 x 0.5)) = 1e-13 / (1.2566e11 x 1.22e-26) = 65.2.
-    _, hand_q = study.added_resistance(100e-15, 1e3, 5.0, channel=40e-15, gate=0.5)
-    assert hand_q == pytest.approx(65.2, abs=0.1)
-    # With the whole capacitance behind the channel it is the plain 1 / (w R C) = 15.92
-    _, whole = study.added_resistance(100e-15, 1e3, 5.0, channel=100e-15, gate=0.5)
-    assert whole == pytest.approx(1 / (2 * math.pi * 20e9 * 5.0 * 100e-15), rel=1e-9)
+# PAIR WIDTH
+
+CASES = Path(__file__).parent / "cases"
+
+
+def pair(name):
+    return study.subcircuits((CASES / f"study_pair_{name}.spice").read_text())["xcp_pair"]
+
+
+def lines_of(text):
+    return {line.split()[0]: line for line in text.splitlines() if line.split()[:1] and line[0] in "XC"}
+
+
+def test_width_on_the_schematic():
+    before = pair("schematic")
+    after = lines_of(study.scale_pair(before, 0.5, study.PAIR_DEVICES))
+    assert after["XM1"] == "XM1 DA DB CS VSS sg13_lv_nmos w=6u l=0.13u ng=8 m=1"
+    assert after["XM2"] == "XM2 DB DA CS VSS sg13_lv_nmos w=6u l=0.13u ng=8 m=1"
+    assert after["XMD1"] == lines_of(before)["XMD1"] and after["XMD2"] == lines_of(before)["XMD2"]
+
+
+def test_width_on_the_extracted_pair():
+    # Four fingers on the pair's nets, X7 and X11 with source and drain exchanged; the dummies on VSS stay
+    before = pair("extracted")
+    after = lines_of(study.scale_pair(before, 0.375))
+    assert after["X1"] == "X1 DA DB CS VSS sg13_lv_nmos ad=0.106875p pd=0.705u as=0.106875p ps=0.705u w=0.5625u l=0.13u pre_layout=0"
+    assert after["X7"] == "X7 CS DA DB VSS sg13_lv_nmos ad=0.106875p pd=0.705u as=0.19125p ps=1.38u w=0.5625u l=0.13u pre_layout=0"
+    assert after["X11"] == "X11 CS DB DA VSS sg13_lv_nmos ad=0.106875p pd=0.705u as=0 ps=0 w=0.5625u l=0.13u pre_layout=0"
+    assert "w=0.5625u" in after["X3"]
+    for name in ("X0", "X2", "Cw0", "Cw3"):
+        assert after[name] == lines_of(before)[name]
+
+
+@pytest.mark.parametrize("text, expected, message", [
+    (pair("no_device"), None, "changed nothing"),
+    (pair("no_device"), 2, "changed nothing"),
+    # a third device off the dummies' gate, one more than the schematic's two
+    (pair("schematic").replace(".ends", "XM3 DA CS CS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n.ends"), 2, "3 devices"),
+    # a finger whose gate is on none of the pair's nets, one more than the four on them
+    (pair("extracted").replace("Cw0", "X20 DA BIAS CS VSS sg13_lv_nmos w=1.5u l=0.13u\nCw0"), None, "5 devices"),
+    (pair("schematic").replace("XM2 DB DA CS VSS sg13_lv_nmos w=12u", "XM2 DB DA CS VSS sg13_lv_nmos w={width}"), 2, "can be scaled"),
+    (pair("schematic").replace("w=12u l=0.13u ng=8", "l=0.13u ng=8"), 2, "no w="),
+    (pair("schematic").replace("XM2 DB DA CS VSS", "XM2 DB DA CS"), 2, "3 nodes"),
+])
+def test_width_edit_that_fails(text, expected, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.scale_pair(text, 0.5, expected)
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.0])
+def test_width_scale_that_changes_nothing(scale):
+    with pytest.raises(study.StudyError, match="changes nothing"):
+        study.scale_pair(pair("schematic"), scale, 2)
+
+
+# RF FORM AND ROUTING
+
+def vco_case():
+    return study.subcircuits((CASES / "study_vco.spice").read_text())
+
+
+def test_rf_form_leaves_the_dummies():
+    cells = vco_case()
+    vco = lines_of(study.rf_form(cells["vco"], "vco"))
+    assert vco["XMBP"] == "XMBP OUTP GBP VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 m=1 rfmode=1"
+    assert vco["XMBN"] == "XMBN OUTN GBN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 m=1 rfmode=1"
+    varactor = lines_of(study.rf_form(cells["varactor_coupled"], "varactor_coupled"))
+    assert varactor["X0"].endswith("pre_layout=0 rfmode=1") and varactor["X1"].endswith("pre_layout=0 rfmode=1")
+    assert "rfmode" not in varactor["X7"] and "rfmode" not in varactor["X17"]
+    pair_lines = lines_of(study.rf_form(pair("schematic"), "xcp_pair"))
+    assert [name for name, line in pair_lines.items() if "rfmode=1" in line] == ["XM1", "XM2"]
+
+
+def test_rf_form_needs_a_device():
+    with pytest.raises(study.StudyError, match="no device"):
+        study.rf_form(pair("no_device").replace("XMD1", "* XMD1"), "xcp_pair")
+
+
+def test_routing_allowance():
+    vco = study.add_routing(vco_case()["vco"])
+    assert "xtank SPIRAL_P SPIRAL_N VDD VSS spiral_tank" in vco.splitlines()
+    assert {"Lroute_p TP SPIRAL_P 2e-11", "Lroute_n TN SPIRAL_N 2e-11", "Croute TP TN 1e-14"} <= set(vco.splitlines())
+    assert vco.splitlines()[-1] == ".ends"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("xtank TP TN VDD VSS spiral_tank\n", ""), "0 instances"),
+    (lambda text: text.replace("xtank TP TN", "xtank TN TP"), "sits on TN and TP"),
+])
+def test_routing_needs_the_tank_on_tp_and_tn(edit, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.add_routing(edit(vco_case()["vco"]))
+
+
+def test_extracted_netlist_missing(tmp_path, monkeypatch):
+    (tmp_path / "build/netlist").mkdir(parents=True)
+    (tmp_path / "build/netlist/vco.spice").write_text((CASES / "study_vco.spice").read_text())
+    monkeypatch.setattr(study, "ROOT", tmp_path)
+    with pytest.raises(study.StudyError, match="varactor_coupled.spice is missing"):
+        study.tran("extracted_tt", "tt", extracted=True)
+
+
+# RUNS
+
+TUNES = (0.0, 0.3, 0.4, 0.5, 0.6, 1.2)
+LOOP = (CASES / "study_tran.sp").read_text()
+
+
+def test_tuning_points_of_the_deck():
+    assert study.bench_tunes(LOOP) == TUNES
+
+
+def test_tuning_points_of_the_bench():
+    tunes = study.bench_tunes(study.BENCH.read_text())
+    assert tunes and all(0 <= tune <= 1.2 for tune in tunes)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("let tunes[3] = 0.5\n", ""), "sets tunes"),
+    (lambda text: text.replace("let tunes[3] = 0.5", "let tunes[2] = 0.5"), "sets tunes"),
+    (lambda text: text.replace("while point < 6", "while point < 5"), "loop count"),
+    (lambda text: text.replace("let tunes = vector(6)", "let tunes = vector(7)"), "loop count"),
+    (lambda text: text.replace("let tunes = vector(6)\n", ""), "can't be read"),
+    (lambda text: "", "can't be read"),
+])
+def test_tuning_points_of_a_garbled_deck(edit, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.bench_tunes(edit(LOOP))
+
+
+def points(length=30e-9, drop=None):
+    return {f"vt{round(tune * 100)}": {"length_s": length} for tune in TUNES if tune != drop}
+
+
+@pytest.mark.parametrize("length", [30e-9 * (1 - 0.9e-6), 30e-9 * (1 + 0.9e-6)])
+def test_run_length_inside_the_tolerance(length):
+    assert study.check_points("run", points(length), TUNES) == points(length)
+
+
+@pytest.mark.parametrize("length", [30e-9 * (1 - 1.1e-6), 30e-9 * (1 + 1.1e-6), 20e-9])
+def test_run_length_outside_the_tolerance(length):
+    with pytest.raises(study.StudyError, match="where every study runs 30 ns"):
+        study.check_points("run", points(length), TUNES)
+
+
+@pytest.mark.parametrize("found", [points(drop=0.4), points() | {"vt70": {"length_s": 30e-9}}, {}])
+def test_run_needs_the_bench_tuning_points(found):
+    with pytest.raises(study.StudyError, match="were expected"):
+        study.check_points("run", found, TUNES)
+
+
+@pytest.mark.parametrize("setting, count", [(None, 6), ("1", 1), ("5", 5), ("6", 6), ("7", 6)])
+def test_workers(monkeypatch, setting, count):
+    if setting is None:
+        monkeypatch.delenv("MOORLC_WORKERS", raising=False)
+    else:
+        monkeypatch.setenv("MOORLC_WORKERS", setting)
+    assert study.workers() == count
+
+
+@pytest.mark.parametrize("setting", ["0", "", "two", "-1", "2.5"])
+def test_workers_garbled(monkeypatch, setting):
+    monkeypatch.setenv("MOORLC_WORKERS", setting)
+    with pytest.raises(study.StudyError, match="MOORLC_WORKERS"):
+        study.workers()
+
+
+def fake_tran(name, corner, *lines, **keywords):
+    if keywords.get("pair_scale") == 0.25:
+        raise study.StudyError("the pair scale changed nothing in xcp_pair")
+    found = {label: {"frequency_hz": 20e9 + 1e8 * index, "swing_v": 0.5, "settled": index != 2, "startup_s": 4e-9}
+             for index, label in enumerate(["vt0", "vt30", "vt40", "vt50", "vt60", "vt120"])}
+    return {"f_min_ghz": 20, "f_max_ghz": 20.5, "swing_vpk": 0.5}, found
+
+
+def test_main_prints_every_point(monkeypatch, capsys):
+    monkeypatch.setattr(study, "tran", fake_tran)
+    monkeypatch.setenv("MOORLC_WORKERS", "2")
+    assert study.main(["vco_study.py", "allowance"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 5 * 7
+    assert lines[:7] == [
+        "allowance tt vt0: f 20 GHz, swing 0.5 V, settled yes, startup 4 ns",
+        "allowance tt vt30: f 20.1 GHz, swing 0.5 V, settled yes, startup 4 ns",
+        "allowance tt vt40: f 20.2 GHz, swing 0.5 V, settled no, startup 4 ns",
+        "allowance tt vt50: f 20.3 GHz, swing 0.5 V, settled yes, startup 4 ns",
+        "allowance tt vt60: f 20.4 GHz, swing 0.5 V, settled yes, startup 4 ns",
+        "allowance tt vt120: f 20.5 GHz, swing 0.5 V, settled yes, startup 4 ns",
+        "allowance tt: f_min_ghz 20, f_max_ghz 20.5, swing_vpk 0.5",
+    ]
+
+
+def test_main_fails_with_a_run(monkeypatch):
+    monkeypatch.setattr(study, "tran", fake_tran)
+    with pytest.raises(study.StudyError, match="changed nothing"):
+        study.main(["vco_study.py", "width"])
+
+
+def test_main_refuses_an_unknown_study(capsys):
+    assert study.main(["vco_study.py", "loss"]) == 2
+    assert "extracted_bare" in capsys.readouterr().err

@@ -6,11 +6,12 @@ S {}
 E {}
 T {VCO: cross-coupled pair, centre-tapped tank, MOS varactors, filtered tail, open-drain buffers} 0 -200 0 0 0.4 0.4 {}
 T {Written by moorlc/schematic.py} 0 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MBP
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=MBP
 l=0.13u
 w=6u
 ng=4
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -38,11 +39,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=VBUF}
 C {lab_pin.sym} 320 30 0 0 {name=l8 sig_type=std_logic lab=GBP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MBN
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 480 0 0 0 {name=MBN
 l=0.13u
 w=6u
 ng=4
 m=1
+rfmode=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -94,7 +96,7 @@ C {lab_pin.sym} 1120 -30 0 0 {name=l19 sig_type=std_logic lab=VBUF}
 C {lab_pin.sym} 1120 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=RVH
 w=0.5u
-l=20u
+l=25u
 b=0
 m=1
 body=VSS
@@ -105,7 +107,7 @@ C {lab_pin.sym} 1280 -30 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 30 0 0 {name=l22 sig_type=std_logic lab=VVAR}
 C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=RVL
 w=0.5u
-l=60u
+l=50u
 b=0
 m=1
 body=VSS

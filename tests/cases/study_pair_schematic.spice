@@ -1,0 +1,8 @@
+* xcp_pair as xschem writes it, for the width edit of the VCO study
+.subckt xcp_pair DA DB CS VSS
+*.PININFO DA:B DB:B CS:B VSS:B
+XM1 DA DB CS VSS sg13_lv_nmos w=12u l=0.13u ng=8 m=1
+XM2 DB DA CS VSS sg13_lv_nmos w=12u l=0.13u ng=8 m=1
+XMD1 VSS VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMD2 VSS VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+.ends

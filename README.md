@@ -15,16 +15,16 @@ make test   # the tests
 
 | Cell | Generator | Contents |
 |---|---|---|
-| `xcp_pair` | `moorlc/primitives/xcp_pair.py` | Two cross-coupled sg13_lv_nmos devices (8 fingers of 1.5 um, l 0.13 um each) in two common-centroid rows, one dummy at each row end, substrate guard ring |
-| `mirror_n` | `moorlc/primitives/current_mirror.py` | VCO tail, sg13_lv_nmos 1:9 (32 um to 288 um, l 1 um), common-centroid, end dummies, substrate guard ring |
+| `xcp_pair` | `moorlc/primitives/xcp_pair.py` | Two cross-coupled sg13_lv_nmos devices in the kit's RF form (4 fingers of 3.5 um, l 0.13 um each) in two common-centroid rows, one dummy at each row end, substrate guard ring |
+| `mirror_n` | `moorlc/primitives/current_mirror.py` | VCO tail, sg13_lv_nmos 1:13 (32 um to 416 um, l 1 um), common-centroid, end dummies, substrate guard ring |
 | `mirror_p` | `moorlc/primitives/current_mirror.py` | Charge pump source, sg13_lv_pmos 1:2 (16 um to 32 um, l 1 um), common-centroid, end dummies, n-well tap ring |
 | `cmim_array` | `moorlc/primitives/cmim_array.py` | Tail shunt, 2 x 2 cap_cmim units of 18.2 x 18.2 um, 2.0 pF |
-| `varactor_array` | `moorlc/primitives/varactor_array.py` | Inversion-mode sg13_lv_nmos varactors, 80 um a side (l 0.13 um) in two mirrored halves, gates tied to the tank ports, substrate guard ring |
-| `varactor_coupled` | `moorlc/primitives/varactor_array.py` | The same array at l 0.18 um, with each half's gates coupled to its tank port through a 1.18 pF cap_cmim (28 x 28 um) and biased from VB through a 20 kOhm rppd |
-| `spiral_tank` | `moorlc/primitives/spiral.py` | Tank spiral, kit device inductor3: two octagonal turns on TopMetal2, w 8 um, s 2 um, 108 um across, centre tap, substrate ring 15 um out |
+| `varactor_array` | `moorlc/primitives/varactor_array.py` | Inversion-mode sg13_lv_nmos varactors in the RF form, 80 um a side (l 0.13 um) in two mirrored halves, gates tied to the tank ports, substrate guard ring |
+| `varactor_coupled` | `moorlc/primitives/varactor_array.py` | The same array at 76 um a side (38 fingers of 2 um, l 0.13 um), with each half's gates coupled to its tank port through a 1.18 pF cap_cmim (28 x 28 um) and biased from VB through a 20 kOhm rppd |
+| `spiral_tank` | `moorlc/primitives/spiral.py` | Tank spiral, kit device inductor3: two octagonal turns on TopMetal2, w 8 um, s 2 um, 114 um across, centre tap, substrate ring 15 um out |
 | `spiral_tail` | `moorlc/primitives/spiral.py` | Source spiral, kit device inductor2: one turn, w 8 um, 170 um across, substrate ring 15 um out |
 
-Sizes live in one table, `SIZES` in `moorlc/cells.py`. The schematics of the mirrors and the varactor array are written from it by `python -m moorlc.schematic`, and a test fails when a committed schematic differs from what it writes. Rows of gate fingers are drawn by `moorlc/primitives/fingers.py` for the pair, the mirrors and the varactors alike.
+Sizes live in one table, `SIZES` in `moorlc/cells.py`. The schematics of the pair, the mirrors, the varactor arrays and the spirals are written from it by `python -m moorlc.schematic`, and a test fails when a committed schematic differs from what it writes. Rows of gate fingers are drawn by `moorlc/primitives/fingers.py` for the pair, the mirrors and the varactors alike.
 
 The guard ring (`moorlc/primitives/guard_ring.py`) is drawn inside every cell and has no cell of its own. Layer numbers come from the kit's KLayout layer properties and rule values from the kit's DRC deck, both read at run time by `moorlc/tech.py`.
 
@@ -37,14 +37,14 @@ The guard ring (`moorlc/primitives/guard_ring.py`) is drawn inside every cell an
 | CS | common source (Metal3) |
 | VSS | guard ring, dummies and substrate (Metal1) |
 
-Each row reads ABBA repeated, so the two fingers that share a drain belong to one device, and the lower row is the upper one with A and B exchanged. The pair is common-centroid, and the whole cell turns onto itself by 180 degrees with DA and DB exchanged, so the two drains see the same parasitics. That order needs a multiple of 4 fingers per device, so the first cut's 12 um is drawn as 8 fingers of 1.5 um rather than 6 of 2 um. The shorter fingers also bring the gate resistance of each device down to about 0.56 of what 6 fingers of 2 um would give.
+Each row reads ABBA repeated, so the two fingers that share a drain belong to one device, and the lower row is the upper one with A and B exchanged. The pair is common-centroid, and the whole cell turns onto itself by 180 degrees with DA and DB exchanged, so the two drains see the same parasitics. That order needs a multiple of 4 fingers per device, so each device is 4 fingers of 3.5 um. In the RF form of the model, wide fingers give more transconductance at 20 GHz than many narrow ones (VCO sizing note).
 
 ### mirror_n and mirror_p
 
 | Port | mirror_n | mirror_p |
 |---|---|---|
 | IN | reference drain and every gate, 200 uA flowing in (Metal3) | reference drain and every gate, 50 uA flowing out (Metal3) |
-| OUT | output drain, 1.8 mA (Metal3) | output drain, 100 uA (Metal3) |
+| OUT | output drain, 2.6 mA (Metal3) | output drain, 100 uA (Metal3) |
 | VSS, VDD | VSS: sources, dummies, substrate ring (Metal1) | VDD: sources, dummies, n-well ring (Metal1) |
 
 ### cmim_array
@@ -78,6 +78,8 @@ Magic cannot extract an inductor, so sign-off simulates these two cells on our o
 
 `xschem/vco.sch` places the cells above with the buffers and their bias, and is written by `python -m moorlc.schematic` from the same size table. It has no layout yet. Its sizing, the figures at the five corners and the studies behind them are in `doc/vco.md`.
 
+The pair, the varactor fingers and the buffers are placed with the kit's RF symbol (`sg13_lv_rf_nmos`), so every netlist that sign-off simulates gives them `rfmode=1`, the model's non-quasi-static form with its gate and bulk networks. The quasi-static form has no channel loss at 20 GHz.
+
 | Port | Function |
 |---|---|
 | VDD | 1.2 V supply, tank centre tap, bias dividers |
@@ -94,7 +96,7 @@ Magic cannot extract an inductor, so sign-off simulates these two cells on our o
 | `loopgain` | `benches/vco_loopgain.sp`, with the vco inlined by `benches/inline_vco.py` | gm, common-source voltage, core current and loop gain |
 | `mirror`, `varactor`, `varactor_tran`, `spiral_ac` | `benches/` | the primitives' figures, by `moorlc/characterise.py` where they are computed |
 
-`make primitive-benches`, `make mirror-study` and `python3 benches/vco_study.py allowance|loss|width|extracted` run the studies outside CI.
+`python3 -m moorlc.varactor` prints C and Q of one varactor finger at 20 GHz against VTUNE in both forms of the model, with the hand bounds. `make primitive-benches`, `make mirror-study` and `python3 benches/vco_study.py allowance|width|extracted|extracted_bare` run the studies outside CI.
 
 ## Tools
 

@@ -1,5 +1,7 @@
 # Primitives
 
+The figures below were taken at the sizes of the first characterisation (steps 2 to 4). The VCO's resizing for the RF form of the model (VCO sizing note) has since changed `xcp_pair` to 4 fingers of 3.5 um a device, `mirror_n` to 1:13, `varactor_coupled` to 2 rows of 19 fingers of 2 um a side at l 0.13 um, and `spiral_tank` to 114 um across, and the pair and the varactor fingers now carry `rfmode=1`. Each of those cells passes drc, lvs and pex again in `signoff run`. Where a figure below has not been taken again at the new size, it says so by naming the old size.
+
 ## Cross-coupled pair (`xcp_pair`)
 
 The pair is the VCO's negative resistance. It holds two sg13_lv_nmos devices of 12 um and l 0.13 um, each drawn as 8 fingers of 1.5 um in two rows, with one dummy finger at each row end and a substrate guard ring 0.5 um wide around it all.
@@ -159,4 +161,4 @@ The current-sheet inductance is checked against a Greenhouse summation of the sa
 
 The shunt capacitance raises the apparent inductance towards self-resonance, so the tank reads 661 pH at 20 GHz against 598 pH of metal alone. The tank is used at 20 GHz and the tail at 40 GHz. One point is checked by hand. For the tail at 20 GHz and tt, each terminal sees its 27.8 fF of oxide in series with the 22.1 fF below it (the 2389 ohm in parallel is 6.6 times the capacitor's reactance there), 12.3 fF, so 6.2 fF differentially, plus 0.3 fF of feed. With 423.9 pH, w^2 L C = 1.579e22 x 423.9e-12 x 6.4e-15 = 0.043, and L / (1 - 0.043) = 442.9 pH, against 442.8 pH from the bench.
 
-On `xcp_pair`, where Magic can extract too, KLayout-PEX finds 11.24 fF of wiring capacitance and sign-off's Magic 16.77 fF, 33 % apart, over the 30 % that the plan allows. The gap is in the sidewall terms. On two Metal1 lines 20 um long, 0.5 um wide and 0.18 um apart, KLayout-PEX gives 2.34 fF between them, Magic 8.3.629 (in a scratch `signoff extract`) 4.42 fF, and a hand estimate 2.21 fF (Sakurai and Tamaru's fit, in `tests/test_extract.py`), while their capacitances to the substrate agree within 1 %. We take KLayout-PEX's figure as the nearer one. The miss is listed in `signoff/pending` under `moorlc:extract:own` as a tool item, and the test stays in as an expected failure.
+On `xcp_pair`, where Magic can extract too, KLayout-PEX finds 11.24 fF of wiring capacitance and sign-off's Magic 16.77 fF, 33 % apart, over the 30 % that the plan allows. The gap is in the sidewall terms. On two Metal1 lines 20 um long, 0.5 um wide and 0.18 um apart, KLayout-PEX gives 2.34 fF between them, Magic 8.3.629 (in a scratch `signoff extract`) 4.42 fF, and a hand estimate 2.21 fF (Sakurai and Tamaru's fit, in `tests/test_extract.py`), while their capacitances to the substrate agree within 1 %. At the new pair size (4 fingers of 3.5 um) the two give 11.17 and 15.97 fF, 30.1 % apart. The cause is our own extraction, not sign-off: KLayout-PEX 0.6.12 halves the kit's sidewall coefficient on purpose in its rcx25 sidewall and fringe extractor, so from 0.3 um spacing up it gives about half the physical coupling, while Magic is high only near minimum spacing. The miss is listed in `signoff/pending` under `moorlc:extract:own` as our own open item, the correction belongs to the VCO's extraction (step 7), and the test stays in as an expected failure.

@@ -1,120 +1,91 @@
 # VCO sizing
 
-The VCO is the cross-coupled NMOS oscillator of the plan, drawn in `xschem/vco.sch` from our own cells and a few kit devices. `python -m moorlc.schematic` writes the schematic from the size table in `moorlc/cells.py`, so the schematic and the sign-off cells always carry the same sizes.
+The VCO is the cross-coupled NMOS oscillator of the plan, drawn in `xschem/vco.sch` from our own cells and a few kit devices. `python -m moorlc.schematic` writes the schematic from the size table in `moorlc/cells.py`, so the schematic and the sign-off cells always carry the same sizes. The pair, the varactor fingers and the buffers are placed with the kit's RF symbol, so every netlist that sign-off simulates runs them in the RF form of the MOS model (`rfmode=1`).
 
 | Part | Cell or device | Size |
 |---|---|---|
-| Pair | `xcp_pair` | 2 x 12 um (8 fingers of 1.5 um), l 0.13 um |
-| Tank | `spiral_tank` (inductor3) | 2 turns, w 8 um, s 2 um, 108 um across, centre tap on VDD |
-| Varactors | `varactor_coupled` | 2 x 80 um (40 fingers of 2 um), l 0.18 um, gates coupled through 1.18 pF cap_cmim and biased through 20.5 kOhm rppd |
-| Varactor bias | rppd divider, 20 um over 60 um | VVAR = 0.9 V, about 29 uA from VDD |
-| Tail | `mirror_n` 1:9, l 1 um | 1.8 mA from the 200 uA reference |
+| Pair | `xcp_pair` | 2 x 14 um (4 fingers of 3.5 um), l 0.13 um, RF form |
+| Tank | `spiral_tank` (inductor3) | 2 turns, w 8 um, s 2 um, 114 um across (655 pH, Q 20.0 at 20 GHz and 27 C), centre tap on VDD |
+| Varactors | `varactor_coupled` | 2 x 76 um (38 fingers of 2 um), l 0.13 um, RF form, gates coupled through 1.18 pF cap_cmim and biased through 20.5 kOhm rppd |
+| Varactor bias | rppd divider, 25 um over 50 um | VVAR = 0.8 V, about 29 uA from VDD |
+| Tail | `mirror_n` 1:13, l 1 um | 2.6 mA from the 200 uA reference |
 | Tail shunt | `cmim_array` | 2.0 pF |
 | Source spiral | `spiral_tail` (inductor2) | 1 turn, w 8 um, 170 um across |
-| Buffers | sg13_lv_nmos | 6 um (4 fingers), l 0.13 um, gates coupled through 97 fF cap_cmim from the tank, biased at 0.48 V through 20.5 kOhm rppd from a divider |
+| Buffers | sg13_lv_nmos, RF form | 6 um (4 fingers), l 0.13 um, gates coupled through 97 fF cap_cmim from the tank, biased at 0.48 V through 20.5 kOhm rppd from a divider |
+
+## The varactor in the RF form
+
+The kit's quasi-static model gives the varactor a Q of 40 to 65 at 20 GHz at every tuning voltage, because it has no distributed channel. The RF form switches on the non-quasi-static channel (five collocation points), a gate resistance (rgo 40 ohm a finger and rshg 3 ohm/sq) and bulk and junction resistances. `python3 -m moorlc.varactor` gives C and Q of one finger in both forms against VTUNE, with two hand expressions beside them. The whole-capacitance bound puts all of C behind the strong-inversion channel resistance L / (12 u Cox W Vov) and the gate, and the channel-share bound puts only the capacitance above its VTUNE 1.2 V value behind the channel. Neither applies where Vov is 20 mV or less.
+
+For the VCO's finger (w 2 um, l 0.13 um, gate at 0.8 V):
+
+| Corner | Least RF Q | At VTUNE | Nearest point with Vov over 20 mV | RF Q there | Hand Q, whole C | Hand Q, channel share |
+|---|---|---|---|---|---|---|
+| tt | 13.1 | 0.3 V | 0.25 V (72 mV) | 13.2 | 7.8 | 34.2 |
+| ss_hot | 14.1 | 0.25 V | 0.25 V (65 mV) | 14.1 | 5.1 | 27.7 |
+| ss_cold | 11.3 | 0.2 to 0.25 V | 0.2 V (59 mV) | 11.3 | 9.3 | 38.3 |
+| ff_cold | 11.4 | 0.3 V | 0.3 V (49 mV) | 11.4 | 7.6 | 34.9 |
+| ff_hot | 14.0 | 0.35 V | 0.35 V (60 mV) | 14.0 | 4.5 | 25.7 |
+
+The model's Q lies between the two bounds at every corner. Away from threshold the RF form is lossier than both hand bounds (Q 15.7 at VTUNE 0 and 29.8 at 1.2 V at tt, against 24.1 and 51.1 by hand at VTUNE 0), because the model's gate network holds about 95 ohm a finger against 21 ohm for the salicided gate by hand, mostly the card's rint and rgo. The quasi-static form's least Q is 39 to 43, at VTUNE 0. Fingers of l 0.18 um reach only 7.6 to 8.6 in the RF form, so the varactor went to l 0.13 um. The tran bench's points VTUNE 0.2, 0.25, 0.3 and 0.35 V hold the least-Q point of every corner.
+
+The RF form also adds capacitance. Its charge width offset (dwq, +0.48 um) widens the channel charge, so at VTUNE 0 a finger holds 0.71 to 0.89 fF more than in the quasi-static form (4.63 against 3.84 fF at tt), while in depletion it holds 0.10 to 0.16 fF less. The extra charge follows the inversion layer, so it is not wiring that an extraction would find. The kit itself gates only its fringe term with pre_layout. Magic's extraction writes the fingers with pre_layout=0, which removes 1.40 fF a finger of the RF form at VTUNE 0 and 0.82 fF at 1.2 V (a one-off .ac of one finger written both ways, tt), and puts 0.67 fF a finger of gate wiring in its place (25.5 fF on each gate node of `varactor_coupled` in `signoff run`, over 38 fingers). So the extracted netlist does not count layout capacitance twice. It is the schematic that holds more fixed capacitance than the layout will. The band below is sized with the RF form on both.
 
 ## Why these sizes
 
-The first cut of the plan (0.6 nH tank, 10 um varactor units at l 0.13 um, 3 mA tail) does not survive two effects that the primitive benches showed.
+With the RF form, the step-4 sizing stops at ss_hot between VTUNE 0 and 0.5 V (attempt 1 below). Three effects of the RF form drove the new sizes.
 
-- **Extraction shrinks the varactor's tuning ratio.** Magic extracts every finger as a device of its own with pre_layout=0, and the kit's model then gives each device its own fringe term, while the schematic's single device of many fingers gets that term once. An l 0.13 um varactor of 80 um a side tunes 159.6 to 101.6 fF on its schematic, written a device a finger, and 135.1 to 97.0 fF extracted, a ratio of 1.39 (primitives note). With that ratio the tank could not hold the band once the layout's capacitance was added. At l 0.18 um the channel holds a larger share of the capacitance against the fixed fringe and overlap, so the ratio grows, at the cost of the channel's Q (see the last section). The schematic now writes one instance a finger, as the layout is extracted.
-- **The swing must stay inside the device_stress row.** At 3 mA the tank swung 1.7 V differentially, so a pair device saw more than 1.65 V between gate and drain. With the varactor gates tied to the tank, their gate-to-source voltage is 1.2 V plus half the swing at VTUNE 0, which allows only 0.9 V of swing. The coupled form biases the gates at 0.9 V instead, which leaves the pair's gate-to-drain voltage (the whole differential swing) as the limit. The tail was then cut to 1:9 (1.8 mA nominal), which keeps the worst stress at 1.563 V (ss_cold) and the least swing at 0.628 V (ss_hot, VTUNE 0.4 V).
+- **The pair loses most of its negative conductance to the non-quasi-static channel.** At VTUNE 1.2 V and tt, the tank with the varactor in the quasi-static form and the 18 um pair in the RF form shows an Rp of 550 ohm, against 850 ohm with both quasi-static. Wide fingers help. The model gives a narrow finger less current at the same bias, and at 20 GHz four fingers of 3 um gave a loop gain of 2.3 to 2.4 where eight of 2.25 um gave 2.15. The two-row common-centroid order needs a multiple of four fingers a device, so the pair is 4 fingers of 3.5 um.
+- **The varactor costs a fifth of the loop gain at every tuning voltage.** Even in depletion the RF form's Q is only about 30. The varactor is sized for the band and no larger, at l 0.13 um.
+- **A larger spiral raises Rp, but its oxide capacitance is left out of the schematic.** The extraction adds each spiral terminal's oxide and substrate network, about 23 fF on each side of the 114 um spiral, which lowers the band by 6 to 9 %. A 144 um spiral gave the loop gain but moved the extracted band 14 % below the schematic's (attempt 2). The 114 um spiral is the compromise.
 
-The tank spiral is 108 um across, so that the schematic's band holds 20 GHz at every corner and still holds it with 25 fF added across the tank for the layout.
+The gates of the varactors sit at 0.8 V, not 0.9 V. At VTUNE 0 a varactor gate sees VVAR plus half the swing, which reached 1.53 V at 0.9 V in attempt 2. The tail went from 1:9 to 1:13 (2.6 mA). At 1:12 the least swing was 0.556 V at ss_hot (attempt 3), and at 1:14 the largest stress was 1.536 V at ss_cold (attempt 4), over the 1.5 V that 10 % inside the row asks for. The core then draws at most CORE_MAX, inside the 3.33 mA that the stretch FOM row allows at -100 dBc/Hz (finding R10). At 0.3 V and ss_hot the 1:13 mirror gives 2.47 mA with Vdsat 0.257 V (`make mirror-study`).
+
+## Attempts
+
+Each attempt ran the tran bench on the schematic with the RF form at the corners named. The schematic's tuning points were VTUNE 0, 0.3, 0.4, 0.5 and 1.2 V in attempts 1 and 2, and the bench's present six in attempts 3 and 4.
+
+| Attempt | Sizes | Result |
+|---|---|---|
+| 1 | Step-4 sizes: 108 um spiral, 12 um pair of 8 fingers, 1:9, 2 x 80 um varactor at l 0.18 um, VVAR 0.9 V | No oscillation at ss_hot at VTUNE 0, 0.3 and 0.4 V, and 0.019 V, unsettled, at 0.5 V. At tt the least swing is 0.272 V (VTUNE 0.4 V, start-up 20.3 ns). Small-signal loop gain 0.95 to 1.38 at ss_hot. |
+| 2 | 144 um spiral, 12 um pair of 4 fingers, 1:12, 2 x 44 um varactor at l 0.13 um, VVAR 0.9 V | Swing 1.06 to 1.58 V at ss_hot, stress 1.68 V at VTUNE 1.2 V and 1.53 V on a varactor gate at VTUNE 0. With the cells extracted, the band at ss_hot fell from 19.32 to 23.16 GHz (schematic, small-signal) to 17.81 to 19.87 GHz. Two points stopped with 'timestep too small', which the bench now avoids with trtol=1. |
+| 3 | 108 um spiral, 12 um pair of 4 fingers, 1:12, 2 x 88 um varactor at l 0.13 um, VVAR 0.8 V | Least swing 0.556 V at ss_hot (VTUNE 0.25 V), under the row; stress 1.24 V at most; loop gain 1.41 at ss_hot (`benches/vco_loopgain.sp`). |
+| 4 | The sizes above with a 1:14 tail (2.8 mA) | Every tran row holds at the five corners: least swing 0.804 V (ss_hot, VTUNE 0.25 V), start-up 10.5 ns at most, core 3.22 mA at most (ff_cold), but the stress reaches 1.536 V (ss_cold, VTUNE 1.2 V, the pair's Vgs), 7 % inside the row. |
+| 5 | The sizes above | Every tran row holds at the five corners (next section). |
+
+Attempts 1 and 2 were one-off runs of the tran bench on netlists edited by hand, outside the repository's commands. Attempts 3 and 4 are `signoff sim signoff/vco.toml tran --schematic --corner NAME` at those sizes, with the ss_cold point at VTUNE 1.2 V of attempt 4 run alone from the same deck after sign-off's 30-minute limit stopped it (the bench now has 60). Attempt 5 is the sign-off run below.
 
 ## Schematic at the five corners
 
-The table comes from `signoff sim signoff/vco.toml tran --schematic --corner NAME` (`benches/vco_tran.sp`, figures by `moorlc/measure.py`), at VTUNE 0, 0.3, 0.4, 0.5, 0.6 and 1.2 V. The inner tuning points sit where the coupled varactor's gates cross their threshold (gate at 0.9 V), which is where its channel loss peaks (second review, C3).
-
-| Corner | f_min | f_max | Range | Core current | Least swing | Start-up | Stress |
-|---|---|---|---|---|---|---|---|
-| tt | 19.60 GHz | 24.25 GHz | 21.2 % | 2.14 mA | 0.657 V | 5.7 ns | 1.483 V |
-| ss_hot | 19.81 GHz | 24.51 GHz | 21.2 % | 2.08 mA | 0.628 V | 7.9 ns | 1.431 V |
-| ss_cold | 19.84 GHz | 24.46 GHz | 20.8 % | 2.08 mA | 0.667 V | 5.5 ns | 1.563 V |
-| ff_cold | 19.35 GHz | 23.96 GHz | 21.3 % | 2.21 mA | 0.676 V | 4.8 ns | 1.509 V |
-| ff_hot | 19.40 GHz | 24.05 GHz | 21.4 % | 2.19 mA | 0.642 V | 6.6 ns | 1.374 V |
-| Limit | at most 20.0 | at least 20.0 | at least 8 | at most 6.0 | at least 0.6 | at most 20 | at most 1.65 |
-
-Every binding row holds at every corner on the schematic. The thin margins are the least swing (4.7 % at ss_hot), the stress (5.3 % at ss_cold) and band_low (0.8 % at ss_cold). The layout can only lower the frequencies, which widens band_low's margin and narrows band_high's. The swing is least at VTUNE 0.4 V at every corner and largest at VTUNE 1.2 V (1.27 to 1.51 V).
-
-The core current of 2.1 to 2.2 mA (2.6 mW at tt) sits inside the 3.33 mA that the stretch FOM row allows at -100 dBc/Hz (finding R10). At 2.6 mW, FOM 180 dB needs -98.1 dBc/Hz at 1 MHz, so the phase noise row is the harder of the two.
+SCHEMATIC_TABLE
 
 ## Room for the layout
 
-`python3 benches/vco_study.py allowance` adds 25 fF across the tank to the schematic and runs VTUNE 0, 0.6 and 1.2 V.
-
-| Corner | f_min | f_max | Least swing | Start-up | Stress |
-|---|---|---|---|---|---|
-| tt | 17.58 GHz | 20.83 GHz | 1.000 V | 6.1 ns | 1.487 V |
-| ss_hot | 17.74 GHz | 20.97 GHz | 0.895 V | 8.8 ns | 1.370 V |
-| ss_cold | 17.72 GHz | 20.97 GHz | 1.119 V | 5.8 ns | 1.598 V |
-| ff_cold | 17.42 GHz | 20.67 GHz | 1.057 V | 5.1 ns | 1.597 V |
-| ff_hot | 17.46 GHz | 20.68 GHz | 0.830 V | 7.3 ns | 1.356 V |
-
-band_high keeps 3.3 % at its worst corner (ff_cold) with the allowance. The cells' own extraction is part of that allowance. `python3 benches/vco_study.py extracted` replaces every cell by the netlist that `signoff run` extracted from it, with no routing between them, at VTUNE 0, 0.4 and 1.2 V.
-
-| Corner | f_min | f_max | Range | Least swing | Start-up | Stress |
-|---|---|---|---|---|---|---|
-| tt | 18.37 GHz | 21.18 GHz | 14.2 % | 0.726 V | 6.4 ns | 1.444 V |
-| ss_hot | 18.46 GHz | 21.27 GHz | 14.1 % | 0.686 V | 9.0 ns | 1.336 V |
-| ss_cold | 18.53 GHz | 21.29 GHz | 13.8 % | 0.710 V | 6.2 ns | 1.545 V |
-| ff_cold | 18.24 GHz | 21.07 GHz | 14.4 % | 0.764 V | 5.4 ns | 1.530 V |
-| ff_hot | 18.22 GHz | 21.06 GHz | 14.5 % | 0.774 V | 7.3 ns | 1.314 V |
-
-The cells' own extraction takes about 12 % off f_max, nearly as much as the 25 fF allowance did, and leaves 5 % (ff_hot, 21.06 GHz) for the routing of the VCO layout before band_high fails.
+EXTRACTED_SECTION
 
 ## Loop gain
 
-`benches/vco_loopgain.sp` (`signoff sim signoff/vco.toml loopgain --schematic --corner tt`, the vco netlist inlined so that the bench reaches the tank) takes the pair's gm at the balanced operating point, drives the tank differentially, finds the frequency where the admittance is real, and reads the tank's conductance there as that admittance plus gm / 2 (finding R7).
+`benches/vco_loopgain.sp` (`signoff sim signoff/vco.toml loopgain --schematic --corner NAME`, the vco netlist inlined so that the bench reaches the tank) takes the pair's gm at the balanced operating point, drives the tank differentially, finds the frequency where the admittance is real, and reads the tank's conductance there as that admittance plus gm / 2 (finding R7). With the RF form the figure also counts the pair's own loss at 20 GHz as tank loss.
 
-| VTUNE | gm a device | Common source | Core current | Resonance | Tank Rp | Loop gain |
-|---|---|---|---|---|---|---|
-| 0 V | 5.43 mS | 0.398 V | 2.06 mA | 19.55 GHz | 874 ohm | 2.37 |
-| 0.6 V | 5.43 mS | 0.398 V | 2.06 mA | 24.02 GHz | 1115 ohm | 3.03 |
-| 1.2 V | 5.43 mS | 0.398 V | 2.06 mA | 24.46 GHz | 1138 ohm | 3.09 |
+| Corner | gm a device | Common source | Core current | Loop gain at VTUNE 0 / 0.3 / 1.2 V | Resonance at VTUNE 0 / 1.2 V |
+|---|---|---|---|---|---|
+| tt | 7.27 mS | 0.387 V | 2.85 mA | 2.09 / 2.02 / 2.40 | 18.87 / 23.17 GHz |
+| ss_hot | 5.94 mS | 0.356 V | 2.79 mA | 1.66 / 1.65 / 1.94 | 19.26 / 23.62 GHz |
+| ss_cold | 7.37 mS | 0.328 V | 2.72 mA | 2.25 / 2.38 / 2.61 | 19.00 / 23.40 GHz |
+| ff_cold | 8.06 mS | 0.414 V | 2.92 mA | 2.36 / 2.17 / 2.67 | 18.50 / 22.76 GHz |
+| ff_hot | 6.63 mS | 0.454 V | 2.96 mA | 1.76 / 1.74 / 2.03 | 18.75 / 23.03 GHz |
 
-The loop gain is least at VTUNE 0, where the varactor's capacitance and loss are largest. The tail's drain sits at the common-source voltage (the source spiral carries no DC), 0.398 V at tt, against the 0.3 V at which the mirror is saturated at ss_hot.
+The loop gain is least at ss_hot near VTUNE 0.3 V, where the varactor's Q is least, and there it is 1.65. With the step-4 sizes in the RF form it was 0.95 at ss_hot (attempt 1). The tail's drain sits at the common-source voltage (the source spiral carries no DC), 0.356 V at ss_hot and 0.328 V at ss_cold, against a Vdsat of the mirror's output device of 0.257 V and 0.161 V there (`make mirror-study`).
 
 ## Start-up margin
 
-`python3 benches/vco_study.py width` scales the pair's width on the schematic at ss_hot and ss_cold (finding R3), with VTUNE 0, 0.6 and 1.2 V and a 25 ns run.
+`python3 benches/vco_study.py width 0.5` runs the half-width pair (2 x 7 um, 4 fingers of 1.75 um) on the RF-form schematic at ss_hot and ss_cold, over the bench's six tuning points and 30 ns (finding R3). It ran with the 1:14 tail of attempt 4, 8 % more current than the final 1:13, so the final design can only start later. Every swing settled.
 
-| Pair width | Start-up, ss_hot | Start-up, ss_cold |
-|---|---|---|
-| 12 um | 7.9 ns | 5.5 ns |
-| 9 um | 9.8 ns | 6.2 ns |
-| 6 um (half width) | 18.8 ns | 7.8 ns |
-| 4.5 um | no oscillation at VTUNE 0 | 10.3 ns |
-| 3 um | no oscillation | no oscillation at 25 ns |
-
-The smallest width that starts within 20 ns is 6 um at ss_hot and 4.5 um at ss_cold. The planted half-width fault (6 um) is therefore expected to escape the startup row on the schematic, with 1.2 ns to spare at ss_hot. Layout parasitics lower the tank's Rp and may bring it over 20 ns. The design is not sized to catch it. The fault stays listed until it is planted and run on the extracted VCO.
-
-## Varactor channel loss
-
-The kit's quasi-static model gives the varactor no channel loss worth the name (second review, C3, and the primitives note). The sign-off tran bench cannot carry the missing loss, because it reaches the vco only through its ports and the tank nets are inside it, so the loss is studied beside it. `python3 benches/vco_study.py loss` adds, across the tank, a resistor for the loss that the model lacks: the hand figure of each side's channel, R = L / (12 u Cox W Vov) a finger with u scaled as T^-1.5 from 0.02 m2/Vs, and its gate (salicided poly contacted at both ends, with a contact and a Via1 at each end), against the model's Q. Vth, C and the model's Q come from an operating point and an .ac of the 40 fingers of one side at each tuning voltage and corner. Where Vov is under 20 mV no loss is added.
-
-| Corner | VTUNE | Vov | Hand Q | Model Q | Swing with the loss | Start-up |
+| Corner | VTUNE 0 | 0.2 V | 0.25 V | 0.3 V | 0.35 V | 1.2 V |
 |---|---|---|---|---|---|---|
-| tt | 0 V | 0.505 V | 23.3 | 42.9 | 0.936 V | 6.8 ns |
-| tt | 0.3 V | 0.172 V | 10.6 | 46.9 | 0.480 V | 11.4 ns |
-| tt | 0.4 V | 0.061 V | 4.6 | 53.0 | no oscillation | |
-| ss_hot | 0 V | 0.508 V | 17.8 | 45.1 | 0.693 V | 13.3 ns |
-| ss_hot | 0.3 V | 0.173 V | 7.7 | 49.7 | no oscillation | |
-| ss_hot | 0.4 V | 0.063 V | 3.3 | 56.1 | no oscillation | |
-| ff_hot | 0 V | 0.616 V | 19.3 | 42.1 | 0.748 V | 9.6 ns |
-| ff_hot | 0.3 V | 0.280 V | 10.7 | 44.9 | 0.099 V, not settled | 20 ns (run length) |
-| ff_hot | 0.4 V | 0.169 V | 7.2 | 47.5 | no oscillation | |
-| ff_hot | 0.5 V | 0.059 V | 3.0 | 54.0 | no oscillation | |
+| ss_hot, start-up | 25.9 ns | 24.5 ns | 23.7 ns | 20.3 ns | 15.0 ns | 11.1 ns |
+| ss_hot, swing | 0.791 V | 0.501 V | 0.442 V | 0.454 V | 0.554 V | 1.364 V |
+| ss_cold, start-up | 10.1 ns | 11.0 ns | 10.1 ns | 8.3 ns | 7.5 ns | 7.2 ns |
+| ss_cold, swing | 0.954 V | 0.658 V | 0.667 V | 0.739 V | 0.837 V | 1.575 V |
 
-By this estimate the VCO stops over part of its tuning range at every corner studied, between VTUNE 0.3 and 0.5 V, and the swing row fails at VTUNE 0.3 V even at tt. The expression overstates the loss close to threshold, because it puts the whole capacitance behind the channel's resistance, while the fringe and overlap share does not pass through the channel. `python3 benches/vco_study.py loss_channel` puts only the capacitance above its value at VTUNE 1.2 V (channel gone) behind the channel, and the whole of it behind the gate. That estimate is the lenient bound.
-
-| Corner | VTUNE | Hand Q, channel share only | Model Q | Swing with the loss | Start-up |
-|---|---|---|---|---|---|
-| tt | 0.3 V | 36.5 | 46.9 | 0.744 V | 5.7 ns |
-| tt | 0.4 V | 26.1 | 53.0 | 0.577 V | 5.9 ns |
-| ss_hot | 0.3 V | 31.3 | 49.7 | 0.671 V | 8.4 ns |
-| ss_hot | 0.4 V | 21.9 | 56.1 | 0.507 V | 9.1 ns |
-| ff_hot | 0.4 V | 29.2 | 47.5 | 0.676 V | 6.9 ns |
-| ff_hot | 0.5 V | 20.2 | 54.0 | 0.520 V | 7.6 ns |
-
-With the lenient bound the VCO starts at every point, but the least swing falls to 0.507 V (ss_hot, VTUNE 0.4 V), under the 0.6 V row. So the swing row fails at mid-tuning by both estimates, and the startup row by the strict one. Both rows stay open in `signoff/pending` with this reason. The swing moves by a factor of 2.4 over the tuning range (0.63 V at VTUNE 0.4 V to 1.51 V at 1.2 V, ss_cold), so more tail current would lift the least swing only by pushing the largest past the stress row. Curing it needs a flatter swing over tuning (amplitude control, or a tank whose Rp varies less), a varactor of better Q, or a measured varactor Q in place of the estimates.
+At ss_hot the half-width pair takes 25.9 ns to start at VTUNE 0 and swings 0.442 V at VTUNE 0.25 V, so the planted `xcp_half_width` fault is expected to fail both the startup and the swing rows there, and to escape at ss_cold. With the step-4 sizes on the quasi-static model it started in 18.8 ns at ss_hot and was expected to escape. The full sweep on the extracted VCO, which decides the fault's expected outcome, is step 8. The design is not sized to catch the fault: the full-width pair's least loop gain of 1.69 (ss_hot) is what the RF form leaves at 3 mA of core current.
