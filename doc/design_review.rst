@@ -41,7 +41,7 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - A gate tied to the tank sees up to 1.89 V at ff_cold, above the 1.65 V gate limit.
      - Moderate
      - A binding device_stress row, AC-coupled buffer gates, varactor gates as that row allows. The pair's dummies sit on their own Activ with gate, source and drain on VSS, so no dummy gate faces a tank node.
-     - Pair dummies: ``tests/test_xcp_pair.py`` (dummies tied to VSS alone). Both varactor forms are signed off as cells, ``varactor_array`` with gates tied to the tank and ``varactor_coupled`` with gates coupled through cap_cmim and biased through rppd (``signoff run``, drc, lvs and pex). The device_stress row holds on the RF-form schematic at all five corners, STRESS_WORST (``signoff sim signoff/vco.toml tran --schematic``), with the VCO's varactors in the coupled form and their gates at 0.8 V. Not built yet: the row on the extracted VCO.
+     - Pair dummies: ``tests/test_xcp_pair.py`` (dummies tied to VSS alone). Both varactor forms are signed off as cells, ``varactor_array`` with gates tied to the tank and ``varactor_coupled`` with gates coupled through cap_cmim and biased through rppd (``signoff run``, drc, lvs and pex). The device_stress row holds on the RF-form schematic at all five corners, 1.460 V at worst at ss_cold (``signoff run signoff/vco.toml``), with the VCO's varactors in the coupled form and their gates at 0.8 V. Not built yet: the row on the extracted VCO.
    * - R7
      - The loop gain was 2.5 at tt, not 3.4, because the 1:15 mirror left the tail at 0.34 V with 2.72 mA.
      - Moderate
@@ -61,7 +61,7 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - The FOM row limits the core current to 3.33 mA, while the plan counted on spare current under the core current row.
      - Moderate
      - The tail is budgeted against start-up, swing and FOM together.
-     - The tail is 2.6 mA nominal and the core draws CORE_WORST on the RF-form schematic, inside the 3.33 mA budget (VCO sizing note). Not built yet: the noise bench.
+     - The tail is 2.6 mA nominal and the core draws 3.02 mA at worst (ff_cold) on the RF-form schematic, inside the 3.33 mA budget (VCO sizing note). Not built yet: the noise bench.
 
 Second round
 ------------
@@ -81,7 +81,7 @@ A second reading of the revised plan, before the VCO layout, raised five more fi
      - The varactor's loss never reached sign-off. The tran rows, the start-up margin and the pair fault were judged on the quasi-static model, and the loss study stopped at 20 ns and edited a pair width that an extracted netlist does not contain.
      - Serious
      - The pair, the varactor fingers and the buffers carry the kit's RF form (rfmode=1) in every netlist that sign-off simulates. Studies run 30 ns and print whether each swing settled, and a width sweep that changes nothing fails.
-     - The schematics place those devices with the kit's ``sg13_lv_rf_nmos`` symbol (``python -m moorlc.schematic``), and ``signoff run`` passes lvs and pex on ``xcp_pair``, ``varactor_array`` and ``varactor_coupled`` with it. The five corners of the tran bench on that schematic are in the VCO sizing note. ``tests/test_vco_study.py`` holds the 30 ns length, the deck's own tuning points and a width edit that matches nothing. Not built yet: the RF form in our own extraction of the VCO (step 7).
+     - The schematics place those devices with the kit's ``sg13_lv_rf_nmos`` symbol (``python -m moorlc.schematic``), and ``signoff run`` passes lvs and pex on ``xcp_pair``, ``varactor_array`` and ``varactor_coupled`` with it. Every tran row holds at the five corners of that schematic in ``signoff run`` (VCO sizing note). ``tests/test_vco_study.py`` holds the 30 ns length, the deck's own tuning points and a width edit that matches nothing. Not built yet: the RF form in our own extraction of the VCO (step 7).
    * - R12
      - The faults would void their runs, since the bench wrote the varactor gate nets by name and a missing ``.ic`` node is only a warning.
      - Serious
@@ -91,7 +91,7 @@ A second reading of the revised plan, before the VCO layout, raised five more fi
      - Our extraction and Magic's differ in device capacitance, and KLayout-PEX 0.6.12 halves the kit's sidewall coefficient.
      - Serious
      - One stated device convention, a node-capacitance comparison between the two extractors, and a corrected sidewall coupling.
-     - Not built yet: step 7. The open item ``moorlc:extract:own`` in ``signoff/pending`` states the sidewall facts.
+     - Not built yet: step 7. The open item ``moorlc:extract:own`` in ``signoff/pending`` states the sidewall facts, and ``python3 benches/vco_study.py extracted`` shows what the convention is worth in the RF form: on Magic's ``pre_layout=0`` cells the tank's Rp is about 30 % above the schematic's and the VCO's stress exceeds the row (VCO sizing note, Room for the layout).
    * - R14
      - Nested guard rings could hide the guard ring fault.
      - Serious
@@ -101,7 +101,7 @@ A second reading of the revised plan, before the VCO layout, raised five more fi
      - The CI budget was set from a toy run.
      - Moderate
      - Time one extracted corner as soon as the netlist exists and keep the CI stages in the budget table.
-     - The schematic tran bench with the RF form takes TIMING (VCO sizing note). Not built yet: the extracted corner (step 7).
+     - The schematic tran bench with the RF form takes 2.9 to 5.2 minutes a tuning point and about 20 minutes a corner on one thread, and ``.ci/run`` took 2014 s on a clean clone with 8 cores (VCO sizing note, CI time). On 2 cores the spec check alone would be about 50 minutes. Not built yet: the extracted corner (step 7).
 
 Second review
 -------------
@@ -121,7 +121,7 @@ A second reading of the plan and the specification raised four more cases. Each 
      - The spiral model carries neither the feed and tank-bus inductance nor the turn-to-turn capacitance. About 35 pH of feed on 0.6 nH (5.8 %) and 4 fF on 91 fF (4.4 %) lower f_max by about 5 %, so a reported 20.5 GHz is really near 19.5 GHz.
      - Serious
      - The lumped spiral model includes the drawn feed and tank-bus inductance and the sidewall capacitance between turns, both checked against a segment summation of the VCO layout with its feeds.
-     - The extraction writes the turn-to-turn capacitance between LA and LB (4.2 fF on ``spiral_tank``), and ``moorlc/spiral_model.py`` has the feed-pair inductance (checked by hand in ``tests/test_spiral_model.py``). Not built yet: the check against a segment summation of the VCO layout with its feeds, pending under ``moorlc:cell:vco``.
+     - The extraction writes the turn-to-turn capacitance between LA and LB (4.2 fF on ``spiral_tank``), and ``moorlc/spiral_model.py`` has the feed-pair inductance (checked by hand in ``tests/test_spiral_model.py``). ``python3 benches/vco_study.py extracted`` puts 20 pH of feed on each side of the tank and 10 fF across it as the routing allowance. Not built yet: the check against a segment summation of the VCO layout with its feeds, pending under ``moorlc:cell:vco``.
    * - C2
      - The spiral's resistance has no temperature coefficient. TopMetal2 rises by 3800 ppm/K (SG13G2 Process Specification, Section 2.13), that is +37 % at 125 C and -25 % at -40 C, or about +18 % and -14 % where skin effect dominates. Hot swing and cold gate stress are then both understated.
      - Serious

@@ -9,7 +9,7 @@ make        # every layout (build/gds) and netlist (build/netlist) from source
 make test   # the tests
 ```
 
-`signoff run signoff/vco.toml` then judges what was built. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of items that are not met yet. `.ci/run` does all of this from a clean clone and prints that list.
+`make` first installs the Python packages of `requirements.txt` with `python3 -m pip` and KLayout-PEX in a virtual environment of its own, each once. `signoff run signoff/vco.toml` then judges what was built. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of items that are not met yet. `.ci/run` does all of this from a clean clone and prints that list.
 
 ## Cells
 

@@ -27,41 +27,66 @@ For the VCO's finger (w 2 um, l 0.13 um, gate at 0.8 V):
 | ff_cold | 11.4 | 0.3 V | 0.3 V (49 mV) | 11.4 | 7.6 | 34.9 |
 | ff_hot | 14.0 | 0.35 V | 0.35 V (60 mV) | 14.0 | 4.5 | 25.7 |
 
-The model's Q lies between the two bounds at every corner. Away from threshold the RF form is lossier than both hand bounds (Q 15.7 at VTUNE 0 and 29.8 at 1.2 V at tt, against 24.1 and 51.1 by hand at VTUNE 0), because the model's gate network holds about 95 ohm a finger against 21 ohm for the salicided gate by hand, mostly the card's rint and rgo. The quasi-static form's least Q is 39 to 43, at VTUNE 0. Fingers of l 0.18 um reach only 7.6 to 8.6 in the RF form, so the varactor went to l 0.13 um. The tran bench's points VTUNE 0.2, 0.25, 0.3 and 0.35 V hold the least-Q point of every corner.
+At these points the model's Q lies between the two bounds at every corner. In strong inversion the RF form is lossier than both (Q 15.7 at VTUNE 0 and tt, against 24.1 and 51.1 by hand), and in depletion its Q is still only about 30, because the model's gate network holds about 95 ohm a finger against 21 ohm for the salicided gate by hand, mostly the card's rint and rgo. The quasi-static form's least Q is 39 to 43, at VTUNE 0. Fingers of l 0.18 um reach only 7.6 to 8.6 in the RF form, so the varactor went to l 0.13 um. The tran bench's points VTUNE 0.2, 0.25, 0.3 and 0.35 V hold the least-Q point of every corner.
 
-The RF form also adds capacitance. Its charge width offset (dwq, +0.48 um) widens the channel charge, so at VTUNE 0 a finger holds 0.71 to 0.89 fF more than in the quasi-static form (4.63 against 3.84 fF at tt), while in depletion it holds 0.10 to 0.16 fF less. The extra charge follows the inversion layer, so it is not wiring that an extraction would find. The kit itself gates only its fringe term with pre_layout. Magic's extraction writes the fingers with pre_layout=0, which removes 1.40 fF a finger of the RF form at VTUNE 0 and 0.82 fF at 1.2 V (a one-off .ac of one finger written both ways, tt), and puts 0.67 fF a finger of gate wiring in its place (25.5 fF on each gate node of `varactor_coupled` in `signoff run`, over 38 fingers). So the extracted netlist does not count layout capacitance twice. It is the schematic that holds more fixed capacitance than the layout will. The band below is sized with the RF form on both.
+The RF form also adds capacitance. Its charge width offset (dwq, +0.48 um) widens the channel charge, so at VTUNE 0 a finger holds 0.71 to 0.89 fF more than in the quasi-static form (4.63 against 3.84 fF at tt), while at VTUNE 1.2 V it holds 0.12 to 0.16 fF less. The extra charge follows the inversion layer, so it is not wiring that an extraction would find. The kit itself gates only its fringe term with pre_layout. Magic's extraction writes the fingers with pre_layout=0, which removes 1.40 fF a finger of the RF form at VTUNE 0 and 0.82 fF at 1.2 V (a one-off .ac of one finger written both ways, tt), and puts 0.67 fF a finger of gate wiring in its place (25.5 fF on each gate node of `varactor_coupled` in `signoff run`, over 38 fingers). So the extracted netlist does not count layout capacitance twice. It is the schematic that holds more fixed capacitance than the layout will. The band below is sized with the RF form on both.
 
 ## Why these sizes
 
 With the RF form, the step-4 sizing stops at ss_hot between VTUNE 0 and 0.5 V (attempt 1 below). Three effects of the RF form drove the new sizes.
 
-- **The pair loses most of its negative conductance to the non-quasi-static channel.** At VTUNE 1.2 V and tt, the tank with the varactor in the quasi-static form and the 18 um pair in the RF form shows an Rp of 550 ohm, against 850 ohm with both quasi-static. Wide fingers help. The model gives a narrow finger less current at the same bias, and at 20 GHz four fingers of 3 um gave a loop gain of 2.3 to 2.4 where eight of 2.25 um gave 2.15. The two-row common-centroid order needs a multiple of four fingers a device, so the pair is 4 fingers of 3.5 um.
+- **The pair loses most of its negative conductance to the non-quasi-static channel.** With only the pair (18 um in 8 fingers) in the RF form, the tank shows an Rp of 556 to 561 ohm over VTUNE at tt, against 854 to 999 ohm with every device quasi-static. Wide fingers help, since the model gives a narrow finger less current at the same bias. With the varactor still quasi-static, 12 um in four fingers gave a loop gain of 2.29 to 2.44 at tt, the same 12 um in twelve fingers 1.93 to 1.99, and 18 um in eight fingers 2.15 to 2.17. The two-row common-centroid order needs a multiple of four fingers a device, so the pair is 4 fingers of 3.5 um.
 - **The varactor costs a fifth of the loop gain at every tuning voltage.** Even in depletion the RF form's Q is only about 30. The varactor is sized for the band and no larger, at l 0.13 um.
-- **A larger spiral raises Rp, but its oxide capacitance is left out of the schematic.** The extraction adds each spiral terminal's oxide and substrate network, about 23 fF on each side of the 114 um spiral, which lowers the band by 6 to 9 %. A 144 um spiral gave the loop gain but moved the extracted band 14 % below the schematic's (attempt 2). The 114 um spiral is the compromise.
+- **A larger spiral raises Rp, but its oxide capacitance is left out of the schematic.** The extraction adds each spiral terminal's oxide and substrate network, about 23 fF on each side of the 114 um spiral, which lowers the band by 5 to 7 %. A 144 um spiral gave the loop gain but moved the extracted band 14 % below the schematic's (attempt 2). The 114 um spiral is the compromise.
 
-The gates of the varactors sit at 0.8 V, not 0.9 V. At VTUNE 0 a varactor gate sees VVAR plus half the swing, which reached 1.53 V at 0.9 V in attempt 2. The tail went from 1:9 to 1:13 (2.6 mA). At 1:12 the least swing was 0.556 V at ss_hot (attempt 3), and at 1:14 the largest stress was 1.536 V at ss_cold (attempt 4), over the 1.5 V that 10 % inside the row asks for. The core then draws at most CORE_MAX, inside the 3.33 mA that the stretch FOM row allows at -100 dBc/Hz (finding R10). At 0.3 V and ss_hot the 1:13 mirror gives 2.47 mA with Vdsat 0.257 V (`make mirror-study`).
+The gates of the varactors sit at 0.8 V, not 0.9 V. At VTUNE 0 a varactor gate sees VVAR plus half the swing, which reached 1.53 V at 0.9 V in attempt 2. The tail went from 1:9 to 1:13 (2.6 mA). At 1:12 the least swing was 0.556 V at ss_hot (attempt 3), and at 1:14 the largest stress was 1.536 V at ss_cold (attempt 4), over the 1.5 V that 10 % inside the row asks for. The core then draws at most 3.02 mA (ff_cold), inside the 3.33 mA that the stretch FOM row allows at -100 dBc/Hz (finding R10). At 0.3 V and ss_hot the 1:13 mirror gives 2.47 mA with Vdsat 0.257 V (`make mirror-study`).
 
 ## Attempts
 
-Each attempt ran the tran bench on the schematic with the RF form at the corners named. The schematic's tuning points were VTUNE 0, 0.3, 0.4, 0.5 and 1.2 V in attempts 1 and 2, and the bench's present six in attempts 3 and 4.
+Each attempt ran the tran bench on the schematic with the RF form at the corners named. The tuning points were VTUNE 0, 0.3, 0.4, 0.5 and 1.2 V in attempt 1, the same and 0.6 V in attempt 2, and the bench's present six from attempt 3 on.
 
 | Attempt | Sizes | Result |
 |---|---|---|
 | 1 | Step-4 sizes: 108 um spiral, 12 um pair of 8 fingers, 1:9, 2 x 80 um varactor at l 0.18 um, VVAR 0.9 V | No oscillation at ss_hot at VTUNE 0, 0.3 and 0.4 V, and 0.019 V, unsettled, at 0.5 V. At tt the least swing is 0.272 V (VTUNE 0.4 V, start-up 20.3 ns). Small-signal loop gain 0.95 to 1.38 at ss_hot. |
-| 2 | 144 um spiral, 12 um pair of 4 fingers, 1:12, 2 x 44 um varactor at l 0.13 um, VVAR 0.9 V | Swing 1.06 to 1.58 V at ss_hot, stress 1.68 V at VTUNE 1.2 V and 1.53 V on a varactor gate at VTUNE 0. With the cells extracted, the band at ss_hot fell from 19.32 to 23.16 GHz (schematic, small-signal) to 17.81 to 19.87 GHz. Two points stopped with 'timestep too small', which the bench now avoids with trtol=1. |
+| 2 | 144 um spiral, 12 um pair of 4 fingers, 1:12, 2 x 44 um varactor at l 0.13 um, VVAR 0.9 V | Swing 1.06 to 1.58 V at ss_hot, stress 1.68 V at VTUNE 1.2 V and 1.53 V on a varactor gate at VTUNE 0. With the cells extracted, a 1:10 variant of the same tank with VVAR 0.8 V moved its small-signal band at ss_hot from 19.32 to 23.16 GHz to 17.81 to 19.87 GHz. Two points stopped with 'timestep too small', which the bench now avoids with trtol=1. |
 | 3 | 108 um spiral, 12 um pair of 4 fingers, 1:12, 2 x 88 um varactor at l 0.13 um, VVAR 0.8 V | Least swing 0.556 V at ss_hot (VTUNE 0.25 V), under the row; stress 1.24 V at most; loop gain 1.41 at ss_hot (`benches/vco_loopgain.sp`). |
 | 4 | The sizes above with a 1:14 tail (2.8 mA) | Every tran row holds at the five corners: least swing 0.804 V (ss_hot, VTUNE 0.25 V), start-up 10.5 ns at most, core 3.22 mA at most (ff_cold), but the stress reaches 1.536 V (ss_cold, VTUNE 1.2 V, the pair's Vgs), 7 % inside the row. |
 | 5 | The sizes above | Every tran row holds at the five corners (next section). |
 
-Attempts 1 and 2 were one-off runs of the tran bench on netlists edited by hand, outside the repository's commands. Attempts 3 and 4 are `signoff sim signoff/vco.toml tran --schematic --corner NAME` at those sizes, with the ss_cold point at VTUNE 1.2 V of attempt 4 run alone from the same deck after sign-off's 30-minute limit stopped it (the bench now has 60). Attempt 5 is the sign-off run below.
+Attempts 1 and 2, and the small-signal figures in this note that name no command, were one-off runs of the tran bench or of the loop-gain bench's method on netlists edited by hand, outside the repository's commands. Attempts 3 and 4 are `signoff sim signoff/vco.toml tran --schematic --corner NAME` at those sizes, with the ss_cold point at VTUNE 1.2 V of attempt 4 run alone from the same deck after sign-off's 30-minute limit stopped it (the bench now has 60). Attempt 5 is the sign-off run below.
 
 ## Schematic at the five corners
 
-SCHEMATIC_TABLE
+The table comes from `signoff run signoff/vco.toml` in `.ci/run` on a clean clone (`benches/vco_tran.sp`, figures by `moorlc/measure.py`), which judges the VCO's rows on the schematic while it has no layout. The bench runs VTUNE 0, 0.2, 0.25, 0.3, 0.35 and 1.2 V for 30 ns each. The inner points hold the varactor's least Q at every corner (see above), and every swing settled.
+
+| Corner | f_min | f_max | Range | Core current | Least swing (at VTUNE) | Start-up | Stress (at VTUNE) |
+|---|---|---|---|---|---|---|---|
+| tt | 19.23 GHz | 23.58 GHz | 20.3 % | 2.95 mA | 0.828 V (0.3 V) | 7.5 ns | 1.405 V (1.2 V) |
+| ss_hot | 19.58 GHz | 23.93 GHz | 20.0 % | 2.86 mA | 0.751 V (0.25 V) | 10.4 ns | 1.371 V (1.2 V) |
+| ss_cold | 19.50 GHz | 23.88 GHz | 20.2 % | 2.84 mA | 0.808 V (0.2 V) | 7.7 ns | 1.460 V (1.2 V) |
+| ff_cold | 18.85 GHz | 23.21 GHz | 20.7 % | 3.02 mA | 0.861 V (0.3 V) | 6.5 ns | 1.424 V (1.2 V) |
+| ff_hot | 18.95 GHz | 23.28 GHz | 20.5 % | 3.00 mA | 0.786 V (0.35 V) | 8.3 ns | 1.326 V (1.2 V) |
+| Limit | at most 20.0 | at least 20.0 | at least 8 | at most 6.0 | at least 0.6 | at most 20 | at most 1.65 |
+
+Every binding tran row holds at every corner on the schematic in the RF form, at least 10 % inside the row for the swing (25 %), start-up (48 %) and stress (11 %, the pair's Vgs at VTUNE 1.2 V and ss_cold). band_low holds by 2.1 % at ss_hot, less than the 3 % aimed for, and the layout can only lower it. The swing is least near the varactor's least-Q point at each corner and largest at VTUNE 1.2 V, a ratio of 1.5 to 1.7, against 2.4 with the quasi-static model at step 4.
 
 ## Room for the layout
 
-EXTRACTED_SECTION
+`python3 benches/vco_study.py extracted` replaces every cell by the netlist that `signoff run` extracted from it (Magic for the MOS and capacitor cells, with `pre_layout=0` on every finger, and our own extraction for the spirals), keeps the pair, the varactor fingers and the buffers in the RF form, and adds a routing allowance for the wiring between the cells: 20 pH in series on each side between the tank spiral and the tank nets (the drawn-feed estimate of case C1) and 10 fF across the tank. It ran at the 1:14 tail of attempt 4, over the bench's six points and 30 ns, and every swing settled.
+
+| Corner | f_min | f_max | Range | Least swing | Swing at VTUNE 1.2 V | Start-up | Stress |
+|---|---|---|---|---|---|---|---|
+| tt | 17.58 GHz | 19.80 GHz | 11.8 % | 1.230 V | 1.874 V | 8.3 ns | 1.944 V |
+| ss_hot | 17.81 GHz | 19.97 GHz | 11.4 % | 1.130 V | 1.723 V | 9.8 ns | 1.814 V |
+| ss_cold | 17.78 GHz | 19.95 GHz | 11.5 % | 1.253 V | 1.998 V | 7.8 ns | 2.052 V |
+| ff_cold | 17.32 GHz | 19.59 GHz | 12.3 % | 1.298 V | 1.946 V | 7.4 ns | 2.011 V |
+| ff_hot | 17.37 GHz | 19.63 GHz | 12.2 % | 1.151 V | 1.689 V | 9.5 ns | 1.790 V |
+
+With this allowance the extracted VCO does not reach 20 GHz at any corner, and its stress is over the 1.65 V row everywhere. Against the schematic of attempt 4 (same tail) the band falls 9 % at f_min and 16 % at f_max (ss_hot, 19.58 to 17.81 and 23.89 to 19.97 GHz), and the swing rises by 35 to 40 % (0.804 to 1.130 V least swing at ss_hot, 1.385 to 1.874 V at VTUNE 1.2 V and tt). A one-off .ac of the loop-gain bench's kind on the extracted cells without the allowance put the ss_hot resonance at VTUNE 1.2 V at 21.77 GHz against 23.58 GHz on the schematic, so about half of the drop at f_max is the cells' own capacitance (mostly the tank spiral's oxide network, about 23 fF a side) and the rest the allowance and the larger swing.
+
+The swing rises because the extracted devices are less lossy. In the RF form a finger written with `pre_layout=0` holds 1.40 fF less at VTUNE 0 than the schematic's `pre_layout=1` finger, and its Q at 20 GHz is 22 against 16, while Magic puts back 0.67 fF a finger as lossless wiring. The loop-gain bench's kind of .ac gave a tank Rp of 711 to 852 ohm at ss_hot on the extracted cells against 546 to 648 ohm on the schematic. So the schematic and Magic's extraction disagree by about 30 % on the tank's loss, and the device convention that step 7 must state (finding R13) decides which side our own extraction of the VCO lands on.
+
+The aim of 3 % between 20 GHz and each band edge with the allowance is therefore not met. The figures stand in `signoff/pending` under band_high and device_stress, and the tank and the tail are to be set again against the VCO's own extraction once its device convention and sidewall correction are in place (step 7). The directions are known. The band needs about 5 % more at its top after extraction, which fixed capacitance (buffer coupling, pair width) or a smaller spiral with more varactor can give. Scaled linearly with the tail current, a tail near 1:10 would bring the extracted swing at VTUNE 1.2 V near 1.4 V, but on the schematic it would leave the least swing near 0.57 V at ss_hot, under the row, so the two views can only both hold with a flatter swing over tuning, which amplitude control of the tail would give.
 
 ## Loop gain
 
@@ -89,3 +114,15 @@ The loop gain is least at ss_hot near VTUNE 0.3 V, where the varactor's Q is lea
 | ss_cold, swing | 0.954 V | 0.658 V | 0.667 V | 0.739 V | 0.837 V | 1.575 V |
 
 At ss_hot the half-width pair takes 25.9 ns to start at VTUNE 0 and swings 0.442 V at VTUNE 0.25 V, so the planted `xcp_half_width` fault is expected to fail both the startup and the swing rows there, and to escape at ss_cold. With the step-4 sizes on the quasi-static model it started in 18.8 ns at ss_hot and was expected to escape. The full sweep on the extracted VCO, which decides the fault's expected outcome, is step 8. The design is not sized to catch the fault: the full-width pair's least loop gain of 1.69 (ss_hot) is what the RF form leaves at 3 mA of core current.
+
+## CI time
+
+| Stage | Budget | `.ci/run` on a clean clone with an empty HOME |
+|---|---|---|
+| Install (KLayout-PEX virtual environment, requirements) | 5 min | 19 s |
+| `make` | 5 min | 14 s |
+| `make test` | 3 min | 52 s |
+| `signoff run` whole | 45 min | 32 min (spec 1929 s) |
+| Whole CI | 60 min | 2014 s |
+
+That run had the machine's 8 cores, with the extracted study of the previous section running beside it for its first 25 minutes. A tuning point of the schematic tran bench in the RF form took 2.9 to 5.2 minutes on one thread, against about 25 s in the quasi-static form at step 4, and a corner about 20 minutes. On 2 cores the five corners would take about 50 minutes, over the budget, so the short form of the bench for CI (finding R15) comes first in step 7.
