@@ -57,7 +57,7 @@ Attempts 1 and 2, and the small-signal figures in this note that name no command
 
 ## Schematic at the five corners
 
-The table comes from `signoff run signoff/vco.toml` in `.ci/run` on a clean clone (`benches/vco_tran.sp`, figures by `moorlc/measure.py`), which judges the VCO's rows on the schematic while it has no layout. The bench runs VTUNE 0, 0.2, 0.25, 0.3, 0.35 and 1.2 V for 30 ns each. The inner points hold the varactor's least Q at every corner (see above), and every swing settled.
+The table comes from `signoff run signoff/vco.toml` in `.ci/run` on a clean clone of the commit that set these sizes (`benches/vco_tran.sp`, figures by `moorlc/measure.py`), which judges the VCO's rows on the schematic while it has no layout. The bench runs VTUNE 0, 0.2, 0.25, 0.3, 0.35 and 1.2 V for 30 ns each. The inner points hold the varactor's least Q at every corner (see above), and every swing settled.
 
 | Corner | f_min | f_max | Range | Core current | Least swing (at VTUNE) | Start-up | Stress (at VTUNE) |
 |---|---|---|---|---|---|---|---|
@@ -117,7 +117,7 @@ At ss_hot the half-width pair takes 25.9 ns to start at VTUNE 0 and swings 0.442
 
 ## CI time
 
-| Stage | Budget | `.ci/run` on a clean clone with an empty HOME |
+| Stage | Budget | `.ci/run` on a clean clone with an empty HOME, of the commit that set these sizes |
 |---|---|---|
 | Install (KLayout-PEX virtual environment, requirements) | 5 min | 19 s |
 | `make` | 5 min | 14 s |
