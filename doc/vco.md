@@ -5,7 +5,7 @@ The VCO is the cross-coupled NMOS oscillator of the plan, drawn in `xschem/vco.s
 | Part | Cell or device | Size |
 |---|---|---|
 | Pair | `xcp_pair` | 2 x 14 um (4 fingers of 3.5 um), l 0.13 um, RF form |
-| Tank | `spiral_tank` (inductor3) | 2 turns, w 8 um, s 2 um, 114 um across (655 pH, Q 20.0 at 20 GHz and 27 C), centre tap on VDD |
+| Tank | `spiral_tank` (inductor3) | 2 turns, w 8 um, s 2 um, 114 um across (655 pH, Q 20.0 at 20 GHz and 27 C by `python3 -m moorlc.spiral_model --show 8e-6 2e-6 78e-6 2`), centre tap on VDD |
 | Varactors | `varactor_coupled` | 2 x 76 um (38 fingers of 2 um), l 0.13 um, RF form, gates coupled through 1.18 pF cap_cmim and biased through 20.5 kOhm rppd |
 | Varactor bias | rppd divider, 25 um over 50 um | VVAR = 0.8 V, about 29 uA from VDD |
 | Tail | `mirror_n` 1:13, l 1 um | 2.6 mA from the 200 uA reference |
