@@ -7,12 +7,12 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
 CELLS := xcp_pair mirror_n mirror_p cmim_array varactor_array varactor_coupled spiral_tank spiral_tail
-GDS := $(CELLS:%=build/gds/%.gds)
 BLOCKS := vco
+GDS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
-SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py)
+SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py moorlc/blocks/*.py)
 
-.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements
+.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements layout-picture
 .DELETE_ON_ERROR:
 
 all: gds netlists build/models/spiral.lib build/benches/vco_loopgain.sp pex
@@ -76,6 +76,10 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# The VCO note's picture of the layout, committed; rewrite it after the layout changes
+layout-picture: build/gds/vco.gds | $(REQUIREMENTS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/layout_picture.py $< doc/vco_layout.png 420
 
 # Study outside CI: C and Q of one varactor unit at 20 GHz against VTUNE
 varactor-study:

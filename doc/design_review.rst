@@ -86,7 +86,7 @@ A second reading of the revised plan, before the VCO layout, raised five more fi
      - The faults would void their runs, since the bench wrote the varactor gate nets by name and a missing ``.ic`` node is only a warning.
      - Serious
      - The bench writes every net without a list, and a run fails when the kick did not reach the tank.
-     - ``benches/vco_tran.sp`` saves with ``save nointernals`` (every net and source current, no list of names, and none of the RF model's internal nodes) and writes with no list. ``tests/test_measure.py``: a raw file without the kick at t = 0, or with the kick reversed or 10 % off, fails, and so does a point that stops short of the deck's stop time. Not built yet: the labelled nets of the top cell (step 6) and the ``varactor_cut`` fault run (step 8).
+     - ``benches/vco_tran.sp`` saves with ``save nointernals`` (every net and source current, no list of names, and none of the RF model's internal nodes) and writes with no list. ``tests/test_measure.py``: a raw file without the kick at t = 0, or with the kick reversed or 10 % off, fails, and so does a point that stops short of the deck's stop time. ``moorlc/blocks/vco.py`` labels every net that the post script reads in the VCO's top cell (TP, TN, CS, TAIL, GBP, GBN, VBUF, VVAR and the varactor gates as ``xvar_GP`` and ``xvar_GN``), and ``tests/test_vco_layout.py`` finds each label on a shape of its metal. Not built yet: the ``varactor_cut`` fault run (step 8).
    * - R13
      - Our extraction and Magic's differ in device capacitance, and KLayout-PEX 0.6.12 halves the kit's sidewall coefficient.
      - Serious
@@ -96,7 +96,7 @@ A second reading of the revised plan, before the VCO layout, raised five more fi
      - Nested guard rings could hide the guard ring fault.
      - Serious
      - Only the innermost closed ring within a stated distance of a gate guards it.
-     - Not built yet: the layout check and the fault (step 6).
+     - ``moorlc/checks/rf_layout.py`` counts a gate as guarded only by the innermost closed tap ring around it, of the right kind and net, within 5 um of its Activ. ``tests/test_rf_layout.py`` removes each ring of every MOS cell and of the VCO in turn, and the count rises each time, and it covers an outer ring that guards nothing. The fault ``guard_ring_deleted`` drops the Activ and implant of the pair's ring, and the check counts 12 unguarded gates on the faulted copy. Not judged yet in ``signoff run``: the layout bench needs the VCO's extracted netlist (step 7), so the row and the fault stand in ``signoff/pending``.
    * - R15
      - The CI budget was set from a toy run.
      - Moderate
@@ -121,7 +121,7 @@ A second reading of the plan and the specification raised four more cases. Each 
      - The spiral model carries neither the feed and tank-bus inductance nor the turn-to-turn capacitance. About 35 pH of feed on 0.6 nH (5.8 %) and 4 fF on 91 fF (4.4 %) lower f_max by about 5 %, so a reported 20.5 GHz is really near 19.5 GHz.
      - Serious
      - The lumped spiral model includes the drawn feed and tank-bus inductance and the sidewall capacitance between turns, both checked against a segment summation of the VCO layout with its feeds.
-     - The extraction writes the turn-to-turn capacitance between LA and LB (4.2 fF on ``spiral_tank``), and ``moorlc/spiral_model.py`` has the feed-pair inductance (checked by hand in ``tests/test_spiral_model.py``). ``python3 benches/vco_study.py extracted`` puts 20 pH of feed on each side of the tank and 10 fF across it as the routing allowance. Not built yet: the check against a segment summation of the VCO layout with its feeds, pending under ``moorlc:cell:vco``.
+     - The extraction writes the turn-to-turn capacitance between LA and LB (4.2 fF on ``spiral_tank``), and ``moorlc/spiral_model.py`` has the feed-pair inductance (checked by hand in ``tests/test_spiral_model.py``). ``python3 benches/vco_study.py extracted`` puts 20 pH of feed on each side of the tank and 10 fF across it as the routing allowance. The VCO layout puts the varactor and buffer taps about 20 um of 8 um wide feed below the spiral's ports and the pair 63 um below them (VCO sizing note, Layout). Not built yet: the check against a segment summation of the VCO layout with its feeds, pending under ``vco:pex:vco``.
    * - C2
      - The spiral's resistance has no temperature coefficient. TopMetal2 rises by 3800 ppm/K (SG13G2 Process Specification, Section 2.13), that is +37 % at 125 C and -25 % at -40 C, or about +18 % and -14 % where skin effect dominates. Hot swing and cold gate stress are then both understated.
      - Serious

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from moorlc.blocks import vco
 from moorlc.primitives import cmim_array, current_mirror, spiral, varactor_array, xcp_pair
 from moorlc.tech import DBU, KitError
 
@@ -38,6 +39,7 @@ GENERATORS = {
     "spiral_tail": spiral.generate,
 }
 CELLS = {name: (lambda layout, name=name: GENERATORS[name](layout, name, **SIZES[name])) for name in GENERATORS}
+CELLS["vco"] = lambda layout: vco.generate(layout, "vco", SIZES, VCO_SIZES)
 
 
 def build(name, path):

@@ -23,6 +23,7 @@ make test   # the tests
 | `varactor_coupled` | `moorlc/primitives/varactor_array.py` | The same array at 76 um a side (38 fingers of 2 um, l 0.13 um), with each half's gates coupled to its tank port through a 1.18 pF cap_cmim (28 x 28 um) and biased from VB through a 20 kOhm rppd |
 | `spiral_tank` | `moorlc/primitives/spiral.py` | Tank spiral, kit device inductor3: two octagonal turns on TopMetal2, w 8 um, s 2 um, 114 um across, centre tap, substrate ring 15 um out |
 | `spiral_tail` | `moorlc/primitives/spiral.py` | Source spiral, kit device inductor2: one turn, w 8 um, 170 um across, substrate ring 15 um out |
+| `vco` | `moorlc/blocks/vco.py` | The VCO laid out whole from the cells above, with the buffers, their coupling capacitors and the bias dividers drawn from kit devices (see VCO below) |
 
 Sizes live in one table, `SIZES` in `moorlc/cells.py`. The schematics of the pair, the mirrors, the varactor arrays and the spirals are written from it by `python -m moorlc.schematic`, and a test fails when a committed schematic differs from what it writes. Rows of gate fingers are drawn by `moorlc/primitives/fingers.py` for the pair, the mirrors and the varactors alike.
 
@@ -76,7 +77,9 @@ Magic cannot extract an inductor, so sign-off simulates these two cells on our o
 
 ## VCO
 
-`xschem/vco.sch` places the cells above with the buffers and their bias, and is written by `python -m moorlc.schematic` from the same size table. It has no layout yet. Its sizing, the figures at the five corners and the studies behind them are in `doc/vco.md`.
+`xschem/vco.sch` places the cells above with the buffers and their bias, and is written by `python -m moorlc.schematic` from the same size table. `moorlc/blocks/vco.py` lays the VCO out whole from the cells' generators (`build/gds/vco.gds`), with the tank spiral on top and the varactors, the pair and the source spiral down its axis. The sizing, the layout, the figures at the five corners and the studies behind them are in `doc/vco.md`.
+
+`python3 -m moorlc.checks.rf_layout build/gds/vco.gds` is the own layout check of the `layout` bench. It prints `unguarded_mos`, the MOS gates that the innermost closed tap ring around them does not guard, and `keepout_um`, the least distance from an inductor's turns to any shape that is neither the inductor's nor its feeds'.
 
 The pair, the varactor fingers and the buffers are placed with the kit's RF symbol (`sg13_lv_rf_nmos`), so every netlist that sign-off simulates gives them `rfmode=1`, the model's non-quasi-static form with its gate and bulk networks. The quasi-static form has no channel loss at 20 GHz.
 
@@ -95,6 +98,7 @@ The pair, the varactor fingers and the buffers are placed with the kit's RF symb
 | `tran` | `benches/vco_tran.sp` | the specification's tran rows, by `moorlc/measure.py` |
 | `loopgain` | `benches/vco_loopgain.sp`, with the vco inlined by `benches/inline_vco.py` | gm, common-source voltage, core current and loop gain |
 | `mirror`, `varactor`, `varactor_tran`, `spiral_ac` | `benches/` | the primitives' figures, by `moorlc/characterise.py` where they are computed |
+| `layout` | command `python3 -m moorlc.checks.rf_layout build/gds/vco.gds` | unguarded_mos and keepout_um, from the drawn layout alone |
 
 `python3 -m moorlc.varactor` prints C and Q of one varactor finger at 20 GHz against VTUNE in both forms of the model, with the hand bounds. `make primitive-benches`, `make mirror-study` and `python3 benches/vco_study.py allowance|width|extracted|extracted_bare` run the studies outside CI.
 
@@ -102,8 +106,8 @@ The pair, the varactor fingers and the buffers are placed with the kit's RF symb
 
 | Tool | Use |
 |---|---|
-| Python 3.11 with klayout.db, numpy, scipy and pytest (`requirements.txt`) | generators and tests |
-| KLayout 0.30 | the kit's DRC deck |
+| Python 3.11 with klayout.db, numpy, scipy and pytest (`requirements.txt`) | generators, the layout check and tests |
+| KLayout 0.30 | the kit's DRC deck; `make layout-picture` writes `doc/vco_layout.png` with the klayout module |
 | xschem, with the kit's `xschemrc` and `sg13g2_pr` symbols | schematics and their netlists |
 | ngspice 45, with the kit's `.spiceinit` and corner libraries | benches |
 | Magic | extraction inside sign-off |

@@ -115,6 +115,41 @@ The loop gain is least at ss_hot near VTUNE 0.3 V, where the varactor's Q is lea
 
 At ss_hot the half-width pair takes 25.9 ns to start at VTUNE 0 and swings 0.442 V at VTUNE 0.25 V, so the planted `xcp_half_width` fault is expected to fail both the startup and the swing rows there, and to escape at ss_cold. With the step-4 sizes on the quasi-static model it started in 18.8 ns at ss_hot and was expected to escape. The full sweep on the extracted VCO, which decides the fault's expected outcome, is step 8. The design is not sized to catch the fault: the full-width pair's least loop gain of 1.69 (ss_hot) is what the RF form leaves at 3 mA of core current.
 
+## Layout
+
+`moorlc/blocks/vco.py` draws the VCO as one flat cell from the cells' own generators, with the buffers, their coupling capacitors and the bias resistors drawn from kit devices beside them. It is 201.5 um wide and 462.1 um high (0.093 mm2). The tank spiral sits on top, and the varactors, the pair and the source spiral follow down its axis. Everything on the tank side of the pair is mirrored about that axis, so TP and TN see the same wiring, and `tests/test_vco_layout.py` holds the mirror on Metal4 up to TopMetal2.
+
+![VCO layout](vco_layout.png)
+
+The picture is written from the built GDS by `make layout-picture` (`doc/layout_picture.py`, with the kit's layer colours).
+
+| Part | Place (um, x across and y up from the tank ring's lower edge on the axis) |
+|---|---|
+| Tank spiral | x -72.8 to 72.8, y 0 to 145.5 |
+| VDD crossing, TopMetal2 8 um wide | y -10 to -2, over the feeds, which run on TopMetal1 beneath it |
+| Varactors and their coupling capacitors | x -45.2 to 45.2, y -53.4 to -22.4 |
+| Buffers with their coupling capacitors and bias resistors | either side of the varactors, x -61 to -46 and 46 to 61 |
+| Pair | x -3.1 to 3.1, y -68.1 to -57.4 |
+| Tail mirror and shunt capacitor | left and right of the axis, y -112.4 to -73.0 |
+| Bias dividers | below the mirror, y -105.5 to -95.6 |
+| Source spiral, turned with its feeds up the axis | x -100.8 to 100.8, y -316.5 to -115.0 |
+
+- **Feeds.** The tank feeds are 8 um wide and run down the feed corridor as a pair, on TopMetal1 and TopMetal2 together below the VDD crossing. The taps on the varactors' and buffers' capacitor plates lie about 20 um below the spiral's ports, and the feeds go on over the varactors to the pair, 63 um below the ports. By the straight-bar formula, the 20 um to the taps add about 8 pH a side and the 43 um on to the pair about 23 pH a side, in series with the pair only. The first is under the 20 pH a feed of the routing allowance. The extraction of step 7 takes these from the drawn shapes.
+- **Crossings.** VDD and VTUNE cross both feeds, each with a stub past TN, so that both tank sides see the same crossing.
+- **Rings.** Each MOS group has its own substrate ring: the pair, the varactors, the mirror and each buffer. Metal ties join every ring to the spirals' rings and to VSS. The common source reaches the source spiral on TopMetal2 beside the TAIL feed, and TAIL joins the mirror's output and the shunt's top plate on TopMetal1.
+- **Ports.** VDD, VSS, VTUNE, IBIAS and OUTP are labelled at the left edge and OUTN at the right edge. The nets that the tran bench reads are labelled in the top cell: TP, TN, CS, TAIL, GBP, GBN, VBUF, VVAR, and the varactor gates as `xvar_GP` and `xvar_GN`, their names in the flattened schematic.
+
+`signoff run signoff/vco.toml --only drc,lvs` passes on `vco` with the kit's full deck (no violation, 116 devices and 6 ports match, ports in the configuration's order). Density is not judged. Magic can't extract the spirals, so the pex check and every spec row wait for our own extraction of the VCO in step 7.
+
+`python3 -m moorlc.checks.rf_layout build/gds/vco.gds` gives these figures for the VCO:
+
+| Figure | Value | Note |
+|---|---|---|
+| unguarded_mos | 0 | 164 gate polygons, each in its own ring, 0.4 to 0.84 um from it |
+| keepout_um | 15.21 | both spirals, to the implant of their own ring beyond the 15 um marker |
+
+A gate counts as guarded only by the innermost closed tap ring around it. That ring must be of the right kind and tied to the right net (VSS for a substrate ring, VDD for an n-well ring), and it must lie within 5 um of the gate's Activ. Removing any one of the five rings of the VCO raises the count (`tests/test_rf_layout.py`). The `guard_ring_deleted` fault drops the Activ and implant of the pair's ring, and the check then counts 12 unguarded gates: the pair's 8 fingers and its 4 dummies. The keep-out is measured from the turns. The feed leads inside the marker and the feeds in the corridor below the pins are the inductor's own. Signoff runs the layout bench only through the cell's extracted netlist, so it judges neither row, nor the fault, until step 7.
+
 ## CI time
 
 | Stage | Budget | `.ci/run` on a clean clone with an empty HOME, of the commit that set these sizes |
