@@ -51,7 +51,7 @@ build/benches/vco_loopgain.sp: benches/vco_loopgain.sp benches/inline_vco.py bui
 # outside the repository. The stamp is a copy of the requirements it was installed from.
 KPEX_VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/moorlc/kpex
 PYTHON312 ?= $(or $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12.*/bin/python /root/.pyenv/versions/3.12.*/bin/python)),python3.12)
-PEX_CELLS := spiral_tank spiral_tail
+PEX_CELLS := spiral_tank spiral_tail vco
 
 .PHONY: kpex pex
 kpex: $(KPEX_VENV)/installed

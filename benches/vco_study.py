@@ -1,4 +1,4 @@
-"""Sizing studies of the VCO schematic outside CI, on benches/vco_tran.sp and moorlc/measure.py.
+"""Sizing studies of the VCO schematic outside CI, on benches/vco_tran_long.sp and moorlc/measure.py.
 
     python3 benches/vco_study.py allowance       25 fF across the tank, at the five corners
     python3 benches/vco_study.py width [SCALE ...]  the pair's width against start-up at ss_hot and ss_cold
@@ -28,7 +28,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 CORNERS = {"tt": ("tt", 27, "typ"), "ss_hot": ("ss", 125, "wcs"), "ss_cold": ("ss", -40, "wcs"),
            "ff_cold": ("ff", -40, "bcs"), "ff_hot": ("ff", 125, "bcs")}
-BENCH = ROOT / "benches/vco_tran.sp"
+BENCH = ROOT / "benches/vco_tran_long.sp"
 RUN_S = 30e-9
 RUN_TOLERANCE = 1e-6  # of RUN_S
 MOST_WORKERS = 6

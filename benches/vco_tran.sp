@@ -1,4 +1,4 @@
-* vco transient from the IBIAS step, at VTUNE 0, 0.2, 0.25, 0.3, 0.35 and 1.2 V, outputs into 50 ohm through bias tees
+* vco transient from the IBIAS step, short form for sign-off: VTUNE 0, 0.25 and 1.2 V for 24 ns, outputs into 50 ohm through bias tees
 .param vdd=1.2 vt=0
 
 * SUPPLIES: the core and IBIAS from vdd, the output bias tees from a source of their own
@@ -23,6 +23,8 @@ rload_n load_n 0 50
 * tuning points with 'timestep too small'; a tighter one runs them through
 .option trtol=1
 
+* VTUNE 0 and 1.2 V give the band's ends, and 0.25 V is the slow hot corner's least-Q point, where the six points
+* of benches/vco_tran_long.sp swung least. A start-up that has not settled by 24 ns reports 24 ns, over the row's 20 ns.
 * Each tuning point writes tran_vtNNN.raw (VTUNE in hundredths of a volt) with every net and source current,
 * named by no list, so a copy that lacks a net still writes its points. The RF model's internal nodes are
 * left out: about 40 a device, they would make 1.5 GB of ASCII a tuning point.
@@ -30,20 +32,17 @@ rload_n load_n 0 50
 set num_threads=1
 set filetype=ascii
 let point = 0
-let tunes = vector(6)
+let tunes = vector(3)
 let tunes[0] = 0
-let tunes[1] = 0.2
-let tunes[2] = 0.25
-let tunes[3] = 0.3
-let tunes[4] = 0.35
-let tunes[5] = 1.2
-while point < 6
+let tunes[1] = 0.25
+let tunes[2] = 1.2
+while point < 3
   let bias = tunes[point]
   let label = bias * 100
   alterparam vt = $&bias
   reset
   save nointernals
-  tran 2p 30n 0 2p
+  tran 2p 24n 0 2p
   write tran_vt{$&label}.raw
   echo vtune_vt$&label = $&bias
   destroy all

@@ -16,7 +16,7 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - The kit's svaricap stops every transient above about 52 C with its well biased, so every tran row would fail at ss_hot and ff_hot.
      - Serious
      - Inversion-mode sg13_lv_nmos varactors, gate on the tank side, source and drain on VTUNE.
-     - ``benches/varactor_tran.sp`` on the extracted ``varactor_array`` at ss_hot and ff_hot, VTUNE 0, 0.6 and 1.2 V: all six runs reach their 2 ns end (``make primitive-benches``). The VCO's tran bench runs its six tuning points to their 30 ns end at ss_hot and ff_hot on the RF-form schematic (``signoff sim signoff/vco.toml tran --schematic``, VCO sizing note). Not built yet: the extracted VCO.
+     - ``benches/varactor_tran.sp`` on the extracted ``varactor_array`` at ss_hot and ff_hot, VTUNE 0, 0.6 and 1.2 V: all six runs reach their 2 ns end (``make primitive-benches``). The VCO's tran bench runs its six tuning points to their 30 ns end at ss_hot and ff_hot on the RF-form schematic (``signoff sim signoff/vco.toml tran --schematic``, VCO sizing note). On the extracted VCO the short-form bench runs to its 24 ns end at all five corners, and the long form of the step-5 sizes ran its six points to 30 ns (VCO sizing note, Extracted VCO).
    * - R2
      - A dead oscillator passed the start-up row, because the kick alone crossed 90 % of a settled swing of 5e-15 V, and a missing zero crossing voided a run.
      - Serious
@@ -31,17 +31,17 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - The one-turn spiral is written as ``inductor`` by the kit's deck and by KLayout-PEX, so a model named ``inductor2`` leaves ngspice with an unknown subcircuit.
      - Serious
      - Model subcircuits named ``inductor`` and ``inductor3`` in the deck's pin order, which is (LA, LB, SUB) and (LA, LC, LB, SUB): the deck sorts the ports by position.
-     - ``test_every_extracted_model_is_defined`` in ``tests/test_extract.py`` (every subcircuit called in ``build/pex/*.spice`` is in ``build/models/spiral.lib``), the ngspice .ac run of the emitted subcircuits in ``tests/test_spiral_model.py``, and ``signoff sim signoff/vco.toml spiral_ac`` finishing on both extracted spiral cells (``make primitive-benches``). Not built yet: the VCO's tran bench.
+     - ``test_every_extracted_model_is_defined`` in ``tests/test_extract.py`` (every subcircuit called in ``build/pex/*.spice`` is in ``build/models/spiral.lib``), the ngspice .ac run of the emitted subcircuits in ``tests/test_spiral_model.py``, and ``signoff sim signoff/vco.toml spiral_ac`` finishing on both extracted spiral cells (``make primitive-benches``). ``signoff run signoff/vco.toml`` runs the tran bench on ``build/pex/vco.spice``, which calls both models, at the five corners (VCO sizing note, Extracted VCO).
    * - R5
      - Dropping the spiral metal from the own extraction leaves under half of Magic's capacitance, which sign-off refuses.
      - Serious
      - The extraction writes each inductor's oxide and substrate network as plain C and R on its terminal nets.
-     - ``signoff run signoff/vco.toml``: pex passes on ``spiral_tank`` (90.2 fF) and ``spiral_tail`` (100.9 fF) with no "under half" item. Not built yet: ``vco``.
+     - ``signoff run signoff/vco.toml``: pex passes on ``spiral_tank`` (90.2 fF), ``spiral_tail`` (100.9 fF) and ``vco`` with no "under half" item (VCO sizing note, Extracted VCO).
    * - R6
      - A gate tied to the tank sees up to 1.89 V at ff_cold, above the 1.65 V gate limit.
      - Moderate
      - A binding device_stress row, AC-coupled buffer gates, varactor gates as that row allows. The pair's dummies sit on their own Activ with gate, source and drain on VSS, so no dummy gate faces a tank node.
-     - Pair dummies: ``tests/test_xcp_pair.py`` (dummies tied to VSS alone). Both varactor forms are signed off as cells, ``varactor_array`` with gates tied to the tank and ``varactor_coupled`` with gates coupled through cap_cmim and biased through rppd (``signoff run``, drc, lvs and pex). The device_stress row holds on the RF-form schematic at all five corners, 1.460 V at worst at ss_cold (``signoff run signoff/vco.toml``), with the VCO's varactors in the coupled form and their gates at 0.8 V. Not built yet: the row on the extracted VCO.
+     - Pair dummies: ``tests/test_xcp_pair.py`` (dummies tied to VSS alone). Both varactor forms are signed off as cells, ``varactor_array`` with gates tied to the tank and ``varactor_coupled`` with gates coupled through cap_cmim and biased through rppd (``signoff run``, drc, lvs and pex). The device_stress row holds on the RF-form schematic at all five corners, 1.460 V at worst at ss_cold (``signoff run signoff/vco.toml``), with the VCO's varactors in the coupled form and their gates at 0.8 V. On the extracted VCO it holds at 1.608 V at worst (ss_cold) after the retune of step 7 (VCO sizing note, Extracted VCO).
    * - R7
      - The loop gain was 2.5 at tt, not 3.4, because the 1:15 mirror left the tail at 0.34 V with 2.72 mA.
      - Moderate
@@ -81,7 +81,7 @@ A second reading of the revised plan, before the VCO layout, raised five more fi
      - The varactor's loss never reached sign-off. The tran rows, the start-up margin and the pair fault were judged on the quasi-static model, and the loss study stopped at 20 ns and edited a pair width that an extracted netlist does not contain.
      - Serious
      - The pair, the varactor fingers and the buffers carry the kit's RF form (rfmode=1) in every netlist that sign-off simulates. Studies run 30 ns and print whether each swing settled, and a width sweep that changes nothing fails.
-     - The schematics place those devices with the kit's ``sg13_lv_rf_nmos`` symbol (``python -m moorlc.schematic``), and ``signoff run`` passes lvs and pex on ``xcp_pair``, ``varactor_array`` and ``varactor_coupled`` with it. Every tran row holds at the five corners of that schematic in ``signoff run`` (VCO sizing note). ``tests/test_vco_study.py`` holds the 30 ns length, the deck's own tuning points and a width edit that matches nothing. Not built yet: the RF form in our own extraction of the VCO (step 7).
+     - The schematics place those devices with the kit's ``sg13_lv_rf_nmos`` symbol (``python -m moorlc.schematic``), and ``signoff run`` passes lvs and pex on ``xcp_pair``, ``varactor_array`` and ``varactor_coupled`` with it. Every tran row holds at the five corners of that schematic in ``signoff run`` (VCO sizing note). ``tests/test_vco_study.py`` holds the 30 ns length, the deck's own tuning points and a width edit that matches nothing. Our extraction of the VCO gives the RF form to the 92 fingers of the pair, the varactors and the buffers, as the schematic does (``moorlc/extract.py``, ``tests/test_extract.py``).
    * - R12
      - The faults would void their runs, since the bench wrote the varactor gate nets by name and a missing ``.ic`` node is only a warning.
      - Serious
@@ -91,17 +91,17 @@ A second reading of the revised plan, before the VCO layout, raised five more fi
      - Our extraction and Magic's differ in device capacitance, and KLayout-PEX 0.6.12 halves the kit's sidewall coefficient.
      - Serious
      - One stated device convention, a node-capacitance comparison between the two extractors, and a corrected sidewall coupling.
-     - Not built yet: step 7. The open item ``moorlc:extract:own`` in ``signoff/pending`` states the sidewall facts, and ``python3 benches/vco_study.py extracted`` shows what the convention is worth in the RF form: on Magic's ``pre_layout=0`` cells the tank's Rp is about 30 % above the schematic's and the VCO's stress exceeds the row (VCO sizing note, Room for the layout).
+     - ``moorlc/extract.py`` writes every MOS with ``pre_layout=0``, because the extraction draws the wiring that the kit's default would estimate again, and gives the RF form to the schematic's RF sizes. ``python3 -m moorlc.node_capacitance`` compares the port nodes by .ac: ``xcp_pair`` agrees within 4.4 % and the tank ports of ``varactor_coupled`` within 0.1 %, while VTUNE and VSS read 26 and 44 % under Magic's, whose netlist makes the kit count the VTUNE junctions about twice (``moorlc:tool:magic_junctions``). The extraction puts the kit's sidewall coefficient back, and ``tests/test_extract.py`` holds two Metal1 lines 0.5 and 1 um apart within 20 % of ``moorlc/field2d.py``; near minimum spacing it counts about 1.8 times the field solution, a listed miss (VCO sizing note, Extracted VCO).
    * - R14
      - Nested guard rings could hide the guard ring fault.
      - Serious
      - Only the innermost closed ring within a stated distance of a gate guards it.
-     - ``moorlc/checks/rf_layout.py`` counts a gate as guarded only by the innermost closed tap ring around it, of the right kind and net, within 5 um of its Activ. ``tests/test_rf_layout.py`` removes each ring of every MOS cell and of the VCO in turn, and the count rises each time, and it covers an outer ring that guards nothing. The fault ``guard_ring_deleted`` drops the Activ and implant of the pair's ring, and the check counts 12 unguarded gates on the faulted copy. Not judged yet in ``signoff run``: the layout bench needs the VCO's extracted netlist (step 7), so the row and the fault stand in ``signoff/pending``.
+     - ``moorlc/checks/rf_layout.py`` counts a gate as guarded only by the innermost closed tap ring around it, of the right kind and net, within 5 um of its Activ. ``tests/test_rf_layout.py`` removes each ring of every MOS cell and of the VCO in turn, and the count rises each time, and it covers an outer ring that guards nothing. The fault ``guard_ring_deleted`` drops the Activ and implant of the pair's ring, and the check counts 12 unguarded gates on the faulted copy. ``signoff run`` judges the row and the fault on the VCO; the check also requires that the extracted netlist under sign-off holds one MOS device for each gate it counts.
    * - R15
      - The CI budget was set from a toy run.
      - Moderate
      - Time one extracted corner as soon as the netlist exists and keep the CI stages in the budget table.
-     - The schematic tran bench with the RF form takes 2.9 to 5.2 minutes a tuning point and about 20 minutes a corner on one thread, and ``.ci/run`` took 2014 s on a clean clone with 8 cores (VCO sizing note, CI time). On 2 cores the spec check alone would be about 50 minutes. Not built yet: the extracted corner (step 7).
+     - The schematic tran bench with the RF form takes 2.9 to 5.2 minutes a tuning point and about 20 minutes a corner on one thread, and ``.ci/run`` took 2014 s on a clean clone with 8 cores (VCO sizing note, CI time). On the extracted VCO a corner of the six-point bench took 31 to 48 minutes on one thread, so CI runs a short form (VTUNE 0, 0.25 and 1.2 V for 24 ns) and the six points stay in ``benches/vco_tran_long.sp`` (VCO sizing note, CI time).
 
 Second review
 -------------
@@ -121,7 +121,7 @@ A second reading of the plan and the specification raised four more cases. Each 
      - The spiral model carries neither the feed and tank-bus inductance nor the turn-to-turn capacitance. About 35 pH of feed on 0.6 nH (5.8 %) and 4 fF on 91 fF (4.4 %) lower f_max by about 5 %, so a reported 20.5 GHz is really near 19.5 GHz.
      - Serious
      - The lumped spiral model includes the drawn feed and tank-bus inductance and the sidewall capacitance between turns, both checked against a segment summation of the VCO layout with its feeds.
-     - The extraction writes the turn-to-turn capacitance between LA and LB (4.2 fF on ``spiral_tank``), and ``moorlc/spiral_model.py`` has the feed-pair inductance (checked by hand in ``tests/test_spiral_model.py``). ``python3 benches/vco_study.py extracted`` puts 20 pH of feed on each side of the tank and 10 fF across it as the routing allowance. The VCO layout puts the varactor and buffer taps about 20 um of 8 um wide feed below the spiral's ports and the pair 63 um below them (VCO sizing note, Layout). Not built yet: the check against a segment summation of the VCO layout with its feeds, pending under ``vco:pex:vco``.
+     - The extraction writes the turn-to-turn capacitance between LA and LB (4.2 fF on ``spiral_tank``), and ``moorlc/spiral_model.py`` has the feed-pair inductance (checked by hand in ``tests/test_spiral_model.py``). ``python3 benches/vco_study.py extracted`` puts 20 pH of feed on each side of the tank and 10 fF across it as the routing allowance. ``moorlc/feeds.py`` measures each spiral's feeds in the built GDS, from the pin to the first branch, and the extraction passes their inductance to the spiral model (``lfa``, ``lfb``): 6.43 pH on each side of the tank over 20.3 um of TopMetal1. ``tests/test_feeds.py`` holds it against a hand figure and against a summation over a grid of filaments of the same layout, within 3 %. The pair's own 43 um beyond the taps is not in the model (VCO sizing note, Extracted VCO).
    * - C2
      - The spiral's resistance has no temperature coefficient. TopMetal2 rises by 3800 ppm/K (SG13G2 Process Specification, Section 2.13), that is +37 % at 125 C and -25 % at -40 C, or about +18 % and -14 % where skin effect dominates. Hot swing and cold gate stress are then both understated.
      - Serious

@@ -13,13 +13,13 @@ from moorlc.tech import DBU, KitError
 # Sizes in um of each sign-off cell; the schematics are written from the same table
 SIZES = {
     "xcp_pair": dict(finger_width=3.5, fingers=4, length=0.13, dummies=1),
-    "mirror_n": dict(kind="n", finger_width=8.0, fingers=4, ratio=13, length=1.0, dummies=1),
+    "mirror_n": dict(kind="n", finger_width=8.0, fingers=4, ratio=11, length=1.0, dummies=1),
     "mirror_p": dict(kind="p", finger_width=4.0, fingers=4, ratio=2, length=1.0, dummies=1),
     "cmim_array": dict(width=18.2, length=18.2, rows=2, columns=2, dummies=0),
     "varactor_array": dict(finger_width=2.0, fingers=20, rows=2, length=0.13, dummies=1),
     "varactor_coupled": dict(finger_width=2.0, fingers=19, rows=2, length=0.13, dummies=1,
                              coupling=dict(capacitor_width=28.0, capacitor_length=28.0, resistor_width=0.5, resistor_length=40.0)),
-    "spiral_tank": dict(width=8.0, space=2.0, outer_diameter=114.0, turns=2),
+    "spiral_tank": dict(width=8.0, space=2.0, outer_diameter=106.0, turns=2),
     "spiral_tail": dict(width=8.0, space=2.0, outer_diameter=170.0, turns=1),
 }
 # Kit devices that the VCO places beside the cells: buffers (um) and the buffer gates' bias divider (rppd, um)

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from moorlc import spiral_model
+from moorlc.feeds import FeedError, spiral_feeds
 from moorlc.tech import KitError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,24 +27,46 @@ SPIRAL_PARAMETERS = ("w", "s", "d", "nr_r")
 
 # KLayout-PEX 0.6.12 knows no device model for the kit's spirals and stops before it writes the
 # netlist of a cell that holds one. This launcher gives it a copy of its own technology file
-# with the two classes added as subcircuit calls, then runs its command line as usual.
+# with the two classes added as subcircuit calls and the edits below, then runs its command line as usual.
 LAUNCHER = """\
 import json, sys
 from klayout_pex.__main__ import main
 from klayout_pex.pdk_config import PDK
-added, path = json.loads(sys.argv[1]), sys.argv[2]
-del sys.argv[1:3]
+added, edits, path = json.loads(sys.argv[1]), json.loads(sys.argv[2]), sys.argv[3]
+del sys.argv[1:4]
 config = PDK.IHP_SG13G2.config
 with open(config.tech_pb_json_path) as source:
     tech = json.load(source)
 ours = {mapping["lvs_device_class_name"] for mapping in added}
 mappings = tech["device_models"]["device_model_mappings"]
 mappings[:] = [mapping for mapping in mappings if mapping["lvs_device_class_name"] not in ours] + added
+capacitance = tech["process_parasitics"]["capacitance"]
+for entry in capacitance["sidewalls"]:
+    entry["capacitance"] *= edits["sidewall_factor"]
+for kind, top, bottom in edits["dropped"]:
+    for entry in capacitance[kind]:
+        if (entry.get("top_layer_name", entry.get("in_layer_name")), entry.get("bottom_layer_name", entry.get("out_layer_name"))) == (top, bottom):
+            entry["capacitance"] *= 1e-9
 with open(path, "w") as target:
     json.dump(tech, target)
 config.tech_pb_json_path = path
 main()
 """
+
+# KLayout-PEX 0.6.12 halves the kit's sidewall coefficient, reading it as the coupling of both edges of a
+# pair, so from 0.3 um spacing up it finds about half the coupling of a field solution (tests/test_extract.py).
+# The kit's own coefficient is put back.
+SIDEWALL_FACTOR = 2.0
+# KLayout-PEX counts a MIM capacitor as wiring, a fixed 1.5 fF/um2 and 40 aF/um of edge to Metal5 at every
+# corner. Those terms are scaled by 1e-9 and the kit's cap_cmim device, which carries its corners, is written in
+# their place. They are not set to 0, because the fringe extractor divides by the area term.
+DROPPED = [("overlaps", "MIM", "Metal5"), ("sideoverlaps", "MIM", "Metal5"), ("sideoverlaps", "Metal5", "MIM")]
+MIM = "cap_cmim"
+# Text of the kit deck's inductor pins, which it joins to a net's own name (LA|TP)
+PIN_TEXTS = {"LA", "LB", "LC"}
+# The MOS models that take the kit's device conventions. Our extraction writes the wiring, so every MOS takes
+# pre_layout=0 (as Magic writes it), and the kit's default of 1 would count its own estimate of that wiring too.
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 # A mismatch against the schematic is no fault here. KLayout-PEX runs the deck without combining
 # fingers, so every multi-finger device differs, and sign-off matches the netlist itself.
@@ -167,6 +190,94 @@ def subcircuits(text, source):
             nets, model, _ = split_call(words[1:], f"{source}:{number}")
             current[1].append((model, nets))
     return found
+
+
+def schematic_devices(text, cell, source="schematic"):
+    """[(model, nets, {parameter: text})] of every device under cell, flattened.
+
+    A net inside an instance takes the instance's path and its own name joined by '_' (x1/n becomes x1_n).
+    """
+    found = {}
+    current = None
+    for number, words in statements(text, source):
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2:
+                raise ExtractError(f"{source}:{number}: a .subckt without a name")
+            current = found[words[1]] = ([word for word in words[2:] if "=" not in word], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None and head[0] == "x":
+            nets, model, parameters = split_call(words[1:], f"{source}:{number}")
+            current[1].append((words[0], model, nets, dict(parameters)))
+    if cell not in found:
+        raise ExtractError(f"{source}: no .subckt {cell}")
+
+    devices = []
+
+    def walk(name, mapping, prefix, depth):
+        if depth > len(found):
+            raise ExtractError(f"{source}: the subcircuit {name} calls itself")
+        for instance, model, nets, parameters in found[name][1]:
+            outer = [mapping.get(net, prefix + net) for net in nets]
+            if model in found:
+                ports = found[model][0]
+                if len(ports) != len(outer):
+                    raise ExtractError(f"{source}: {instance} gives {model} {len(outer)} nets for its {len(ports)} ports")
+                walk(model, dict(zip(ports, outer)), f"{prefix}{instance}_", depth + 1)
+            else:
+                devices.append((model, outer, parameters))
+
+    walk(cell, {port: port for port in found[cell][0]}, "", 0)
+    return devices
+
+
+def _finger_width(parameters):
+    """Width of one finger in um, from w and ng."""
+    return round(spice_number(parameters.get("w", "0")) / max(1, round(spice_number(parameters.get("ng", "1")))) * 1e6, 4)
+
+
+def rf_signatures(devices):
+    """(model, finger width, l) in um of the MOS in the RF form.
+
+    Only devices whose gate is not tied to both their source and drain count, as dummies are quasi-static. A size
+    that the schematic gives both forms can't be told apart in a layout and fails.
+    """
+    forms = {}
+    for model, nets, parameters in devices:
+        if model not in MOS or nets[1] == nets[0] == nets[2]:
+            continue
+        signature = (model, _finger_width(parameters), round(spice_number(parameters.get("l", "0")) * 1e6, 4))
+        forms.setdefault(signature, set()).add(parameters.get("rfmode") == "1")
+    mixed = [signature for signature, found in forms.items() if len(found) > 1]
+    if mixed:
+        raise ExtractError(f"the schematic gives {', '.join(f'{model} {width:g} x {length:g} um' for model, width, length in mixed)} "
+                           "both the RF and the quasi-static form")
+    return {signature for signature, found in forms.items() if True in found}
+
+
+def read_mims(text, source="LVS netlist"):
+    """The kit's cap_cmim devices of the deck's own netlist, as Devices with w and l."""
+    mims = []
+    for number, words in statements(text, source):
+        if words[0][0].lower() == "c" and len(words) > 3 and words[3] == MIM:
+            parameters = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            missing = [name for name in ("w", "l") if name not in parameters]
+            if missing:
+                raise ExtractError(f"{source}:{number}: the {MIM} has no {', '.join(missing)}")
+            mims.append(Device(words[1:3], MIM, [("w", parameters["w"]), ("l", parameters["l"])]))
+    return mims
+
+
+def plain_net(name):
+    """A net's own name without the inductor pin text that the kit deck joins to it (LA|TP is TP)."""
+    parts = name.split("|")
+    if len(parts) == 1:
+        return name
+    own = [part for part in parts if part not in PIN_TEXTS]
+    if len(own) > 1:
+        raise ExtractError(f"the net {name} carries two names, {' and '.join(own)}")
+    return own[0] if own else parts[0]
 
 
 def schematic_ports(text, cell, source="schematic"):
@@ -302,24 +413,51 @@ def check_network(elements, nets, prefix):
     return elements
 
 
-def assemble(cell, extracted, ports, spirals_expected):
-    """Text of build/pex/CELL.spice: one .subckt with the schematic's ports, spirals and their networks included."""
-    missing = [port for port in ports if port not in extracted.ports]
+def conventions(device, nets, rf):
+    """The device's parameters with the MOS conventions of our extraction: pre_layout=0, and the RF form where
+    the schematic gives it to a device of the same model, finger width and length, dummies excepted."""
+    parameters = list(device.parameters)
+    if device.model not in MOS:
+        return parameters
+    values = dict(parameters)
+    if "pre_layout" not in values:
+        parameters.append(("pre_layout", "0"))
+    signature = (device.model, _finger_width(values), round(spice_number(values.get("l", "0")) * 1e6, 4))
+    tied = nets[1] == nets[0] == nets[2]
+    if signature in rf and not tied and "rfmode" not in values:
+        parameters.append(("rfmode", "1"))
+    return parameters
+
+
+def assemble(cell, extracted, ports, spirals_expected, rf=frozenset(), mims=(), feeds=None):
+    """Text of build/pex/CELL.spice: one .subckt with the schematic's ports, spirals and their networks included.
+
+    rf holds the schematic's RF devices (rf_signatures), mims the kit capacitors of the deck's netlist and feeds
+    the drawn feed inductance of each spiral class, (lfa, lfb) in H. Nets that the layout labels beyond the
+    schematic's ports stay inside the subcircuit.
+    """
+    feeds = feeds or {}
+    layout_ports = {plain_net(port) for port in extracted.ports}
+    missing = [port for port in ports if port not in layout_ports]
     if missing:
         raise ExtractError(f"the layout of {cell} has no port {', '.join(missing)} of the schematic")
-    extra = [port for port in extracted.ports if port not in ports]
-    if extra:
-        raise ExtractError(f"the layout of {cell} has ports that the schematic lacks: {', '.join(extra)}")
     spirals = [device for device in extracted.devices if device.model in SPIRALS]
     if len(spirals) != spirals_expected:
         raise ExtractError(f"the schematic of {cell} holds {spirals_expected} spiral(s), the layout {len(spirals)}")
 
     # Names first, so that a spiral's own nodes can be checked against every net
-    nets = [net for device in extracted.devices for net in device.nets]
-    nets += [node for _, first, second, _ in extracted.elements for node in (first, second)]
+    every = list(extracted.devices) + list(mims)
+    nets = [plain_net(net) for device in every for net in device.nets]
+    nets += [plain_net(node) for _, first, second, _ in extracted.elements for node in (first, second)]
     names = NetNames(ports, dict.fromkeys(nets))
-    devices = [(f"X{index}", device, [names(net) for net in device.nets]) for index, device in enumerate(extracted.devices, 1)]
-    elements = [(kind, names(first), names(second), value) for kind, first, second, value in extracted.elements]
+    devices = []
+    for index, device in enumerate(every, 1):
+        device_nets = [names(plain_net(net)) for net in device.nets]
+        parameters = conventions(device, device_nets, rf)
+        if device.model in feeds:
+            parameters += [("lfa", f"{feeds[device.model][0]:.4g}"), ("lfb", f"{feeds[device.model][1]:.4g}")]
+        devices.append((f"X{index}", Device(device.nets, device.model, parameters), device_nets))
+    elements = [(kind, names(plain_net(first)), names(plain_net(second)), value) for kind, first, second, value in extracted.elements]
     layout_nets = {name.lower() for name in names.names.values()}
 
     version = f" {extracted.version}" if extracted.version else ""
@@ -392,7 +530,8 @@ def run_kpex(cell, gds, schematic, folder, venv):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
 
-    command = [str(python), "-c", LAUNCHER, json.dumps(device_mappings()), str((folder / "tech.json").resolve()),
+    edits = {"sidewall_factor": SIDEWALL_FACTOR, "dropped": DROPPED}
+    command = [str(python), "-c", LAUNCHER, json.dumps(device_mappings()), json.dumps(edits), str((folder / "tech.json").resolve()),
                "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--mode", "CC", "--cache-lvs", "false",
                "--gds", str(gds.resolve()), "--schematic", str(schematic.resolve()), "--cell", cell,
                "--out-dir", str(folder.resolve())]
@@ -428,8 +567,17 @@ def extract(cell, build=Path("build"), venv=None):
 
     netlist = run_kpex(cell, gds, schematic, build / "pex" / cell, venv or kpex_venv())
     extracted = read_kpex(netlist.read_text(), cell, str(netlist))
+    deck_netlist = netlist.parent / f"{cell}_extracted.cir"
+    if not deck_netlist.is_file():
+        raise ExtractError(f"KLayout-PEX left no netlist of the kit deck at {deck_netlist}")
+    mims = read_mims(deck_netlist.read_text(), str(deck_netlist))
+    rf = rf_signatures(schematic_devices(schematic_text, cell, str(schematic)))
     partial = target.with_suffix(".partial")
-    partial.write_text(assemble(cell, extracted, ports, spirals))
+    try:
+        feeds = spiral_feeds(gds) if spirals else {}
+    except FeedError as error:
+        raise ExtractError(f"the feeds of {cell}: {error}") from None
+    partial.write_text(assemble(cell, extracted, ports, spirals, rf, mims, feeds))
     partial.replace(target)
     return target
 

@@ -463,32 +463,35 @@ def _body(centre_tap):
         f".param lskin={{rskin*sqrt(xsq)/{2 * math.pi * low!r}}}",
         f".param lser={{lsheet-lskin*(1/(1+xsq)+1/(1+{step!r}*xsq))/2}}",
     ]
+    # The drawn feeds between each port and the circuit, lfa on LA and lfb on LB, which the extraction sets
+    feeds = ["Lfeed_a LA fa {lfa}", "Lfeed_b fb LB {lfb}"]
     if not centre_tap:
-        return lines + [
-            "Lmain LA n1 {lser}",
+        return lines + feeds + [
+            "Lmain fa n1 {lser}",
             "R0 n1 n2 {rdc} tc1={tcdc}",
-            f"R1 n2 LB {{rskin}} tc1={tc_r1!r}",
-            f"L1 n2 LB {{lskin}} tc1={tc_l1!r}",
+            f"R1 n2 fb {{rskin}} tc1={tc_r1!r}",
+            f"L1 n2 fb {{lskin}} tc1={tc_l1!r}",
         ]
     return lines + [
         ".param fillh={nr_r*w/(2*davg)}",
         f".param lhsheet={{{sheet('nr_r/2', 'fillh')}}}",
         ".param kh={lsheet/(2*lhsheet)-1}",
         ".param lhalf={lser/(2*(1+kh))}",
-        "Lmain_a LA a1 {lhalf}",
+        *feeds,
+        "Lmain_a fa a1 {lhalf}",
         "R0_a a1 a2 {rdc/2} tc1={tcdc}",
         f"R1_a a2 LC {{rskin/2}} tc1={tc_r1!r}",
         f"L1_a a2 LC {{lskin/2}} tc1={tc_l1!r}",
         "Lmain_b LC b1 {lhalf}",
         "R0_b b1 b2 {rdc/2} tc1={tcdc}",
-        f"R1_b b2 LB {{rskin/2}} tc1={tc_r1!r}",
-        f"L1_b b2 LB {{lskin/2}} tc1={tc_l1!r}",
+        f"R1_b b2 fb {{rskin/2}} tc1={tc_r1!r}",
+        f"L1_b b2 fb {{lskin/2}} tc1={tc_l1!r}",
         "Khalves Lmain_a Lmain_b {kh}",
     ]
 
 
 def _defaults(spiral):
-    return f"w={spiral.w:.6g} s={spiral.s:.6g} d={spiral.d:.6g} nr_r={spiral.turns}"
+    return f"w={spiral.w:.6g} s={spiral.s:.6g} d={spiral.d:.6g} nr_r={spiral.turns} lfa=0 lfb=0"
 
 
 def model_text():

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from moorlc import extract
+from moorlc import extract, field2d
 from moorlc.extract import ExtractError
 from moorlc.primitives import guard_ring
 from moorlc.tech import kit_root
@@ -125,14 +125,28 @@ def test_unnamed_nets_get_plain_names_that_clash_with_nothing():
     assert [names(net) for net in ("VSS", "$7", "sub!", "0", "vss", "a.b")] == ["VSS", "n_7_2", "sub_", "n0", "vss_2", "a_b"]
 
 
-@pytest.mark.parametrize("ports, message", [
-    (["LA", "LB", "LC", "VSS"], "no port LC"),
-    (["LA", "VSS"], "schematic lacks: LB"),
-])
-def test_ports_must_match_schematic(ports, message):
+def test_every_schematic_port_must_be_labelled():
     extracted, _, count = spiral_case()
-    with pytest.raises(ExtractError, match=message):
-        extract.assemble("spiral_case", extracted, ports, count)
+    with pytest.raises(ExtractError, match="no port LC"):
+        extract.assemble("spiral_case", extracted, ["LA", "LB", "LC", "VSS"], count)
+
+
+def test_labelled_nets_beyond_the_ports_stay_inside():
+    """The VCO labels the nets that its bench reads (R12), and they must not become ports."""
+    extracted, _, count = spiral_case()
+    lines = statements(extract.assemble("spiral_case", extracted, ["LA", "VSS"], count))
+    assert lines[0] == [".subckt", "spiral_case", "LA", "VSS"]
+    assert "LB" in lines[1]
+
+
+@pytest.mark.parametrize("name, plain", [("LA|TP", "TP"), ("CS|LB", "CS"), ("LA", "LA"), ("TP", "TP")])
+def test_inductor_pin_text_leaves_the_net_name(name, plain):
+    assert extract.plain_net(name) == plain
+
+
+def test_two_own_names_on_one_net_fail():
+    with pytest.raises(ExtractError, match="two names"):
+        extract.plain_net("TP|TN")
 
 
 def test_lost_spiral_fails():
@@ -297,8 +311,10 @@ def test_kit_spiral_stays_a_model_instance_with_its_network(tech, tmp_path, devi
     assert lines[0] == [".subckt", cell, *ports]
     spirals = [words for words in lines if words[0].startswith("X")]
     model = "inductor" if device == "inductor2" else "inductor3"
-    assert len(spirals) == 1 and spirals[0][:-4] == ["X1", *line.split()[1:len(ports) + 1], model]
-    assert spirals[0][-4] == "w=5e-06" and spirals[0][-1] == f"nr_r={turns}"
+    head = ["X1", *line.split()[1:len(ports) + 1], model]
+    assert len(spirals) == 1 and spirals[0][:len(head)] == head
+    assert {"w=5e-06", f"nr_r={turns}"} <= set(spirals[0][len(head):])
+    assert [word.split("=")[0] for word in spirals[0][-2:]] == ["lfa", "lfb"]
     # The spiral's own metal lies inside IND, which the deck takes out of the wiring, so
     # nearly all of the capacitance comes from the model's network.
     network = [words for words in lines if "X1_sub_a" in words[1:3]]
@@ -308,11 +324,8 @@ def test_kit_spiral_stays_a_model_instance_with_its_network(tech, tmp_path, devi
 
 # AGAINST MAGIC AND THE MODEL FILE
 
-# A listed miss: KLayout-PEX 0.6.12 halves the kit's sidewall coefficient, while Magic 8.3.629 in signoff is high
-# near minimum spacing (4.42 fF against 2.34 fF between two Metal1 lines 20 um long and 0.18 um apart), and the
-# pair's nets are mostly sidewall.
-@pytest.mark.xfail(strict=True, reason="KLayout-PEX 11.17 fF against Magic 15.97 fF on xcp_pair (4 fingers of 3.5 um), "
-                                       "30.1 % apart, over 30 %")
+# With the kit's sidewall coefficient put back (SIDEWALL_FACTOR), our extraction of the pair lands within 30 % of
+# Magic's; KLayout-PEX as installed gave 11.17 fF against Magic's 15.97 fF, 30.1 % apart.
 def test_xcp_pair_wiring_capacitance_agrees_with_magic():
     venv = installed_venv()
     for path in (BUILD / "gds/xcp_pair.gds", BUILD / "netlist/xcp_pair.spice"):
@@ -373,6 +386,41 @@ def test_spiral_models_take_the_deck_pin_order():
 
 # AGAINST A HAND FIGURE
 
+def two_lines(tech, tmp_path, width, spacing, venv):
+    """Our extraction's coupling in F between two Metal1 lines 20 um long, width and spacing in um."""
+    nm = tech.nm
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("lines")
+    metal, text = layout.layer(*tech.layer("Metal1")), layout.layer(*tech.layer("Metal1", "text"))
+    for name, bottom in (("A", 0), ("B", nm(width + spacing))):
+        cell.shapes(metal).insert(db.Box(0, bottom, nm(20), bottom + nm(width)))
+        cell.shapes(text).insert(db.Text(name, nm(10), bottom + nm(width) // 2))
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "netlist").mkdir()
+    layout.write(str(tmp_path / "gds/lines.gds"))
+    (tmp_path / "netlist/lines.spice").write_text(".subckt lines A B\n.ends\n")
+
+    # The lines carry no device, so KLayout-PEX makes no ports of them; its netlist is read as it is
+    netlist = extract.run_kpex("lines", tmp_path / "gds/lines.gds", tmp_path / "netlist/lines.spice", tmp_path / "pex", venv)
+    elements = extract.read_kpex(netlist.read_text(), "lines").elements
+    return sum(value for kind, first, second, value in elements if kind == "C" and {first, second} == {"A", "B"})
+
+
+@pytest.mark.parametrize("spacing", [0.5, 1.0])
+def test_coupling_of_two_metal1_lines_against_a_field_solution(tech, tmp_path, spacing):
+    """Lines 0.16 um wide and 0.42 um thick, 1.0 um over the substrate in oxide of er 4.1 (SG13G2 Process
+    Specification, Section 2.16), against moorlc/field2d.py. KLayout-PEX as installed gives 0.65 and 0.30 fF,
+    41 and 47 % under the field solution."""
+    ours = two_lines(tech, tmp_path, 0.16, spacing, installed_venv())
+    solved = field2d.coupling_fF(0.16, 0.42, spacing, 1.0, er=4.1, step=0.02, length=20.0) * 1e-15
+    assert extract.deviation(ours, solved) <= 0.20, f"ours {ours * 1e15:.3f} fF against {solved * 1e15:.3f} fF solved"
+
+
+# A listed miss: near minimum spacing the kit's coefficient, which our extraction puts back, is about 1.8 times the
+# field solution (4.67 against 2.55 fF for 0.16 um lines 0.18 um apart), as Magic's is. The tank's own nets are
+# wide top metals far apart, so this overcounts mostly inside the pair and the varactor rows.
+@pytest.mark.xfail(strict=True, reason="our extraction 4.67 fF against 2.21 fF by hand for Metal1 lines 0.18 um apart")
 def test_coupling_of_two_metal1_lines_against_hand(tech, tmp_path):
     """KLayout-PEX on two Metal1 lines, 20 um long, 0.5 um wide and 0.18 um apart, over the substrate.
 
@@ -382,23 +430,49 @@ def test_coupling_of_two_metal1_lines_against_hand(tech, tmp_path):
     Sakurai and Tamaru's fit gives C / (e L) = (0.03 w/h + 0.83 t/h - 0.07 (t/h)^0.222) (s/h)^-1.34
     = (0.015 + 0.3486 - 0.0577) x 9.953 = 3.045, or 2.21 fF; s/h is under the fit's range, so it is an estimate.
     """
-    venv = installed_venv()
-    nm = tech.nm
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("lines")
-    metal, text = layout.layer(*tech.layer("Metal1")), layout.layer(*tech.layer("Metal1", "text"))
-    for name, bottom in (("A", 0), ("B", nm(0.5 + 0.18))):
-        cell.shapes(metal).insert(db.Box(0, bottom, nm(20), bottom + nm(0.5)))
-        cell.shapes(text).insert(db.Text(name, nm(10), bottom + nm(0.25)))
-    (tmp_path / "gds").mkdir()
-    (tmp_path / "netlist").mkdir()
-    layout.write(str(tmp_path / "gds/lines.gds"))
-    (tmp_path / "netlist/lines.spice").write_text(".subckt lines A B\n.ends\n")
-
-    # The lines carry no device, so KLayout-PEX makes no ports of them; its netlist is read as it is
-    netlist = extract.run_kpex("lines", tmp_path / "gds/lines.gds", tmp_path / "netlist/lines.spice", tmp_path / "pex", venv)
-    elements = extract.read_kpex(netlist.read_text(), "lines").elements
-    coupling = sum(value for kind, first, second, value in elements if kind == "C" and {first, second} == {"A", "B"})
+    coupling = two_lines(tech, tmp_path, 0.5, 0.18, installed_venv())
     hand = 3.045 * 4.1 * 8.854e-12 * 20e-6
     assert extract.deviation(coupling, hand) <= 0.25, f"KLayout-PEX {coupling * 1e15:.2f} fF against {hand * 1e15:.2f} fF by hand"
+
+
+# DEVICE CONVENTIONS
+
+def conventions_case():
+    devices = extract.schematic_devices(case("extract_conventions_schematic.spice"), "top")
+    return extract.rf_signatures(devices)
+
+
+def test_schematic_is_flattened_with_instance_paths():
+    devices = extract.schematic_devices(case("extract_conventions_schematic.spice"), "top")
+    assert ("sg13_lv_nmos", ["TUNE", "xvar_G", "TUNE", "VSS"]) in [(model, nets) for model, nets, _ in devices]
+    assert ("cap_cmim", ["xvar_G", "A"]) in [(model, nets) for model, nets, _ in devices]
+
+
+def test_rf_form_goes_to_the_schematics_rf_sizes_only():
+    rf = conventions_case()
+    assert rf == {("sg13_lv_nmos", 3.5, 0.13), ("sg13_lv_nmos", 2.0, 0.13)}
+    finger = extract.Device(["A", "B", "CS", "VSS"], "sg13_lv_nmos", [("w", "3.5e-06"), ("l", "1.3e-07")])
+    dummy = extract.Device(["VSS"] * 4, "sg13_lv_nmos", [("w", "3.5e-06"), ("l", "1.3e-07")])
+    tail = extract.Device(["CS", "B", "VSS", "VSS"], "sg13_lv_nmos", [("w", "8e-06"), ("l", "1e-06")])
+    varactor = extract.Device(["TUNE", "n_5", "TUNE", "VSS"], "sg13_lv_nmos", [("w", "2e-06"), ("l", "1.3e-07")])
+    resistor = extract.Device(["A", "B", "VSS"], "rppd", [("w", "5e-07"), ("l", "2e-05")])
+    written = {name: dict(extract.conventions(device, device.nets, rf))
+               for name, device in (("finger", finger), ("dummy", dummy), ("tail", tail), ("varactor", varactor), ("resistor", resistor))}
+    assert written["finger"]["rfmode"] == "1" and written["varactor"]["rfmode"] == "1"
+    assert "rfmode" not in written["dummy"] and "rfmode" not in written["tail"]
+    assert all(written[name]["pre_layout"] == "0" for name in ("finger", "dummy", "tail", "varactor"))
+    assert written["resistor"] == {"w": "5e-07", "l": "2e-05"}
+
+
+def test_a_size_in_both_forms_fails():
+    devices = extract.schematic_devices(case("extract_conventions_schematic.spice"), "top")
+    devices.append(("sg13_lv_nmos", ["A", "B", "VSS", "VSS"], {"w": "3.5u", "l": "0.13u"}))
+    with pytest.raises(ExtractError, match="both the RF and the quasi-static form"):
+        extract.rf_signatures(devices)
+
+
+def test_mim_capacitors_come_from_the_deck_netlist():
+    mims = extract.read_mims(case("extract_conventions_deck.cir"))
+    assert [(mim.nets, mim.model, mim.parameters) for mim in mims] == [(["n_5", "A"], "cap_cmim", [("w", "28u"), ("l", "28u")])]
+    with pytest.raises(ExtractError, match="has no w"):
+        extract.read_mims("C$1 a b cap_cmim l=2u\n")

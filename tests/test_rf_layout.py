@@ -382,3 +382,21 @@ def test_vco_loses_gates_with_any_ring(tech):
     assert len(cuts) >= 5, "the pair, the varactors, the mirror and the two buffers each have a ring"
     for tap, layout in cuts:
         assert count_unguarded(layout) > 0, f"the VCO without the ring at {tap.bbox()}"
+
+
+# THE NETLIST UNDER SIGN-OFF
+
+@pytest.mark.parametrize("cell, code", [("case", 0), ("other", 1), ("absent", 1)])
+def test_netlist_must_hold_the_layouts_gates(tech, tmp_path, capsys, cell, code):
+    """case holds the layout's two MOS devices, other only one, and absent is no subcircuit at all."""
+    layout, _ = whole(tech)
+    path = write(layout, tmp_path)
+    assert main([str(path), "--netlist", str(ROOT / "tests/cases/rf_layout_two_mos.spice"), "--cell", cell]) == code
+    if code:
+        assert "rf_layout:" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tech, tmp_path, capsys):
+    layout, _ = whole(tech)
+    assert main([str(write(layout, tmp_path)), "--netlist", str(tmp_path / "none.spice"), "--cell", "case"]) == 1
+    assert "no netlist" in capsys.readouterr().err

@@ -319,8 +319,8 @@ def test_model_file_pins_and_parameters(tmp_path):
     text = path.read_text()
     assert spiral_model.INDUCTOR_PINS == ("LA", "LB", "SUB")
     assert sorted(spiral_model.INDUCTOR3_PINS) == ["LA", "LB", "LC", "SUB"]
-    assert ".subckt inductor LA LB SUB w=8e-06 s=2e-06 d=0.000154 nr_r=1\n" in text
-    assert f".subckt inductor3 {' '.join(spiral_model.INDUCTOR3_PINS)} w=8e-06 s=2e-06 d=7.4e-05 nr_r=2\n" in text
+    assert ".subckt inductor LA LB SUB w=8e-06 s=2e-06 d=0.000154 nr_r=1 lfa=0 lfb=0\n" in text
+    assert f".subckt inductor3 {' '.join(spiral_model.INDUCTOR3_PINS)} w=8e-06 s=2e-06 d=7.4e-05 nr_r=2 lfa=0 lfb=0\n" in text
     assert not [line for line in text.splitlines() if line[:1] in "CcRr" and " SUB" in line.upper()]
 
 
@@ -434,3 +434,24 @@ def test_subcircuit_resistance_follows_temperature(simulated):
     nominal = simulated["tank", 27.0, 20e9].real
     assert 1.0 < simulated["tank", 125.0, 20e9].real / nominal < 1.372
     assert 0.745 < simulated["tank", -40.0, 20e9].real / nominal < 1.0
+
+
+def test_feed_inductance_adds_in_series(tmp_path):
+    """lfa and lfb of 20 pH each add 40 pH to the tank spiral's LA to LB inductance at 20 GHz."""
+    shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", tmp_path)
+    model = spiral_model.write_model(tmp_path / "spiral.lib")
+    bare = instance("X1", "inductor3", {"LA": "a1", "LB": "0", "LC": "c1", "SUB": "0"}, TANK)
+    deck = [
+        "feed inductance of the spiral model", f'.include "{model}"',
+        bare, "V1 a1 0 dc 0 ac 1",
+        bare.replace("X1 a1", "X2 a2") + " lfa=20p lfb=20p", "V2 a2 0 dc 0 ac 1",
+        ".control", "set num_threads=1", "ac lin 1 20e9 20e9",
+        "print imag(-v(a1)/i(v1)) imag(-v(a2)/i(v2))", ".endc", ".end",
+    ]
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=os.environ | {"PDK": "ihp-sg13g2"}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    values = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.strip().startswith("imag(")]
+    assert len(values) == 2, done.stdout[-2000:]
+    added = (values[1] - values[0]) / (2 * math.pi * 20e9)
+    assert added == pytest.approx(40e-12, rel=0.01)

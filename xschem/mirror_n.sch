@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Tail mirror, 1:13, with 1 dummy at each row end} 0 -200 0 0 0.4 0.4 {}
+T {Tail mirror, 1:11, with 1 dummy at each row end} 0 -200 0 0 0.4 0.4 {}
 T {Written by moorlc/schematic.py} 0 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=1u
@@ -20,8 +20,8 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=M2
 l=1u
-w=416u
-ng=52
+w=352u
+ng=44
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Tank spiral, 2 turns, centre-tapped, w 8 um, s 2 um, 114 um across} 0 -200 0 0 0.4 0.4 {}
+T {Tank spiral, 2 turns, centre-tapped, w 8 um, s 2 um, 106 um across} 0 -200 0 0 0.4 0.4 {}
 T {Written by moorlc/schematic.py} 0 -160 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=LA}
 C {iopin.sym} -200 -60 0 0 {name=p2 lab=LB}
@@ -13,7 +13,7 @@ C {iopin.sym} -200 20 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/inductor3.sym} 0 0 0 0 {name=L1
 w=8u
 s=2u
-d=78u
+d=70u
 nr_r=2
 m=1
 device=inductor3

@@ -197,8 +197,8 @@ def draw(sizes, vco_sizes, tech=None):
     parts = {}
     swap = {"TP": "TN", "GBP": "GBN", "OUTP": "OUTN", "xvar_GP": "xvar_GN"}
 
-    def move(dx, dy, turn=False):
-        return db.Trans(db.Trans.R180 if turn else db.Trans.R0, db.Vector(dx, dy))
+    def move(dx, dy, flip=False):
+        return db.Trans(db.Trans.M0 if flip else db.Trans.R0, db.Vector(dx, dy))
 
     # TANK SPIRAL
     tank, _ = spiral.draw(**sizes["spiral_tank"])
@@ -208,10 +208,11 @@ def draw(sizes, vco_sizes, tech=None):
     centre_tap = boxes(tank, "TopMetal2", "VDD")
     tank_ring = boxes(tank, "Metal1", "VSS")
 
-    # TAIL SPIRAL, turned so that its feeds point up the axis
+    # TAIL SPIRAL, mirrored so that its feeds point up the axis. A turn would put LA right of LB, and the kit
+    # deck numbers the pins from left to right.
     tail, _ = spiral.draw(**sizes["spiral_tail"])
     tail_top = nm(-115.0)
-    tail = place(top, tail, move(0, tail_top - tail.bbox().top, True), {"LA": "TAIL", "LB": "CS"})
+    tail = place(top, tail, move(0, tail_top + tail.bbox().bottom, True), {"LA": "TAIL", "LB": "CS"})
     parts["spiral_tail"] = tail.bbox()
     edge_left = tail.bbox().left
     tail_ring = boxes(tail, "Metal1", "VSS")
@@ -305,7 +306,7 @@ def draw(sizes, vco_sizes, tech=None):
     cs_feed = boxes(tail, "TopMetal2", "CS")
     turn = vbuf_y - nm(3.0)
     top.box("Metal4", -nm(0.5), turn - nm(2.0), nm(0.5), cs_strap.top, "CS")
-    top.box("Metal4", cs_feed.left, turn - nm(2.0), nm(0.5), turn, "CS")
+    top.box("Metal4", min(cs_feed.left, -nm(0.5)), turn - nm(2.0), max(cs_feed.right, nm(0.5)), turn, "CS")
     stack(top, db.Box(cs_feed.left, turn - nm(4.0), cs_feed.right, turn), "Metal4", "TopMetal2", "CS")
     top.box("TopMetal2", cs_feed.left, tail_top, cs_feed.right, turn, "CS")
     top.label("Metal4", "CS", 0, cs_strap.center().y)

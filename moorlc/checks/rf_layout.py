@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -323,7 +324,7 @@ def count_unguarded(source, tech=None, **options):
 
 # INDUCTOR KEEP-OUT
 
-def _pin_spans(marker, pins):
+def pin_spans(marker, pins):
     """{side: box across the IND pins on that edge of the marker}."""
     edge = marker.bbox()
     spans = {}
@@ -342,7 +343,7 @@ def _pin_spans(marker, pins):
     return spans
 
 
-def _band(side, span, edge, far):
+def band(side, span, edge, far):
     """Box across span from the marker edge on side to the line at far, which lies on the same axis."""
     line = getattr(edge, side)
     if side in ("bottom", "top"):
@@ -353,8 +354,8 @@ def _band(side, span, edge, far):
 def _corridors(marker, pins, extent):
     """Boxes from the marker's edges that its pins sit on, across the pins, out to the layout's extent."""
     corridor = db.Region()
-    for side, span in _pin_spans(marker, pins).items():
-        corridor.insert(_band(side, span, marker.bbox(), getattr(extent, side)))
+    for side, span in pin_spans(marker, pins).items():
+        corridor.insert(band(side, span, marker.bbox(), getattr(extent, side)))
     return corridor
 
 
@@ -363,11 +364,11 @@ def _leads(marker, pins, metal):
     outside that column. Metal of the turns proper starts there."""
     edge = marker.bbox()
     leads = db.Region()
-    for side, span in _pin_spans(marker, pins).items():
-        column = _band(side, span, edge, getattr(edge, {"bottom": "top", "top": "bottom", "left": "right", "right": "left"}[side]))
+    for side, span in pin_spans(marker, pins).items():
+        column = band(side, span, edge, getattr(edge, {"bottom": "top", "top": "bottom", "left": "right", "right": "left"}[side]))
         beside = (metal - db.Region(column)).bbox()
         if not beside.empty():
-            leads.insert(_band(side, span, edge, getattr(beside, side)))
+            leads.insert(band(side, span, edge, getattr(beside, side)))
     return leads
 
 
@@ -462,20 +463,59 @@ def measure(source, tech=None, ground=GROUND, supply=SUPPLY, reach=RING_REACH):
                    gates, inductors, unknown)
 
 
+# NETLIST
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def netlist_devices(path, cell):
+    """MOS devices of cell in an extracted netlist, one a finger as the extractors write them."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutCheckError(f"no netlist {path}")
+    count, inside, found = 0, False, False
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found |= inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] in "xm":
+            count += sum(1 for word in words[1:] if word in MOS_MODELS)
+    if not found:
+        raise LayoutCheckError(f"{path} holds no subcircuit {cell}")
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m moorlc.checks.rf_layout",
                                      description="Count MOS gates without a guard ring and measure the inductors' keep-out.")
     parser.add_argument("gds", nargs="?", type=Path, default=DEFAULT_GDS, help=f"layout to check (default {DEFAULT_GDS})")
     parser.add_argument("--ground", default=GROUND, help=f"net of substrate tap rings (default {GROUND})")
     parser.add_argument("--supply", default=SUPPLY, help=f"net of n-well tap rings (default {SUPPLY})")
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="extracted netlist whose MOS devices must be the layout's gates (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--cell", help="the netlist's subcircuit (default the GDS file's name)")
     args = parser.parse_args(argv)
     try:
         figures = measure(args.gds, ground=args.ground, supply=args.supply)
+        # The gates are counted from the GDS, so the netlist under sign-off must be the extraction of that GDS
+        if args.netlist:
+            devices = netlist_devices(args.netlist, args.cell or args.gds.stem)
+            if devices != len(figures.gates):
+                raise LayoutCheckError(f"{args.netlist} holds {devices} MOS devices, where {args.gds} has {len(figures.gates)} gates, "
+                                       "so the netlist is not this layout's")
     except (LayoutCheckError, KitError) as error:
         print(f"rf_layout: {error}", file=sys.stderr)
         return 1
     for line in figures.notes():
         print(f"note: {line}")
+    if args.netlist:
+        print(f"note: {len(figures.gates)} gates, as many as the MOS devices of {args.netlist}")
     print(f"unguarded_mos = {figures.unguarded_mos}")
     print(f"keepout_um = {figures.keepout_um:.3f}")
     return 0

@@ -1,0 +1,9 @@
+* Two MOS devices, as many as the gates of the layout that tests/test_rf_layout.py draws in whole()
+.subckt case VDD VSS
+X1 D1 G1 VSS VSS sg13_lv_nmos w=1e-06 l=1.4e-07 pre_layout=0
+X2 D2 G2 VSS VSS sg13_lv_nmos w=1e-06 l=1.4e-07 pre_layout=0
+R1 D1 D2 10
+.ends case
+.subckt other A
+X1 A A A A sg13_lv_nmos w=1e-06 l=1.4e-07
+.ends other

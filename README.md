@@ -16,12 +16,12 @@ make test   # the tests
 | Cell | Generator | Contents |
 |---|---|---|
 | `xcp_pair` | `moorlc/primitives/xcp_pair.py` | Two cross-coupled sg13_lv_nmos devices in the kit's RF form (4 fingers of 3.5 um, l 0.13 um each) in two common-centroid rows, one dummy at each row end, substrate guard ring |
-| `mirror_n` | `moorlc/primitives/current_mirror.py` | VCO tail, sg13_lv_nmos 1:13 (32 um to 416 um, l 1 um), common-centroid, end dummies, substrate guard ring |
+| `mirror_n` | `moorlc/primitives/current_mirror.py` | VCO tail, sg13_lv_nmos 1:11 (32 um to 352 um, l 1 um), common-centroid, end dummies, substrate guard ring |
 | `mirror_p` | `moorlc/primitives/current_mirror.py` | Charge pump source, sg13_lv_pmos 1:2 (16 um to 32 um, l 1 um), common-centroid, end dummies, n-well tap ring |
 | `cmim_array` | `moorlc/primitives/cmim_array.py` | Tail shunt, 2 x 2 cap_cmim units of 18.2 x 18.2 um, 2.0 pF |
 | `varactor_array` | `moorlc/primitives/varactor_array.py` | Inversion-mode sg13_lv_nmos varactors in the RF form, 80 um a side (l 0.13 um) in two mirrored halves, gates tied to the tank ports, substrate guard ring |
 | `varactor_coupled` | `moorlc/primitives/varactor_array.py` | The same array at 76 um a side (38 fingers of 2 um, l 0.13 um), with each half's gates coupled to its tank port through a 1.18 pF cap_cmim (28 x 28 um) and biased from VB through a 20 kOhm rppd |
-| `spiral_tank` | `moorlc/primitives/spiral.py` | Tank spiral, kit device inductor3: two octagonal turns on TopMetal2, w 8 um, s 2 um, 114 um across, centre tap, substrate ring 15 um out |
+| `spiral_tank` | `moorlc/primitives/spiral.py` | Tank spiral, kit device inductor3: two octagonal turns on TopMetal2, w 8 um, s 2 um, 106 um across, centre tap, substrate ring 15 um out |
 | `spiral_tail` | `moorlc/primitives/spiral.py` | Source spiral, kit device inductor2: one turn, w 8 um, 170 um across, substrate ring 15 um out |
 | `vco` | `moorlc/blocks/vco.py` | The VCO laid out whole from the cells above, with the buffers, their coupling capacitors and the bias dividers drawn from kit devices (see VCO below) |
 
@@ -45,7 +45,7 @@ Each row reads ABBA repeated, so the two fingers that share a drain belong to on
 | Port | mirror_n | mirror_p |
 |---|---|---|
 | IN | reference drain and every gate, 200 uA flowing in (Metal3) | reference drain and every gate, 50 uA flowing out (Metal3) |
-| OUT | output drain, 2.6 mA (Metal3) | output drain, 100 uA (Metal3) |
+| OUT | output drain, 2.2 mA (Metal3) | output drain, 100 uA (Metal3) |
 | VSS, VDD | VSS: sources, dummies, substrate ring (Metal1) | VDD: sources, dummies, n-well ring (Metal1) |
 
 ### cmim_array
@@ -79,6 +79,8 @@ Magic cannot extract an inductor, so sign-off simulates these two cells on our o
 
 `xschem/vco.sch` places the cells above with the buffers and their bias, and is written by `python -m moorlc.schematic` from the same size table. `moorlc/blocks/vco.py` lays the VCO out whole from the cells' generators (`build/gds/vco.gds`), with the tank spiral on top and the varactors, the pair and the source spiral down its axis. The sizing, the layout, the figures at the five corners and the studies behind them are in `doc/vco.md`.
 
+Sign-off simulates the VCO on our own extraction, `build/pex/vco.spice` (`moorlc/extract.py`, with `pre_layout=0`, the RF form, the kit's cap_cmim, the kit's sidewall coefficient and the drawn feed inductance of `moorlc/feeds.py`). `python3 -m moorlc.node_capacitance CELL` compares its port nodes with Magic's, and `moorlc/field2d.py` is the field solution that its sidewall coupling is tested against.
+
 `python3 -m moorlc.checks.rf_layout build/gds/vco.gds` is the own layout check of the `layout` bench. It prints `unguarded_mos`, the MOS gates that the innermost closed tap ring around them does not guard, and `keepout_um`, the least distance from an inductor's turns to any shape that is neither the inductor's nor its feeds'.
 
 The pair, the varactor fingers and the buffers are placed with the kit's RF symbol (`sg13_lv_rf_nmos`), so every netlist that sign-off simulates gives them `rfmode=1`, the model's non-quasi-static form with its gate and bulk networks. The quasi-static form has no channel loss at 20 GHz.
@@ -95,7 +97,7 @@ The pair, the varactor fingers and the buffers are placed with the kit's RF symb
 
 | Bench | Deck | Figures |
 |---|---|---|
-| `tran` | `benches/vco_tran.sp` | the specification's tran rows, by `moorlc/measure.py` |
+| `tran` | `benches/vco_tran.sp` | the specification's tran rows, by `moorlc/measure.py`, at VTUNE 0, 0.25 and 1.2 V; the six-point long form is `benches/vco_tran_long.sp` |
 | `loopgain` | `benches/vco_loopgain.sp`, with the vco inlined by `benches/inline_vco.py` | gm, common-source voltage, core current and loop gain |
 | `mirror`, `varactor`, `varactor_tran`, `spiral_ac` | `benches/` | the primitives' figures, by `moorlc/characterise.py` where they are computed |
 | `layout` | command `python3 -m moorlc.checks.rf_layout build/gds/vco.gds` | unguarded_mos and keepout_um, from the drawn layout alone |

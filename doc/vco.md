@@ -2,13 +2,15 @@
 
 The VCO is the cross-coupled NMOS oscillator of the plan, drawn in `xschem/vco.sch` from our own cells and a few kit devices. `python -m moorlc.schematic` writes the schematic from the size table in `moorlc/cells.py`, so the schematic and the sign-off cells always carry the same sizes. The pair, the varactor fingers and the buffers are placed with the kit's RF symbol, so every netlist that sign-off simulates runs them in the RF form of the MOS model (`rfmode=1`).
 
+The sections from The varactor in the RF form to Start-up margin size the schematic at step 5 (114 um spiral, 1:13 tail). The extracted VCO led to the 106 um spiral and the 1:11 tail of the table below (Extracted VCO).
+
 | Part | Cell or device | Size |
 |---|---|---|
 | Pair | `xcp_pair` | 2 x 14 um (4 fingers of 3.5 um), l 0.13 um, RF form |
-| Tank | `spiral_tank` (inductor3) | 2 turns, w 8 um, s 2 um, 114 um across (655 pH, Q 20.0 at 20 GHz and 27 C by `python3 -m moorlc.spiral_model --show 8e-6 2e-6 78e-6 2`), centre tap on VDD |
+| Tank | `spiral_tank` (inductor3) | 2 turns, w 8 um, s 2 um, 106 um across (580 pH, Q 19.3 at 20 GHz and 27 C by `python3 -m moorlc.spiral_model --show 8e-6 2e-6 70e-6 2`), centre tap on VDD |
 | Varactors | `varactor_coupled` | 2 x 76 um (38 fingers of 2 um), l 0.13 um, RF form, gates coupled through 1.18 pF cap_cmim and biased through 20.5 kOhm rppd |
 | Varactor bias | rppd divider, 25 um over 50 um | VVAR = 0.8 V, about 29 uA from VDD |
-| Tail | `mirror_n` 1:13, l 1 um | 2.6 mA from the 200 uA reference |
+| Tail | `mirror_n` 1:11, l 1 um | 2.2 mA from the 200 uA reference |
 | Tail shunt | `cmim_array` | 2.0 pF |
 | Source spiral | `spiral_tail` (inductor2) | 1 turn, w 8 um, 170 um across |
 | Buffers | sg13_lv_nmos, RF form | 6 um (4 fingers), l 0.13 um, gates coupled through 97 fF cap_cmim from the tank, biased at 0.48 V through 20.5 kOhm rppd from a divider |
@@ -88,6 +90,44 @@ The swing rises because the extracted devices are less lossy. In the RF form a f
 
 The aim of 3 % between 20 GHz and each band edge with the allowance is therefore not met. The figures stand in `signoff/pending` under band_high and device_stress, and the tank and the tail are to be set again against the VCO's own extraction once its device convention and sidewall correction are in place (step 7). The directions are known. The band needs about 5 % more at its top after extraction, which fixed capacitance (buffer coupling, pair width) or a smaller spiral with more varactor can give. Scaled linearly with the tail current, a tail near 1:10 would bring the extracted swing at VTUNE 1.2 V near 1.4 V, but on the schematic it would leave the least swing near 0.57 V at ss_hot, under the row, so the two views can only both hold with a flatter swing over tuning, which amplitude control of the tail would give.
 
+## Extracted VCO
+
+`python3 -m moorlc.extract vco` (run by `make`) extracts the laid-out VCO whole through KLayout-PEX, 2.5D, in about 21 s, and writes `build/pex/vco.spice`, which `signoff/vco.toml` names as the cell's extracted netlist. Sign-off's pex check passes on it (554 fF of wiring). Our extraction path differs from KLayout-PEX as installed in these ways:
+
+- **Devices.** Every MOS is written with `pre_layout=0`, as Magic writes it. The extraction draws the wiring, and the kit's default of 1 would add its own estimate of it. The fingers of the schematic's RF sizes (pair, varactors, buffers; 92 in the VCO) get `rfmode=1`, and the dummies stay quasi-static.
+- **MIM capacitors.** KLayout-PEX counts a MIM as a fixed 1.5 fF/um2 to Metal5 at every corner. That term is dropped, and the kit's `cap_cmim` devices of the deck's netlist are written instead, so their corners apply.
+- **Sidewall.** The kit's sidewall coefficient, which KLayout-PEX halves, is put back. Against `moorlc/field2d.py` (Metal1 lines 0.16 um wide, 20 um long), ours gives 1.297 against 1.096 fF at 0.5 um and 0.609 against 0.576 fF at 1 um spacing, and KLayout-PEX as installed 0.649 and 0.305 fF. At 0.18 um ours gives 4.67 against 2.55 fF, as Magic does. That case is a listed miss in `tests/test_extract.py`.
+- **Feeds.** `moorlc/feeds.py` measures each spiral's feeds in the GDS, from the pin to their first branch, and the spiral model takes their inductance in series with LA and LB (`lfa`, `lfb`). The tank's feeds run 20.3 um on TopMetal1 to the taps, 6.43 pH a side, and a summation over filaments of the same layout gives 6.28 pH. The source spiral's feeds give 7.1 pH (TAIL) and 12.4 pH (CS). The pair's 43 um beyond the taps is not modelled.
+
+`python3 -m moorlc.node_capacitance CELL` compares the total capacitance of every port node, by .ac at 100 MHz, between our extraction and Magic's (`signoff extract`):
+
+| Cell | Port | Ours | Magic | Difference |
+|---|---|---|---|---|
+| xcp_pair (ports at 0.6 V) | DA, DB | 27.32 fF | 26.18 fF | +4.4 % |
+| | CS | 24.72 fF | 24.21 fF | +2.1 % |
+| varactor_coupled (VTUNE 0, VB 0.8 V) | VP, VN | 144.64 fF | 144.58 fF | +0.0 % |
+| | VTUNE | 335.0 fF | 452.3 fF | -25.9 % |
+| | VSS | 155.4 fF | 279.6 fF | -44.4 % |
+
+With `pre_layout` left to the kit's default, our DA would read 30 % higher and our VP 28 % higher. The VTUNE and VSS gap is Magic's. It writes the whole VTUNE diffusion on one finger and `as=0` on the other 83, and the kit's model fills those in with its own figures, so Magic's netlist holds about 166 um2 of junction where 66 um2 are drawn (`moorlc:tool:magic_junctions`).
+
+### At five corners
+
+Extracted attempt 1 is the step-5 sizes, run with the six-point bench by `signoff sim signoff/vco.toml tran --corner NAME`. Extracted attempt 2 is the present sizes, run with the short-form bench of sign-off (VTUNE 0, 0.25 and 1.2 V for 24 ns) in the same way, and `signoff run` in CI repeats it.
+
+| Corner | Schematic, step 5: f_min / f_max / stress | Attempt 1 (114 um, 1:13): f_min / f_max / least swing / stress | Attempt 2 (106 um, 1:11): f_min / f_max / range / core / least swing / start-up / stress |
+|---|---|---|---|
+| tt | 19.23 / 23.58 GHz / 1.405 V | 17.87 / 19.93 GHz / 1.064 V / 1.799 V | 19.15 / 21.40 GHz / 11.1 % / 2.56 mA / 0.937 V / 6.5 ns / 1.509 V |
+| ss_hot | 19.58 / 23.93 GHz / 1.371 V | 18.07 / 20.11 GHz / 1.027 V / 1.668 V | 19.31 / 21.60 GHz / 11.2 % / 2.49 mA / 0.884 V / 8.8 ns / 1.407 V |
+| ss_cold | 19.50 / 23.88 GHz / 1.460 V | 18.12 / 20.09 GHz / 1.054 V / 1.906 V | 19.47 / 21.57 GHz / 10.2 % / 2.47 mA / 0.997 V / 6.5 ns / 1.608 V |
+| ff_cold | 18.85 / 23.21 GHz / 1.424 V | 17.60 / 19.74 GHz / 1.074 V / 1.879 V | 18.87 / 21.19 GHz / 11.6 % / 2.62 mA / 0.943 V / 5.6 ns / 1.578 V |
+| ff_hot | 18.95 / 23.28 GHz / 1.326 V | 17.59 / 19.77 GHz / 1.028 V / 1.646 V | 18.78 / 21.22 GHz / 12.2 % / 2.60 mA / 0.890 V / 7.3 ns / 1.374 V |
+| Limit | at most 20 / at least 20 / at most 1.65 | | at most 20 / at least 20 / at least 8 / at most 6 / at least 0.6 / at most 20 / at most 1.65 |
+
+Extraction moves the band down by 7 % at f_min and 16 % at f_max against the schematic at the same sizes (attempt 1), since the spirals' oxide networks, the feeds and the wiring add fixed capacitance, and it raises the least swing by 25 to 37 %, since our `pre_layout=0` fingers are less lossy than the schematic's. Attempt 1 missed band_high at tt, ff_hot and ff_cold and device_stress at every corner but ff_hot. Attempt 2 shrinks the tank spiral from 114 to 106 um (L from 648 to 574 pH by the model) to raise the band by about 6 %, and the tail from 1:13 to 1:11 to cut the swing. Every tran row now holds at every corner. band_low holds by 2.7 % at ss_cold, band_high by 5.9 % at ff_cold, and device_stress by 2.5 % at ss_cold (the pair's Vgs at VTUNE 1.2 V). The 3 % aim at band_low and 10 % inside the stress row are not met. The least swing is at VTUNE 0.25 V at every corner of attempt 2, 0.884 V at ss_hot.
+
+On the schematic the present sizes are not judged. Scaled from step 5, the schematic's least swing would fall near 0.60 V at ss_hot, because the schematic's `pre_layout=1` fingers are lossier than the extracted ones.
+
 ## Loop gain
 
 `benches/vco_loopgain.sp` (`signoff sim signoff/vco.toml loopgain --schematic --corner NAME`, the vco netlist inlined so that the bench reaches the tank) takes the pair's gm at the balanced operating point, drives the tank differentially, finds the frequency where the admittance is real, and reads the tank's conductance there as that admittance plus gm / 2 (finding R7). With the RF form the figure also counts the pair's own loss at 20 GHz as tank loss.
@@ -117,7 +157,7 @@ At ss_hot the half-width pair takes 25.9 ns to start at VTUNE 0 and swings 0.442
 
 ## Layout
 
-`moorlc/blocks/vco.py` draws the VCO as one flat cell from the cells' own generators, with the buffers, their coupling capacitors and the bias resistors drawn from kit devices beside them. It is 201.5 um wide and 462.1 um high (0.093 mm2). The tank spiral sits on top, and the varactors, the pair and the source spiral follow down its axis. Everything on the tank side of the pair is mirrored about that axis, so TP and TN see the same wiring, and `tests/test_vco_layout.py` holds the mirror on Metal4 up to TopMetal2.
+`moorlc/blocks/vco.py` draws the VCO as one flat cell from the cells' own generators, with the buffers, their coupling capacitors and the bias resistors drawn from kit devices beside them. It is 201.5 um wide and 454.1 um high (0.092 mm2). The tank spiral sits on top, and the varactors, the pair and the source spiral follow down its axis. Everything on the tank side of the pair is mirrored about that axis, so TP and TN see the same wiring, and `tests/test_vco_layout.py` holds the mirror on Metal4 up to TopMetal2.
 
 ![VCO layout](vco_layout.png)
 
@@ -125,39 +165,39 @@ The picture is written from the built GDS by `make layout-picture` (`doc/layout_
 
 | Part | Place (um, x across and y up from the tank ring's lower edge on the axis) |
 |---|---|
-| Tank spiral | x -72.8 to 72.8, y 0 to 145.5 |
+| Tank spiral | x -68.8 to 68.8, y 0 to 137.5 |
 | VDD crossing, TopMetal2 8 um wide | y -10 to -2, over the feeds, which run on TopMetal1 beneath it |
 | Varactors and their coupling capacitors | x -45.2 to 45.2, y -53.4 to -22.4 |
 | Buffers with their coupling capacitors and bias resistors | either side of the varactors, x -61 to -46 and 46 to 61 |
 | Pair | x -3.1 to 3.1, y -68.1 to -57.4 |
 | Tail mirror and shunt capacitor | left and right of the axis, y -112.4 to -73.0 |
 | Bias dividers | below the mirror, y -105.5 to -95.6 |
-| Source spiral, turned with its feeds up the axis | x -100.8 to 100.8, y -316.5 to -115.0 |
+| Source spiral, mirrored with its feeds up the axis | x -100.8 to 100.8, y -316.5 to -115.0 |
 
-- **Feeds.** The tank feeds are 8 um wide and run down the feed corridor as a pair, on TopMetal1 and TopMetal2 together below the VDD crossing. The taps on the varactors' and buffers' capacitor plates lie about 20 um below the spiral's ports, and the feeds go on over the varactors to the pair, 63 um below the ports. By the straight-bar formula, the 20 um to the taps add about 8 pH a side and the 43 um on to the pair about 23 pH a side, in series with the pair only. The first is under the 20 pH a feed of the routing allowance. The extraction of step 7 takes these from the drawn shapes.
+- **Feeds.** The tank feeds are 8 um wide and run down the feed corridor as a pair, on TopMetal1 and TopMetal2 together below the VDD crossing. The taps on the varactors' and buffers' capacitor plates lie about 20 um below the spiral's ports, and the feeds go on over the varactors to the pair, 63 um below the ports. The extraction takes the feeds' inductance from the drawn shapes (next section).
 - **Crossings.** VDD and VTUNE cross both feeds, each with a stub past TN, so that both tank sides see the same crossing.
 - **Rings.** Each MOS group has its own substrate ring: the pair, the varactors, the mirror and each buffer. Metal ties join every ring to the spirals' rings and to VSS. The common source reaches the source spiral on TopMetal2 beside the TAIL feed, and TAIL joins the mirror's output and the shunt's top plate on TopMetal1.
 - **Ports.** VDD, VSS, VTUNE, IBIAS and OUTP are labelled at the left edge and OUTN at the right edge. The nets that the tran bench reads are labelled in the top cell: TP, TN, CS, TAIL, GBP, GBN, VBUF, VVAR, and the varactor gates as `xvar_GP` and `xvar_GN`, their names in the flattened schematic.
 
-`signoff run signoff/vco.toml --only drc,lvs` passes on `vco` with the kit's full deck (no violation, 116 devices and 6 ports match, ports in the configuration's order). Density is not judged. Magic can't extract the spirals, so the pex check and every spec row wait for our own extraction of the VCO in step 7.
+`signoff run signoff/vco.toml --only drc,lvs` passes on `vco` with the kit's full deck (no violation, all devices and the 6 ports match, ports in the configuration's order). Density is not judged. Magic can't extract the spirals, so sign-off takes our own extraction of the VCO (next section).
 
 `python3 -m moorlc.checks.rf_layout build/gds/vco.gds` gives these figures for the VCO:
 
 | Figure | Value | Note |
 |---|---|---|
-| unguarded_mos | 0 | 164 gate polygons, each in its own ring, 0.4 to 0.84 um from it |
+| unguarded_mos | 0 | 156 gate polygons, each in its own ring, 0.4 to 0.84 um from it |
 | keepout_um | 15.21 | both spirals, to the implant of their own ring beyond the 15 um marker |
 
-A gate counts as guarded only by the innermost closed tap ring around it. That ring must be of the right kind and tied to the right net (VSS for a substrate ring, VDD for an n-well ring), and it must lie within 5 um of the gate's Activ. Removing any one of the five rings of the VCO raises the count (`tests/test_rf_layout.py`). The `guard_ring_deleted` fault drops the Activ and implant of the pair's ring, and the check then counts 12 unguarded gates: the pair's 8 fingers and its 4 dummies. The keep-out is measured from the turns. The feed leads inside the marker and the feeds in the corridor below the pins are the inductor's own. Signoff runs the layout bench only through the cell's extracted netlist, so it judges neither row, nor the fault, until step 7.
+A gate counts as guarded only by the innermost closed tap ring around it. That ring must be of the right kind and tied to the right net (VSS for a substrate ring, VDD for an n-well ring), and it must lie within 5 um of the gate's Activ. Removing any one of the five rings of the VCO raises the count (`tests/test_rf_layout.py`). The `guard_ring_deleted` fault drops the Activ and implant of the pair's ring, and the check then counts 12 unguarded gates: the pair's 8 fingers and its 4 dummies. The keep-out is measured from the turns. The feed leads inside the marker and the feeds in the corridor below the pins are the inductor's own. Sign-off runs the layout bench with the VCO's extracted netlist, and the check fails unless that netlist holds one MOS device for each gate it counts.
 
 ## CI time
 
-| Stage | Budget | `.ci/run` on a clean clone with an empty HOME, of the commit that set these sizes |
+| Stage | Budget | `.ci/run` on a clean clone with an empty HOME, 8 cores |
 |---|---|---|
-| Install (KLayout-PEX virtual environment, requirements) | 5 min | 19 s |
-| `make` | 5 min | 14 s |
-| `make test` | 3 min | 52 s |
-| `signoff run` whole | 45 min | 32 min (spec 1929 s) |
-| Whole CI | 60 min | 2014 s |
+| Install (KLayout-PEX virtual environment, requirements) | 5 min | CI_INSTALL |
+| `make` | 5 min | CI_MAKE |
+| `make test` | 3 min | CI_TEST |
+| `signoff run` whole | 45 min | CI_SIGNOFF |
+| Whole CI | 60 min | CI_WHOLE |
 
-That run had the machine's 8 cores, with the extracted study of the previous section running beside it for its first 25 minutes. A tuning point of the schematic tran bench in the RF form took 2.9 to 5.2 minutes on one thread, against about 25 s in the quasi-static form at step 4, and a corner about 20 minutes. On 2 cores the five corners would take about 50 minutes, over the budget, so the short form of the bench for CI (finding R15) comes first in step 7.
+On the extracted VCO a tuning point of the tran bench takes 4.5 to 8 minutes on one thread. The six-point long form took 31 to 48 minutes a corner, so `benches/vco_tran.sp` is now the short form (VTUNE 0, 0.25 and 1.2 V for 24 ns), which took 14 to 24 minutes a corner (attempt 2 above), 94 CPU-minutes for the five corners. On 2 cores the spec check would take about 47 minutes, over the 45 minutes of `signoff run` but inside the 60 minutes of the whole run. The six points stay in `benches/vco_tran_long.sp`, which `benches/vco_study.py` runs.
