@@ -113,7 +113,7 @@ With `pre_layout` left to the kit's default, our DA would read 30 % higher and o
 
 ### At five corners
 
-Extracted attempt 1 is the step-5 sizes, run with the six-point bench by `signoff sim signoff/vco.toml tran --corner NAME`. Extracted attempt 2 is the present sizes, run with the short-form bench of sign-off (VTUNE 0, 0.25 and 1.2 V for 24 ns) in the same way, and `signoff run` in CI repeats it.
+Extracted attempt 1 is the step-5 sizes, run with the six-point bench by `signoff sim signoff/vco.toml tran --corner NAME`. Extracted attempt 2 is the present sizes, run with the short-form bench of sign-off (VTUNE 0, 0.25 and 1.2 V for 24 ns) in the same way. `signoff run` in `.ci/run` on a clean clone of ed026d9 gave the same figures and passed every row.
 
 | Corner | Schematic, step 5: f_min / f_max / stress | Attempt 1 (114 um, 1:13): f_min / f_max / least swing / stress | Attempt 2 (106 um, 1:11): f_min / f_max / range / core / least swing / start-up / stress |
 |---|---|---|---|
@@ -192,12 +192,12 @@ A gate counts as guarded only by the innermost closed tap ring around it. That r
 
 ## CI time
 
-| Stage | Budget | `.ci/run` on a clean clone with an empty HOME, 8 cores |
+| Stage | Budget | `.ci/run` on a clean clone of ed026d9 with an empty HOME, 8 cores |
 |---|---|---|
-| Install (KLayout-PEX virtual environment, requirements) | 5 min | CI_INSTALL |
-| `make` | 5 min | CI_MAKE |
-| `make test` | 3 min | CI_TEST |
-| `signoff run` whole | 45 min | CI_SIGNOFF |
-| Whole CI | 60 min | CI_WHOLE |
+| Install (KLayout-PEX virtual environment, requirements) | 5 min | 27 s |
+| `make` | 5 min | 42 s |
+| `make test` | 3 min | 156 s |
+| `signoff run` whole | 45 min | 1377 s (spec 1335 s, faults 41 s) |
+| Whole CI | 60 min | 1602 s |
 
 On the extracted VCO a tuning point of the tran bench takes 4.5 to 8 minutes on one thread. The six-point long form took 31 to 48 minutes a corner, so `benches/vco_tran.sp` is now the short form (VTUNE 0, 0.25 and 1.2 V for 24 ns), which took 14 to 24 minutes a corner (attempt 2 above), 94 CPU-minutes for the five corners. On 2 cores the spec check would take about 47 minutes, over the 45 minutes of `signoff run` but inside the 60 minutes of the whole run. The six points stay in `benches/vco_tran_long.sp`, which `benches/vco_study.py` runs.
