@@ -15,7 +15,7 @@ SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py moorlc/blocks/*.py)
 .PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements layout-picture
 .DELETE_ON_ERROR:
 
-all: gds netlists build/models/spiral.lib build/benches/vco_loopgain.sp pex
+all: gds netlists build/models/spiral.lib build/benches/vco_loopgain.sp build/benches/vco_loopgain_extracted.sp pex
 
 gds: $(GDS)
 netlists: $(NETLISTS)
@@ -46,6 +46,9 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 # The loop-gain bench reaches the tank, so it carries the vco's netlist inlined
 build/benches/vco_loopgain.sp: benches/vco_loopgain.sp benches/inline_vco.py build/netlist/vco.spice | $(REQUIREMENTS)
 	$(PYTHON) benches/inline_vco.py $< build/netlist/vco.spice $@
+
+build/benches/vco_loopgain_extracted.sp: benches/vco_loopgain.sp benches/inline_vco.py build/pex/vco.spice | $(REQUIREMENTS)
+	$(PYTHON) benches/inline_vco.py $< build/pex/vco.spice $@
 
 # KLayout-PEX installs on Python 3.12 only, so it lives in a virtual environment of its own
 # outside the repository. The stamp is a copy of the requirements it was installed from.

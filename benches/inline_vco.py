@@ -2,7 +2,10 @@
 
     python3 benches/inline_vco.py TEMPLATE VCO_NETLIST OUTPUT
 
-The template's line '* VCO' is replaced by the body of .subckt vco, its ports renamed to the bench's nodes.
+The template's line '* VCO' is replaced by the body of .subckt vco, its ports renamed to the bench's nodes, and
+its word PAIR_GM by the ngspice expression of the gm of the pair's device whose gate is on TN: device XM1 of the
+schematic's xpair, or the sum over the extracted fingers whose gate is on TN and whose drain and source are TP
+and CS.
 """
 
 import re
@@ -10,6 +13,28 @@ import sys
 from pathlib import Path
 
 PORTS = {"VDD": "vdd", "VSS": "0", "VTUNE": "vtune", "IBIAS": "ibias", "OUTP": "outp", "OUTN": "outn"}
+SCHEMATIC_GM = "@n.xpair.xm1.nsg13_lv_nmos[gm]"
+MOS = "sg13_lv_nmos"
+
+
+def pair_gm(lines):
+    """The gm expression of the pair's side whose gate is on TN, from the inlined lines."""
+    pairs = [line for line in lines if line.split()[0].lower() == "xpair"]
+    fingers = []
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0].lower().startswith("x") and words[-1] == MOS and len(words) == 6:
+            drain, gate, source = (word.lower() for word in words[1:4])
+            if gate == "tn" and {drain, source} == {"tp", "cs"}:
+                fingers.append(words[0].lower())
+    if pairs and fingers or not (pairs or fingers):
+        raise SystemExit(f"inline_vco: {len(pairs)} xpair instances and {len(fingers)} extracted pair fingers, "
+                         "where one of the two was expected")
+    if pairs:
+        if len(pairs) != 1 or pairs[0].split()[1:5] != ["TP", "TN", "CS", "0"]:
+            raise SystemExit(f"inline_vco: the pair is {' / '.join(pairs)}, where one xpair on TP TN CS VSS was expected")
+        return SCHEMATIC_GM
+    return " + ".join(f"@n.{name}.nsg13_lv_nmos[gm]" for name in fingers)
 
 
 def body(netlist):
@@ -32,8 +57,10 @@ def main(template, netlist, output):
     if text.count("\n* VCO\n") != 1:
         raise SystemExit(f"inline_vco: {template} needs one line '* VCO'")
     inlined = body(Path(netlist).read_text())
+    if "PAIR_GM" in text:
+        text = text.replace("PAIR_GM", pair_gm(inlined))
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    Path(output).write_text(text.replace("\n* VCO\n", "\n* VCO, inlined from " + Path(netlist).name + "\n" + "\n".join(inlined) + "\n"))
+    Path(output).write_text(text.replace("\n* VCO\n", "\n* VCO, inlined from " + str(netlist) + "\n" + "\n".join(inlined) + "\n"))
 
 
 if __name__ == "__main__":

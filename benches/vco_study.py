@@ -5,9 +5,17 @@
     python3 benches/vco_study.py extracted       every cell from its extracted netlist (after signoff run), in the
                                                  RF form, with the routing allowance between them
     python3 benches/vco_study.py extracted_bare  the same without the routing allowance
+    python3 benches/vco_study.py startup [SCALE ...]  the pair's width against start-up at ss_hot and ss_cold on our
+                                                 own extraction of the whole VCO (make), at VTUNE 0, 0.25 and 1.2 V
+    python3 benches/vco_study.py check CORNER    our own extraction of the whole VCO at one corner, at the same three
+                                                 points; exits 1 unless every point holds the startup, swing and
+                                                 device_stress rows (the command of the xcp_half_width fault)
+    python3 benches/vco_study.py loopgain        the loop-gain bench on our own extraction of the whole VCO at the
+                                                 five corners (build/benches/vco_loopgain_extracted.sp, from make)
 
-Every run takes the bench's six tuning points over its 30 ns, works in build/study/vco/NAME/ and prints a line
-for each tuning point and one line of figures. MOORLC_WORKERS sets how many runs go at once, at most 6.
+Every run takes the bench's six tuning points over its 30 ns (startup: three of them, each a run of its own),
+works in build/study/vco/NAME/ and prints a line for each tuning point and one line of figures. MOORLC_WORKERS
+sets how many runs go at once, at most 6.
 """
 
 import os
@@ -29,6 +37,9 @@ MODELS = KIT / "libs.tech/ngspice/models"
 CORNERS = {"tt": ("tt", 27, "typ"), "ss_hot": ("ss", 125, "wcs"), "ss_cold": ("ss", -40, "wcs"),
            "ff_cold": ("ff", -40, "bcs"), "ff_hot": ("ff", 125, "bcs")}
 BENCH = ROOT / "benches/vco_tran_long.sp"
+LOOPGAIN = ROOT / "build/benches/vco_loopgain_extracted.sp"
+LOOPGAIN_FIGURES = ("gm_ms", "core_ma", "f_res_ghz", "rp_ohm", "loop_gain")
+EXTRACTED_VCO = ROOT / "build/pex/vco.spice"
 RUN_S = 30e-9
 RUN_TOLERANCE = 1e-6  # of RUN_S
 MOST_WORKERS = 6
@@ -43,6 +54,16 @@ PAIR_DUMMY_GATE = "vss"
 VARACTOR_DUMMY_GATE = "vtune"
 DEVICE_MODEL = "sg13_lv_nmos"
 SCALED = ("w", "ad", "as", "pd", "ps")
+
+# Start-up margin on the whole extracted VCO: the band's ends and the least-Q point of the slow hot corner
+# (VTUNE 0.25 V, where the tran bench swings least), against the specification's startup row
+STARTUP_TUNES = (0.0, 0.25, 1.2)
+STARTUP_SCALES = (1.0, 0.75, 0.5, 0.375)
+STARTUP_CORNERS = ("ss_hot", "ss_cold")
+STARTUP_LIMIT_NS = 20.0  # the limits of the startup, swing and device_stress rows, held to signoff/vco.limits.toml by a test
+SWING_MIN_V = 0.6
+STRESS_MAX_V = 1.65
+VCO_PAIR_NETS = frozenset({"tp", "tn", "cs"})
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", re.IGNORECASE)
 
 
@@ -75,12 +96,37 @@ def bench_tunes(text):
     size = re.findall(r"^\s*let tunes = vector\((\d+)\)\s*$", text, re.MULTILINE)
     loop = re.findall(r"^\s*while point < (\d+)\s*$", text, re.MULTILINE)
     points = re.findall(r"^\s*let tunes\[(\d+)\] = ([\d.]+)\s*$", text, re.MULTILINE)
-    if len(size) != 1 or len(loop) != 1 or size != loop:
+    # ngspice takes a vector of one element for a scalar, which can't be indexed, so a one-point deck pads its
+    # vector with a second element that the loop never reads
+    if len(size) != 1 or len(loop) != 1 or (size != loop and (size[0], loop[0]) != ("2", "1")):
         raise StudyError(f"the tran deck's tuning loop can't be read: vector size {size}, loop count {loop}")
-    if sorted(int(index) for index, _ in points) != list(range(int(size[0]))):
+    if sorted(int(index) for index, _ in points) != list(range(int(loop[0]))):
         raise StudyError(f"the tran deck sets tunes {sorted(int(index) for index, _ in points)}, "
-                         f"where 0 to {int(size[0]) - 1} were expected once each")
+                         f"where 0 to {int(loop[0]) - 1} were expected once each")
     return tuple(float(value) for _, value in sorted(points, key=lambda point: int(point[0])))
+
+
+def with_tunes(text, tunes):
+    """The tran deck with its tuning loop cut to tunes, each one of the deck's own points."""
+    own = bench_tunes(text)
+    if not tunes or any(tune not in own for tune in tunes):
+        raise StudyError(f"tuning points {', '.join(f'{tune:g}' for tune in tunes) or 'none'}, where the deck's are "
+                         f"{', '.join(f'{tune:g}' for tune in own)}")
+    lines = []
+    for line in text.splitlines():
+        if re.fullmatch(r"\s*let tunes\[\d+\] = [\d.]+\s*", line):
+            continue
+        if re.fullmatch(r"\s*let tunes = vector\(\d+\)\s*", line):
+            lines.append(f"let tunes = vector({max(len(tunes), 2)})")
+            lines += [f"let tunes[{index}] = {tune:g}" for index, tune in enumerate(tunes)]
+        elif re.fullmatch(r"\s*while point < \d+\s*", line):
+            lines.append(f"while point < {len(tunes)}")
+        else:
+            lines.append(line)
+    cut = "\n".join(lines) + "\n"
+    if bench_tunes(cut) != tuple(tunes):
+        raise StudyError(f"the cut deck's tuning points are {bench_tunes(cut)}, not {tuple(tunes)}")
+    return cut
 
 
 def workers():
@@ -119,8 +165,11 @@ def _scaled(word, scale):
     return f"{key}={float(found.group(1)) * scale:.6g}{found.group(2)}"
 
 
-def scale_pair(text, scale, expected=None):
+def scale_pair(text, scale, expected=None, nets=None, cell="xcp_pair"):
     """The xcp_pair subcircuit with every device whose gate is not on VSS scaled in width.
+
+    With nets, as for the whole VCO, only the devices whose drain, gate and source all lie on those nets
+    are scaled, and expected must be given.
 
     An extracted netlist writes each finger as a device with its own ad, as, pd and ps. They are scaled
     with w, as if the diffusion narrowed with the finger, so the areas stay exact and the perimeters come
@@ -133,26 +182,39 @@ def scale_pair(text, scale, expected=None):
     lines = text.splitlines()
     ports = lines[0].lower().split()[2:] if lines and lines[0].lower().startswith(".subckt") else []
     pair_nets = {net for net in ports if net != PAIR_DUMMY_GATE}
-    devices = _devices(text, "xcp_pair")
+    devices = _devices(text, cell)
+    if nets is not None and expected is None:
+        raise StudyError(f"{cell}: a pair scale on named nets needs the count of devices expected")
     if expected is None:
-        expected = sum(1 for _, _, nets in devices if pair_nets and set(nets) <= pair_nets)
+        expected = sum(1 for _, _, found in devices if pair_nets and set(found) <= pair_nets)
 
     scaled = 0
-    for index, words, (_, gate, _) in devices:
+    for index, words, (drain, gate, source) in devices:
         if gate == PAIR_DUMMY_GATE:
             continue
+        if nets is not None and not {drain, gate, source} <= nets:
+            continue
         if not any(word.lower().startswith("w=") for word in words):
-            raise StudyError(f"xcp_pair: {words[0]} has no w= to scale")
+            raise StudyError(f"{cell}: {words[0]} has no w= to scale")
         words = [_scaled(word, scale) if "=" in word and word.split("=")[0].lower() in SCALED else word for word in words]
         lines[index] = " ".join(words)
         scaled += 1
 
     edited = "\n".join(lines)
     if scaled == 0 or edited == text:
-        raise StudyError("the pair scale changed nothing in xcp_pair")
+        raise StudyError(f"the pair scale changed nothing in {cell}")
     if scaled != expected:
-        raise StudyError(f"the pair scale changed {scaled} devices in xcp_pair, where {expected} were expected")
+        raise StudyError(f"the pair scale changed {scaled} devices in {cell}, where {expected} were expected")
     return edited
+
+
+def require_rf_form(text, cell, nets, expected):
+    """Every device on the nets, expected in number, must carry rfmode=1 (the extraction writes the RF form)."""
+    found = [words for _, words, dgs in _devices(text, cell) if set(dgs) <= nets]
+    plain = [words[0] for words in found if "rfmode=1" not in [word.lower() for word in words]]
+    if len(found) != expected or plain:
+        raise StudyError(f"{cell}: {len(found)} devices on {', '.join(sorted(nets))}, where {expected} were expected, "
+                         f"and {len(plain)} of them not in the RF form")
 
 
 def rf_form(text, cell, dummy_gates=(PAIR_DUMMY_GATE, VARACTOR_DUMMY_GATE)):
@@ -199,12 +261,24 @@ def ngspice(folder, deck):
     return done.stdout
 
 
-def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=False):
-    """The tran deck on the schematic or the extracted cells, with lines added to the vco subcircuit.
+def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=False, whole=False, tunes=None):
+    """The tran deck on the schematic, the extracted cells, or our own extraction of the whole VCO (whole),
+    with lines added to the vco subcircuit and, with tunes, only those tuning points.
     Returns measure's figures and {label: figures} of each tuning point."""
     folder = ROOT / "build/study/vco" / name
     shutil.rmtree(folder, ignore_errors=True)
     cells = subcircuits((ROOT / "build/netlist/vco.spice").read_text())
+    pair_fingers = 2 * SIZES["xcp_pair"]["fingers"]
+    if whole:
+        if extracted or routing:
+            raise StudyError("the whole extracted VCO holds its own wiring and cells")
+        if not EXTRACTED_VCO.is_file():
+            raise StudyError(f"{EXTRACTED_VCO} is missing: run make first")
+        found = subcircuits(EXTRACTED_VCO.read_text())
+        if "vco" not in found:
+            raise StudyError(f"{EXTRACTED_VCO} holds no subcircuit vco")
+        require_rf_form(found["vco"], "vco", VCO_PAIR_NETS, pair_fingers)
+        cells = {"vco": found["vco"]}
     if extracted:
         for cell in [cell for cell in cells if cell != "vco"]:
             netlist = ROOT / "build/signoff/vco/netlists" / f"{cell}.spice"
@@ -219,10 +293,14 @@ def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=Fa
     if routing:
         cells["vco"] = add_routing(cells["vco"])
     cells["vco"] = cells["vco"].replace("\n.ends", "\n" + "\n".join(vco_lines) + "\n.ends")
-    if pair_scale != 1.0:
+    if pair_scale != 1.0 and whole:
+        cells["vco"] = scale_pair(cells["vco"], pair_scale, pair_fingers, VCO_PAIR_NETS, "vco")
+    elif pair_scale != 1.0:
         cells["xcp_pair"] = scale_pair(cells["xcp_pair"], pair_scale, None if extracted else PAIR_DEVICES)
 
     bench = BENCH.read_text()
+    if tunes is not None:
+        bench = with_tunes(bench, tunes)
     tunes = bench_tunes(bench)
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text("\n".join(cells.values()) + "\n")
@@ -231,6 +309,34 @@ def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=Fa
 
     points = check_points(folder, measure.run_points(folder), tunes)
     return measure.summary(points), points
+
+
+def loopgain(corner):
+    """{figure: value} that the loop-gain bench on the whole extracted VCO prints at a corner. Every figure of
+    LOOPGAIN_FIGURES must come once for each of the bench's tuning points."""
+    if not LOOPGAIN.is_file():
+        raise StudyError(f"{LOOPGAIN} is missing: run make first")
+    bench = LOOPGAIN.read_text()
+    folder = ROOT / "build/study/vco" / f"loopgain_{corner}"
+    shutil.rmtree(folder, ignore_errors=True)
+    output = ngspice(folder, "\n".join([f"* study loopgain {corner}", *header(corner), f".include {ROOT}/build/models/spiral.lib",
+                                        *bench.splitlines()[1:]]))
+    return loopgain_figures(output, bench_tunes(bench), folder)
+
+
+def loopgain_figures(output, tunes, where):
+    figures = {}
+    for name, value in re.findall(r"^(\w+_vt\d+) = (\S+)\s*$", output, re.MULTILINE):
+        if name in figures:
+            raise StudyError(f"{where}: {name} printed twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise StudyError(f"{where}: {name} = {value} is not a number") from None
+    expected = {f"{figure}_vt{round(tune * 100)}" for figure in LOOPGAIN_FIGURES for tune in tunes}
+    if not expected <= set(figures):
+        raise StudyError(f"{where}: no {', '.join(sorted(expected - set(figures)))} in the bench's output")
+    return {name: figures[name] for name in sorted(expected, key=lambda name: (LOOPGAIN_FIGURES.index(name.rsplit("_vt", 1)[0]), int(name.rsplit("_vt", 1)[1])))}
 
 
 def check_points(folder, points, tunes):
@@ -260,6 +366,30 @@ def main(argv):
             for scale in scales:
                 jobs.append((f"width {corner} {width * scale:g} um", lambda corner=corner, scale=scale:
                              tran(f"width_{corner}_{int(scale * 1000)}", corner, pair_scale=scale)))
+    elif study == "startup":
+        pair = SIZES["xcp_pair"]
+        width = pair["finger_width"] * pair["fingers"]
+        scales = [float(scale) for scale in argv[2:]] or STARTUP_SCALES
+        for corner in STARTUP_CORNERS:
+            for scale in scales:
+                for tune in STARTUP_TUNES:
+                    jobs.append((f"startup {corner} {width * scale:g} um", lambda corner=corner, scale=scale, tune=tune:
+                                 tran(f"startup_{corner}_{int(scale * 1000)}_vt{round(tune * 100)}", corner,
+                                      pair_scale=scale, whole=True, tunes=(tune,))))
+    elif study == "check":
+        if len(argv) != 3 or argv[2] not in CORNERS:
+            print(f"usage: vco_study.py check CORNER, with CORNER one of {', '.join(CORNERS)}", file=sys.stderr)
+            return 2
+        corner = argv[2]
+        for tune in STARTUP_TUNES:
+            jobs.append((f"check {corner}", lambda tune=tune: tran(f"check_{corner}_vt{round(tune * 100)}", corner,
+                                                                   whole=True, tunes=(tune,))))
+    elif study == "loopgain":
+        with ThreadPoolExecutor(workers()) as pool:
+            found = list(pool.map(lambda corner: (corner, loopgain(corner)), CORNERS))
+        for corner, figures in found:
+            print(f"loopgain {corner}: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
+        return 0
     elif study in ("extracted", "extracted_bare"):
         for corner in CORNERS:
             jobs.append((f"{study} {corner}", lambda corner=corner: tran(f"{study}_{corner}", corner, extracted=True,
@@ -269,14 +399,87 @@ def main(argv):
         return 2
 
     with ThreadPoolExecutor(workers()) as pool:
-        results = list(pool.map(lambda job: (job[0], *job[1]()), jobs))
+        results = merged(pool.map(lambda job: (job[0], *job[1]()), jobs))
     keep = ("f_min_ghz", "f_max_ghz", "range_pct", "swing_vpk", "startup_ns", "stress_v", "core_ma")
     for name, figures, points in results:
         for label, point in sorted(points.items(), key=lambda item: int(item[0][2:])):
             print(f"{name} {label}: f {point['frequency_hz'] / 1e9:.4g} GHz, swing {point['swing_v']:.4g} V, "
                   f"settled {'yes' if point['settled'] else 'no'}, startup {point['startup_s'] * 1e9:.4g} ns")
         print(name + ": " + ", ".join(f"{key} {figures[key]:.4g}" for key in keep if key in figures))
+    if study == "startup":
+        for line in smallest_widths(results):
+            print(line)
+    if study == "check":
+        return check_verdict(results)
     return 0
+
+
+def check_verdict(results):
+    """Print whether every point of a check run holds the startup, swing and device_stress rows; 0 if so, else 1."""
+    if len(results) != 1 or len(results[0][2]) != len(STARTUP_TUNES):
+        raise StudyError(f"a check gives one run of {len(STARTUP_TUNES)} points, not {[(name, len(points)) for name, _, points in results]}")
+    name, _, points = results[0]
+    outside = {label: misses(point) for label, point in points.items() if misses(point)}
+    if not outside:
+        print(f"{name}: every point starts within {STARTUP_LIMIT_NS:g} ns, swings at least {SWING_MIN_V:g} V "
+              f"and stresses a device by at most {STRESS_MAX_V:g} V")
+        return 0
+    print(f"{name}: outside the specification at " + ", ".join(f"{label} ({', '.join(found)})" for label, found in outside.items()))
+    return 1
+
+
+def misses(point):
+    """What a tuning point misses of the startup, swing and device_stress rows."""
+    found = []
+    if not point["settled"]:
+        found.append("not settled")
+    if point["startup_s"] * 1e9 > STARTUP_LIMIT_NS:
+        found.append(f"start-up {point['startup_s'] * 1e9:.4g} ns, over {STARTUP_LIMIT_NS:g}")
+    if point["swing_v"] < SWING_MIN_V:
+        found.append(f"swing {point['swing_v']:.4g} V, under {SWING_MIN_V:g}")
+    if point["stress_v"] > STRESS_MAX_V:
+        found.append(f"stress {point['stress_v']:.4g} V, over {STRESS_MAX_V:g}")
+    return found
+
+
+def merged(results):
+    """(name, figures, points) with the runs of one name joined, in the order the names first came."""
+    joined = {}
+    for name, figures, points in results:
+        if name in joined:
+            if set(points) & set(joined[name][1]):
+                raise StudyError(f"{name}: tuning point {', '.join(sorted(set(points) & set(joined[name][1])))} ran twice")
+            joined[name] = (None, {**joined[name][1], **points})
+        else:
+            joined[name] = (figures, dict(points))
+    return [(name, figures if figures is not None else measure.summary(points), points)
+            for name, (figures, points) in joined.items()]
+
+
+def starts(points):
+    """Whether every tuning point settled and started within the startup row's limit."""
+    return all(point["settled"] and point["startup_s"] * 1e9 <= STARTUP_LIMIT_NS for point in points.values())
+
+
+def smallest_widths(results):
+    """A line for each corner of the startup study: the smallest width that starts within the limit at every
+    point, and whether a wider pair failed (a start-up that is not monotonic in width)."""
+    widths = {}
+    for name, _, points in results:
+        words = name.split()
+        if len(words) != 4 or words[0] != "startup" or words[3] != "um":
+            raise StudyError(f"{name!r} is not a startup study's run name")
+        widths.setdefault(words[1], []).append((float(words[2]), starts(points)))
+    lines = []
+    for corner, found in widths.items():
+        good = sorted(width for width, started in found if started)
+        bad = sorted(width for width, started in found if not started)
+        smallest = f"{good[0]:g} um" if good else "none"
+        wider = [width for width in bad if good and width > good[0]]
+        lines.append(f"startup {corner}: smallest width that starts within {STARTUP_LIMIT_NS:g} ns at every point: {smallest}"
+                     + (f"; fails at {', '.join(f'{width:g}' for width in wider)} um, wider" if wider else "")
+                     + (f"; fails at {', '.join(f'{width:g}' for width in bad)} um" if bad and not wider else ""))
+    return lines
 
 
 if __name__ == "__main__":

@@ -437,8 +437,11 @@ def assemble(cell, extracted, ports, spirals_expected, rf=frozenset(), mims=(), 
     schematic's ports stay inside the subcircuit.
     """
     feeds = feeds or {}
+    # The kit deck makes ports only of nets that reach a device, so a labelled net that carries wiring alone
+    # (VTUNE of a VCO drawn without varactors, say) is found among the wiring's nodes instead
     layout_ports = {plain_net(port) for port in extracted.ports}
-    missing = [port for port in ports if port not in layout_ports]
+    wired = {plain_net(node) for _, first, second, _ in extracted.elements for node in (first, second)}
+    missing = [port for port in ports if port not in layout_ports | wired]
     if missing:
         raise ExtractError(f"the layout of {cell} has no port {', '.join(missing)} of the schematic")
     spirals = [device for device in extracted.devices if device.model in SPIRALS]

@@ -131,6 +131,17 @@ def test_every_schematic_port_must_be_labelled():
         extract.assemble("spiral_case", extracted, ["LA", "LB", "LC", "VSS"], count)
 
 
+def test_a_port_that_carries_wiring_alone_is_kept():
+    """The kit deck makes no port of a net without a device, and KLayout-PEX still writes its wiring."""
+    extracted, _, count = spiral_case()
+    extracted.elements.append(("C", "CTRL", "VSS", 1e-15))
+    lines = statements(extract.assemble("spiral_case", extracted, ["LA", "LB", "CTRL", "VSS"], count))
+    assert lines[0] == [".subckt", "spiral_case", "LA", "LB", "CTRL", "VSS"]
+    assert ["CTRL", "VSS", "1e-15"] in [words[1:] for words in lines if words[0].startswith("C")]
+    with pytest.raises(ExtractError, match="no port LC"):
+        extract.assemble("spiral_case", extracted, ["LA", "LB", "LC", "VSS"], count)
+
+
 def test_labelled_nets_beyond_the_ports_stay_inside():
     """The VCO labels the nets that its bench reads (R12), and they must not become ports."""
     extracted, _, count = spiral_case()

@@ -1,4 +1,5 @@
 import importlib.util
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -249,3 +250,232 @@ def test_main_fails_with_a_run(monkeypatch):
 def test_main_refuses_an_unknown_study(capsys):
     assert study.main(["vco_study.py", "loss"]) == 2
     assert "extracted_bare" in capsys.readouterr().err
+
+
+# START-UP MARGIN ON THE WHOLE EXTRACTED VCO
+
+def whole():
+    return study.subcircuits((CASES / "study_vco_whole.spice").read_text())["vco"]
+
+
+PAIR_FINGERS = [f"X{index}" for index in range(3, 11)]
+
+
+def test_width_on_the_whole_vco():
+    before = whole()
+    after = lines_of(study.scale_pair(before, 0.5, 8, study.VCO_PAIR_NETS, "vco"))
+    assert after["X3"] == ("X3 CS TP TN VSS sg13_lv_nmos w=1.75e-06 l=1.3e-07 as=5.95e-13 ad=3.325e-13 ps=3.84e-06 "
+                           "pd=1.94e-06 pre_layout=0 rfmode=1")
+    assert all("w=1.75e-06" in after[name] for name in PAIR_FINGERS)
+    for name in ("X1", "X2", "X11", "X12", "X13", "C1"):
+        assert after[name] == lines_of(before)[name]
+
+
+@pytest.mark.parametrize("edit, expected, message", [
+    # a ninth finger on the pair's nets, one more than the eight expected
+    (lambda text: text.replace("C1 TP TN", "X14 TP TN CS VSS sg13_lv_nmos w=3.5e-06 l=1.3e-07\nC1 TP TN"), 8, "9 devices"),
+    # one finger short
+    (lambda text: text.replace("X10 TP TN CS VSS", "X10 TP TN TAIL VSS"), 8, "7 devices"),
+    (lambda text: text, None, "needs the count"),
+])
+def test_width_on_the_whole_vco_that_fails(edit, expected, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.scale_pair(edit(whole()), 0.5, expected, study.VCO_PAIR_NETS, "vco")
+
+
+def test_whole_vco_in_the_rf_form():
+    study.require_rf_form(whole(), "vco", study.VCO_PAIR_NETS, 8)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("pd=3.88e-06 pre_layout=0 rfmode=1\nX5", "pd=3.88e-06 pre_layout=0\nX5"), "1 of them not"),
+    (lambda text: text.replace("X10 TP TN CS VSS", "X10 TP TN TAIL VSS"), "7 devices"),
+])
+def test_whole_vco_not_in_the_rf_form(edit, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.require_rf_form(edit(whole()), "vco", study.VCO_PAIR_NETS, 8)
+
+
+def test_whole_vco_missing(tmp_path, monkeypatch):
+    (tmp_path / "build/netlist").mkdir(parents=True)
+    (tmp_path / "build/netlist/vco.spice").write_text((CASES / "study_vco.spice").read_text())
+    monkeypatch.setattr(study, "ROOT", tmp_path)
+    monkeypatch.setattr(study, "EXTRACTED_VCO", tmp_path / "build/pex/vco.spice")
+    with pytest.raises(study.StudyError, match="vco.spice is missing"):
+        study.tran("startup", "ss_hot", whole=True, tunes=(0.3,))
+
+
+@pytest.mark.parametrize("tunes", [(0.3,), (0.0, 1.2), TUNES])
+def test_deck_cut_to_tuning_points(tunes):
+    cut = study.with_tunes(LOOP, tunes)
+    assert study.bench_tunes(cut) == tunes
+    if len(tunes) == 1:
+        # ngspice can't index a vector of one element, so the one-point deck pads it
+        assert "let tunes = vector(2)" in cut and "while point < 1" in cut
+
+
+@pytest.mark.parametrize("tunes", [(0.25,), (), (0.3, 0.7)])
+def test_deck_cut_to_points_it_does_not_hold(tunes):
+    with pytest.raises(study.StudyError, match="where the deck's are"):
+        study.with_tunes(LOOP, tunes)
+
+
+def test_padded_vector_only_for_one_point():
+    one = study.with_tunes(LOOP, (0.3,))
+    with pytest.raises(study.StudyError, match="loop count"):
+        study.bench_tunes(one.replace("let tunes = vector(2)", "let tunes = vector(3)"))
+    with pytest.raises(study.StudyError, match="sets tunes"):
+        study.bench_tunes(one.replace("let tunes[0] = 0.3", "let tunes[0] = 0.3\nlet tunes[1] = 0.4"))
+
+
+def point_at(settled=True, startup_ns=5.0, frequency=20e9, swing=0.8):
+    return {"frequency_hz": frequency, "swing_v": swing, "settled": settled, "startup_s": startup_ns * 1e-9,
+            "core_a": 2.5e-3, "stress_v": 1.5}
+
+
+def test_runs_of_one_name_are_joined():
+    runs = [("startup ss_hot 14 um", {"f_min_ghz": 0}, {"vt0": point_at(frequency=19.5e9)}),
+            ("startup ss_cold 14 um", {"f_min_ghz": 0}, {"vt0": point_at()}),
+            ("startup ss_hot 14 um", {"f_min_ghz": 0}, {"vt120": point_at(frequency=21.5e9, swing=0.7)})]
+    joined = study.merged(runs)
+    assert [name for name, _, _ in joined] == ["startup ss_hot 14 um", "startup ss_cold 14 um"]
+    assert set(joined[0][2]) == {"vt0", "vt120"}
+    assert joined[0][1]["f_min_ghz"] == pytest.approx(19.5) and joined[0][1]["f_max_ghz"] == pytest.approx(21.5)
+    assert joined[0][1]["swing_vpk"] == pytest.approx(0.7)
+    assert joined[1][1] == {"f_min_ghz": 0}  # a name that ran once keeps its own figures
+
+
+def test_a_point_that_ran_twice_fails():
+    runs = [("startup ss_hot 14 um", {}, {"vt0": point_at()}), ("startup ss_hot 14 um", {}, {"vt0": point_at()})]
+    with pytest.raises(study.StudyError, match="ran twice"):
+        study.merged(runs)
+
+
+def width_runs(starts):
+    """Runs of the startup study from {(corner, width): (settled, startup_ns)} in the order given."""
+    return [(f"startup {corner} {width:g} um", {}, {"vt25": point_at(*outcome)}) for (corner, width), outcome in starts.items()]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_width_that_starts(order):
+    starts = {("ss_hot", 14): (True, 8.0), ("ss_hot", 7): (True, 19.9), ("ss_hot", 5.25): (True, 20.1),
+              ("ss_cold", 7): (True, 6.0), ("ss_cold", 5.25): (False, 30.0)}
+    lines = study.smallest_widths(width_runs(dict(list(starts.items())[::order])))
+    assert sorted(lines) == sorted([
+        "startup ss_hot: smallest width that starts within 20 ns at every point: 7 um; fails at 5.25 um",
+        "startup ss_cold: smallest width that starts within 20 ns at every point: 7 um; fails at 5.25 um"])
+
+
+def test_start_up_that_is_not_monotonic_in_width():
+    starts = {("ss_hot", 14): (False, 30.0), ("ss_hot", 7): (True, 12.0)}
+    assert study.smallest_widths(width_runs(starts)) == [
+        "startup ss_hot: smallest width that starts within 20 ns at every point: 7 um; fails at 14 um, wider"]
+
+
+def test_no_width_starts():
+    assert study.smallest_widths(width_runs({("ss_hot", 7): (True, 20.5)})) == [
+        "startup ss_hot: smallest width that starts within 20 ns at every point: none; fails at 7 um"]
+
+
+def test_width_run_name_garbled():
+    with pytest.raises(study.StudyError, match="not a startup study's run name"):
+        study.smallest_widths([("width ss_hot 7 um", {}, {"vt25": point_at()})])
+
+
+# LOOP GAIN ON THE WHOLE EXTRACTED VCO
+
+LOOPGAIN_OUTPUT = "\n".join(f"{figure}_vt{label} = {value}" for label in (0, 25, 120)
+                            for figure, value in (("gm_ms", 5.5), ("vcs_v", 0.38), ("core_ma", 2.4), ("f_res_ghz", 20.5),
+                                                  ("rp_ohm", 515.2), ("loop_gain", 1.42)))
+
+
+def test_loopgain_figures():
+    figures = study.loopgain_figures(LOOPGAIN_OUTPUT, (0.0, 0.25, 1.2), "run")
+    assert list(figures)[:3] == ["gm_ms_vt0", "gm_ms_vt25", "gm_ms_vt120"]
+    assert figures["loop_gain_vt25"] == 1.42 and "vcs_v_vt0" not in figures
+
+
+@pytest.mark.parametrize("output, message", [
+    (LOOPGAIN_OUTPUT.replace("loop_gain_vt25 = 1.42\n", ""), "no loop_gain_vt25"),
+    (LOOPGAIN_OUTPUT.replace("rp_ohm_vt0 = 515.2", "rp_ohm_vt0 = nan-ish"), "not a number"),
+    (LOOPGAIN_OUTPUT + "\nloop_gain_vt0 = 1.5", "printed twice"),
+    ("", "no core_ma_vt0, core_ma_vt120"),
+])
+def test_loopgain_output_that_fails(output, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.loopgain_figures(output, (0.0, 0.25, 1.2), "run")
+
+
+# THE PAIR'S GM IN THE LOOP-GAIN BENCH
+
+def test_pair_gm_of_the_schematic():
+    assert inline.pair_gm(["xpair TP TN CS 0 xcp_pair", "XM1 outp G 0 0 sg13_lv_nmos w=6u l=0.13u"]) == inline.SCHEMATIC_GM
+
+
+def test_pair_gm_of_the_extraction():
+    lines = inline.body((CASES / "study_vco_whole.spice").read_text())
+    assert inline.pair_gm(lines) == " + ".join(f"@n.x{index}.nsg13_lv_nmos[gm]" for index in (4, 5, 7, 10))
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["XM1 outp G 0 0 sg13_lv_nmos w=6u l=0.13u"], "0 xpair instances and 0"),
+    (["xpair TP TN CS 0 xcp_pair", "X4 TP TN CS 0 sg13_lv_nmos w=3.5e-06"], "1 xpair instances and 1"),
+    (["xpair TN TP CS 0 xcp_pair"], "one xpair on TP TN CS VSS"),
+])
+def test_pair_gm_that_fails(lines, message):
+    with pytest.raises(SystemExit, match=message):
+        inline.pair_gm(lines)
+
+
+# THE START-UP CHECK OF THE xcp_half_width FAULT
+
+def check_run(outcomes):
+    return [("check ss_hot", {}, {label: point_at(*outcome) for label, outcome in outcomes.items()})]
+
+
+def check_point(settled=True, startup_ns=8.0, swing=0.8, stress=1.5):
+    point = point_at(settled, startup_ns, swing=swing)
+    point["stress_v"] = stress
+    return point
+
+
+def check_run(changes):
+    """A check run at ss_hot whose three points hold every row, but for the changes {label: point keywords}."""
+    return [("check ss_hot", {}, {label: check_point(**changes.get(label, {})) for label in ("vt0", "vt25", "vt120")})]
+
+
+def test_check_passes_when_every_point_holds(capsys):
+    assert study.check_verdict(check_run({"vt25": {"startup_ns": 20.0, "swing": 0.6, "stress": 1.65}})) == 0
+    assert capsys.readouterr().out == ("check ss_hot: every point starts within 20 ns, swings at least 0.6 V "
+                                       "and stresses a device by at most 1.65 V\n")
+
+
+@pytest.mark.parametrize("changes, said", [
+    ({"vt25": {"startup_ns": 20.1}}, "vt25 (start-up 20.1 ns, over 20)"),
+    ({"vt0": {"settled": False, "startup_ns": 30.0}}, "vt0 (not settled, start-up 30 ns, over 20)"),
+    ({"vt0": {"settled": False, "startup_ns": 12.0}}, "vt0 (not settled)"),
+    ({"vt120": {"stress": 1.66}}, "vt120 (stress 1.66 V, over 1.65)"),
+    ({"vt25": {"swing": 0.59}}, "vt25 (swing 0.59 V, under 0.6)"),
+    ({"vt0": {"stress": 1.7}, "vt120": {"swing": 0.5}}, "vt0 (stress 1.7 V, over 1.65), vt120 (swing 0.5 V, under 0.6)"),
+])
+def test_check_fails_when_a_point_misses_a_row(capsys, changes, said):
+    assert study.check_verdict(check_run(changes)) == 1
+    assert capsys.readouterr().out == f"check ss_hot: outside the specification at {said}\n"
+
+
+def test_check_limits_are_the_specification_s():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/vco.limits.toml").read_text())["spec"]}
+    assert (rows["startup"]["max"], rows["swing"]["min"], rows["device_stress"]["max"]) == (
+        study.STARTUP_LIMIT_NS, study.SWING_MIN_V, study.STRESS_MAX_V)
+
+
+def test_check_with_a_point_missing():
+    run = check_run({})
+    del run[0][2]["vt25"]
+    with pytest.raises(study.StudyError, match="one run of 3 points"):
+        study.check_verdict(run)
+
+
+def test_check_needs_a_corner(capsys):
+    assert study.main(["vco_study.py", "check", "nokit"]) == 2
+    assert "usage" in capsys.readouterr().err
