@@ -10,6 +10,9 @@
     python3 benches/vco_study.py check CORNER    our own extraction of the whole VCO at one corner, at the same three
                                                  points; exits 1 unless every point holds the startup, swing and
                                                  device_stress rows (the command of the xcp_half_width fault)
+    python3 benches/vco_study.py growth RAW START_NS STOP_NS
+                                                 the growth rate of the tank's envelope in a raw file of the tran
+                                                 bench, a second look at the loop gain
     python3 benches/vco_study.py loopgain        the loop-gain bench on our own extraction of the whole VCO at the
                                                  five corners (build/benches/vco_loopgain_extracted.sp, from make)
 
@@ -25,6 +28,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -64,6 +69,7 @@ STARTUP_LIMIT_NS = 20.0  # the limits of the startup, swing and device_stress ro
 SWING_MIN_V = 0.6
 STRESS_MAX_V = 1.65
 VCO_PAIR_NETS = frozenset({"tp", "tn", "cs"})
+GROWTH_WINDOW_S = 0.25e-9
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", re.IGNORECASE)
 
 
@@ -384,6 +390,15 @@ def main(argv):
         for tune in STARTUP_TUNES:
             jobs.append((f"check {corner}", lambda tune=tune: tran(f"check_{corner}_vt{round(tune * 100)}", corner,
                                                                    whole=True, tunes=(tune,))))
+    elif study == "growth":
+        if len(argv) != 5:
+            print("usage: vco_study.py growth RAW START_NS STOP_NS", file=sys.stderr)
+            return 2
+        waves = measure.read_raw(Path(argv[2]))
+        difference = measure.vector(waves, "v(xdut.tp)", argv[2]) - measure.vector(waves, "v(xdut.tn)", argv[2])
+        rate = envelope_growth(waves["time"], difference, float(argv[3]) * 1e-9, float(argv[4]) * 1e-9)
+        print(f"growth {argv[2]} {argv[3]} to {argv[4]} ns: {rate * 1e-9:.4g} per ns")
+        return 0
     elif study == "loopgain":
         with ThreadPoolExecutor(workers()) as pool:
             found = list(pool.map(lambda corner: (corner, loopgain(corner)), CORNERS))
@@ -440,6 +455,30 @@ def misses(point):
     if point["stress_v"] > STRESS_MAX_V:
         found.append(f"stress {point['stress_v']:.4g} V, over {STRESS_MAX_V:g}")
     return found
+
+
+def envelope_growth(time, difference, start, stop, window=GROWTH_WINDOW_S):
+    """Growth rate in 1/s of the tank's envelope from start to stop: a least-squares line through the log of the
+    largest |difference| in each window. A window must hold at least one cycle, and there must be three."""
+    edges = np.arange(start, stop + window / 2, window)
+    if stop <= start or len(edges) < 4:
+        raise StudyError(f"{start * 1e9:g} to {stop * 1e9:g} ns holds fewer than three windows of {window * 1e9:g} ns")
+    centres, logs = [], []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (time >= low) & (time < high)
+        peak = float(np.max(np.abs(difference[inside]))) if inside.any() else 0.0
+        if peak <= 0:
+            raise StudyError(f"no tank voltage from {low * 1e9:g} to {high * 1e9:g} ns")
+        centres.append((low + high) / 2)
+        logs.append(np.log(peak))
+    return float(np.polyfit(centres, logs, 1)[0])
+
+
+def predicted_growth(gm_s, rp_ohm, f_res_hz, inductance_h):
+    """The envelope growth rate in 1/s that the loop-gain bench gives: (gm / 2 - 1 / Rp) / (2 C), with C the
+    differential capacitance that resonates with the tank's inductance at f_res."""
+    capacitance = 1 / ((2 * np.pi * f_res_hz) ** 2 * inductance_h)
+    return (gm_s / 2 - 1 / rp_ohm) / (2 * capacitance)
 
 
 def merged(results):

@@ -2,6 +2,7 @@ import importlib.util
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -479,3 +480,30 @@ def test_check_with_a_point_missing():
 def test_check_needs_a_corner(capsys):
     assert study.main(["vco_study.py", "check", "nokit"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+# ENVELOPE GROWTH, A SECOND LOOK AT THE LOOP GAIN
+
+def growing(rate, frequency=20e9, start=1e-4):
+    time = np.arange(0, 4e-9, 0.5e-12)
+    return time, start * np.exp(rate * time) * np.sin(2 * np.pi * frequency * time)
+
+
+@pytest.mark.parametrize("rate", [5e9, -2e9])
+def test_envelope_growth_of_a_known_rate(rate):
+    time, difference = growing(rate)
+    assert study.envelope_growth(time, difference, 1e-9, 3e-9) == pytest.approx(rate, rel=0.03)
+
+
+@pytest.mark.parametrize("start, stop, message", [(1e-9, 1.5e-9, "fewer than three windows"), (3e-9, 1e-9, "fewer than three"),
+                                                  (3e-9, 5e-9, "no tank voltage")])
+def test_envelope_growth_that_fails(start, stop, message):
+    time, difference = growing(5e9)
+    with pytest.raises(study.StudyError, match=message):
+        study.envelope_growth(time, difference, start, stop)
+
+
+def test_predicted_growth_by_hand():
+    # gm 5.516 mS a side and Rp 684.5 ohm leave 1.297 mS; 593 pH resonates at 18.95 GHz with 118.9 fF,
+    # so the envelope grows at 1.297e-3 / (2 x 118.9e-15) = 5.45e9 per second
+    assert study.predicted_growth(5.516e-3, 684.5, 18.95e9, 593e-12) == pytest.approx(5.45e9, rel=0.005)
