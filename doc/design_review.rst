@@ -21,12 +21,12 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - A dead oscillator passed the start-up row, because the kick alone crossed 90 % of a settled swing of 5e-15 V, and a missing zero crossing voided a run.
      - Serious
      - Frequency and start-up computed by the post script. A run that has not settled, or whose swing is under 100 times the kick, reports its simulated length.
-     - ``tests/test_measure.py`` (a kick that only decays, a tank still growing, a normal start with a hand-computed start-up time), a point that stops short of the deck's stop time fails, and ``python3 benches/vco_study.py width`` at the step-4 sizes: the quarter-width pair (3 um) at ss_hot gave no oscillation and reported its 25 ns run length.
+     - ``tests/test_measure.py`` (a kick that only decays, a tank still growing, a normal start with a hand-computed start-up time), a point that stops short of the deck's stop time fails, and ``python3 benches/vco_study.py width`` at the step-4 sizes: the quarter-width pair (3 um) at ss_hot gave no oscillation and reported its 25 ns run length. On the extracted VCO, ``python3 benches/vco_study.py startup`` ran a 5.25 um pair at ss_hot that gave no oscillation at VTUNE 0 and 0.25 V, and each point reported its 30 ns run length, unsettled (VCO sizing note, Start-up margin).
    * - R3
      - Whether the half-width pair fault is caught depends on the tail headroom.
      - Serious
      - The tail is sized for the design, saturated at 0.3 V at ss_hot. The start-up margin study states the fault's expected outcome.
-     - ``python3 benches/vco_study.py width 0.5`` on the RF-form schematic (VCO sizing note, Start-up margin). At the step-4 sizes on the quasi-static model the half-width pair started in 18.8 ns at ss_hot. Not built yet: the sweep on the extracted VCO and the fault run (step 8).
+     - ``python3 benches/vco_study.py startup`` sweeps the pair from 14 to 3.5 um on our extraction of the whole VCO at ss_hot and ss_cold, and the half-width layout itself was extracted and run as a cross-check (VCO sizing note, Start-up margin). The half-width pair starts within the row at both slow corners (17.6 ns at ss_hot) but stresses a device to 1.717 V at ss_cold, so the ``xcp_half_width`` fault runs as its own command at ss_cold, and ``signoff run`` in ``.ci/run`` on a clean clone of 51f775e caught it (VCO sizing note, Planted faults).
    * - R4
      - The one-turn spiral is written as ``inductor`` by the kit's deck and by KLayout-PEX, so a model named ``inductor2`` leaves ngspice with an unknown subcircuit.
      - Serious
@@ -86,7 +86,7 @@ A second reading of the revised plan, before the VCO layout, raised five more fi
      - The faults would void their runs, since the bench wrote the varactor gate nets by name and a missing ``.ic`` node is only a warning.
      - Serious
      - The bench writes every net without a list, and a run fails when the kick did not reach the tank.
-     - ``benches/vco_tran.sp`` saves with ``save nointernals`` (every net and source current, no list of names, and none of the RF model's internal nodes) and writes with no list. ``tests/test_measure.py``: a raw file without the kick at t = 0, or with the kick reversed or 10 % off, fails, and so does a point that stops short of the deck's stop time. ``moorlc/blocks/vco.py`` labels every net that the post script reads in the VCO's top cell (TP, TN, CS, TAIL, GBP, GBN, VBUF, VVAR and the varactor gates as ``xvar_GP`` and ``xvar_GN``), and ``tests/test_vco_layout.py`` finds each label on a shape of its metal. Not built yet: the ``varactor_cut`` fault run (step 8).
+     - ``benches/vco_tran.sp`` saves with ``save nointernals`` (every net and source current, no list of names, and none of the RF model's internal nodes) and writes with no list. ``tests/test_measure.py``: a raw file without the kick at t = 0, or with the kick reversed or 10 % off, fails, and so does a point that stops short of the deck's stop time. ``moorlc/blocks/vco.py`` labels every net that the post script reads in the VCO's top cell (TP, TN, CS, TAIL, GBP, GBN, VBUF, VVAR and the varactor gates as ``xvar_GP`` and ``xvar_GN``), and ``tests/test_vco_layout.py`` finds each label on a shape of its metal. The ``varactor_cut`` fault in ``signoff run`` (``.ci/run`` on a clean clone of 51f775e) ran every point of the VCO without varactors to its end and failed the tuning_range row on measured figures (VCO sizing note, Planted faults).
    * - R13
      - Our extraction and Magic's differ in device capacitance, and KLayout-PEX 0.6.12 halves the kit's sidewall coefficient.
      - Serious
@@ -101,7 +101,7 @@ A second reading of the revised plan, before the VCO layout, raised five more fi
      - The CI budget was set from a toy run.
      - Moderate
      - Time one extracted corner as soon as the netlist exists and keep the CI stages in the budget table.
-     - The schematic tran bench with the RF form takes 2.9 to 5.2 minutes a tuning point and about 20 minutes a corner on one thread, and ``.ci/run`` took 2014 s on a clean clone with 8 cores (VCO sizing note, CI time). On the extracted VCO a corner of the six-point bench took 31 to 48 minutes on one thread, so CI runs a short form (VTUNE 0, 0.25 and 1.2 V for 24 ns) and the six points stay in ``benches/vco_tran_long.sp`` (VCO sizing note, CI time).
+     - The schematic tran bench with the RF form takes 2.9 to 5.2 minutes a tuning point and about 20 minutes a corner on one thread, and ``.ci/run`` took 2014 s on a clean clone with 8 cores (VCO sizing note, CI time). On the extracted VCO a corner of the six-point bench took 31 to 48 minutes on one thread, so CI runs a short form (VTUNE 0, 0.25 and 1.2 V for 24 ns) and the six points stay in ``benches/vco_tran_long.sp`` (VCO sizing note, CI time). The pair fault runs as its own command at ss_cold, the one corner where the start-up margin study finds it missing a row, and the CI stages with both faults are in the same note.
 
 Second review
 -------------

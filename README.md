@@ -102,7 +102,9 @@ The pair, the varactor fingers and the buffers are placed with the kit's RF symb
 | `mirror`, `varactor`, `varactor_tran`, `spiral_ac` | `benches/` | the primitives' figures, by `moorlc/characterise.py` where they are computed |
 | `layout` | command `python3 -m moorlc.checks.rf_layout build/gds/vco.gds` | unguarded_mos and keepout_um, from the drawn layout alone |
 
-`python3 -m moorlc.varactor` prints C and Q of one varactor finger at 20 GHz against VTUNE in both forms of the model, with the hand bounds. `make primitive-benches`, `make mirror-study` and `python3 benches/vco_study.py allowance|width|extracted|extracted_bare` run the studies outside CI.
+`python3 -m moorlc.varactor` prints C and Q of one varactor finger at 20 GHz against VTUNE in both forms of the model, with the hand bounds. `make primitive-benches`, `make mirror-study` and `python3 benches/vco_study.py allowance|width|extracted|extracted_bare|startup|loopgain|growth` run the studies outside CI; `startup` sweeps the pair's width on our extraction of the whole VCO, and `loopgain` runs the loop-gain bench on it (`build/benches/vco_loopgain_extracted.sp`).
+
+Sign-off plants three faults, each a patch under `tests/faults/` applied to a copy: `guard_ring_deleted` (caught by spec:guard_ring), `varactor_cut` (spec:tuning_range) and `xcp_half_width`, whose command `python3 benches/vco_study.py check ss_cold` fails a point that misses the startup, swing or device_stress row at ss_cold.
 
 ## Tools
 

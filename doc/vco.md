@@ -2,7 +2,7 @@
 
 The VCO is the cross-coupled NMOS oscillator of the plan, drawn in `xschem/vco.sch` from our own cells and a few kit devices. `python -m moorlc.schematic` writes the schematic from the size table in `moorlc/cells.py`, so the schematic and the sign-off cells always carry the same sizes. The pair, the varactor fingers and the buffers are placed with the kit's RF symbol, so every netlist that sign-off simulates runs them in the RF form of the MOS model (`rfmode=1`).
 
-The sections from The varactor in the RF form to Start-up margin size the schematic at step 5 (114 um spiral, 1:13 tail). The extracted VCO led to the 106 um spiral and the 1:11 tail of the table below (Extracted VCO).
+The sections from The varactor in the RF form to Room for the layout size the schematic at step 5 (114 um spiral, 1:13 tail). The extracted VCO led to the 106 um spiral and the 1:11 tail of the table below (Extracted VCO).
 
 | Part | Cell or device | Size |
 |---|---|---|
@@ -130,30 +130,46 @@ On the schematic the present sizes are not judged. Scaled from step 5, the schem
 
 ## Loop gain
 
-`benches/vco_loopgain.sp` (`signoff sim signoff/vco.toml loopgain --schematic --corner NAME`, the vco netlist inlined so that the bench reaches the tank) takes the pair's gm at the balanced operating point, drives the tank differentially, finds the frequency where the admittance is real, and reads the tank's conductance there as that admittance plus gm / 2 (finding R7). With the RF form the figure also counts the pair's own loss at 20 GHz as tank loss.
+`benches/vco_loopgain.sp` takes the pair's gm at the balanced operating point, drives the tank differentially, finds the frequency where the admittance is real, and reads the tank's conductance there as that admittance plus gm / 2 (finding R7). With the RF form the figure also counts the pair's own loss at 20 GHz as tank loss. `benches/inline_vco.py` inlines the vco netlist so that the bench reaches the tank, and writes the gm line: device XM1 of the schematic's pair, or on our extraction the sum of the four fingers whose gate is on TN. The bench runs VTUNE 0, 0.25 (the least-Q point of the tran bench at ss_hot) and 1.2 V.
 
-| Corner | gm a device | Common source | Core current | Loop gain at VTUNE 0 / 0.3 / 1.2 V | Resonance at VTUNE 0 / 1.2 V |
+On our extraction of the whole VCO, `python3 benches/vco_study.py loopgain` (run at this step on the present sizes):
+
+| Corner | gm a side | Core current | Loop gain at VTUNE 0 / 0.25 / 1.2 V | Rp at VTUNE 0 / 0.25 / 1.2 V | Resonance at VTUNE 0 / 1.2 V |
 |---|---|---|---|---|---|
-| tt | 7.27 mS | 0.387 V | 2.85 mA | 2.09 / 2.02 / 2.40 | 18.87 / 23.17 GHz |
-| ss_hot | 5.94 mS | 0.356 V | 2.79 mA | 1.66 / 1.65 / 1.94 | 19.26 / 23.62 GHz |
-| ss_cold | 7.37 mS | 0.328 V | 2.72 mA | 2.25 / 2.38 / 2.61 | 19.00 / 23.40 GHz |
-| ff_cold | 8.06 mS | 0.414 V | 2.92 mA | 2.36 / 2.17 / 2.67 | 18.50 / 22.76 GHz |
-| ff_hot | 6.63 mS | 0.454 V | 2.96 mA | 1.76 / 1.74 / 2.03 | 18.75 / 23.03 GHz |
+| tt | 6.67 mS | 2.47 mA | 2.43 / 2.41 / 2.94 | 730 / 724 / 881 ohm | 18.75 / 21.40 GHz |
+| ss_hot | 5.52 mS | 2.43 mA | 1.89 / 1.91 / 2.27 | 685 / 691 / 823 ohm | 18.95 / 21.53 GHz |
+| ss_cold | 6.79 mS | 2.36 mA | 2.71 / 2.66 / 3.33 | 798 / 782 / 980 ohm | 18.86 / 21.54 GHz |
+| ff_cold | 7.35 mS | 2.53 mA | 2.80 / 2.72 / 3.39 | 761 / 740 / 922 ohm | 18.52 / 21.23 GHz |
+| ff_hot | 6.08 mS | 2.57 mA | 1.98 / 1.99 / 2.37 | 651 / 655 / 780 ohm | 18.63 / 21.28 GHz |
 
-The loop gain is least at ss_hot near VTUNE 0.3 V, where the varactor's Q is least, and there it is 1.65. With the step-4 sizes in the RF form it was 0.95 at ss_hot (attempt 1). The tail's drain sits at the common-source voltage (the source spiral carries no DC), 0.356 V at ss_hot and 0.328 V at ss_cold, against a Vdsat of the mirror's output device of 0.257 V and 0.161 V there (`make mirror-study`).
+The least loop gain is 1.89, at ss_hot and VTUNE 0, with VTUNE 0.25 V at 1.91 next to it. A second look at that point from the tran bench: in the start-up study's run of the full pair at ss_hot and VTUNE 0, the tank's envelope grows at 4.88 per ns from 7 to 8 ns (`python3 benches/vco_study.py growth RAW 7 8`, a line through the log of the peak of each 0.25 ns), once the kick has died away and the tail has nearly settled. The loop-gain bench predicts (gm / 2 - 1 / Rp) / (2 C) = 5.45 per ns, with C = 118.9 fF resonating with the spiral's 580 pH and the feeds' 12.9 pH at 18.95 GHz. The growth gives a loop gain of 1 + 2 C x 4.88 per ns x Rp = 1.80 against the bench's 1.89, 5 % lower, while the common source still sits 0.02 to 0.03 V above its operating point (0.384 V). The small-signal resonance lies 0.3 to 0.5 GHz under the tran bench's large-signal frequency, since the varactor's mean capacitance falls with the swing.
+
+The schematic at the present sizes (`signoff sim signoff/vco.toml loopgain --schematic --corner NAME`, run at this step) gives the same gm, as it should at the same bias, and a loop gain of 1.42 / 1.39 / 1.67 at ss_hot (VTUNE 0 / 0.25 / 1.2 V), 1.91 / 1.74 / 2.24 at ss_cold and 1.77 / 1.69 / 2.05 at tt. Its Rp is 503 to 607 ohm at ss_hot against 685 to 823 ohm extracted, because the schematic's `pre_layout=1` fingers are lossier and it holds no spiral oxide or wiring. At the step-5 sizes the schematic's least loop gain was 1.65 (ss_hot, VTUNE 0.3 V).
+
+The tail's drain sits at the common-source voltage (the source spiral carries no DC), 0.384 V at ss_hot and 0.350 V at ss_cold in the schematic at the present sizes, against a Vdsat of the mirror's output device of 0.257 V and 0.161 V there (`make mirror-study`).
 
 ## Start-up margin
 
-`python3 benches/vco_study.py width 0.5` runs the half-width pair (2 x 7 um, 4 fingers of 1.75 um) on the RF-form schematic at ss_hot and ss_cold, over the bench's six tuning points and 30 ns (finding R3). It ran with the 1:14 tail of attempt 4, 8 % more current than the final 1:13, so the final design can only start later. Every swing settled.
+`python3 benches/vco_study.py startup` sweeps the pair's width on our extraction of the whole VCO (`build/pex/vco.spice`) at ss_hot and ss_cold (finding R3). It scales w, ad, as, pd and ps of the eight pair fingers, those whose drain, gate and source all lie on TP, TN and CS, and fails unless it changed exactly those eight and each was in the RF form. The wiring stays as drawn for the full pair. Each tuning point runs 30 ns as a run of its own, at VTUNE 0, 0.25 V (the least-Q point) and 1.2 V, and prints whether its swing settled. `python3 benches/vco_study.py startup 0.4375 0.25` added two widths. Start-up at VTUNE 0 / 0.25 / 1.2 V:
 
-| Corner | VTUNE 0 | 0.2 V | 0.25 V | 0.3 V | 0.35 V | 1.2 V |
-|---|---|---|---|---|---|---|
-| ss_hot, start-up | 25.9 ns | 24.5 ns | 23.7 ns | 20.3 ns | 15.0 ns | 11.1 ns |
-| ss_hot, swing | 0.791 V | 0.501 V | 0.442 V | 0.454 V | 0.554 V | 1.364 V |
-| ss_cold, start-up | 10.1 ns | 11.0 ns | 10.1 ns | 8.3 ns | 7.5 ns | 7.2 ns |
-| ss_cold, swing | 0.954 V | 0.658 V | 0.667 V | 0.739 V | 0.837 V | 1.575 V |
+| Pair, a side | ss_hot start-up | ss_hot least swing | ss_hot stress | ss_cold start-up | ss_cold least swing | ss_cold stress | ss_cold f_min |
+|---|---|---|---|---|---|---|---|
+| 14 um (design) | 8.83 / 8.63 / 7.11 ns | 0.884 V | 1.407 V | 6.46 / 6.49 / 5.66 ns | 0.997 V | 1.608 V | 19.47 GHz |
+| 10.5 um | 10.61 / 10.32 / 7.93 ns | 0.874 V | 1.464 V | 7.12 / 7.17 / 6.04 ns | 1.034 V | 1.657 V | 19.83 GHz |
+| 7 um (half) | 17.72 / 16.92 / 10.36 ns | 0.756 V | 1.539 V | 8.75 / 8.86 / 6.86 ns | 1.036 V | 1.709 V | 20.17 GHz |
+| 6.125 um | 25.32 / 23.58 / 11.96 ns | 0.642 V | 1.560 V | 9.65 / 9.80 / 7.26 ns | 1.017 V | 1.722 V | 20.24 GHz |
+| 5.25 um | none at VTUNE 0 and 0.25 V (30 ns reported, unsettled) / 15.26 ns | none | 1.568 V | 11.16 / 11.39 / 7.87 ns | 0.981 V | 1.737 V | 20.30 GHz |
+| 3.5 um | none at any point (30 ns reported, unsettled) | none | 1.084 V | 25.93 / 30, unsettled / 11.28 ns | 0.639 V | 1.766 V | 20.24 GHz |
 
-At ss_hot the half-width pair takes 25.9 ns to start at VTUNE 0 and swings 0.442 V at VTUNE 0.25 V, so the planted `xcp_half_width` fault is expected to fail both the startup and the swing rows there, and to escape at ss_cold. With the step-4 sizes on the quasi-static model it started in 18.8 ns at ss_hot and was expected to escape. The full sweep on the extracted VCO, which decides the fault's expected outcome, is step 8. The design is not sized to catch the fault: the full-width pair's least loop gain of 1.69 (ss_hot) is what the RF form leaves at 3 mA of core current.
+The smallest width that starts within 20 ns at every point is 7 um at ss_hot (6.125 um takes 25.3 ns at VTUNE 0) and 5.25 um at ss_cold (3.5 um has not settled at VTUNE 0.25 V by 30 ns). The design's 14 um is twice the smallest that starts at ss_hot, where it starts in 8.8 ns. VTUNE 0 is the slowest point at ss_hot at every width, as the loop gain has it. The stress at ss_cold rises as the pair narrows, since a narrower pair needs more gate drive for the same current: 10.5 um already misses the device_stress row there (1.657 V), and the frequency rises as the pair's capacitance falls, so f_min passes 20 GHz at ss_cold from 7 um down.
+
+The sweep's half width was checked against the half-width layout itself: the `xcp_half_width` patch applied to a copy, rebuilt and extracted, and run by `python3 benches/vco_study.py startup 1.0` there. It starts in 17.61 / 16.80 / 10.26 ns at ss_hot and 8.73 / 8.85 / 6.83 ns at ss_cold, within 1 % of the scaled netlist, with a stress of 1.717 V at ss_cold and an f_min of 20.33 GHz there (20.05 GHz at ss_hot), a little higher than the scaled netlist's, since the narrower pair's wiring is smaller too.
+
+What each fault is expected to do, from these runs and before the fault runs in sign-off:
+
+- **`xcp_half_width`** starts within the startup row at both slow corners, by 2.4 ns at ss_hot, so the start-up row alone would let it escape. At ss_cold its pair runs at a larger gate swing for the same current and stresses a device to 1.717 V, over the device_stress row's 1.65 V, and its f_min of 20.33 GHz also misses band_low. So it runs as its own command at ss_cold (`python3 benches/vco_study.py check ss_cold`, which fails a point that misses the startup, swing or device_stress row), and is expected to be caught there by device_stress. The design is not changed to catch it: the stress row holds with the full pair by 2.5 % at ss_cold.
+- **`varactor_cut`** leaves the tank with no tuning capacitance. On a copy at tt (`signoff sim signoff/vco.toml tran --corner tt`, run at this step) it oscillates at 28.35 GHz at every tuning voltage, a tuning range of 3e-5 %, with a swing of 1.658 V and a start-up of 6.1 ns. It is expected to fail tuning_range at every corner.
+- **`guard_ring_deleted`** is expected to raise unguarded_mos from 0 to 12 (Layout, below).
 
 ## Layout
 
@@ -190,14 +206,30 @@ The picture is written from the built GDS by `make layout-picture` (`doc/layout_
 
 A gate counts as guarded only by the innermost closed tap ring around it. That ring must be of the right kind and tied to the right net (VSS for a substrate ring, VDD for an n-well ring), and it must lie within 5 um of the gate's Activ. Removing any one of the five rings of the VCO raises the count (`tests/test_rf_layout.py`). The `guard_ring_deleted` fault drops the Activ and implant of the pair's ring, and the check then counts 12 unguarded gates: the pair's 8 fingers and its 4 dummies. The keep-out is measured from the turns. The feed leads inside the marker and the feeds in the corridor below the pins are the inductor's own. Sign-off runs the layout bench with the VCO's extracted netlist, and the check fails unless that netlist holds one MOS device for each gate it counts.
 
+## Planted faults
+
+Each fault is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. `signoff run` applies it to a copy of the project, runs the entry's build there, and counts the fault caught when the named check, which passes on the clean design, fails on the copy. No switch in the product plants a fault.
+
+| Fault | Patch | Build in the copy | Expected to fail | Outcome in `signoff run` (`.ci/run` on a clean clone of 51f775e) |
+|---|---|---|---|---|
+| guard_ring_deleted | drops the Activ and implant of the pair's substrate ring | `make build/gds/vco.gds` | spec:guard_ring (12 unguarded gates) | caught: unguarded_mos 12 at every corner |
+| varactor_cut | takes every shape of the placed varactor_coupled out of the layout but the Metal1 of its ring, and deletes `xvar` from the schematic | layout, schematic and our extraction of the vco | spec:tuning_range at every corner | caught: tuning_range 2.7e-8 % (ff_cold) to 1.6e-4 % at the five corners, against at least 8 % |
+| xcp_half_width | draws the pair with 1.75 um fingers, its bottom edge where the full pair's is, and halves both devices and the dummies in `xschem/xcp_pair.sch` | layout, schematic and our extraction of the vco | `python3 benches/vco_study.py check ss_cold`: device_stress at VTUNE 1.2 V | caught: the command exited 1, `check ss_cold: outside the specification at vt120 (stress 1.717 V, over 1.65)`, with f_min 20.33 GHz and start-up 8.85 ns at most; on the clean copy it passed |
+
+- **varactor_cut and R12.** Without varactors, the VTUNE port carries wiring only, and the kit deck makes no port of a net without a device. Our extraction now finds such a port among the nets of the wiring, and still fails where the label is missing altogether (`tests/test_extract.py`). The tran bench saves every net without a list, so the run writes all three points, and the post script measures a VCO at one fixed frequency.
+- **xcp_half_width and R15.** The pair fault runs as its own command at ss_cold alone, since the start-up margin study finds it missing a row there and nowhere at ss_hot. The command runs the three tuning points of the start-up study on the copy's extraction, 30 ns each as a run of its own, and fails a point that misses the startup, swing or device_stress row (limits held to the specification's by `tests/test_vco_study.py`). It prints `outside the specification` where it fails, which is what the entry's `says` asks for.
+- **Builds.** Both new faults call `python3 -m moorlc.extract vco` directly, so that a copy never remakes the KLayout-PEX environment that the project's build shares.
+
 ## CI time
 
-| Stage | Budget | `.ci/run` on a clean clone of ed026d9 with an empty HOME, 8 cores |
+| Stage | Budget | `.ci/run` on a clean clone of 51f775e with an empty HOME, 8 cores |
 |---|---|---|
-| Install (KLayout-PEX virtual environment, requirements) | 5 min | 27 s |
-| `make` | 5 min | 42 s |
-| `make test` | 3 min | 156 s |
-| `signoff run` whole | 45 min | 1377 s (spec 1335 s, faults 41 s) |
-| Whole CI | 60 min | 1602 s |
+| Install (KLayout-PEX virtual environment, requirements) | 5 min | 24 s |
+| `make` | 5 min | 43 s |
+| `make test` | 3 min | 124 s |
+| `signoff run` whole | 45 min | 2690 s (spec 1206 s, faults 1483 s) |
+| Whole CI | 60 min | 2881 s |
 
-On the extracted VCO a tuning point of the tran bench takes 4.5 to 8 minutes on one thread. The six-point long form took 31 to 48 minutes a corner, so `benches/vco_tran.sp` is now the short form (VTUNE 0, 0.25 and 1.2 V for 24 ns), which took 14 to 24 minutes a corner (attempt 2 above), 94 CPU-minutes for the five corners. On 2 cores the spec check would take about 47 minutes, over the 45 minutes of `signoff run` but inside the 60 minutes of the whole run. The six points stay in `benches/vco_tran_long.sp`, which `benches/vco_study.py` runs.
+Sign-off ran the three faults side by side after the spec check. `varactor_cut` simulates the tuning_range row at five corners, two at a time, and took 20.4 minutes. The command of `xcp_half_width` ran on the clean copy and then on the faulted one, about 12 minutes each with its three points at once. `guard_ring_deleted` took under a minute.
+
+On the extracted VCO a tuning point of the tran bench takes 4.5 to 8 minutes on one thread. The six-point long form took 31 to 48 minutes a corner, so `benches/vco_tran.sp` is the short form (VTUNE 0, 0.25 and 1.2 V for 24 ns), 94 CPU-minutes for the five corners. From their wall times, the faults add about 40 CPU-minutes for `varactor_cut` and about 60 for the pair's command, run twice. On 8 cores the whole run fits the 60 minutes, and `signoff run` fits its 45 minutes with 10 s to spare. On 2 cores it would not: the CPU time of this run (178 CPU-minutes in all) gives about 90 minutes. That was not run, and it stands in `signoff/pending` as `moorlc:budget:two_cores`. The six points stay in `benches/vco_tran_long.sp`, which `benches/vco_study.py` runs.
