@@ -222,14 +222,14 @@ Each fault is a patch under `tests/faults/` whose first lines say that it is a d
 
 ## CI time
 
-| Stage | Budget | `.ci/run` on a clean clone of 51f775e with an empty HOME, 8 cores |
-|---|---|---|
-| Install (KLayout-PEX virtual environment, requirements) | 5 min | 24 s |
-| `make` | 5 min | 43 s |
-| `make test` | 3 min | 124 s |
-| `signoff run` whole | 45 min | 2690 s (spec 1206 s, faults 1483 s) |
-| Whole CI | 60 min | 2881 s |
+| Stage | Budget | `.ci/run` on a clean clone of 51f775e with an empty HOME, 8 cores | The same on 855b19d (same code and benches, documents added) |
+|---|---|---|---|
+| Install (KLayout-PEX virtual environment, requirements) | 5 min | 24 s | 23 s |
+| `make` | 5 min | 43 s | 42 s |
+| `make test` | 3 min | 124 s | 121 s |
+| `signoff run` whole | 45 min | 2690 s (spec 1206 s, faults 1483 s) | 2865 s (spec 1362 s, faults 1502 s), over its budget |
+| Whole CI | 60 min | 2881 s | 3051 s |
 
 Sign-off ran the three faults side by side after the spec check. `varactor_cut` simulates the tuning_range row at five corners, two at a time, and took 20.4 minutes. The command of `xcp_half_width` ran on the clean copy and then on the faulted one, about 12 minutes each with its three points at once. `guard_ring_deleted` took under a minute.
 
-On the extracted VCO a tuning point of the tran bench takes 4.5 to 8 minutes on one thread. The six-point long form took 31 to 48 minutes a corner, so `benches/vco_tran.sp` is the short form (VTUNE 0, 0.25 and 1.2 V for 24 ns), 94 CPU-minutes for the five corners. From their wall times, the faults add about 40 CPU-minutes for `varactor_cut` and about 60 for the pair's command, run twice. On 8 cores the whole run fits the 60 minutes, and `signoff run` fits its 45 minutes with 10 s to spare. On 2 cores it would not: the CPU time of this run (178 CPU-minutes in all) gives about 90 minutes. That was not run, and it stands in `signoff/pending` as `moorlc:budget:two_cores`. The six points stay in `benches/vco_tran_long.sp`, which `benches/vco_study.py` runs.
+On the extracted VCO a tuning point of the tran bench takes 4.5 to 8 minutes on one thread. The six-point long form took 31 to 48 minutes a corner, so `benches/vco_tran.sp` is the short form (VTUNE 0, 0.25 and 1.2 V for 24 ns), 94 CPU-minutes for the five corners. From their wall times, the faults add about 40 CPU-minutes for `varactor_cut` and about 60 for the pair's command, run twice. On 8 cores the whole run fits the 60 minutes in both runs, but `signoff run` fits its 45 minutes only in the first, by 10 s, and takes 47.8 minutes in the second. On 2 cores the whole run would not fit either: the CPU time of the first run (178 CPU-minutes in all) gives about 90 minutes. That was not run. Both stand in `signoff/pending` as `moorlc:budget:ci`. The six points stay in `benches/vco_tran_long.sp`, which `benches/vco_study.py` runs.
