@@ -4,29 +4,41 @@
 
 The template's line '* VCO' is replaced by the body of .subckt vco, its ports renamed to the bench's nodes, and
 its word PAIR_GM by the ngspice expression of the gm of the pair's device whose gate is on TN: device XM1 of the
-schematic's xpair, or the sum over the extracted fingers whose gate is on TN and whose drain and source are TP
-and CS.
+schematic's xpair, or the sum over the extracted devices whose gate is on TN and whose drain and source are TP
+and CS. Those must hold the pair's fingers of one side, counted by their m, since the kit's model gives the gm
+of all m fingers of a device.
 """
 
 import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from moorlc.cells import SIZES  # noqa: E402
+from moorlc.fingers import FingerError, finger_count  # noqa: E402
+
 PORTS = {"VDD": "vdd", "VSS": "0", "VTUNE": "vtune", "IBIAS": "ibias", "OUTP": "outp", "OUTN": "outn"}
 SCHEMATIC_GM = "@n.xpair.xm1.nsg13_lv_nmos[gm]"
 MOS = "sg13_lv_nmos"
+SIDE_FINGERS = SIZES["xcp_pair"]["fingers"]
 
 
 def pair_gm(lines):
     """The gm expression of the pair's side whose gate is on TN, from the inlined lines."""
     pairs = [line for line in lines if line.split()[0].lower() == "xpair"]
-    fingers = []
+    fingers, count = [], 0
     for line in lines:
         words = [word for word in line.split() if "=" not in word]
         if words[0].lower().startswith("x") and words[-1] == MOS and len(words) == 6:
             drain, gate, source = (word.lower() for word in words[1:4])
             if gate == "tn" and {drain, source} == {"tp", "cs"}:
                 fingers.append(words[0].lower())
+                try:
+                    count += finger_count(line.split(), words[0])
+                except FingerError as error:
+                    raise SystemExit(f"inline_vco: {error}") from None
     if pairs and fingers or not (pairs or fingers):
         raise SystemExit(f"inline_vco: {len(pairs)} xpair instances and {len(fingers)} extracted pair fingers, "
                          "where one of the two was expected")
@@ -34,6 +46,9 @@ def pair_gm(lines):
         if len(pairs) != 1 or pairs[0].split()[1:5] != ["TP", "TN", "CS", "0"]:
             raise SystemExit(f"inline_vco: the pair is {' / '.join(pairs)}, where one xpair on TP TN CS VSS was expected")
         return SCHEMATIC_GM
+    if count != SIDE_FINGERS:
+        raise SystemExit(f"inline_vco: {count} extracted fingers with their gate on TN between TP and CS, "
+                         f"where the pair has {SIDE_FINGERS} a side")
     return " + ".join(f"@n.{name}.nsg13_lv_nmos[gm]" for name in fingers)
 
 

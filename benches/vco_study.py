@@ -36,6 +36,7 @@ sys.path.insert(0, str(ROOT))
 
 from moorlc import measure  # noqa: E402
 from moorlc.cells import SIZES  # noqa: E402
+from moorlc.fingers import FingerError, finger_count  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
@@ -163,6 +164,14 @@ def _devices(text, cell):
     return found
 
 
+def fingers(words, cell):
+    """The devices in parallel that a line stands for: its m, 1 where none is given."""
+    try:
+        return finger_count(words, f"{cell}: {words[0]}")
+    except FingerError as error:
+        raise StudyError(str(error)) from None
+
+
 def _scaled(word, scale):
     key, value = word.split("=", 1)
     found = NUMBER.fullmatch(value)
@@ -177,11 +186,12 @@ def scale_pair(text, scale, expected=None, nets=None, cell="xcp_pair"):
     With nets, as for the whole VCO, only the devices whose drain, gate and source all lie on those nets
     are scaled, and expected must be given.
 
-    An extracted netlist writes each finger as a device with its own ad, as, pd and ps. They are scaled
-    with w, as if the diffusion narrowed with the finger, so the areas stay exact and the perimeters come
-    out a little small (their fixed part at the finger ends, about a fifth on the pair, is scaled too).
-    The devices scaled must number expected, or by default every device whose drain, gate and source are
-    on the pair's own nets.
+    An extracted netlist writes each finger as a device with its own ad, as, pd and ps, and our own extraction
+    writes fingers of the same nets and parameters as one device with their count in m. They are scaled with w,
+    as if the diffusion narrowed with the finger, so the areas stay exact and the perimeters come out a little
+    small (their fixed part at the finger ends, about a fifth on the pair, is scaled too). The devices scaled,
+    counted by their m, must number expected, or by default every device whose drain, gate and source are on
+    the pair's own nets.
     """
     if scale <= 0 or scale == 1:
         raise StudyError(f"a pair scale of {scale:g} changes nothing or makes no device")
@@ -192,9 +202,9 @@ def scale_pair(text, scale, expected=None, nets=None, cell="xcp_pair"):
     if nets is not None and expected is None:
         raise StudyError(f"{cell}: a pair scale on named nets needs the count of devices expected")
     if expected is None:
-        expected = sum(1 for _, _, found in devices if pair_nets and set(found) <= pair_nets)
+        expected = sum(fingers(words, cell) for _, words, found in devices if pair_nets and set(found) <= pair_nets)
 
-    scaled = 0
+    scaled = 0  # devices, counted by their m
     for index, words, (drain, gate, source) in devices:
         if gate == PAIR_DUMMY_GATE:
             continue
@@ -204,23 +214,25 @@ def scale_pair(text, scale, expected=None, nets=None, cell="xcp_pair"):
             raise StudyError(f"{cell}: {words[0]} has no w= to scale")
         words = [_scaled(word, scale) if "=" in word and word.split("=")[0].lower() in SCALED else word for word in words]
         lines[index] = " ".join(words)
-        scaled += 1
+        scaled += fingers(words, cell)
 
     edited = "\n".join(lines)
     if scaled == 0 or edited == text:
         raise StudyError(f"the pair scale changed nothing in {cell}")
     if scaled != expected:
-        raise StudyError(f"the pair scale changed {scaled} devices in {cell}, where {expected} were expected")
+        raise StudyError(f"the pair scale changed {scaled} devices, counted by their m, in {cell}, where {expected} were expected")
     return edited
 
 
 def require_rf_form(text, cell, nets, expected):
-    """Every device on the nets, expected in number, must carry rfmode=1 (the extraction writes the RF form)."""
+    """Every device on the nets, expected in number counted by their m, must carry rfmode=1 (the extraction
+    writes the RF form)."""
     found = [words for _, words, dgs in _devices(text, cell) if set(dgs) <= nets]
+    count = sum(fingers(words, cell) for words in found)
     plain = [words[0] for words in found if "rfmode=1" not in [word.lower() for word in words]]
-    if len(found) != expected or plain:
-        raise StudyError(f"{cell}: {len(found)} devices on {', '.join(sorted(nets))}, where {expected} were expected, "
-                         f"and {len(plain)} of them not in the RF form")
+    if count != expected or plain:
+        raise StudyError(f"{cell}: {count} devices, counted by their m, on {', '.join(sorted(nets))}, where {expected} "
+                         f"were expected, and {len(plain)} of them not in the RF form")
 
 
 def rf_form(text, cell, dummy_gates=(PAIR_DUMMY_GATE, VARACTOR_DUMMY_GATE)):
@@ -273,9 +285,10 @@ def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=Fa
     Returns measure's figures and {label: figures} of each tuning point."""
     folder = ROOT / "build/study/vco" / name
     shutil.rmtree(folder, ignore_errors=True)
-    cells = subcircuits((ROOT / "build/netlist/vco.spice").read_text())
     pair_fingers = 2 * SIZES["xcp_pair"]["fingers"]
-    if whole:
+    if not whole:
+        cells = subcircuits((ROOT / "build/netlist/vco.spice").read_text())
+    else:
         if extracted or routing:
             raise StudyError("the whole extracted VCO holds its own wiring and cells")
         if not EXTRACTED_VCO.is_file():
@@ -434,7 +447,8 @@ def check_verdict(results):
     if len(results) != 1 or len(results[0][2]) != len(STARTUP_TUNES):
         raise StudyError(f"a check gives one run of {len(STARTUP_TUNES)} points, not {[(name, len(points)) for name, _, points in results]}")
     name, _, points = results[0]
-    outside = {label: misses(point) for label, point in points.items() if misses(point)}
+    found = {label: misses(point) for label, point in points.items()}
+    outside = {label: missed for label, missed in found.items() if missed}
     if not outside:
         print(f"{name}: every point starts within {STARTUP_LIMIT_NS:g} ns, swings at least {SWING_MIN_V:g} V "
               f"and stresses a device by at most {STRESS_MAX_V:g} V")
@@ -443,13 +457,19 @@ def check_verdict(results):
     return 1
 
 
-def misses(point):
-    """What a tuning point misses of the startup, swing and device_stress rows."""
+def start_misses(point):
+    """What a tuning point misses of the startup row: a swing that has not settled, or a late start."""
     found = []
     if not point["settled"]:
         found.append("not settled")
     if point["startup_s"] * 1e9 > STARTUP_LIMIT_NS:
         found.append(f"start-up {point['startup_s'] * 1e9:.4g} ns, over {STARTUP_LIMIT_NS:g}")
+    return found
+
+
+def misses(point):
+    """What a tuning point misses of the startup, swing and device_stress rows."""
+    found = start_misses(point)
     if point["swing_v"] < SWING_MIN_V:
         found.append(f"swing {point['swing_v']:.4g} V, under {SWING_MIN_V:g}")
     if point["stress_v"] > STRESS_MAX_V:
@@ -497,7 +517,7 @@ def merged(results):
 
 def starts(points):
     """Whether every tuning point settled and started within the startup row's limit."""
-    return all(point["settled"] and point["startup_s"] * 1e9 <= STARTUP_LIMIT_NS for point in points.values())
+    return not any(start_misses(point) for point in points.values())
 
 
 def smallest_widths(results):

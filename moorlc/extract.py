@@ -11,6 +11,7 @@ from pathlib import Path
 
 from moorlc import spiral_model
 from moorlc.feeds import FeedError, spiral_feeds
+from moorlc.fingers import FingerError, finger_count
 from moorlc.tech import KitError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -429,6 +430,36 @@ def conventions(device, nets, rf):
     return parameters
 
 
+def merge_parallel(devices):
+    """[(name, Device, nets)] with the MOS fingers that share model, nets and every parameter written as one
+    device, under the first finger's name, with m the count of fingers.
+
+    The kit's MOS subcircuits hand m to the model's mult, so the merged device is the same circuit
+    (tests/test_extract.py compares the two in ngspice, DC and at 20 GHz in the RF form). Our extraction
+    writes no wire resistance, so fingers on the same nets are in parallel. The RF form adds about 40 internal
+    nodes a device, and the VCO's 76 varactor fingers are two devices once merged: a tran run of the extracted
+    VCO takes about a fifth of the time.
+    """
+    merged, groups = [], {}
+    for name, device, nets in devices:
+        if device.model not in MOS:
+            merged.append([name, device, nets, 0])
+            continue
+        try:
+            count = finger_count([f"{key}={value}" for key, value in device.parameters], name)
+        except FingerError as error:
+            raise ExtractError(str(error)) from None
+        parameters = tuple((key, value) for key, value in device.parameters if key.lower() != "m")
+        key = (device.model, tuple(nets), parameters)
+        if key in groups:
+            groups[key][3] += count
+            continue
+        groups[key] = [name, Device(device.nets, device.model, list(parameters)), nets, count]
+        merged.append(groups[key])
+    return [(name, device if count <= 1 else Device(device.nets, device.model, device.parameters + [("m", str(count))]), nets)
+            for name, device, nets, count in merged]
+
+
 def assemble(cell, extracted, ports, spirals_expected, rf=frozenset(), mims=(), feeds=None):
     """Text of build/pex/CELL.spice: one .subckt with the schematic's ports, spirals and their networks included.
 
@@ -440,8 +471,8 @@ def assemble(cell, extracted, ports, spirals_expected, rf=frozenset(), mims=(), 
     # The kit deck makes ports only of nets that reach a device, so a labelled net that carries wiring alone
     # (VTUNE of a VCO drawn without varactors, say) is found among the wiring's nodes instead
     layout_ports = {plain_net(port) for port in extracted.ports}
-    wired = {plain_net(node) for _, first, second, _ in extracted.elements for node in (first, second)}
-    missing = [port for port in ports if port not in layout_ports | wired]
+    wired = [plain_net(node) for _, first, second, _ in extracted.elements for node in (first, second)]
+    missing = [port for port in ports if port not in layout_ports.union(wired)]
     if missing:
         raise ExtractError(f"the layout of {cell} has no port {', '.join(missing)} of the schematic")
     spirals = [device for device in extracted.devices if device.model in SPIRALS]
@@ -451,7 +482,7 @@ def assemble(cell, extracted, ports, spirals_expected, rf=frozenset(), mims=(), 
     # Names first, so that a spiral's own nodes can be checked against every net
     every = list(extracted.devices) + list(mims)
     nets = [plain_net(net) for device in every for net in device.nets]
-    nets += [plain_net(node) for _, first, second, _ in extracted.elements for node in (first, second)]
+    nets += wired
     names = NetNames(ports, dict.fromkeys(nets))
     devices = []
     for index, device in enumerate(every, 1):
@@ -460,6 +491,7 @@ def assemble(cell, extracted, ports, spirals_expected, rf=frozenset(), mims=(), 
         if device.model in feeds:
             parameters += [("lfa", f"{feeds[device.model][0]:.4g}"), ("lfb", f"{feeds[device.model][1]:.4g}")]
         devices.append((f"X{index}", Device(device.nets, device.model, parameters), device_nets))
+    devices = merge_parallel(devices)
     elements = [(kind, names(plain_net(first)), names(plain_net(second)), value) for kind, first, second, value in extracted.elements]
     layout_nets = {name.lower() for name in names.names.values()}
 

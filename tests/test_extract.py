@@ -120,6 +120,69 @@ def test_netlist_takes_schematic_ports_and_spiral_network():
     assert len(names) == len(set(names))
 
 
+def finger(nets, *parameters, model="sg13_lv_nmos"):
+    return extract.Device(nets, model, [tuple(word.split("=", 1)) for word in ("w=2e-06", "l=1.3e-07", *parameters)])
+
+
+def test_parallel_fingers_are_written_as_one_device():
+    tank = ["VTUNE", "G", "VTUNE", "VSS"]
+    devices = [("X1", finger(tank, "rfmode=1"), tank),
+               ("X2", finger(["VTUNE", "H", "VTUNE", "VSS"], "rfmode=1"), ["VTUNE", "H", "VTUNE", "VSS"]),
+               ("X3", finger(tank, "rfmode=1"), tank),
+               ("X4", finger(tank, "as=6.8e-13", "rfmode=1"), tank),
+               ("X5", finger(tank, "rfmode=1", "m=3"), tank),
+               ("X6", finger(["A", "B", "VSS"], "m=1", model="rppd"), ["A", "B", "VSS"]),
+               ("X7", finger(["A", "B", "VSS"], "m=1", model="rppd"), ["A", "B", "VSS"])]
+    merged = extract.merge_parallel(devices)
+    written = {name: dict(device.parameters) for name, device, _ in merged}
+    # X3 and X5 join X1 (1 + 1 + 3 fingers); X2 is on another gate, X4 has other diffusion, resistors stay apart
+    assert [name for name, _, _ in merged] == ["X1", "X2", "X4", "X6", "X7"]
+    assert written["X1"]["m"] == "5" and "m" not in written["X2"] and "m" not in written["X4"]
+    assert written["X6"]["m"] == "1"
+
+
+def test_a_finger_with_garbled_m_fails():
+    tank = ["VTUNE", "G", "VTUNE", "VSS"]
+    with pytest.raises(ExtractError, match="X1: m=half"):
+        extract.merge_parallel([("X1", finger(tank, "m=half"), tank)])
+
+
+def test_merged_fingers_simulate_as_the_fingers(tmp_path):
+    """38 varactor fingers in the RF form against the one device of m=38 that merge_parallel writes: the drain
+    current of a biased finger group, and the tank-side admittance at 20 GHz."""
+    def group(prefix, count, nets):
+        return [(f"{prefix}{index}", finger(nets, "as=3.8e-13", "ad=3.8e-13", "pre_layout=0", "rfmode=1"), nets)
+                for index in range(count)]
+
+    def lines(devices):
+        return [" ".join([name, *nets, device.model, *(f"{key}={value}" for key, value in device.parameters)])
+                for name, device, nets in devices]
+
+    single = group("xs", 38, ["da", "g", "0", "0"]) + group("xa", 38, ["t", "a", "t", "0"])
+    merged = extract.merge_parallel(group("xm", 38, ["db", "g", "0", "0"]) + group("xb", 38, ["t", "b", "t", "0"]))
+    assert len(merged) == 2
+    models = kit_root() / "libs.tech/ngspice/models"
+    deck = ["* fingers against their merged device", f".lib {models}/cornerMOSlv.lib mos_tt",
+            "vg g 0 0.7", "vda da 0 0.6", "vdb db 0 0.6", "vt t 0 0.3", "va a 0 0.6 ac 1", "vb b 0 0.6 ac 1",
+            *lines(single), *lines(merged),
+            ".control", "op", "print i(vda) i(vdb)", "ac lin 1 20e9 20e9", "print real(i(va)) imag(i(va)) real(i(vb)) imag(i(vb))",
+            ".endc", ".end"]
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text((kit_root() / "libs.tech/ngspice/.spiceinit").read_text())
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    printed = dict(re.findall(r"^(\S+) = (\S+)$", done.stdout, re.MULTILINE))
+    values = {name: float(printed[name]) for name in
+              ("i(vda)", "i(vdb)", "real(i(va))", "imag(i(va))", "real(i(vb))", "imag(i(vb))")}
+    assert abs(values["i(vda)"]) > 1e-3, "38 biased fingers draw milliamperes"
+    assert values["i(vdb)"] == pytest.approx(values["i(vda)"], rel=1e-6)
+    # At 20 GHz the group is a lossy capacitance: both parts of its admittance agree
+    assert abs(values["imag(i(va))"]) > 10 * abs(values["real(i(va))"]) > 0
+    assert values["real(i(vb))"] == pytest.approx(values["real(i(va))"], rel=1e-6)
+    assert values["imag(i(vb))"] == pytest.approx(values["imag(i(va))"], rel=1e-6)
+
+
 def test_unnamed_nets_get_plain_names_that_clash_with_nothing():
     names = extract.NetNames(["VSS", "n_7"], ["$7", "sub!", "0", "vss", "a.b"])
     assert [names(net) for net in ("VSS", "$7", "sub!", "0", "vss", "a.b")] == ["VSS", "n_7_2", "sub_", "n0", "vss_2", "a_b"]

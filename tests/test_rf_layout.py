@@ -386,9 +386,10 @@ def test_vco_loses_gates_with_any_ring(tech):
 
 # THE NETLIST UNDER SIGN-OFF
 
-@pytest.mark.parametrize("cell, code", [("case", 0), ("other", 1), ("absent", 1)])
+@pytest.mark.parametrize("cell, code", [("case", 0), ("merged", 0), ("other", 1), ("three", 1), ("garbled", 1), ("absent", 1)])
 def test_netlist_must_hold_the_layouts_gates(tech, tmp_path, capsys, cell, code):
-    """case holds the layout's two MOS devices, other only one, and absent is no subcircuit at all."""
+    """case holds the layout's two MOS fingers as two devices and merged as one device with m=2; other holds
+    one finger, three holds three, garbled an m that is no count, and absent is no subcircuit at all."""
     layout, _ = whole(tech)
     path = write(layout, tmp_path)
     assert main([str(path), "--netlist", str(ROOT / "tests/cases/rf_layout_two_mos.spice"), "--cell", cell]) == code

@@ -262,6 +262,12 @@ def whole():
 PAIR_FINGERS = [f"X{index}" for index in range(3, 11)]
 
 
+def merged_pair(text, count="m=2"):
+    """The whole VCO with X4's finger counted in X10, as our extraction writes fingers in parallel."""
+    lines = [line for line in text.splitlines() if not line.startswith("X4 ")]
+    return "\n".join(f"{line} {count}" if line.startswith("X10 ") else line for line in lines)
+
+
 def test_width_on_the_whole_vco():
     before = whole()
     after = lines_of(study.scale_pair(before, 0.5, 8, study.VCO_PAIR_NETS, "vco"))
@@ -272,11 +278,19 @@ def test_width_on_the_whole_vco():
         assert after[name] == lines_of(before)[name]
 
 
+def test_width_on_the_whole_vco_with_merged_fingers():
+    after = lines_of(study.scale_pair(merged_pair(whole()), 0.5, 8, study.VCO_PAIR_NETS, "vco"))
+    assert after["X10"].startswith("X10 TP TN CS VSS sg13_lv_nmos w=1.75e-06") and after["X10"].endswith(" m=2")
+
+
 @pytest.mark.parametrize("edit, expected, message", [
     # a ninth finger on the pair's nets, one more than the eight expected
     (lambda text: text.replace("C1 TP TN", "X14 TP TN CS VSS sg13_lv_nmos w=3.5e-06 l=1.3e-07\nC1 TP TN"), 8, "9 devices"),
     # one finger short
     (lambda text: text.replace("X10 TP TN CS VSS", "X10 TP TN TAIL VSS"), 8, "7 devices"),
+    # X4's finger written into X10 as m=2, and one more: nine
+    (lambda text: merged_pair(text, "m=3"), 8, "9 devices"),
+    (lambda text: merged_pair(text, "m=two"), 8, "m=two is not one whole count"),
     (lambda text: text, None, "needs the count"),
 ])
 def test_width_on_the_whole_vco_that_fails(edit, expected, message):
@@ -286,11 +300,14 @@ def test_width_on_the_whole_vco_that_fails(edit, expected, message):
 
 def test_whole_vco_in_the_rf_form():
     study.require_rf_form(whole(), "vco", study.VCO_PAIR_NETS, 8)
+    study.require_rf_form(merged_pair(whole()), "vco", study.VCO_PAIR_NETS, 8)
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("pd=3.88e-06 pre_layout=0 rfmode=1\nX5", "pd=3.88e-06 pre_layout=0\nX5"), "1 of them not"),
     (lambda text: text.replace("X10 TP TN CS VSS", "X10 TP TN TAIL VSS"), "7 devices"),
+    (lambda text: merged_pair(text, "m=1"), "7 devices"),
+    (lambda text: merged_pair(text, "m=3"), "9 devices"),
 ])
 def test_whole_vco_not_in_the_rf_form(edit, message):
     with pytest.raises(study.StudyError, match=message):
@@ -416,6 +433,23 @@ def test_pair_gm_of_the_schematic():
 def test_pair_gm_of_the_extraction():
     lines = inline.body((CASES / "study_vco_whole.spice").read_text())
     assert inline.pair_gm(lines) == " + ".join(f"@n.x{index}.nsg13_lv_nmos[gm]" for index in (4, 5, 7, 10))
+
+
+def test_pair_gm_of_merged_fingers():
+    """The kit's model gives the gm of all m fingers, so X10 of m=2 appears once."""
+    lines = inline.body(".subckt vco VDD VSS VTUNE IBIAS OUTP OUTN\n" + merged_pair(whole()) + "\n.ends\n")
+    assert inline.pair_gm(lines) == " + ".join(f"@n.x{index}.nsg13_lv_nmos[gm]" for index in (5, 7, 10))
+
+
+@pytest.mark.parametrize("count, message", [
+    ("m=1", "3 extracted fingers with their gate on TN"),
+    ("m=3", "5 extracted fingers with their gate on TN"),
+    ("m=0", "m=0 is not one whole count"),
+])
+def test_pair_gm_of_fingers_that_fail(count, message):
+    lines = inline.body(".subckt vco VDD VSS VTUNE IBIAS OUTP OUTN\n" + merged_pair(whole(), count) + "\n.ends\n")
+    with pytest.raises(SystemExit, match=message):
+        inline.pair_gm(lines)
 
 
 @pytest.mark.parametrize("lines, message", [

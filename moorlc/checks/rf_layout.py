@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from moorlc.fingers import FingerError, finger_count
 from moorlc.tech import DBU, KitError, sg13g2
 
 DEFAULT_GDS = Path("build/gds/vco.gds")
@@ -469,7 +470,8 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
 def netlist_devices(path, cell):
-    """MOS devices of cell in an extracted netlist, one a finger as the extractors write them."""
+    """MOS fingers of cell in an extracted netlist: a device a finger as Magic writes them, or fingers in
+    parallel written as one device with their count in m, as our own extraction writes them."""
     path = Path(path)
     if not path.is_file():
         raise LayoutCheckError(f"no netlist {path}")
@@ -484,8 +486,11 @@ def netlist_devices(path, cell):
             found |= inside
         elif head == ".ends":
             inside = False
-        elif inside and head[0] in "xm":
-            count += sum(1 for word in words[1:] if word in MOS_MODELS)
+        elif inside and head[0] in "xm" and any(word in MOS_MODELS for word in words[1:]):
+            try:
+                count += finger_count(words, f"{path}: {words[0]}")
+            except FingerError as error:
+                raise LayoutCheckError(str(error)) from None
     if not found:
         raise LayoutCheckError(f"{path} holds no subcircuit {cell}")
     return count

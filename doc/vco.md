@@ -95,6 +95,7 @@ The aim of 3 % between 20 GHz and each band edge with the allowance is therefore
 `python3 -m moorlc.extract vco` (run by `make`) extracts the laid-out VCO whole through KLayout-PEX, 2.5D, in about 21 s, and writes `build/pex/vco.spice`, which `signoff/vco.toml` names as the cell's extracted netlist. Sign-off's pex check passes on it (554 fF of wiring). Our extraction path differs from KLayout-PEX as installed in these ways:
 
 - **Devices.** Every MOS is written with `pre_layout=0`, as Magic writes it. The extraction draws the wiring, and the kit's default of 1 would add its own estimate of it. The fingers of the schematic's RF sizes (pair, varactors, buffers; 92 in the VCO) get `rfmode=1`, and the dummies stay quasi-static.
+- **Fingers in parallel.** Fingers on the same nets with the same model and parameters are written as one device with their count in `m`, which the kit's subcircuit hands to the model's `mult`. The VCO's 156 MOS fingers become 27 devices, and its 76 varactor fingers two. The RF form gives each device about 40 internal nodes, so a tran run of the VCO takes about a fifth of the time: a 10 ns run at tt, VTUNE 0.25 V, took 73.2 s before merging and 14.6 s after, and `python3 -m moorlc.measure` read 20.069 GHz, 0.9319 V of swing and 6.515 ns of start-up from both (stress 1.2646 against 1.2644 V). `tests/test_extract.py` simulates 38 varactor fingers in the RF form against the one device that the merge writes, DC and at 20 GHz, to 1e-6. `signoff run --only spec` on the merged netlist gave every figure of attempt 2 in the table below, at each corner, to the digits printed there, in 248 s on 8 cores (19 CPU-minutes) where the spec check of the run of 51f775e took 1206 s.
 - **MIM capacitors.** KLayout-PEX counts a MIM as a fixed 1.5 fF/um2 to Metal5 at every corner. That term is dropped, and the kit's `cap_cmim` devices of the deck's netlist are written instead, so their corners apply.
 - **Sidewall.** The kit's sidewall coefficient, which KLayout-PEX halves, is put back. Against `moorlc/field2d.py` (Metal1 lines 0.16 um wide, 20 um long), ours gives 1.297 against 1.096 fF at 0.5 um and 0.609 against 0.576 fF at 1 um spacing, and KLayout-PEX as installed 0.649 and 0.305 fF. At 0.18 um ours gives 4.67 against 2.55 fF, as Magic does. That case is a listed miss in `tests/test_extract.py`.
 - **Feeds.** `moorlc/feeds.py` measures each spiral's feeds in the GDS, from the pin to their first branch, and the spiral model takes their inductance in series with LA and LB (`lfa`, `lfb`). The tank's feeds run 20.3 um on TopMetal1 to the taps, 6.43 pH a side, and a summation over filaments of the same layout gives 6.28 pH. The source spiral's feeds give 7.1 pH (TAIL) and 12.4 pH (CS). The pair's 43 um beyond the taps is not modelled.
