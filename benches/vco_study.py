@@ -10,6 +10,8 @@
     python3 benches/vco_study.py check CORNER    our own extraction of the whole VCO at one corner, at the same three
                                                  points; exits 1 unless every point holds the startup, swing and
                                                  device_stress rows (the command of the xcp_half_width fault)
+    python3 benches/vco_study.py whole           our own extraction of the whole VCO at the five corners, at the
+                                                 six tuning points, each a run of its own
     python3 benches/vco_study.py growth RAW START_NS STOP_NS
                                                  the growth rate of the tank's envelope in a raw file of the tran
                                                  bench, a second look at the loop gain
@@ -403,6 +405,11 @@ def main(argv):
         for tune in STARTUP_TUNES:
             jobs.append((f"check {corner}", lambda tune=tune: tran(f"check_{corner}_vt{round(tune * 100)}", corner,
                                                                    whole=True, tunes=(tune,))))
+    elif study == "whole":
+        for corner in CORNERS:
+            for tune in bench_tunes(BENCH.read_text()):
+                jobs.append((f"whole {corner}", lambda corner=corner, tune=tune:
+                             tran(f"whole_{corner}_vt{round(tune * 100)}", corner, whole=True, tunes=(tune,))))
     elif study == "growth":
         if len(argv) != 5:
             print("usage: vco_study.py growth RAW START_NS STOP_NS", file=sys.stderr)

@@ -96,12 +96,12 @@ A second reading of the revised plan, before the VCO layout, raised five more fi
      - Nested guard rings could hide the guard ring fault.
      - Serious
      - Only the innermost closed ring within a stated distance of a gate guards it.
-     - ``moorlc/checks/rf_layout.py`` counts a gate as guarded only by the innermost closed tap ring around it, of the right kind and net, within 5 um of its Activ. ``tests/test_rf_layout.py`` removes each ring of every MOS cell and of the VCO in turn, and the count rises each time, and it covers an outer ring that guards nothing. The fault ``guard_ring_deleted`` drops the Activ and implant of the pair's ring, and the check counts 12 unguarded gates on the faulted copy. ``signoff run`` judges the row and the fault on the VCO; the check also requires that the extracted netlist under sign-off holds one MOS device for each gate it counts.
+     - ``moorlc/checks/rf_layout.py`` counts a gate as guarded only by the innermost closed tap ring around it, of the right kind and net, within 5 um of its Activ. ``tests/test_rf_layout.py`` removes each ring of every MOS cell and of the VCO in turn, and the count rises each time, and it covers an outer ring that guards nothing. The fault ``guard_ring_deleted`` drops the Activ and implant of the pair's ring, and the check counts 12 unguarded gates on the faulted copy. ``signoff run`` judges the row and the fault on the VCO; the check also requires that the extracted netlist under sign-off holds one MOS finger for each gate it counts, a device counting as many fingers as its m.
    * - R15
      - The CI budget was set from a toy run.
      - Moderate
      - Time one extracted corner as soon as the netlist exists and keep the CI stages in the budget table.
-     - The schematic tran bench with the RF form takes 2.9 to 5.2 minutes a tuning point and about 20 minutes a corner on one thread, and ``.ci/run`` took 2014 s on a clean clone with 8 cores (VCO sizing note, CI time). On the extracted VCO a corner of the six-point bench took 31 to 48 minutes on one thread, so CI runs a short form (VTUNE 0, 0.25 and 1.2 V for 24 ns) and the six points stay in ``benches/vco_tran_long.sp`` (VCO sizing note, CI time). The pair fault runs as its own command at ss_cold, the one corner where the start-up margin study finds it missing a row, and the CI stages with both faults are in the same note.
+     - The schematic tran bench with the RF form takes 2.9 to 5.2 minutes a tuning point and about 20 minutes a corner on one thread, and ``.ci/run`` took 2014 s on a clean clone with 8 cores (VCO sizing note, CI time). On the extracted VCO a corner of the six-point bench took 31 to 48 minutes on one thread, so CI runs a short form (VTUNE 0, 0.25 and 1.2 V for 24 ns) and the six points stay in ``benches/vco_tran_long.sp`` (VCO sizing note, CI time). The pair fault runs as its own command at ss_cold, the one corner where the start-up margin study finds it missing a row, and the CI stages with both faults are in the same note. Since be6339a our extraction writes fingers in parallel as one device with their count in m, a tran run of the extracted VCO takes about a fifth of the time, and ``.ci/run`` on a clean clone of be6339a held to two cores took 1982 s, with ``signoff run`` 1786 s of it, inside both budgets (VCO sizing note, CI time).
 
 Second review
 -------------

@@ -127,6 +127,20 @@ Extracted attempt 1 is the step-5 sizes, run with the six-point bench by `signof
 
 Extraction moves the band down by 7 % at f_min and 16 % at f_max against the schematic at the same sizes (attempt 1), since the spirals' oxide networks, the feeds and the wiring add fixed capacitance, and it raises the least swing by 25 to 37 %, since our `pre_layout=0` fingers are less lossy than the schematic's. Attempt 1 missed band_high at tt, ff_hot and ff_cold and device_stress at every corner but ff_hot. Attempt 2 shrinks the tank spiral from 114 to 106 um (L from 648 to 574 pH by the model) to raise the band by about 6 %, and the tail from 1:13 to 1:11 to cut the swing. Every tran row now holds at every corner. band_low holds by 2.7 % at ss_cold, band_high by 5.9 % at ff_cold, and device_stress by 2.5 % at ss_cold (the pair's Vgs at VTUNE 1.2 V). The 3 % aim at band_low and 10 % inside the stress row are not met. The least swing is at VTUNE 0.25 V at every corner of attempt 2, 0.884 V at ss_hot.
 
+### Six tuning points on the extraction
+
+`python3 benches/vco_study.py whole` runs the six points of the long form (VTUNE 0, 0.2, 0.25, 0.3, 0.35 and 1.2 V, 30 ns each, a run a point) on our extraction of the whole VCO at the five corners. On the extraction of be6339a it took 8.2 minutes with six runs at once (37 CPU-minutes):
+
+| Corner | f_min / f_max | Least swing, at VTUNE | Least swing of the short form's three points | Start-up, greatest, at VTUNE | Stress |
+|---|---|---|---|---|---|
+| tt | 19.14 / 21.40 GHz | 0.9373 V, 0.25 | 0.9373 V | 6.543 ns, 0 | 1.509 V |
+| ss_hot | 19.31 / 21.60 GHz | 0.8839 V, 0.25 | 0.8839 V | 8.828 ns, 0 | 1.407 V |
+| ss_cold | 19.47 / 21.57 GHz | 0.9719 V, 0.2 | 0.9966 V | 6.651 ns, 0.2 | 1.608 V |
+| ff_cold | 18.87 / 21.19 GHz | 0.9426 V, 0.25 | 0.9426 V | 5.65 ns, 1.2 | 1.578 V |
+| ff_hot | 18.78 / 21.22 GHz | 0.8725 V, 0.35 | 0.8898 V | 7.33 ns, 0 | 1.374 V |
+
+The band's ends and the stress are those of the short form at every corner, since the frequency rises with VTUNE and the stress peaks at 1.2 V. The least swing moves off 0.25 V at two corners: the short form reads it 2.5 % high at ss_cold and 2.0 % high at ff_hot, and the least of all is 0.8725 V at ff_hot, VTUNE 0.35 V, against 0.884 V in sign-off. The start-up at ss_cold is 2.5 % longer at 0.2 V than the short form's. The swing row holds by 45 % and the startup row by 56 % either way, so the short form stays in sign-off.
+
 On the schematic the present sizes are not judged. Scaled from step 5, the schematic's least swing would fall near 0.60 V at ss_hot, because the schematic's `pre_layout=1` fingers are lossier than the extracted ones.
 
 ## Loop gain
@@ -223,14 +237,16 @@ Each fault is a patch under `tests/faults/` whose first lines say that it is a d
 
 ## CI time
 
-| Stage | Budget | `.ci/run` on a clean clone of 51f775e with an empty HOME, 8 cores | The same on 855b19d (same code and benches, documents added) |
-|---|---|---|---|
-| Install (KLayout-PEX virtual environment, requirements) | 5 min | 24 s | 23 s |
-| `make` | 5 min | 43 s | 42 s |
-| `make test` | 3 min | 124 s | 121 s |
-| `signoff run` whole | 45 min | 2690 s (spec 1206 s, faults 1483 s) | 2865 s (spec 1362 s, faults 1502 s), over its budget |
-| Whole CI | 60 min | 2881 s | 3051 s |
+| Stage | Budget | `.ci/run` on a clean clone of 51f775e with an empty HOME, 8 cores | The same on 855b19d (same code and benches, documents added) | The same on be6339a (fingers merged), 2 cores (`taskset -c 0,1`) |
+|---|---|---|---|---|
+| Install (KLayout-PEX virtual environment, requirements) | 5 min | 24 s | 23 s | 26 s |
+| `make` | 5 min | 43 s | 42 s | 45 s |
+| `make test` | 3 min | 124 s | 121 s | 125 s |
+| `signoff run` whole | 45 min | 2690 s (spec 1206 s, faults 1483 s) | 2865 s (spec 1362 s, faults 1502 s), over its budget | 1786 s (spec 526 s, faults 1259 s) |
+| Whole CI | 60 min | 2881 s | 3051 s | 1982 s |
 
-Sign-off ran the three faults side by side after the spec check. `varactor_cut` simulates the tuning_range row at five corners, two at a time, and took 20.4 minutes. The command of `xcp_half_width` ran on the clean copy and then on the faulted one, about 12 minutes each with its three points at once. `guard_ring_deleted` took under a minute.
+Until be6339a our extraction wrote a device a finger, and a tuning point of the tran bench took 4.5 to 8 minutes on one thread: the short form's five corners took 94 CPU-minutes, and the whole `signoff run` about 178. On 8 cores `signoff run` fitted its 45 minutes in the first run above, by 10 s, and took 47.8 minutes in the second. Since be6339a our extraction writes the fingers in parallel as one device (Extracted VCO, above), and the spec check takes 19 CPU-minutes for the five corners.
 
-On the extracted VCO a tuning point of the tran bench takes 4.5 to 8 minutes on one thread. The six-point long form took 31 to 48 minutes a corner, so `benches/vco_tran.sp` is the short form (VTUNE 0, 0.25 and 1.2 V for 24 ns), 94 CPU-minutes for the five corners. From their wall times, the faults add about 40 CPU-minutes for `varactor_cut` and about 60 for the pair's command, run twice. On 8 cores the whole run fits the 60 minutes in both runs, but `signoff run` fits its 45 minutes only in the first, by 10 s, and takes 47.8 minutes in the second. On 2 cores the whole run would not fit either: the CPU time of the first run (178 CPU-minutes in all) gives about 90 minutes. That was not run. Both stand in `signoff/pending` as `moorlc:budget:ci`. The six points stay in `benches/vco_tran_long.sp`, which `benches/vco_study.py` runs.
+The run of be6339a was held to two cores, the plan's machine, and fits every budget: `signoff run` took 29.8 minutes and the whole CI 33.0. Sign-off ran the three faults side by side after the spec check, each on its share of the two cores. `varactor_cut` simulated the tuning_range row at the five corners one at a time, 3 to 7 minutes each, and ended last. The command of `xcp_half_width` ran on the clean copy and then on the faulted one, and had ended about 10 minutes after the faults began, with the same figures as in the table above (stress 1.717 V at VTUNE 1.2 V). `guard_ring_deleted` took under 3 minutes. That clone stood outside the project's folder, so its `signoff run` found no locked list to compare, and printed the lock check as not applicable.
+
+`benches/vco_tran.sp` stays the short form (VTUNE 0, 0.25 and 1.2 V for 24 ns). The six points stay in `benches/vco_tran_long.sp`, which `benches/vco_study.py` runs, and the section Six tuning points on the extraction compares the two.
