@@ -141,7 +141,19 @@ Extraction moves the band down by 7 % at f_min and 16 % at f_max against the sch
 
 The band's ends and the stress are those of the short form at every corner, since the frequency rises with VTUNE and the stress peaks at 1.2 V. The least swing moves off 0.25 V at two corners: the short form reads it 2.5 % high at ss_cold and 2.0 % high at ff_hot, and the least of all is 0.8725 V at ff_hot, VTUNE 0.35 V, against 0.884 V in sign-off. The start-up at ss_cold is 2.5 % longer at 0.2 V than the short form's. The swing row holds by 45 % and the startup row by 56 % either way, so the short form stays in sign-off.
 
-On the schematic the present sizes are not judged. Scaled from step 5, the schematic's least swing would fall near 0.60 V at ss_hot, because the schematic's `pre_layout=1` fingers are lossier than the extracted ones.
+### The schematic at the present sizes
+
+The VCO is signed off on its extraction, and the present sizes were set on it. `signoff sim signoff/vco.toml tran --schematic --corner NAME`, the short form on the schematic of 446c0d7, gives for comparison:
+
+| Corner | f_min / f_max | Range | Core | Least swing (VTUNE 0.25 V) | Start-up | Stress |
+|---|---|---|---|---|---|---|
+| tt | 20.45 / 25.23 GHz | 20.9 % | 2.54 mA | 0.622 V | 8.30 ns | 1.213 V |
+| ss_hot | 20.78 / 25.58 GHz | 20.7 % | 2.48 mA | 0.541 V | 12.50 ns | 1.183 V |
+| ss_cold | 20.72 / 25.56 GHz | 20.9 % | 2.47 mA | 0.590 V | 7.71 ns | 1.247 V |
+| ff_cold | 20.07 / 24.83 GHz | 21.2 % | 2.61 mA | 0.666 V | 6.88 ns | 1.218 V |
+| ff_hot | 20.16 / 24.89 GHz | 21.0 % | 2.60 mA | 0.637 V | 10.09 ns | 1.159 V |
+
+The schematic misses band_low at every corner and swing at ss_hot and ss_cold. It carries none of the wiring, spiral oxide and feed capacitance that the extraction adds, so its band sits 6 to 19 % higher than the extraction's, and its `pre_layout=1` fingers add the kit's own estimate of the finger wiring and are lossier, so its least swing is 28 to 41 % under the extraction's. Scaled from step 5, the least swing had been expected near 0.60 V at ss_hot; it is 0.541 V. These are figures of a netlist that sign-off does not judge for the VCO, and no row of `signoff/pending` stands for them.
 
 ## Loop gain
 
@@ -237,16 +249,16 @@ Each fault is a patch under `tests/faults/` whose first lines say that it is a d
 
 ## CI time
 
-| Stage | Budget | `.ci/run` on a clean clone of 51f775e with an empty HOME, 8 cores | The same on 855b19d (same code and benches, documents added) | The same on be6339a (fingers merged), 2 cores (`taskset -c 0,1`) |
-|---|---|---|---|---|
-| Install (KLayout-PEX virtual environment, requirements) | 5 min | 24 s | 23 s | 26 s |
-| `make` | 5 min | 43 s | 42 s | 45 s |
-| `make test` | 3 min | 124 s | 121 s | 125 s |
-| `signoff run` whole | 45 min | 2690 s (spec 1206 s, faults 1483 s) | 2865 s (spec 1362 s, faults 1502 s), over its budget | 1786 s (spec 526 s, faults 1259 s) |
-| Whole CI | 60 min | 2881 s | 3051 s | 1982 s |
+| Stage | Budget | `.ci/run` on a clean clone of 51f775e with an empty HOME, 8 cores | The same on 855b19d (same code and benches, documents added) | The same on be6339a (fingers merged), 2 cores (`taskset -c 0,1`) | The same on 446c0d7, 2 cores, cloned beside the project |
+|---|---|---|---|---|---|
+| Install (KLayout-PEX virtual environment, requirements) | 5 min | 24 s | 23 s | 26 s | 21 s |
+| `make` | 5 min | 43 s | 42 s | 45 s | 40 s |
+| `make test` | 3 min | 124 s | 121 s | 125 s | 127 s |
+| `signoff run` whole | 45 min | 2690 s (spec 1206 s, faults 1483 s) | 2865 s (spec 1362 s, faults 1502 s), over its budget | 1786 s (spec 526 s, faults 1259 s) | 1822 s (spec 552 s, faults 1270 s) |
+| Whole CI | 60 min | 2881 s | 3051 s | 1982 s | 2010 s |
 
 Until be6339a our extraction wrote a device a finger, and a tuning point of the tran bench took 4.5 to 8 minutes on one thread: the short form's five corners took 94 CPU-minutes, and the whole `signoff run` about 178. On 8 cores `signoff run` fitted its 45 minutes in the first run above, by 10 s, and took 47.8 minutes in the second. Since be6339a our extraction writes the fingers in parallel as one device (Extracted VCO, above), and the spec check takes 19 CPU-minutes for the five corners.
 
-The run of be6339a was held to two cores, the plan's machine, and fits every budget: `signoff run` took 29.8 minutes and the whole CI 33.0. Sign-off ran the three faults side by side after the spec check, each on its share of the two cores. `varactor_cut` simulated the tuning_range row at the five corners one at a time, 3 to 7 minutes each, and ended last. The command of `xcp_half_width` ran on the clean copy and then on the faulted one, and had ended about 10 minutes after the faults began, with the same figures as in the table above (stress 1.717 V at VTUNE 1.2 V). `guard_ring_deleted` took under 3 minutes. That clone stood outside the project's folder, so its `signoff run` found no locked list to compare, and printed the lock check as not applicable.
+The runs of be6339a and 446c0d7 were held to two cores, the plan's machine, and fit every budget: `signoff run` took 29.8 and 30.4 minutes and the whole CI 33.0 and 33.5. Sign-off ran the three faults side by side after the spec check, each on its share of the two cores. In the run of be6339a, `varactor_cut` simulated the tuning_range row at the five corners one at a time, 3 to 7 minutes each, and ended last. The command of `xcp_half_width` ran on the clean copy and then on the faulted one, and had ended about 10 minutes after the faults began, with the same figures as in the table above (stress 1.717 V at VTUNE 1.2 V). `guard_ring_deleted` took under 3 minutes. The clone of be6339a stood outside the project's folder, so its `signoff run` found no locked list to compare and printed the lock check as not applicable; the clone of 446c0d7 stood beside the project, and its lock check passed. The earlier clones stood outside it too, which is how the project's own CI came to fail 3acb8ab at the lock check alone: its pending list held a row for the budget that the locked list does not hold. That row is gone, since both budgets are now met on two cores.
 
 `benches/vco_tran.sp` stays the short form (VTUNE 0, 0.25 and 1.2 V for 24 ns). The six points stay in `benches/vco_tran_long.sp`, which `benches/vco_study.py` runs, and the section Six tuning points on the extraction compares the two.
