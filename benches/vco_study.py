@@ -406,8 +406,9 @@ def main(argv):
             jobs.append((f"check {corner}", lambda tune=tune: tran(f"check_{corner}_vt{round(tune * 100)}", corner,
                                                                    whole=True, tunes=(tune,))))
     elif study == "whole":
+        tunes = bench_tunes(BENCH.read_text())
         for corner in CORNERS:
-            for tune in bench_tunes(BENCH.read_text()):
+            for tune in tunes:
                 jobs.append((f"whole {corner}", lambda corner=corner, tune=tune:
                              tran(f"whole_{corner}_vt{round(tune * 100)}", corner, whole=True, tunes=(tune,))))
     elif study == "growth":

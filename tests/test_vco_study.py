@@ -437,7 +437,7 @@ def test_pair_gm_of_the_extraction():
 
 def test_pair_gm_of_merged_fingers():
     """The kit's model gives the gm of all m fingers, so X10 of m=2 appears once."""
-    lines = inline.body(".subckt vco VDD VSS VTUNE IBIAS OUTP OUTN\n" + merged_pair(whole()) + "\n.ends\n")
+    lines = inline.body(merged_pair(whole()))
     assert inline.pair_gm(lines) == " + ".join(f"@n.x{index}.nsg13_lv_nmos[gm]" for index in (5, 7, 10))
 
 
@@ -447,7 +447,7 @@ def test_pair_gm_of_merged_fingers():
     ("m=0", "m=0 is not one whole count"),
 ])
 def test_pair_gm_of_fingers_that_fail(count, message):
-    lines = inline.body(".subckt vco VDD VSS VTUNE IBIAS OUTP OUTN\n" + merged_pair(whole(), count) + "\n.ends\n")
+    lines = inline.body(merged_pair(whole(), count))
     with pytest.raises(SystemExit, match=message):
         inline.pair_gm(lines)
 
