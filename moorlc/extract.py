@@ -472,7 +472,8 @@ def assemble(cell, extracted, ports, spirals_expected, rf=frozenset(), mims=(), 
     # (VTUNE of a VCO drawn without varactors, say) is found among the wiring's nodes instead
     layout_ports = {plain_net(port) for port in extracted.ports}
     wired = [plain_net(node) for _, first, second, _ in extracted.elements for node in (first, second)]
-    missing = [port for port in ports if port not in layout_ports.union(wired)]
+    known = layout_ports.union(wired)
+    missing = [port for port in ports if port not in known]
     if missing:
         raise ExtractError(f"the layout of {cell} has no port {', '.join(missing)} of the schematic")
     spirals = [device for device in extracted.devices if device.model in SPIRALS]
