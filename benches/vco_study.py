@@ -18,7 +18,7 @@
     python3 benches/vco_study.py loopgain        the loop-gain bench on our own extraction of the whole VCO at the
                                                  five corners (build/benches/vco_loopgain_extracted.sp, from make)
 
-Every run takes the bench's six tuning points over its 30 ns (startup: three of them, each a run of its own),
+Every run takes the bench's six tuning points over its 30 ns from the IBIAS step (startup: three of them, each a run of its own),
 works in build/study/vco/NAME/ and prints a line for each tuning point and one line of figures. MOORLC_WORKERS
 sets how many runs go at once, at most 6.
 """
@@ -48,7 +48,7 @@ BENCH = ROOT / "benches/vco_tran_long.sp"
 LOOPGAIN = ROOT / "build/benches/vco_loopgain_extracted.sp"
 LOOPGAIN_FIGURES = ("gm_ms", "core_ma", "f_res_ghz", "rp_ohm", "loop_gain")
 EXTRACTED_VCO = ROOT / "build/pex/vco.spice"
-RUN_S = 30e-9
+RUN_S = 31e-9  # 1 ns at IBIAS 0 before the step, then 30 ns
 RUN_TOLERANCE = 1e-6  # of RUN_S
 MOST_WORKERS = 6
 
@@ -281,9 +281,10 @@ def ngspice(folder, deck):
     return done.stdout
 
 
-def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=False, whole=False, tunes=None):
+def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=False, whole=False, tunes=None, edit=None):
     """The tran deck on the schematic, the extracted cells, or our own extraction of the whole VCO (whole),
-    with lines added to the vco subcircuit and, with tunes, only those tuning points.
+    with lines added to the vco subcircuit, the vco subcircuit's text passed through edit last and, with tunes,
+    only those tuning points.
     Returns measure's figures and {label: figures} of each tuning point."""
     folder = ROOT / "build/study/vco" / name
     shutil.rmtree(folder, ignore_errors=True)
@@ -318,6 +319,11 @@ def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=Fa
         cells["vco"] = scale_pair(cells["vco"], pair_scale, pair_fingers, VCO_PAIR_NETS, "vco")
     elif pair_scale != 1.0:
         cells["xcp_pair"] = scale_pair(cells["xcp_pair"], pair_scale, None if extracted else PAIR_DEVICES)
+    if edit is not None:
+        edited = edit(cells["vco"])
+        if edited == cells["vco"]:
+            raise StudyError(f"{name}: the edit changed nothing in the vco subcircuit")
+        cells["vco"] = edited
 
     bench = BENCH.read_text()
     if tunes is not None:
@@ -361,7 +367,7 @@ def loopgain_figures(output, tunes, where):
 
 
 def check_points(folder, points, tunes):
-    """The points of a run, which must be the bench's own, each 30 ns long."""
+    """The points of a run, which must be the bench's own, each of the bench's length."""
     labels = {f"vt{round(tune * 100)}" for tune in tunes}
     if set(points) != labels:
         raise StudyError(f"{folder}: tuning points {', '.join(sorted(points)) or 'none'}, "

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-KICK_V = 1e-4
-KICK_TOLERANCE = 0.1  # of KICK_V, on the tank at t = 0
+KICK_V = 1e-4  # the startup row's largest kick
+KICK_WINDOW_S = 1e-10
+KICK_FLOOR = 0.5  # of KICK_V; a smaller kick did not reach the tank
 WINDOW_S = 2e-9
 SETTLE_PCT = 5.0
 STARTUP_FRACTION = 0.9
@@ -22,6 +23,8 @@ INSTANCE = "xdut"
 TOP_CELL = "vco"
 TANK_NETS = ("tp", "tn")
 SUPPLY = "vdd"
+STEP_METER = "vibias"  # the ammeter in series with the IBIAS source
+LEAST_BIAS_A = 1e-6
 DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 GROUNDS = ("0", "gnd")
 GROUND = "0"
@@ -305,6 +308,39 @@ def first_peak_reaching(time, difference, level):
     return float(time[begin + int(np.argmax(size[begin:end]))])
 
 
+def step_time(time, current, path):
+    """When IBIAS steps: the first sample at half of its mean over the last window."""
+    length = float(time[-1])
+    level = abs(mean(time, current, length - WINDOW_S, length))
+    if level < LEAST_BIAS_A:
+        raise DataError(f"{path}: IBIAS carries {level * 1e6:.3g} uA at the end of the run, so it never stepped")
+    step = float(time[np.flatnonzero(np.abs(current) >= level / 2)[0]])
+    if step > length - SHORTEST_RUN_S:
+        raise DataError(f"{path}: IBIAS steps at {step * 1e9:.4g} ns, less than the {SHORTEST_RUN_S * 1e9:g} ns "
+                        "that the settling check needs before the end")
+    return step
+
+
+def check_kick(time, difference, step, path):
+    """The kick as the startup row bounds it: the peak tank voltage over the first 0.1 ns from the IBIAS step,
+    which a current stored in the spiral would raise far above the kick itself."""
+    _, head = window(time, difference, step, step + KICK_WINDOW_S)
+    peak = float(np.max(np.abs(head)))
+    if peak > KICK_V:
+        raise DataError(f"{path}: the tank reaches {peak * 1e3:.4g} mV within {KICK_WINDOW_S * 1e9:g} ns of the IBIAS step, over the "
+                        f"{KICK_V * 1e3:g} mV kick that the startup row allows (a current stored at t = 0 shows here)")
+    if peak < KICK_FLOOR * KICK_V:
+        raise DataError(f"{path}: the tank reaches {peak * 1e3:.4g} mV within {KICK_WINDOW_S * 1e9:g} ns of the IBIAS step, under "
+                        f"{KICK_FLOOR * KICK_V * 1e3:g} mV, so the kick did not reach the tank")
+
+    # The deck drives tp up. A first swing downwards means that the nets read here are not the ones kicked.
+    first = float(head[np.flatnonzero(np.abs(head) >= peak / 2)[0]])
+    if first < 0:
+        raise DataError(f"{path}: {' - '.join(TANK_NETS)} first swings to {first * 1e3:.4g} mV, where the kick "
+                        "drives it up, so the kick did not reach the tank as the deck places it")
+    return peak
+
+
 def point_figures(path, mos):
     """Figures of one tuning point from its raw file, with the stress taken over the devices in mos."""
     waves = read_raw(path)
@@ -323,13 +359,8 @@ def point_figures(path, mos):
     plus, minus = (vector(waves, f"v({INSTANCE}.{net})", path) for net in TANK_NETS)
     difference = plus - minus
 
-    # ngspice only warns when an .ic names a net that does not exist, and the run then starts balanced.
-    # A kick of the other sign fails as well, because the deck raises tp, so the nets read here would
-    # not be the ones that the .ic kicked.
-    kick = float(difference[0])
-    if abs(kick - KICK_V) > KICK_TOLERANCE * KICK_V:
-        raise DataError(f"{path}: {' - '.join(TANK_NETS)} is {kick * 1e3:.4g} mV at t = 0, where the .ic kicks it to "
-                        f"{KICK_V * 1e3:g} mV, so the kick did not reach the tank")
+    step = step_time(time, vector(waves, f"i({STEP_METER})", path), path)
+    check_kick(time, difference, step, path)
 
     start, earlier = length - WINDOW_S, length - 2 * WINDOW_S
     final = swing(time, difference, start, length)
@@ -337,9 +368,10 @@ def point_figures(path, mos):
     settled = abs(final - before) <= SETTLE_PCT / 100 * before
     alive = final >= LIVE_SWING_V
 
-    startup = length
+    startup = length - step
     if settled and alive:
-        startup = first_peak_reaching(time, difference, STARTUP_FRACTION * final)
+        after = time >= step
+        startup = first_peak_reaching(time[after], difference[after], STARTUP_FRACTION * final) - step
 
     # stress over the window
     held = {}
@@ -364,6 +396,7 @@ def point_figures(path, mos):
         "settled": settled,
         "startup_s": startup,
         "length_s": length,
+        "step_s": step,
         "core_a": -mean(time, vector(waves, f"i({SUPPLY})", path), start, length),
         "stress_v": stress,
         "stress_at": worst,

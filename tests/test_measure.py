@@ -16,6 +16,8 @@ STEP = 0.5e-12
 LENGTH = 10e-9
 FREQUENCY = 20e9
 KICK = measure.KICK_V
+KICK_END = measure.KICK_WINDOW_S
+BIAS = 200e-6
 
 # Vectors that the stand-in vco in measure_cells.spice needs, placed by measure_run.sp
 QUIET = {"v(vdd)": 1.2, "v(outp)": 1.0, "v(xdut.tail)": 0.1, "v(xdut.x1.gate)": 0.5, "i(vdd)": -3e-3}
@@ -42,13 +44,19 @@ def raw_text(vectors):
     return "\n".join(lines) + "\n"
 
 
-def point(difference, length=LENGTH, time=None, kick=KICK, **nets):
-    """Vectors of one tuning point: the differential tank voltage as a function of time, about 0.6 V,
-    with the kick added at t = 0 as the bench's .ic puts it, and the other nets constant unless given
-    as arrays or functions."""
+def point(difference, length=LENGTH, time=None, kick=0.9 * KICK, step=0.0, disturbance=None, **nets):
+    """Vectors of one tuning point about 0.6 V. IBIAS steps to 200 uA at step, the tank then rings from the
+    kick at 20 GHz for 0.1 ns, and from there on its differential voltage is difference of the time since.
+    A disturbance, a function of the time from 0, is added across the tank. The other nets are constant
+    unless given as arrays or functions."""
     time = np.linspace(0, length, round(length / STEP) + 1) if time is None else time
-    tank = difference(time) + np.where(time == 0, kick, 0.0)
-    vectors = {"time": time, "v(xdut.tp)": 0.6 + tank / 2, "v(xdut.tn)": 0.6 - tank / 2}
+    since = time - step
+    ring = kick * np.cos(2 * math.pi * FREQUENCY * since)
+    tank = np.where(since < 0, 0.0, np.where(since <= KICK_END * (1 + 1e-9), ring, difference(since - KICK_END)))
+    if disturbance is not None:
+        tank = tank + disturbance(time)
+    vectors = {"time": time, "v(xdut.tp)": 0.6 + tank / 2, "v(xdut.tn)": 0.6 - tank / 2,
+               "i(vibias)": np.where(since < 0, 0.0, BIAS)}
     for name, value in (QUIET | nets).items():
         value = value(time) if callable(value) else value
         vectors[name] = np.broadcast_to(np.asarray(value, dtype=float), time.shape)
@@ -106,7 +114,7 @@ def test_vector_names_in_any_case_and_spelling(tmp_path):
 
 
 def test_raw_file_that_ngspice_writes(tmp_path):
-    # Sources of 0.6 +- 0.3 V at 20 GHz on the tank, 0.1 mV apart at t = 0 for the kick; 1.2 V into 400 ohm
+    # Sources of 0.6 +- 0.3 V at 20 GHz on the tank from 0.11 ns, 0.1 mV apart for 20 ps from 0 as the kick; 1.2 V into 400 ohm
     # and into 1 kohm with 1 pF to ground.
     # Core current over 3 to 5 ns: 3 mA + 1.2 mA (e^-3 - e^-5) / 2 = 3.0258 mA.
     # Stress: the gate of XM3 is the RC node, 1.2 (1 - e^-5) = 1.1919 V at 5 ns.
@@ -125,7 +133,7 @@ def test_raw_file_that_ngspice_writes(tmp_path):
     figures, _ = measure.measure(tmp_path)
     assert figures["f_min_ghz"] == pytest.approx(20, rel=1e-5)
     assert figures["swing_vpk"] == pytest.approx(0.6, rel=2e-3)
-    assert figures["startup_ns"] == pytest.approx(0.0125, abs=1e-3)
+    assert figures["startup_ns"] == pytest.approx(0.1225, abs=1e-3)
     assert figures["core_ma"] == pytest.approx(3 + 1.2 * (math.exp(-3) - math.exp(-5)) / 2, rel=1e-3)
     assert figures["stress_v"] == pytest.approx(1.2 * (1 - math.exp(-5)), rel=1e-3)
 
@@ -133,11 +141,11 @@ def test_raw_file_that_ngspice_writes(tmp_path):
 # FIGURES OF ONE POINT
 
 def test_normal_start_against_hand_calculation(tmp_path):
-    # 1e-4 e^(t / 0.5 ns) reaches 0.9 x 0.8 V at 0.5 ns x ln(7200) = 4.4409 ns, between the half-cycle peaks
-    # at 4.4375 ns (0.715 V) and 4.4625 ns (0.752 V), so the first peak at 90 % is the one at 4.4625 ns.
-    # It saturates at 0.8 V from 4.49 ns, so both 2 ns windows hold 0.8 V.
+    # From the end of the kick, 1e-4 e^(t / 0.5 ns) reaches 0.9 x 0.8 V at 0.5 ns x ln(7200) = 4.4409 ns, between
+    # the half-cycle peaks at 4.4375 ns (0.715 V) and 4.4625 ns (0.752 V), so the first peak at 90 % is the one
+    # at 0.1 + 4.4625 ns from the step. It saturates at 0.8 V from 4.49 ns, so both 2 ns windows hold 0.8 V.
     figures = single(tmp_path, lambda time: np.minimum(KICK * np.exp(time / 0.5e-9), 0.8) * steady(1)(time))
-    assert figures["startup_s"] == pytest.approx(4.4625e-9, abs=1e-13)
+    assert figures["startup_s"] == pytest.approx(4.5625e-9, abs=1e-13)
     assert figures["settled"]
     assert figures["frequency_hz"] == pytest.approx(20e9, rel=1e-6)
     assert figures["swing_v"] == pytest.approx(0.8, rel=1e-9)
@@ -155,10 +163,10 @@ def test_kick_that_only_decays(tmp_path):
 
 
 def test_tank_still_growing_at_the_end(tmp_path):
-    # 1e-4 e^(t / 1.2 ns) grows 5.3 times over the last 2 ns. The swing is the mean of the last two peaks,
-    # at 9.9625 and 9.9875 ns.
+    # 1e-4 e^(t / 1.2 ns) from the end of the kick grows 5.3 times over the last 2 ns. The swing is the mean of
+    # the last two peaks, 9.8625 and 9.8875 ns after the end of the kick.
     figures = single(tmp_path, lambda time: KICK * np.exp(time / 1.2e-9) * steady(1)(time))
-    last_peaks = KICK * (math.exp(9.9625 / 1.2) + math.exp(9.9875 / 1.2)) / 2
+    last_peaks = KICK * (math.exp(9.8625 / 1.2) + math.exp(9.8875 / 1.2)) / 2
     assert figures["swing_v"] == pytest.approx(last_peaks, rel=1e-6)
     assert not figures["settled"]
     assert figures["startup_s"] == pytest.approx(LENGTH)
@@ -166,18 +174,18 @@ def test_tank_still_growing_at_the_end(tmp_path):
 
 @pytest.mark.parametrize("ratio, settled", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
 def test_settling_limit_both_ways(tmp_path, ratio, settled):
-    # 0.5 V up to 8 ns, then 0.5 V x ratio; a settled run starts at its first peak, a quarter period in.
-    figures = single(tmp_path, lambda time: np.where(time < 8e-9, 0.5, 0.5 * ratio) * steady(1)(time))
+    # 0.5 V up to 8 ns, then 0.5 V x ratio; a settled run starts at its first peak, a quarter period after the kick.
+    figures = single(tmp_path, lambda time: np.where(time < 8e-9 - KICK_END, 0.5, 0.5 * ratio) * steady(1)(time))
     assert figures["swing_v"] == pytest.approx(0.5 * ratio)
     assert figures["settled"] == settled
-    assert figures["startup_s"] == pytest.approx(12.5e-12 if settled else LENGTH)
+    assert figures["startup_s"] == pytest.approx(112.5e-12 if settled else LENGTH)
 
 
 @pytest.mark.parametrize("swing, alive", [(0.0101, True), (0.0099, False)])
 def test_swing_limit_of_a_hundred_kicks(tmp_path, swing, alive):
     figures = single(tmp_path, steady(swing))
     assert figures["settled"]
-    assert figures["startup_s"] == pytest.approx(12.5e-12 if alive else LENGTH)
+    assert figures["startup_s"] == pytest.approx(112.5e-12 if alive else LENGTH)
     assert figures["frequency_hz"] == (pytest.approx(20e9) if alive else 0)
 
 
@@ -201,24 +209,74 @@ def test_stress_against_hand_calculation(tmp_path):
     assert figures["stress_at"] == "xdut.x1.xp1 |Vgd|"
 
 
-@pytest.mark.parametrize("ratio", [0.901, 1.099])
-def test_kick_inside_the_tolerance(tmp_path, ratio):
+@pytest.mark.parametrize("ratio", [0.999, 0.501])
+def test_kick_inside_its_bounds(tmp_path, ratio):
     figures = single(tmp_path, steady(0.8), kick=ratio * KICK)
     assert figures["swing_v"] == pytest.approx(0.8)
 
 
-@pytest.mark.parametrize("ratio", [0.899, 1.101])
-def test_kick_outside_the_tolerance(tmp_path, ratio):
-    with pytest.raises(DataError, match="kick did not reach the tank"):
+@pytest.mark.parametrize("ratio, message", [(1.001, "over the 0.1 mV kick"), (0.499, "kick did not reach the tank"),
+                                            (-1.0, "kick did not reach the tank as the deck places it")])
+def test_kick_outside_its_bounds(tmp_path, ratio, message):
+    with pytest.raises(DataError, match=message):
         single(tmp_path, steady(0.8), kick=ratio * KICK)
+
+
+def test_startup_counts_from_the_ibias_step(tmp_path):
+    # The hand case of the normal start, 1 ns later: the same start-up from the step, and an unsettled
+    # run reports its length less the step.
+    figures = single(tmp_path / "start", lambda time: np.minimum(KICK * np.exp(time / 0.5e-9), 0.8) * steady(1)(time),
+                     step=1e-9)
+    assert figures["startup_s"] == pytest.approx(4.5625e-9, abs=1e-13)
+    assert figures["step_s"] == pytest.approx(1e-9)
+    growing = single(tmp_path / "growing", lambda time: KICK * np.exp(time / 1.2e-9) * steady(1)(time), step=1e-9)
+    assert growing["startup_s"] == pytest.approx(LENGTH - 1e-9)
+
+
+def test_kick_is_judged_after_the_step(tmp_path):
+    # 0.2 mV of the simulator's start before the step is not the kick; the same 0.2 mV after the step is.
+    bump = lambda at: lambda time: np.where((time > at + 0.03e-9) & (time < at + 0.05e-9), 2 * KICK, 0.0)
+    quiet = single(tmp_path / "before", steady(0.8), step=1e-9, disturbance=bump(0.3e-9))
+    assert quiet["swing_v"] == pytest.approx(0.8)
+    with pytest.raises(DataError, match=r"reaches 0.2\d* mV .* over the 0.1 mV kick"):
+        single(tmp_path / "after", steady(0.8), step=1e-9, disturbance=bump(1e-9))
+
+
+def kick_run(folder, deck):
+    for name in (deck, "kick_tank.spice"):
+        shutil.copy(CASES / name, folder / name)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
+    return measure.read_raw(folder / "kick.raw")
+
+
+def test_kick_held_by_an_ic_stores_a_current(tmp_path):
+    # The bench's kick up to step 9 on a stand-in tank: 0.1 mV across its 0.73 ohm drives 137 uA through the
+    # spiral, which rings at 137 uA x sqrt(580 pH / 119 fF) = 9.6 mV, less its loss, and is refused.
+    waves = kick_run(tmp_path, "kick_ic.sp")
+    assert waves["i(l.xdut.l1)"][0] == pytest.approx(-1e-4 / 0.73, rel=1e-3)
+    difference = waves["v(xdut.tp)"] - waves["v(xdut.tn)"]
+    assert difference[0] == pytest.approx(KICK, rel=1e-6)
+    with pytest.raises(DataError, match="reaches 8.* mV .* over the 0.1 mV kick"):
+        measure.check_kick(waves["time"], difference, 0.0, "kick_ic")
+
+
+def test_kick_from_a_charge_pulse(tmp_path):
+    # 8 aC on the stand-in's 119 fF gives 0.0672 mV by hand; the 700 ohm and the ringing during the 3 ps
+    # pulse take a little off. No current flows in the spiral at t = 0.
+    waves = kick_run(tmp_path, "kick_pulse.sp")
+    assert abs(waves["i(l.xdut.l1)"][0]) < 1e-12
+    peak = measure.check_kick(waves["time"], waves["v(xdut.tp)"] - waves["v(xdut.tn)"], 0.0, "kick_pulse")
+    assert peak == pytest.approx(8e-18 / 119e-15, rel=0.05)
 
 
 # FIGURES ACROSS POINTS
 
 @pytest.mark.parametrize("order", ["low first", "high first"])
 def test_worst_of_unequal_points_in_both_orders(tmp_path, order, capsys):
-    # 18 and 22 GHz give 200 x 4 / 40 = 20 %. Steady sines start at their first peak, a quarter period in:
-    # 13.889 ps at 18 GHz. The pair's |Vgs| is 0.5 V plus half the swing: 0.85 V at 0.7 V swing.
+    # 18 and 22 GHz give 200 x 4 / 40 = 20 %. Steady sines start at their first peak, a quarter period after
+    # the kick: 0.1 ns + 13.889 ps at 18 GHz. The pair's |Vgs| is 0.5 V plus half the swing: 0.85 V at 0.7 V swing.
     low = point(steady(0.70, 18e9), **{"i(vdd)": -3e-3})
     high = point(steady(0.65, 22e9), **{"i(vdd)": -5e-3})
     first, second = (low, high) if order == "low first" else (high, low)
@@ -228,7 +286,7 @@ def test_worst_of_unequal_points_in_both_orders(tmp_path, order, capsys):
     assert figures["range_pct"] == pytest.approx(20, rel=1e-4)
     assert figures["swing_vpk"] == pytest.approx(0.65, rel=1e-5)
     assert figures["core_ma"] == pytest.approx(5)
-    assert figures["startup_ns"] == pytest.approx(1 / 18e9 / 4 * 1e9, abs=5e-4)
+    assert figures["startup_ns"] == pytest.approx(0.1 + 1 / 18e9 / 4 * 1e9, abs=5e-4)
     assert figures["stress_v"] == pytest.approx(0.85, rel=1e-5)
     assert figures["freq_ghz_vt000"] == pytest.approx(18 if order == "low first" else 22, rel=1e-5)
 
@@ -245,7 +303,7 @@ def test_dead_point_gives_figures(tmp_path, capsys):
     assert figures["f_min_ghz"] == 0 and figures["f_max_ghz"] == pytest.approx(20)
     assert figures["range_pct"] == pytest.approx(200)
     assert figures["startup_ns"] == pytest.approx(10)
-    assert figures["startup_ns_vt120"] == pytest.approx(0.0125)
+    assert figures["startup_ns_vt120"] == pytest.approx(0.1125)
 
 
 # BAD RUNS
@@ -280,7 +338,7 @@ def without(name):
 
 @pytest.mark.parametrize("damage, message", [
     (remove("tran_*.raw"), "no tran_"),
-    (edit("tran_vt000.raw", lambda text: text[:len(text) // 2]), "cut short"),
+    (edit("tran_vt000.raw", lambda text: text[:text.rindex("\n", 0, len(text) // 2) + 1]), "cut short"),
     (edit("tran_vt000.raw", lambda text: text.replace("\t1.200000000000000e+00", "\t1.2.0", 1)), "not a number"),
     (edit("tran_vt000.raw", lambda text: text.replace("\t1.200000000000000e+00", "\tnan", 1)), "not finite"),
     (edit("tran_vt000.raw", lambda text: text.replace("Values:", "Binary:")), "binary"),
@@ -296,6 +354,9 @@ def without(name):
     (edit("run.sp", lambda text: text.replace("tran 0.5p 10n", "tran 0.5p")), "no stop time"),
     (rewrite(kick=0), "kick did not reach the tank"),
     (rewrite(kick=-KICK), "kick did not reach the tank"),  # the deck raises tp, never tn
+    (without("i(vibias)"), r"no vector i\(vibias\)"),
+    (rewrite(**{"i(vibias)": 0.0}), "never stepped"),
+    (rewrite(step=6.5e-9), "less than the 4 ns"),
     (remove("cells.spice"), "can't be read"),
     (remove("run.sp"), "can't be read"),
     (edit("cells.spice", lambda text: (CASES / "measure_no_vco.spice").read_text()), "no subcircuit vco"),

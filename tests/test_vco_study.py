@@ -180,22 +180,23 @@ def test_tuning_points_of_a_garbled_deck(edit, message):
         study.bench_tunes(edit(LOOP))
 
 
-def points(length=30e-9, drop=None):
+def points(length=study.RUN_S, drop=None):
     return {f"vt{round(tune * 100)}": {"length_s": length} for tune in TUNES if tune != drop}
 
 
-@pytest.mark.parametrize("length", [30e-9 * (1 - 0.9e-6), 30e-9 * (1 + 0.9e-6)])
+@pytest.mark.parametrize("length", [study.RUN_S * (1 - 0.9e-6), study.RUN_S * (1 + 0.9e-6)])
 def test_run_length_inside_the_tolerance(length):
     assert study.check_points("run", points(length), TUNES) == points(length)
 
 
-@pytest.mark.parametrize("length", [30e-9 * (1 - 1.1e-6), 30e-9 * (1 + 1.1e-6), 20e-9])
+@pytest.mark.parametrize("length", [study.RUN_S * (1 - 1.1e-6), study.RUN_S * (1 + 1.1e-6), 30e-9])
 def test_run_length_outside_the_tolerance(length):
-    with pytest.raises(study.StudyError, match="where every study runs 30 ns"):
+    # 30 ns is the length before the bench ran 1 ns ahead of the IBIAS step
+    with pytest.raises(study.StudyError, match="where every study runs 31 ns"):
         study.check_points("run", points(length), TUNES)
 
 
-@pytest.mark.parametrize("found", [points(drop=0.4), points() | {"vt70": {"length_s": 30e-9}}, {}])
+@pytest.mark.parametrize("found", [points(drop=0.4), points() | {"vt70": {"length_s": study.RUN_S}}, {}])
 def test_run_needs_the_bench_tuning_points(found):
     with pytest.raises(study.StudyError, match="were expected"):
         study.check_points("run", found, TUNES)

@@ -5,6 +5,8 @@ r1 g b 1g
 .include cells.spice
 vdd vdd 0 pwl(0 0 1p 1.2)
 vtune vtune 0 0
+ibias 0 ibias_meter dc 200u
+vibias ibias_meter ibias dc 0
 rbias ibias 0 1k
 rp outp 0 1k
 rn outn 0 1k
