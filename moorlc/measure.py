@@ -360,7 +360,7 @@ def point_figures(path, mos):
     difference = plus - minus
 
     step = step_time(time, vector(waves, f"i({STEP_METER})", path), path)
-    check_kick(time, difference, step, path)
+    kick = check_kick(time, difference, step, path)
 
     start, earlier = length - WINDOW_S, length - 2 * WINDOW_S
     final = swing(time, difference, start, length)
@@ -397,6 +397,7 @@ def point_figures(path, mos):
         "startup_s": startup,
         "length_s": length,
         "step_s": step,
+        "kick_v": kick,
         "core_a": -mean(time, vector(waves, f"i({SUPPLY})", path), start, length),
         "stress_v": stress,
         "stress_at": worst,
@@ -478,11 +479,11 @@ def run_points(folder):
 def measure(folder):
     """(figures, table lines) for a run folder of the tran bench."""
     points = run_points(folder)
-    table = ["point   f_ghz  swing_v  settled  startup_ns  core_ma  stress_v  worst_device"]
+    table = ["point   f_ghz  swing_v  settled  startup_ns  kick_mv  core_ma  stress_v  worst_device"]
     for label, point in points.items():
         table.append(f"{label:6s} {point['frequency_hz'] / 1e9:7.3f} {point['swing_v']:8.4f} "
                      f"{'yes' if point['settled'] else 'no':>8s} {point['startup_s'] * 1e9:11.3f} "
-                     f"{point['core_a'] * 1e3:8.3f} {point['stress_v']:9.4f}  {point['stress_at']}")
+                     f"{point['kick_v'] * 1e3:8.4f} {point['core_a'] * 1e3:8.3f} {point['stress_v']:9.4f}  {point['stress_at']}")
     return summary(points), table
 
 

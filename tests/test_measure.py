@@ -213,6 +213,7 @@ def test_stress_against_hand_calculation(tmp_path):
 def test_kick_inside_its_bounds(tmp_path, ratio):
     figures = single(tmp_path, steady(0.8), kick=ratio * KICK)
     assert figures["swing_v"] == pytest.approx(0.8)
+    assert figures["kick_v"] == pytest.approx(ratio * KICK, rel=1e-3)
 
 
 @pytest.mark.parametrize("ratio, message", [(1.001, "over the 0.1 mV kick"), (0.499, "kick did not reach the tank"),
