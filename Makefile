@@ -68,7 +68,7 @@ $(KPEX_VENV)/installed: requirements-kpex.txt
 	$(KPEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r $<
 	cp $< $@
 
-build/pex/%.spice: build/gds/%.gds build/netlist/%.spice moorlc/extract.py moorlc/spiral_model.py $(KPEX_VENV)/installed | $(REQUIREMENTS)
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice moorlc/extract.py moorlc/spiral_model.py moorlc/wiring.py $(KPEX_VENV)/installed | $(REQUIREMENTS)
 	KPEX_VENV=$(KPEX_VENV) $(PYTHON) -m moorlc.extract $*
 
 test: | $(REQUIREMENTS)

@@ -5,7 +5,7 @@
 The template's line '* VCO' is replaced by the body of .subckt vco, its ports renamed to the bench's nodes, and
 its word PAIR_GM by the ngspice expression of the gm of the pair's device whose gate is on TN: device XM1 of the
 schematic's xpair, or the sum over the extracted devices whose gate is on TN and whose drain and source are TP
-and CS. Those must hold the pair's fingers of one side, counted by their m, since the kit's model gives the gm
+and CS, or the nets wired to those in the extraction (moorlc.wiring). Those must hold the pair's fingers of one side, counted by their m, since the kit's model gives the gm
 of all m fingers of a device.
 """
 
@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from moorlc.cells import SIZES  # noqa: E402
 from moorlc.fingers import FingerError, finger_count  # noqa: E402
+from moorlc.wiring import node  # noqa: E402
 
 PORTS = {"VDD": "vdd", "VSS": "0", "VTUNE": "vtune", "IBIAS": "ibias", "OUTP": "outp", "OUTN": "outn"}
 SCHEMATIC_GM = "@n.xpair.xm1.nsg13_lv_nmos[gm]"
@@ -32,7 +33,7 @@ def pair_gm(lines):
     for line in lines:
         words = [word for word in line.split() if "=" not in word]
         if words[0].lower().startswith("x") and words[-1] == MOS and len(words) == 6:
-            drain, gate, source = (word.lower() for word in words[1:4])
+            drain, gate, source = (node(word) for word in words[1:4])
             if gate == "tn" and {drain, source} == {"tp", "cs"}:
                 fingers.append(words[0].lower())
                 try:

@@ -12,6 +12,9 @@
                                                  device_stress rows (the command of the xcp_half_width fault)
     python3 benches/vco_study.py whole           our own extraction of the whole VCO at the five corners, at the
                                                  six tuning points, each a run of its own
+    python3 benches/vco_study.py describe        our own extraction of the whole VCO with the pair's and the buffers'
+                                                 fingers (and the varactors') written as one device or groups,
+                                                 at the band's binding corners, at VTUNE 0, 0.25 and 1.2 V
     python3 benches/vco_study.py growth RAW START_NS STOP_NS
                                                  the growth rate of the tank's envelope in a raw file of the tran
                                                  bench, a second look at the loop gain
@@ -38,7 +41,9 @@ sys.path.insert(0, str(ROOT))
 
 from moorlc import measure  # noqa: E402
 from moorlc.cells import SIZES  # noqa: E402
+from moorlc.finger_study import DataError, describe, junctions, label, part_sizes  # noqa: E402
 from moorlc.fingers import FingerError, finger_count  # noqa: E402
+from moorlc.wiring import node  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
@@ -73,6 +78,25 @@ SWING_MIN_V = 0.6
 STRESS_MAX_V = 1.65
 VCO_PAIR_NETS = frozenset({"tp", "tn", "cs"})
 GROWTH_WINDOW_S = 0.25e-9
+
+# Descriptions of the extraction's fingers in the kit's model: each side of a part, (drain, gate, source) as
+# our extraction names the tank's nodes (its wired nets are read as the nodes they are wired to), is written as
+# single fingers, one device of ng fingers, or groups of 3 or 4
+DESCRIBE_SIDES = {
+    "pair": (("TP", "TN", "CS"), ("TN", "TP", "CS")),
+    "buffer": (("OUTP", "GBP", "VSS"), ("OUTN", "GBN", "VSS")),
+    "varactor": (("VTUNE", "xvar_GP", "VTUNE"), ("VTUNE", "xvar_GN", "VTUNE")),
+}
+DESCRIBE_ALTERNATIVES = {
+    "extracted": {},
+    "device": {"pair": "device", "buffer": "device"},
+    "groups": {"pair": "groups", "buffer": "groups", "varactor": "groups"},
+    "all_device": {"pair": "device", "buffer": "device", "varactor": "device"},
+}
+# The band's binding corners: f_min is highest at the slow corners and f_max lowest at the fast ones
+DESCRIBE_CORNERS = ("ss_cold", "ss_hot", "ff_cold", "ff_hot")
+BAND_GHZ = 20.0  # band_low's max and band_high's min, held to signoff/vco.limits.toml by a test
+DESCRIBED = ("w", "ng", "m", "ad", "as", "pd", "ps")
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", re.IGNORECASE)
 
 
@@ -150,7 +174,8 @@ def workers():
 # NETLIST EDITS
 
 def _devices(text, cell):
-    """(line index, words, (d, g, s) in lower case) of every sg13_lv_nmos line of a subcircuit's text."""
+    """(line index, words, (d, g, s) in lower case) of every sg13_lv_nmos line of a subcircuit's text, each net given
+    as the tank node that it is wired to (moorlc.wiring) where the extraction wires it."""
     found = []
     for index, line in enumerate(text.splitlines()):
         words = line.split()
@@ -162,7 +187,7 @@ def _devices(text, cell):
         if plain[0].startswith("x") and plain[-1] == DEVICE_MODEL:
             if len(plain) != 6:
                 raise StudyError(f"{cell}: {words[0]} has {len(plain) - 2} nodes, where d g s b was expected")
-            found.append((index, words, tuple(plain[1:4])))
+            found.append((index, words, tuple(node(net) for net in plain[1:4])))
     return found
 
 
@@ -265,6 +290,81 @@ def add_routing(text):
     lines[tanks[0] + 1:tanks[0] + 1] = [f"Lroute_p TP SPIRAL_P {ROUTING_FEED_H:g}", f"Lroute_n TN SPIRAL_N {ROUTING_FEED_H:g}",
                                         f"Croute TP TN {ROUTING_C_F:g}"]
     return "\n".join(lines)
+
+
+def describe_fingers(text, parts, cell="vco"):
+    """The subcircuit with the fingers of each side of the parts, {part: description}, rewritten in that
+    description, keeping the side's summed ad, as, pd and ps. Every side must hold exactly the part's fingers
+    as single fingers before, and the edit must have changed those lines and no other."""
+    lines = text.splitlines()
+    devices = _devices(text, cell)
+    replaced, added = set(), {}
+    for part, description in parts.items():
+        if part not in DESCRIBE_SIDES:
+            raise StudyError(f"no part {part!r} to describe; the parts are {', '.join(DESCRIBE_SIDES)}")
+        finger_width, length, count, rows = part_sizes(part)
+        for side, nets in enumerate(DESCRIBE_SIDES[part], 1):
+            drain, gate, source = (net.lower() for net in nets)
+            found = [(index, words) for index, words, (d, g, s) in devices if g == gate and {d, s} == {drain, source}]
+            try:
+                totals = junctions(text, nets, finger_width, length, count, cell)
+                instances = describe(description, finger_width, count, rows, totals)
+            except (DataError, ValueError) as error:
+                raise StudyError(f"{cell}: {error}") from None
+
+            # Bulk and every other parameter (l, pre_layout, rfmode) come from the side's fingers, which must agree
+            kept = {tuple([words[4]] + [word for word in words[6:] if word.split("=")[0].lower() not in DESCRIBED]) for _, words in found}
+            if len(kept) != 1:
+                raise StudyError(f"{cell}: the fingers with the gate on {nets[1]} differ in bulk or parameters: {sorted(kept)}")
+            bulk, *others = kept.pop()
+            # The side's devices are written on the nets that its fingers use, which the extraction may have wired
+            spelled = {node(net): net for _, words in found for net in words[1:4]}
+            if len(spelled) != len({net for _, words in found for net in words[1:4]}):
+                raise StudyError(f"{cell}: the fingers with the gate on {nets[1]} lie on more than one net of a node")
+            drain_net, gate_net, source_net = (spelled[net.lower()] for net in nets)
+            added[found[0][0]] = [
+                f"Xdescribe_{part}{side}_{number} {drain_net} {gate_net} {source_net} {bulk} {DEVICE_MODEL} "
+                f"w={instance['w'] * 1e-6:.6g} ng={instance['ng']} m={instance['m']} ad={instance['ad']:.6g} "
+                f"as={instance['as_']:.6g} pd={instance['pd']:.6g} ps={instance['ps']:.6g} " + " ".join(others)
+                for number, instance in enumerate(instances, 1)]
+            replaced |= {index for index, _ in found}
+
+    edited = []
+    for index, line in enumerate(lines):
+        edited += added.get(index, [])
+        if index not in replaced:
+            edited.append(line)
+    edited = "\n".join(edited)
+    check_described(text, edited, parts, cell)
+    return edited
+
+
+def check_described(before, after, parts, cell="vco"):
+    """The edit of describe_fingers: every other line as it was, and each side in its description with the
+    same fingers and the same summed junctions."""
+    sides = {tuple(net.lower() for net in nets) for part in parts for nets in DESCRIBE_SIDES[part]}
+
+    def others(text):
+        found = {index for index, _, (d, g, s) in _devices(text, cell) for nets in sides if g == nets[1] and {d, s} == {nets[0], nets[2]}}
+        return sorted(line for index, line in enumerate(text.splitlines()) if index not in found)
+
+    if others(before) != others(after):
+        raise StudyError(f"{cell}: the description changed lines other than the fingers it rewrote")
+    for part, description in parts.items():
+        finger_width, length, count, rows = part_sizes(part)
+        for nets in DESCRIBE_SIDES[part]:
+            try:
+                was = junctions(before, nets, finger_width, length, count, cell)
+                now = junctions(after, nets, finger_width, length, count, cell, single=False)
+                shape = label(describe(description, finger_width, count, rows, was))
+            except (DataError, ValueError) as error:
+                raise StudyError(f"{cell}: {error}") from None
+            written = [(int(re.search(r"\bng=(\d+)", line).group(1)), fingers(line.split(), cell)) for line in after.splitlines()
+                       if line.startswith(f"Xdescribe_{part}") and node(line.split()[2]) == nets[1].lower()]
+            if label([dict(ng=size, m=copies) for size, copies in written]) != shape:
+                raise StudyError(f"{cell}: the side with the gate on {nets[1]} is written as {written}, where {shape} was meant")
+            if any(abs(now[key] - was[key]) > 1e-9 * abs(was[key]) for key in was):
+                raise StudyError(f"{cell}: the side with the gate on {nets[1]} sums to {now}, where it summed to {was}")
 
 
 # RUNS
@@ -417,6 +517,14 @@ def main(argv):
             for tune in tunes:
                 jobs.append((f"whole {corner}", lambda corner=corner, tune=tune:
                              tran(f"whole_{corner}_vt{round(tune * 100)}", corner, whole=True, tunes=(tune,))))
+    elif study == "describe":
+        for corner in DESCRIBE_CORNERS:
+            for alternative, parts in DESCRIBE_ALTERNATIVES.items():
+                edit = (lambda text, parts=parts: describe_fingers(text, parts)) if parts else None
+                for tune in STARTUP_TUNES:
+                    jobs.append((f"describe {alternative} {corner}", lambda alternative=alternative, corner=corner, tune=tune, edit=edit:
+                                 tran(f"describe_{alternative}_{corner}_vt{round(tune * 100)}", corner, whole=True,
+                                      tunes=(tune,), edit=edit)))
     elif study == "growth":
         if len(argv) != 5:
             print("usage: vco_study.py growth RAW START_NS STOP_NS", file=sys.stderr)
@@ -453,7 +561,28 @@ def main(argv):
             print(line)
     if study == "check":
         return check_verdict(results)
+    if study == "describe":
+        for line in band_spread(results):
+            print(line)
     return 0
+
+
+def band_spread(results):
+    """A table of the describe study: f_min, f_max, the least swing, the stress and the start-up of each
+    alternative at each corner, with the margin of band_low (f_min under 20 GHz) and band_high (f_max over 20 GHz)."""
+    lines = [f"{'alternative':12} {'corner':8} {'f_min_ghz':>9} {'low_pct':>7} {'f_max_ghz':>9} {'high_pct':>8} "
+             f"{'swing_v':>7} {'stress_v':>8} {'startup_ns':>10}"]
+    for name, figures, points in results:
+        words = name.split()
+        if len(words) != 3 or words[0] != "describe" or words[1] not in DESCRIBE_ALTERNATIVES or words[2] not in CORNERS:
+            raise StudyError(f"{name!r} is not a describe study's run name")
+        if len(points) != len(STARTUP_TUNES):
+            raise StudyError(f"{name}: {len(points)} tuning points, where {len(STARTUP_TUNES)} were run")
+        low, high = figures["f_min_ghz"], figures["f_max_ghz"]
+        lines.append(f"{words[1]:12} {words[2]:8} {low:9.4f} {100 * (BAND_GHZ - low) / BAND_GHZ:7.2f} {high:9.4f} "
+                     f"{100 * (high - BAND_GHZ) / BAND_GHZ:8.2f} {figures['swing_vpk']:7.4f} {figures['stress_v']:8.4f} "
+                     f"{figures['startup_ns']:10.3f}")
+    return lines
 
 
 def check_verdict(results):

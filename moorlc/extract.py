@@ -13,6 +13,7 @@ from moorlc import spiral_model
 from moorlc.feeds import FeedError, spiral_feeds
 from moorlc.fingers import FingerError, finger_count
 from moorlc.tech import KitError
+from moorlc.wiring import WiringError, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 REQUIREMENTS = ROOT / "requirements-kpex.txt"
@@ -67,7 +68,24 @@ MIM = "cap_cmim"
 PIN_TEXTS = {"LA", "LB", "LC"}
 # The MOS models that take the kit's device conventions. Our extraction writes the wiring, so every MOS takes
 # pre_layout=0 (as Magic writes it), and the kit's default of 1 would count its own estimate of that wiring too.
+#
+# Fingers are written as single devices (ng=1), and those in parallel merged by m (merge_parallel), as the kit's
+# KLayout deck and Magic write them. The kit's model gives one layout different devices by its description
+# (design review, P2; python3 -m moorlc.finger_study), and single fingers are the description closest to the drawn
+# gate network: every finger has its own gate contact, at both ends on the varactors and at one end on the pair
+# and the buffers, so the card's gate access (rgo, 40 ohm) belongs to each finger once, as ng=1 counts it. One
+# device of ng fingers puts ng times that access in series with the whole side: 41.5 ohm on a varactor side
+# against 2.0 ohm drawn and 2.5 ohm as single fingers. The charge of a single finger carries the card's charge
+# length offset (dlq, +40 nm for ng < 3), which the layout can neither confirm nor refute; the VCO note gives the
+# band's spread under the other descriptions, and the band's model allowance that the sizes must keep for it.
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+# KLayout-PEX runs in capacitance mode, so the wiring between the tank's devices carries no resistance. In these
+# cells each tank-side path's series resistance, counted from the drawn shapes and the kit's typical sheet and via
+# resistances by moorlc.wiring (the greater of its two sides), is written as a resistor in the path with the
+# path's temperature coefficient as tc1. The nets keep their names on the tap side, where the wiring's capacitance
+# stays, and the device side is named for the path (TP_pair, xvar_GP_gate, VTUNE_P; moorlc.wiring.node reads them back).
+WIRED = {"vco"}
 
 # A mismatch against the schematic is no fault here. KLayout-PEX runs the deck without combining
 # fingers, so every multi-finger device differs, and sign-off matches the netlist itself.
@@ -436,7 +454,8 @@ def merge_parallel(devices):
 
     The kit's MOS subcircuits hand m to the model's mult, so the merged device is the same circuit
     (tests/test_extract.py compares the two in ngspice, DC and at 20 GHz in the RF form). Our extraction
-    writes no wire resistance, so fingers on the same nets are in parallel. The RF form adds about 40 internal
+    writes no wire resistance between fingers (the wiring's resistance of WIRED cells is written in series with
+    a whole path), so fingers on the same nets are in parallel. The RF form adds about 40 internal
     nodes a device, and the VCO's 76 varactor fingers are two devices once merged: a tran run of the extracted
     VCO takes about a fifth of the time.
     """
@@ -613,7 +632,15 @@ def extract(cell, build=Path("build"), venv=None):
         feeds = spiral_feeds(gds) if spirals else {}
     except FeedError as error:
         raise ExtractError(f"the feeds of {cell}: {error}") from None
-    partial.write_text(assemble(cell, extracted, ports, spirals, rf, mims, feeds))
+    text = assemble(cell, extracted, ports, spirals, rf, mims, feeds)
+    if cell in WIRED:
+        try:
+            text, left_out = wire(text, gds, cell)
+        except (WiringError, KitError) as error:
+            raise ExtractError(f"the wiring of {cell}: {error}") from None
+        if left_out:
+            print(f"note: {cell} has no {', '.join(left_out)} wiring: the netlist holds none of its devices", file=sys.stderr)
+    partial.write_text(text)
     partial.replace(target)
     return target
 

@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from moorlc import wiring
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -542,3 +544,139 @@ def test_predicted_growth_by_hand():
     # gm 5.516 mS a side and Rp 684.5 ohm leave 1.297 mS; 593 pH resonates at 18.95 GHz with 118.9 fF,
     # so the envelope grows at 1.297e-3 / (2 x 118.9e-15) = 5.45e9 per second
     assert study.predicted_growth(5.516e-3, 684.5, 18.95e9, 593e-12) == pytest.approx(5.45e9, rel=0.005)
+
+
+# FINGER DESCRIPTIONS OF THE WHOLE EXTRACTED VCO
+
+def described():
+    return study.subcircuits((CASES / "study_vco_describe.spice").read_text())["vco"]
+
+
+def new_lines(text):
+    return [line for line in text.splitlines() if line.startswith("Xdescribe_")]
+
+
+def test_describe_pair_and_buffers_as_one_device():
+    before = described()
+    after = study.describe_fingers(before, study.DESCRIBE_ALTERNATIVES["device"])
+    # The pair's TP side: X77 and X83 drain first, X78 and X80 source first; the buffer's OUTP side likewise
+    assert sorted(new_lines(after)) == [
+        "Xdescribe_buffer1_1 OUTP GBP VSS VSS sg13_lv_nmos w=6e-06 ng=4 m=1 ad=1.14e-12 as=1.59e-12 pd=7.52e-06 ps=1.112e-05 "
+        "l=1.3e-07 pre_layout=0 rfmode=1",
+        "Xdescribe_buffer2_1 OUTN GBN VSS VSS sg13_lv_nmos w=6e-06 ng=4 m=1 ad=1.14e-12 as=1.59e-12 pd=7.52e-06 ps=1.112e-05 "
+        "l=1.3e-07 pre_layout=0 rfmode=1",
+        "Xdescribe_pair1_1 TP TN CS VSS sg13_lv_nmos w=1.4e-05 ng=4 m=1 ad=3.71e-12 as=2.66e-12 pd=2.312e-05 ps=1.552e-05 "
+        "l=1.3e-07 pre_layout=0 rfmode=1",
+        "Xdescribe_pair2_1 TN TP CS VSS sg13_lv_nmos w=1.4e-05 ng=4 m=1 ad=3.71e-12 as=2.66e-12 pd=2.312e-05 ps=1.552e-05 "
+        "l=1.3e-07 pre_layout=0 rfmode=1",
+    ]
+    gone = {f"X{number}" for number in [*range(76, 84), *range(107, 111), *range(153, 157)]}
+    assert {name for name in lines_of(after) if not name.startswith("Xdescribe_")} == lines_of(before).keys() - gone
+    assert all(lines_of(after)[name] == line for name, line in lines_of(before).items() if name not in gone)
+
+
+def test_describe_varactors_as_groups_and_as_one_device():
+    groups = new_lines(study.describe_fingers(described(), study.DESCRIBE_ALTERNATIVES["groups"]))
+    assert [line for line in groups if "xvar_GN" in line] == [
+        "Xdescribe_varactor2_1 VTUNE xvar_GN VTUNE VSS sg13_lv_nmos w=8e-06 ng=4 m=8 ad=1.52e-12 as=1.52e-12 pd=9.52e-06 "
+        "ps=9.52e-06 l=1.3e-07 pre_layout=0 rfmode=1",
+        "Xdescribe_varactor2_2 VTUNE xvar_GN VTUNE VSS sg13_lv_nmos w=6e-06 ng=3 m=2 ad=1.14e-12 as=1.14e-12 pd=7.14e-06 "
+        "ps=7.14e-06 l=1.3e-07 pre_layout=0 rfmode=1",
+    ]
+    assert sum(" ng=4 m=1 " in line for line in groups) == 4  # the pair and the buffers, whose group is the device
+    whole = new_lines(study.describe_fingers(described(), study.DESCRIBE_ALTERNATIVES["all_device"]))
+    assert [line for line in whole if "xvar_GP" in line] == [
+        "Xdescribe_varactor1_1 VTUNE xvar_GP VTUNE VSS sg13_lv_nmos w=7.6e-05 ng=38 m=1 ad=1.444e-11 as=1.444e-11 "
+        "pd=9.044e-05 ps=9.044e-05 l=1.3e-07 pre_layout=0 rfmode=1"]
+
+
+def test_describe_keeps_the_wired_nets_of_the_extraction():
+    wired = wiring.insert_wiring(described(), {"pair": 5.0, "cs": 9.0}, ".ends")
+    pair = [line.split()[:4] for line in new_lines(study.describe_fingers(wired, study.DESCRIBE_ALTERNATIVES["device"]))
+            if line.startswith("Xdescribe_pair")]
+    assert sorted(pair) == [["Xdescribe_pair1_1", "TP_pair", "TN_pair", "CS_pair"],
+                            ["Xdescribe_pair2_1", "TN_pair", "TP_pair", "CS_pair"]]
+
+
+@pytest.mark.parametrize("edit, parts, message", [
+    (lambda text: text.replace("X77 TP TN CS", "X77 TP TN TAIL"), "device", "3 fingers with the gate on TN"),
+    (lambda text: text.replace("C78 TP TN", "X90 OUTP GBP VSS VSS sg13_lv_nmos w=1.5e-06 l=1.3e-07 as=2.85e-13 ad=2.85e-13 "
+                                            "ps=1.88e-06 pd=1.88e-06 pre_layout=0 rfmode=1\nC78 TP TN"), "device", "5 fingers"),
+    (lambda text: text.replace("ps=3.88e-06 pd=3.88e-06 pre_layout=0 rfmode=1\nX78", "ps=3.88e-06 pd=3.88e-06 pre_layout=0\nX78"),
+     "device", "differ in bulk or parameters"),
+    (lambda text: text.replace("X83 TP TN CS VSS", "X83 TP TN CS TAIL"), "device", "differ in bulk or parameters"),
+    (lambda text: text.replace("w=2e-06 l=1.3e-07 as=3.8e-13 ad=3.8e-13 ps=2.38e-06 pd=2.38e-06 pre_layout=0 rfmode=1 m=38",
+                               "w=7.6e-05 l=1.3e-07 ng=38 as=1.444e-11 ad=1.444e-11 ps=9.044e-05 pd=9.044e-05 pre_layout=0 rfmode=1"),
+     "groups", "ng=38, where our extraction writes single fingers"),
+    (lambda text: text, {"spiral": "device"}, "no part 'spiral'"),
+])
+def test_describe_that_fails(edit, parts, message):
+    parts = study.DESCRIBE_ALTERNATIVES[parts] if isinstance(parts, str) else parts
+    with pytest.raises(study.StudyError, match=message):
+        study.describe_fingers(edit(described()), parts)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("X74 VSS VSS VSS VSS sg13_lv_nmos w=3.5e-06", "X74 VSS VSS VSS VSS sg13_lv_nmos w=3e-06"),
+     "changed lines other than"),
+    (lambda text: text.replace("C78 TP TN 4.26309e-15\n", ""), "changed lines other than"),
+    (lambda text: text.replace("ad=3.71e-12 as=2.66e-12", "ad=2.66e-12 as=3.71e-12", 1), "sums to"),
+    (lambda text: text.replace("Xdescribe_pair1_1 TP TN CS VSS sg13_lv_nmos w=1.4e-05 ng=4 m=1 ad=3.71e-12 as=2.66e-12 pd=2.312e-05 ps=1.552e-05",
+                               "Xdescribe_pair1_1 TP TN CS VSS sg13_lv_nmos w=3.5e-06 ng=1 m=4 ad=9.275e-13 as=6.65e-13 pd=5.78e-06 ps=3.88e-06"),
+     "written as"),
+])
+def test_describe_check_finds_a_wrong_edit(change, message):
+    before = described()
+    parts = study.DESCRIBE_ALTERNATIVES["device"]
+    after = study.describe_fingers(before, parts)
+    with pytest.raises(study.StudyError, match=message):
+        study.check_described(before, change(after), parts)
+
+
+def describe_run(low, high, points=3):
+    labels = ["vt0", "vt25", "vt120"][:points]
+    return {"f_min_ghz": low, "f_max_ghz": high, "swing_vpk": 0.71, "stress_v": 1.43, "startup_ns": 7.2}, {label: {} for label in labels}
+
+
+def test_band_spread_by_hand():
+    # band_low at 19.468 GHz: (20 - 19.468) / 20 = 2.66 %; band_high at 19.9 GHz: -0.5 %
+    lines = study.band_spread([("describe device ss_cold", *describe_run(19.468, 21.567)),
+                               ("describe groups ff_hot", *describe_run(20.4, 19.9))])
+    assert lines[1].split() == ["device", "ss_cold", "19.4680", "2.66", "21.5670", "7.84", "0.7100", "1.4300", "7.200"]
+    assert lines[2].split() == ["groups", "ff_hot", "20.4000", "-2.00", "19.9000", "-0.50", "0.7100", "1.4300", "7.200"]
+
+
+@pytest.mark.parametrize("name, points, message", [
+    ("describe rows ss_cold", 3, "not a describe study's run name"), ("startup ss_cold 14 um", 3, "not a describe"),
+    ("describe device ss_cold", 2, "2 tuning points, where 3"),
+])
+def test_band_spread_that_fails(name, points, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.band_spread([(name, *describe_run(19.5, 21.5, points))])
+
+
+def test_band_limit_is_the_specification_s():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/vco.limits.toml").read_text())["spec"]}
+    assert rows["band_low"]["max"] == rows["band_high"]["min"] == study.BAND_GHZ
+    assert (rows["band_low"]["figure"], rows["band_high"]["figure"]) == ("tran.f_min_ghz", "tran.f_max_ghz")
+
+
+def test_main_describe_runs_every_alternative(monkeypatch, capsys):
+    calls = []
+
+    def fake(name, corner, whole=False, tunes=None, edit=None):
+        if edit is not None:
+            assert new_lines(edit(described()))
+        calls.append((name, corner, whole, tunes, edit is not None))
+        label = f"vt{round(tunes[0] * 100)}"
+        return {}, {label: {"frequency_hz": (19.5 + tunes[0]) * 1e9, "swing_v": 0.8, "settled": True, "startup_s": 5e-9,
+                            "stress_v": 1.3, "core_a": 4e-3}}
+
+    monkeypatch.setattr(study, "tran", fake)
+    monkeypatch.setenv("MOORLC_WORKERS", "2")
+    assert study.main(["vco_study.py", "describe"]) == 0
+    assert len(calls) == 4 * 4 * 3 and all(whole for _, _, whole, _, _ in calls)
+    assert sum(edited for *_, edited in calls) == 3 * 4 * 3
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-17].split()[:3] == ["alternative", "corner", "f_min_ghz"]
+    assert lines[-16].split() == ["extracted", "ss_cold", "19.5000", "2.50", "20.7000", "3.50", "0.8000", "1.3000", "5.000"]

@@ -1,0 +1,1 @@
+* finger study case: the stand-in vco holds no spiral
