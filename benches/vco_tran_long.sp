@@ -18,13 +18,13 @@ cblock_n outn load_n 10p
 rload_p load_p 0 50
 rload_n load_n 0 50
 
-* KICK: 8 aC across the tank in 3 ps with the IBIAS step, under 0.1 mV on the tank at every corner and
-* tuning point. The operating point stays balanced, because an .ic that held TP and TN apart would also
+* KICK: 4 aC across the tank in 3 ps with the IBIAS step, 0.03 to 0.04 mV on the tank at every corner and
+* tuning point, and still under 0.1 mV on a tank of a third of that capacitance (the varactor_cut fault's). The operating point stays balanced, because an .ic that held TP and TN apart would also
 * drive a DC current through the spiral, whose stored energy is thousands of times the kick's.
 * The first nanosecond runs at IBIAS 0 before the step and the kick. The RF form of the kit's model starts
 * its non-quasi-static charges away from the operating point, and the inverted varactors then jolt the
 * tank by up to 57 mV in common mode and 0.4 mV across it within a picosecond. It dies out within 0.5 ns.
-ikick xdut.tn xdut.tp pulse(0 4u 1n 1p 1p 1p)
+ikick xdut.tn xdut.tp pulse(0 2u 1n 1p 1p 1p)
 
 * STEP CONTROL: with the RF form's non-quasi-static channel the default truncation tolerance stops some
 * tuning points with 'timestep too small'; a tighter one runs them through

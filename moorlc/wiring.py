@@ -432,15 +432,12 @@ def within(fractions, limit=0.02):
 
 # THE VCO
 
-# Points in um of the TP side of build/gds/vco.gds. The TN side is its mirror about x = 0, and each leg is checked
-# against the drawn shapes on both sides.
+# Points in um of the TP side of build/gds/vco.gds; the pair's come from pair_geometry below. The TN side is its
+# mirror about x = 0, and each leg is checked against the drawn shapes on both sides.
 FEED_X = -10.0
 MARKER_Y = 0.77  # lower edge of the tank spiral's IND marker, where its own model ends
 TAP_Y = -19.5  # middle of the tap strip, where the feed meets the varactor and buffer plates
 FEED_OVERLAP_Y = -12.0  # TopMetal2 joins the feed below the VDD crossing
-LANDING = (-14.0, -65.225, -6.0, -60.225)  # stack from TopMetal2 down to Metal4 beside the pair
-STRAP_Y = -62.725
-PAIR_SPINE_X = -2.0
 GATE_LANDING = (-15.84, -38.03, -13.78, -35.97)  # the coupling capacitor's top plate down to Metal3
 GATE_RUN_Y = -37.0
 GATE_SPINE_X = -12.27
@@ -500,13 +497,42 @@ COUPLED_F = 1 / (1 / VARACTOR_SIDE_F + 1 / MIM_F)
 TANK_L = 580e-12 + 12.9e-12  # differential, spiral and feeds (sizing note, Loop gain)
 PAIR_SIDE_F = 27.3e-15  # a drain node of xcp_pair with the gates on it (sizing note, node capacitance)
 TANK_RP = 691.0  # differential, ss_hot at VTUNE 0.25 V (sizing note, Loop gain)
-CS_SPINE_X = -2.82
-CS_STRAP_Y = -64.825  # middle of the Metal4 strap over both source spines
-CS_VIA3 = (-3.01, -65.225, -2.63, -64.425)
-CS_TRACKS = (-65.0, -60.45)  # the Metal2 source tracks of the two rows
 
 
-def vco_paths():
+def _um(box):
+    return (box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
+
+
+def pair_geometry():
+    """Points in um of the pair's wiring on the TP side, as moorlc/blocks/vco.py draws it from the size table: the
+    landing from TopMetal2 down to Metal4, the strap onto the drain spine, the common source's strap, the left
+    source spine's Via3 and the Metal2 source tracks that the spine crosses. The pair's paths follow them, so that
+    a pair drawn at another size is measured where it lies; every leg is still checked against the GDS."""
+    from moorlc.blocks import vco
+    from moorlc.cells import SIZES, VCO_SIZES
+
+    try:
+        top, parts = vco.draw(SIZES, VCO_SIZES)
+        landing, strap = parts["wiring: TP landing"], parts["wiring: TP strap"]
+        cs_strap, spines = parts["wiring: CS strap"], parts["wiring: CS spines"]
+    except (KeyError, ValueError) as error:
+        raise WiringError(f"the VCO's generator gives no pair wiring: {error}") from None
+    spine = db.Box(spines.left, cs_strap.bottom, spines.left + (strap.right - strap.left), cs_strap.top)
+    tracks = sorted({shape.region.bbox().center().y * DBU for shape in top.shapes
+                     if shape.layer == ("Metal2", "drawing") and shape.net == "CS"
+                     and shape.region.bbox().left <= spine.center().x <= shape.region.bbox().right})
+    if len(tracks) != 2:
+        raise WiringError(f"the pair's left source spine crosses {len(tracks)} Metal2 source tracks, where two rows were expected")
+    return {"landing": _um(landing), "strap_y": strap.center().y * DBU, "pair_spine_x": strap.center().x * DBU,
+            "cs_strap_y": cs_strap.center().y * DBU, "cs_via3": _um(spine), "cs_spine_x": spine.center().x * DBU,
+            "cs_tracks": tuple(tracks)}
+
+
+def vco_paths(points=None):
+    """The tank-side paths of the TP side; points gives the pair's (pair_geometry() by default)."""
+    points = points or pair_geometry()
+    landing, strap_y, pair_spine_x = points["landing"], points["strap_y"], points["pair_spine_x"]
+    cs_strap_y, cs_via3, cs_spine_x, cs_tracks = points["cs_strap_y"], points["cs_via3"], points["cs_spine_x"], points["cs_tracks"]
     feed = Series([
         Wire("TopMetal1", ((FEED_X, MARKER_Y), (FEED_X, FEED_OVERLAP_Y)), "TopMetal1 feed below the spiral"),
         Parallel([Wire("TopMetal1", ((FEED_X, FEED_OVERLAP_Y), (FEED_X, TAP_Y)), "TopMetal1 feed to the tap"),
@@ -534,21 +560,21 @@ def vco_paths():
         Split([_gate_bar(y) for y in GATE_BARS], "four gate bars"),
     ], "varactor gates")
     vtune = Split([_vtune_row(y) for y in VTUNE_TRACKS], "VTUNE, two rows")
-    landing_x = (LANDING[0] + LANDING[2]) / 2
+    landing_x = (landing[0] + landing[2]) / 2
     pair = Series([
-        Wire("TopMetal2", ((FEED_X, TAP_Y), (FEED_X, STRAP_Y)), "TopMetal2 down to the pair"),
-        Cuts("TopVia2", LANDING, "TopVia2 of the landing"),
-        Cuts("TopVia1", LANDING, "TopVia1 of the landing"),
-        Cuts("Via4", LANDING, "Via4 of the landing"),
-        Wire("Metal4", ((landing_x, STRAP_Y), (LANDING[2], STRAP_Y), (PAIR_SPINE_X, STRAP_Y)), "Metal4 landing and strap"),
-        Cuts("Via3", (PAIR_SPINE_X - 0.2, STRAP_Y - 0.5, PAIR_SPINE_X + 0.2, STRAP_Y + 0.5), "Via3 onto the drain spine"),
+        Wire("TopMetal2", ((FEED_X, TAP_Y), (FEED_X, strap_y)), "TopMetal2 down to the pair"),
+        Cuts("TopVia2", landing, "TopVia2 of the landing"),
+        Cuts("TopVia1", landing, "TopVia1 of the landing"),
+        Cuts("Via4", landing, "Via4 of the landing"),
+        Wire("Metal4", ((landing_x, strap_y), (landing[2], strap_y), (pair_spine_x, strap_y)), "Metal4 landing and strap"),
+        Cuts("Via3", (pair_spine_x - 0.2, strap_y - 0.5, pair_spine_x + 0.2, strap_y + 0.5), "Via3 onto the drain spine"),
     ], "pair's drains and gates, shared part")
     cs = Series([
-        Wire("Metal4", ((0.0, CS_STRAP_Y), (CS_SPINE_X, CS_STRAP_Y)), "Metal4 strap from the axis"),
-        Cuts("Via3", CS_VIA3, "Via3 onto the source spine"),
-        Split([Series([Wire("Metal3", ((CS_SPINE_X, CS_STRAP_Y), (CS_SPINE_X, y)), f"Metal3 spine to the track at {y:g}"),
-                       Cuts("Via2", (CS_SPINE_X - 0.1, y - 0.1, CS_SPINE_X + 0.1, y + 0.1), f"Via2 to the track at {y:g}")],
-                      f"source track at {y:g}") for y in CS_TRACKS], "two source tracks"),
+        Wire("Metal4", ((0.0, cs_strap_y), (cs_spine_x, cs_strap_y)), "Metal4 strap from the axis"),
+        Cuts("Via3", cs_via3, "Via3 onto the source spine"),
+        Split([Series([Wire("Metal3", ((cs_spine_x, cs_strap_y), (cs_spine_x, y)), f"Metal3 spine to the track at {y:g}"),
+                       Cuts("Via2", (cs_spine_x - 0.1, y - 0.1, cs_spine_x + 0.1, y + 0.1), f"Via2 to the track at {y:g}")],
+                      f"source track at {y:g}") for y in cs_tracks], "two source tracks"),
     ], "pair's sources, one of two spines")
     return [
         TankPath("feed", feed, ("L", TANK_L), "spiral pin to the tap, in series with the tank inductance"),

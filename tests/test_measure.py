@@ -209,14 +209,14 @@ def test_stress_against_hand_calculation(tmp_path):
     assert figures["stress_at"] == "xdut.x1.xp1 |Vgd|"
 
 
-@pytest.mark.parametrize("ratio", [0.999, 0.501])
+@pytest.mark.parametrize("ratio", [0.999, 0.201])
 def test_kick_inside_its_bounds(tmp_path, ratio):
     figures = single(tmp_path, steady(0.8), kick=ratio * KICK)
     assert figures["swing_v"] == pytest.approx(0.8)
     assert figures["kick_v"] == pytest.approx(ratio * KICK, rel=1e-3)
 
 
-@pytest.mark.parametrize("ratio, message", [(1.001, "over the 0.1 mV kick"), (0.499, "kick did not reach the tank"),
+@pytest.mark.parametrize("ratio, message", [(1.001, "over the 0.1 mV kick"), (0.199, "kick did not reach the tank"),
                                             (-1.0, "kick did not reach the tank as the deck places it")])
 def test_kick_outside_its_bounds(tmp_path, ratio, message):
     with pytest.raises(DataError, match=message):
@@ -264,12 +264,12 @@ def test_kick_held_by_an_ic_stores_a_current(tmp_path):
 
 
 def test_kick_from_a_charge_pulse(tmp_path):
-    # 8 aC on the stand-in's 119 fF gives 0.0672 mV by hand; the 700 ohm and the ringing during the 3 ps
+    # 4 aC on the stand-in's 119 fF gives 0.0336 mV by hand; the 700 ohm and the ringing during the 3 ps
     # pulse take a little off. No current flows in the spiral at t = 0.
     waves = kick_run(tmp_path, "kick_pulse.sp")
     assert abs(waves["i(l.xdut.l1)"][0]) < 1e-12
     peak = measure.check_kick(waves["time"], waves["v(xdut.tp)"] - waves["v(xdut.tn)"], 0.0, "kick_pulse")
-    assert peak == pytest.approx(8e-18 / 119e-15, rel=0.05)
+    assert peak == pytest.approx(4e-18 / 119e-15, rel=0.05)
 
 
 # FIGURES ACROSS POINTS

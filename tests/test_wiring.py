@@ -245,6 +245,22 @@ def leaves(result):
     return [result] if not result.parts else [leaf for part in result.parts for leaf in leaves(part)]
 
 
+def test_pair_geometry_of_the_generator():
+    points = wiring.pair_geometry()
+    assert points["strap_y"] == pytest.approx(-62.725)
+    assert points["cs_tracks"] == pytest.approx((-65.0, -60.45))
+    assert points["landing"][0] < points["landing"][2] < points["pair_spine_x"] < 0
+
+
+def test_pair_geometry_fails_without_the_generator_boxes(monkeypatch):
+    from moorlc.blocks import vco as block
+
+    drawn = block.draw
+    monkeypatch.setattr(block, "draw", lambda sizes, vco_sizes: (drawn(sizes, vco_sizes)[0], {}))
+    with pytest.raises(wiring.WiringError, match="generator gives no pair wiring"):
+        wiring.pair_geometry()
+
+
 def test_vco_sides_agree(vco):
     for name, (tp, tn) in vco.items():
         assert tp.ohm == pytest.approx(tn.ohm, rel=1e-9), name

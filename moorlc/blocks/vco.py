@@ -270,6 +270,8 @@ def draw(sizes, vco_sizes, tech=None):
     stack(side, landing, "Metal4", "TopMetal2", "TP")
     side.box("Metal4", landing.right, strap.bottom, drain.right, strap.top, "TP")
     stack(side, strap, "Metal3", "Metal4", "TP")
+    # moorlc.wiring measures the pair's paths along these, so that they follow the pair as drawn
+    parts["wiring: TP landing"], parts["wiring: TP strap"] = landing, strap
 
     # VSS: the varactors' ring to the buffer's ring, and the buffer's ring down a Metal3 riser to the tail ring
     middle = (max(varactor_ring.bottom, buffer_ring.bottom) + min(varactor_ring.top, buffer_ring.top)) // 2
@@ -300,9 +302,12 @@ def draw(sizes, vco_sizes, tech=None):
 
     # COMMON SOURCE: both source spines to Metal4, down the axis and onto the tail spiral on TopMetal2
     cs_strap = db.Box(sources.left, strap.bottom - nm(2.0), sources.right, strap.bottom - nm(1.2))
+    parts["wiring: CS strap"], parts["wiring: CS spines"] = cs_strap, sources
     top.box("Metal4", cs_strap.left, cs_strap.bottom, cs_strap.right, cs_strap.top, "CS")
     for x in (sources.left, sources.right - nm(0.38)):
         stack(top, db.Box(x, cs_strap.bottom, x + nm(0.38), cs_strap.top), "Metal3", "Metal4", "CS")
+        if sources.bottom > cs_strap.top:  # a pair of shorter fingers ends above the strap: Metal3 up into its spine
+            top.box("Metal3", x, cs_strap.top, x + nm(0.38), sources.bottom + nm(0.38), "CS")
     cs_feed = boxes(tail, "TopMetal2", "CS")
     turn = vbuf_y - nm(3.0)
     top.box("Metal4", -nm(0.5), turn - nm(2.0), nm(0.5), cs_strap.top, "CS")
