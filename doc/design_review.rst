@@ -26,7 +26,7 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - Whether the half-width pair fault is caught depends on the tail headroom.
      - Serious
      - The tail is sized for the design, saturated at 0.3 V at ss_hot. The start-up margin study states the fault's expected outcome.
-     - ``python3 benches/vco_study.py startup`` sweeps the pair from 14 to 3.5 um on our extraction of the whole VCO at ss_hot and ss_cold, and the half-width layout itself was extracted and run as a cross-check (VCO sizing note, Start-up margin). The half-width pair starts within the row at both slow corners (17.6 ns at ss_hot) but stresses a device to 1.717 V at ss_cold, so the ``xcp_half_width`` fault runs as its own command at ss_cold, and ``signoff run`` in ``.ci/run`` on a clean clone of 51f775e caught it (VCO sizing note, Planted faults).
+     - ``python3 benches/vco_study.py startup`` sweeps the pair from 14 to 3.5 um on our extraction of the whole VCO at ss_hot and ss_cold, and the half-width layout itself was extracted and run as a cross-check (VCO sizing note, Start-up margin). Without the wiring's resistance the half-width pair started within the row at both slow corners (17.6 ns at ss_hot) but stressed a device to 1.717 V at ss_cold, where ``signoff run`` in ``.ci/run`` on a clean clone of 51f775e caught it. With the resistance in the extraction (P3) it does not start at ss_hot at VTUNE 0 and 0.25 V and meets every row at ss_cold, so the ``xcp_half_width`` fault's command now runs at ss_hot, and ``signoff run`` on the sources of 47f49a6 caught it there (VCO sizing note, Start-up margin and Planted faults).
    * - R4
      - The one-turn spiral is written as ``inductor`` by the kit's deck and by KLayout-PEX, so a model named ``inductor2`` leaves ngspice with an unknown subcircuit.
      - Serious
@@ -86,7 +86,7 @@ A second reading of the revised plan, before the VCO layout, raised five more fi
      - The faults would void their runs, since the bench wrote the varactor gate nets by name and a missing ``.ic`` node is only a warning.
      - Serious
      - The bench writes every net without a list, and a run fails when the kick did not reach the tank.
-     - ``benches/vco_tran.sp`` saves with ``save nointernals`` (every net and source current, no list of names, and none of the RF model's internal nodes) and writes with no list. ``tests/test_measure.py``: a raw file without the kick at t = 0, or with the kick reversed or 10 % off, fails, and so does a point that stops short of the deck's stop time. ``moorlc/blocks/vco.py`` labels every net that the post script reads in the VCO's top cell (TP, TN, CS, TAIL, GBP, GBN, VBUF, VVAR and the varactor gates as ``xvar_GP`` and ``xvar_GN``), and ``tests/test_vco_layout.py`` finds each label on a shape of its metal. The ``varactor_cut`` fault in ``signoff run`` (``.ci/run`` on a clean clone of 51f775e) ran every point of the VCO without varactors to its end and failed the tuning_range row on measured figures (VCO sizing note, Planted faults).
+     - ``benches/vco_tran.sp`` saves with ``save nointernals`` (every net and source current, no list of names, and none of the RF model's internal nodes) and writes with no list. ``tests/test_measure.py``: a raw file whose kick over the first 0.1 ns from the IBIAS step passes 0.1 mV, stays under 0.02 mV or swings the wrong way fails (P1), and so does a point that stops short of the deck's stop time. ``moorlc/blocks/vco.py`` labels every net that the post script reads in the VCO's top cell (TP, TN, CS, TAIL, GBP, GBN, VBUF, VVAR and the varactor gates as ``xvar_GP`` and ``xvar_GN``), and ``tests/test_vco_layout.py`` finds each label on a shape of its metal. The ``varactor_cut`` fault in ``signoff run`` (``.ci/run`` on a clean clone of 51f775e) ran every point of the VCO without varactors to its end and failed the tuning_range row on measured figures (VCO sizing note, Planted faults).
    * - R13
      - Our extraction and Magic's differ in device capacitance, and KLayout-PEX 0.6.12 halves the kit's sidewall coefficient.
      - Serious
@@ -101,7 +101,7 @@ A second reading of the revised plan, before the VCO layout, raised five more fi
      - The CI budget was set from a toy run.
      - Moderate
      - Time one extracted corner as soon as the netlist exists and keep the CI stages in the budget table.
-     - The schematic tran bench with the RF form takes 2.9 to 5.2 minutes a tuning point and about 20 minutes a corner on one thread, and ``.ci/run`` took 2014 s on a clean clone with 8 cores (VCO sizing note, CI time). On the extracted VCO a corner of the six-point bench took 31 to 48 minutes on one thread, so CI runs a short form (VTUNE 0, 0.25 and 1.2 V for 24 ns) and the six points stay in ``benches/vco_tran_long.sp`` (VCO sizing note, CI time). The pair fault runs as its own command at ss_cold, the one corner where the start-up margin study finds it missing a row, and the CI stages with both faults are in the same note. Since be6339a our extraction writes fingers in parallel as one device with their count in m, a tran run of the extracted VCO takes about a fifth of the time, and ``.ci/run`` on a clean clone of be6339a held to two cores took 1982 s, with ``signoff run`` 1786 s of it, inside both budgets (VCO sizing note, CI time).
+     - The schematic tran bench with the RF form takes 2.9 to 5.2 minutes a tuning point and about 20 minutes a corner on one thread, and ``.ci/run`` took 2014 s on a clean clone with 8 cores (VCO sizing note, CI time). On the extracted VCO a corner of the six-point bench took 31 to 48 minutes on one thread, so CI runs a short form (VTUNE 0, 0.25 and 1.2 V for 24 ns) and the six points stay in ``benches/vco_tran_long.sp`` (VCO sizing note, CI time). The pair fault runs as its own command at one corner, the one where the start-up margin study finds it missing a row (ss_hot since the wiring's resistance, P3), and the CI stages with both faults are in the same note. Since be6339a our extraction writes fingers in parallel as one device with their count in m, a tran run of the extracted VCO takes about a fifth of the time, and ``.ci/run`` on a clean clone of be6339a held to two cores took 1982 s, with ``signoff run`` 1786 s of it, inside both budgets (VCO sizing note, CI time).
 
 Second review
 -------------
@@ -165,3 +165,33 @@ The varactor figures of C3 come from ``make varactor-study``, which runs ``bench
      - 0.567
 
 The hand figure takes the channel of each finger, contacted at both ends, as R = L / (12 u Cox W Vov), with u = 0.02 m2/Vs, Cox = 3.9 e0 / 2.2404 nm = 15.41 fF/um2 from the model card's oxide thickness, W = 1 um and L = 0.13 um. At VTUNE 0.6 V, Vov = 0.6 - 0.518 = 0.082 V, so R = 0.13e-6 / (12 x 0.02 x 0.01541 x 1e-6 x 0.0825) = 426 ohm a finger, 42.6 ohm for the unit, and Q = 1 / (1.2566e11 x 42.6 x 13.70e-15) = 13.6. The model's Q is 4.3 times that. At VTUNE 0 the channel alone gives Q 102, and with the 10.0 ohm gate resistance in series 32.8, so there the model's 48.3 is 1.5 times the hand figure. The strong-inversion expression is rough at an overdrive of 0.08 V, so the mid-range figure is an estimate of the size of the loss, not a value to design to. The same deck runs a second unit in the kit's RF form of the model (rfmode=1). It gives 20.6 to 12.7 fF and Q between 7.4 and 10.9 over the sweep, mostly from the model card's gate resistance offset rgo of 40 ohm, which that form switches on. The array's own bench repeats the comparison on ``varactor_array`` (see the primitives note): the quasi-static model gives 4.3 times the hand Q at VTUNE 0.6 V. Since the second round (R11) the VCO's netlists carry the RF form itself, and ``python3 -m moorlc.varactor`` prints both forms beside the two hand bounds (VCO sizing note).
+
+Probe of the signed-off VCO
+---------------------------
+
+A probe ran the sign-off decks of the signed-off VCO with one thing changed at a time and found three figures that rested on choices that sign-off could not see (P1 to P3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The tran bench's ``.ic`` held TP and TN 0.1 mV apart while the operating point was solved, which drove 136 uA through the spiral. The tank rang at several millivolts, and the check on the kick read only t = 0, so start-up at ss_hot read 8.83 ns where the row's kick gives 9.57 ns.
+     - Serious
+     - A balanced operating point, 1 ns at IBIAS 0 for the RF form's start, then the IBIAS step and a 4 aC pulse across the tank. The post script judges the kick as the peak tank voltage over the first 0.1 ns from the step, between 0.02 and 0.1 mV.
+     - ``tests/test_measure.py`` refuses the old ``.ic`` on a stand-in tank in ngspice, passes 0.999 and refuses 1.001 of the bound, passes 0.201 and refuses 0.199 of it, and checks the pulse against its hand figure. ``signoff run`` on the sources of 47f49a6 passed every row with kicks of 0.029 to 0.042 mV at the five corners, and the start-up sweep ran again at both slow corners (VCO sizing note, After the probe and Start-up margin). A probe of the kick itself (0.2 to 2 times) left start-up unchanged to 1 ps, since the kick dies away while the tail ramps up; tighter tolerances moved it by 5.8 %, inside the row's 26 % margin (same note).
+   * - P2
+     - The kit's model gives one layout different devices by its description: the pair's gate reads 17.4 fF as single fingers and 12.1 fF as one device of ng=4, and a varactor side 122.9 fF (Q 22) against 68.5 fF (Q 2.4).
+     - Serious
+     - Single fingers merged by m, the description closest to the drawn gate network, stated in ``moorlc/extract.py`` and the VCO note with the band's spread under the other descriptions and the band's model allowance.
+     - ``python3 -m moorlc.finger_study`` (C and Q at 20 GHz of each part in each description and both forms at tt and ss_cold, and the gate network drawn against the model's) and ``python3 benches/vco_study.py describe`` (the whole VCO at the band's binding corners in each description), with ``tests/test_finger_study.py`` and ``tests/test_vco_study.py`` (VCO sizing note, After the probe). Not done yet: the resize (plan, Order of work, step 11) must hold the band with the pair and the buffers in the schematic's description too.
+   * - P3
+     - Our extraction carried no wiring resistance, so the swing and start-up were optimistic by an unmeasured amount.
+     - Serious
+     - ``moorlc/wiring.py`` counts each tank-side path's resistance from the drawn shapes and the kit's sheet and via resistances, with the metals' temperature coefficients, and the extraction writes it into the path.
+     - ``tests/test_wiring.py`` (runs, combs, via counts and ``tc1`` against hand figures, the added conductance against ngspice, both sides in both orders, and the paths of a netlist without varactors). KLayout-PEX in RC mode on ``varactor_coupled`` gives the gate path within 0.4 %. ``signoff run`` on the sources of 47f49a6 passed every row with the wiring in; the least swing is 0.6615 V, 10 % inside the row. Open: at the vias' upper limit of 20 ohm a cut the VCO does not start at ss_hot, VTUNE 0, and the cure, more cuts on the varactor gate path, is left for the resize (plan, Order of work, step 11; VCO sizing note, After the probe).

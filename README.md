@@ -79,7 +79,7 @@ Magic cannot extract an inductor, so sign-off simulates these two cells on our o
 
 `xschem/vco.sch` places the cells above with the buffers and their bias, and is written by `python -m moorlc.schematic` from the same size table. `moorlc/blocks/vco.py` lays the VCO out whole from the cells' generators (`build/gds/vco.gds`), with the tank spiral on top and the varactors, the pair and the source spiral down its axis. The sizing, the layout, the figures at the five corners and the studies behind them are in `doc/vco.md`.
 
-Sign-off simulates the VCO on our own extraction, `build/pex/vco.spice` (`moorlc/extract.py`, with `pre_layout=0`, the RF form, the kit's cap_cmim, the kit's sidewall coefficient and the drawn feed inductance of `moorlc/feeds.py`; fingers in parallel are written as one device with their count in `m`). `python3 -m moorlc.node_capacitance CELL` compares its port nodes with Magic's, and `moorlc/field2d.py` is the field solution that its sidewall coupling is tested against.
+Sign-off simulates the VCO on our own extraction, `build/pex/vco.spice` (`moorlc/extract.py`, with `pre_layout=0`, the RF form, the kit's cap_cmim, the kit's sidewall coefficient and the drawn feed inductance of `moorlc/feeds.py`; fingers in parallel are written as one device with their count in `m`, each finger a device of its own, ng=1). In the VCO it writes each tank-side path's series resistance, which `python3 -m moorlc.wiring` counts from the drawn shapes and the kit's sheet and via resistances (`--study CORNER` runs the loop-gain and tran benches with and without it). `python3 -m moorlc.finger_study` gives C and Q at 20 GHz of the pair, a buffer and a varactor side in each finger description of the kit's model. `python3 -m moorlc.node_capacitance CELL` compares its port nodes with Magic's, and `moorlc/field2d.py` is the field solution that its sidewall coupling is tested against.
 
 `python3 -m moorlc.checks.rf_layout build/gds/vco.gds` is the own layout check of the `layout` bench. It prints `unguarded_mos`, the MOS gates that the innermost closed tap ring around them does not guard, and `keepout_um`, the least distance from an inductor's turns to any shape that is neither the inductor's nor its feeds'.
 
@@ -102,7 +102,7 @@ The pair, the varactor fingers and the buffers are placed with the kit's RF symb
 | `mirror`, `varactor`, `varactor_tran`, `spiral_ac` | `benches/` | the primitives' figures, by `moorlc/characterise.py` where they are computed |
 | `layout` | command `python3 -m moorlc.checks.rf_layout build/gds/vco.gds` | unguarded_mos and keepout_um, from the drawn layout alone |
 
-`python3 -m moorlc.varactor` prints C and Q of one varactor finger at 20 GHz against VTUNE in both forms of the model, with the hand bounds. `make primitive-benches`, `make mirror-study` and `python3 benches/vco_study.py allowance|width|extracted|extracted_bare|startup|whole|loopgain|growth` run the studies outside CI; `startup` sweeps the pair's width on our extraction of the whole VCO, `whole` runs the six tuning points on it at the five corners, and `loopgain` runs the loop-gain bench on it (`build/benches/vco_loopgain_extracted.sp`).
+`python3 -m moorlc.varactor` prints C and Q of one varactor finger at 20 GHz against VTUNE in both forms of the model, with the hand bounds. `make primitive-benches`, `make mirror-study` and `python3 benches/vco_study.py allowance|width|extracted|extracted_bare|startup|whole|describe|loopgain|growth` run the studies outside CI; `startup` sweeps the pair's width on our extraction of the whole VCO, `whole` runs the six tuning points on it at the five corners, `describe` runs it with the fingers written in the kit's other descriptions at the band's binding corners, and `loopgain` runs the loop-gain bench on it (`build/benches/vco_loopgain_extracted.sp`).
 
 Sign-off plants three faults, each a patch under `tests/faults/` applied to a copy: `guard_ring_deleted` (caught by spec:guard_ring), `varactor_cut` (spec:tuning_range) and `xcp_half_width`, whose command `python3 benches/vco_study.py check ss_hot` fails a point that misses the startup, swing or device_stress row at ss_hot.
 

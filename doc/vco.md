@@ -4,6 +4,8 @@ The VCO is the cross-coupled NMOS oscillator of the plan, drawn in `xschem/vco.s
 
 The sections from The varactor in the RF form to Room for the layout size the schematic at step 5 (114 um spiral, 1:13 tail). The extracted VCO led to the 106 um spiral and the 1:11 tail of the table below (Extracted VCO).
 
+The tables before the section After the probe keep their figures as they were measured. Their start-up figures were made with the tran bench's old `.ic` kick, which stored a current in the spiral, and read 0.5 to 0.9 ns short on the extraction. Their extracted figures carry no wiring resistance, which now lowers the least swing by about a quarter. The section After the probe gives the present figures.
+
 | Part | Cell or device | Size |
 |---|---|---|
 | Pair | `xcp_pair` | 2 x 14 um (4 fingers of 3.5 um), l 0.13 um, RF form |
@@ -99,6 +101,8 @@ The aim of 3 % between 20 GHz and each band edge with the allowance is therefore
 - **MIM capacitors.** KLayout-PEX counts a MIM as a fixed 1.5 fF/um2 to Metal5 at every corner. That term is dropped, and the kit's `cap_cmim` devices of the deck's netlist are written instead, so their corners apply.
 - **Sidewall.** The kit's sidewall coefficient, which KLayout-PEX halves, is put back. Against `moorlc/field2d.py` (Metal1 lines 0.16 um wide, 20 um long), ours gives 1.297 against 1.096 fF at 0.5 um and 0.609 against 0.576 fF at 1 um spacing, and KLayout-PEX as installed 0.649 and 0.305 fF. At 0.18 um ours gives 4.67 against 2.55 fF, as Magic does. That case is a listed miss in `tests/test_extract.py`.
 - **Feeds.** `moorlc/feeds.py` measures each spiral's feeds in the GDS, from the pin to their first branch, and the spiral model takes their inductance in series with LA and LB (`lfa`, `lfb`). The tank's feeds run 20.3 um on TopMetal1 to the taps, 6.43 pH a side, and a summation over filaments of the same layout gives 6.28 pH. The source spiral's feeds give 7.1 pH (TAIL) and 12.4 pH (CS). The pair's 43 um beyond the taps is not modelled.
+- **Fingers' description.** Every finger is written as a device of its own (ng=1), and fingers in parallel are merged by m, as the kit's KLayout deck and Magic write them. This is the description closest to the drawn gate network (P2 below).
+- **Wiring resistance.** KLayout-PEX runs in capacitance mode, so `moorlc/wiring.py` counts the resistance of each tank-side path from the drawn shapes and the kit's typical sheet and via resistances, and the extraction writes it into the path as an R with the path's temperature coefficient (P3 below).
 
 `python3 -m moorlc.node_capacitance CELL` compares the total capacitance of every port node, by .ac at 100 MHz, between our extraction and Magic's (`signoff extract`):
 
@@ -125,21 +129,21 @@ Extracted attempt 1 is the step-5 sizes, run with the six-point bench by `signof
 | ff_hot | 18.95 / 23.28 GHz / 1.326 V | 17.59 / 19.77 GHz / 1.028 V / 1.646 V | 18.78 / 21.22 GHz / 12.2 % / 2.60 mA / 0.890 V / 7.3 ns / 1.374 V |
 | Limit | at most 20 / at least 20 / at most 1.65 | | at most 20 / at least 20 / at least 8 / at most 6 / at least 0.6 / at most 20 / at most 1.65 |
 
-Extraction moves the band down by 7 % at f_min and 16 % at f_max against the schematic at the same sizes (attempt 1), since the spirals' oxide networks, the feeds and the wiring add fixed capacitance, and it raises the least swing by 25 to 37 %, since our `pre_layout=0` fingers are less lossy than the schematic's. Attempt 1 missed band_high at tt, ff_hot and ff_cold and device_stress at every corner but ff_hot. Attempt 2 shrinks the tank spiral from 114 to 106 um (L from 648 to 574 pH by the model) to raise the band by about 6 %, and the tail from 1:13 to 1:11 to cut the swing. Every tran row now holds at every corner. band_low holds by 2.7 % at ss_cold, band_high by 5.9 % at ff_cold, and device_stress by 2.5 % at ss_cold (the pair's Vgs at VTUNE 1.2 V). The 3 % aim at band_low and 10 % inside the stress row are not met. The least swing is at VTUNE 0.25 V at every corner of attempt 2, 0.884 V at ss_hot.
+Extraction moves the band down by 7 % at f_min and 16 % at f_max against the schematic at the same sizes (attempt 1), since the spirals' oxide networks, the feeds and the wiring add fixed capacitance, and it raises the least swing by 25 to 37 %, since our `pre_layout=0` fingers are less lossy than the schematic's. Attempt 1 missed band_high at tt, ff_hot and ff_cold and device_stress at every corner but ff_hot. Attempt 2 shrinks the tank spiral from 114 to 106 um (L from 648 to 574 pH by the model) to raise the band by about 6 %, and the tail from 1:13 to 1:11 to cut the swing. Every tran row now holds at every corner. band_low holds by 2.7 % at ss_cold, band_high by 5.9 % at ff_cold, and device_stress by 2.5 % at ss_cold (the pair's Vgs at VTUNE 1.2 V). The 3 % aim at band_low and 10 % inside the stress row are not met. The least swing is at VTUNE 0.25 V at every corner of attempt 2, 0.884 V at ss_hot. These are the figures before the repairs of the probe; with the row's kick and the wiring's resistance the same sizes give the table at the end of After the probe, below, where device_stress and band_low now hold by 16.7 % and 3.3 %.
 
 ### Six tuning points on the extraction
 
-`python3 benches/vco_study.py whole` runs the six points of the long form (VTUNE 0, 0.2, 0.25, 0.3, 0.35 and 1.2 V, 30 ns each, a run a point) on our extraction of the whole VCO at the five corners. On the extraction of be6339a it took 8.2 minutes with six runs at once (37 CPU-minutes):
+`python3 benches/vco_study.py whole` runs the six points of the long form (VTUNE 0, 0.2, 0.25, 0.3, 0.35 and 1.2 V, 30 ns each, a run a point) on our extraction of the whole VCO at the five corners. On the extraction of 47f49a6's sources, with the 4 aC kick and the wiring's resistance (After the probe, below), it took 10.1 minutes with three runs at once:
 
 | Corner | f_min / f_max | Least swing, at VTUNE | Least swing of the short form's three points | Start-up, greatest, at VTUNE | Stress |
 |---|---|---|---|---|---|
-| tt | 19.14 / 21.40 GHz | 0.9373 V, 0.25 | 0.9373 V | 6.543 ns, 0 | 1.509 V |
-| ss_hot | 19.31 / 21.60 GHz | 0.8839 V, 0.25 | 0.8839 V | 8.828 ns, 0 | 1.407 V |
-| ss_cold | 19.47 / 21.57 GHz | 0.9719 V, 0.2 | 0.9966 V | 6.651 ns, 0.2 | 1.608 V |
-| ff_cold | 18.87 / 21.19 GHz | 0.9426 V, 0.25 | 0.9426 V | 5.65 ns, 1.2 | 1.578 V |
-| ff_hot | 18.78 / 21.22 GHz | 0.8725 V, 0.35 | 0.8898 V | 7.33 ns, 0 | 1.374 V |
+| tt | 19.04 / 21.51 GHz | 0.7621 V, 0.2 | 0.7717 V | 9.987 ns, 0 | 1.295 V |
+| ss_hot | 19.14 / 21.67 GHz | 0.6622 V, 0 | 0.6622 V | 14.77 ns, 0 | 1.240 V |
+| ss_cold | 19.33 / 21.69 GHz | 0.7972 V, 0.2 | 0.8063 V | 9.184 ns, 0 | 1.375 V |
+| ff_cold | 18.80 / 21.30 GHz | 0.7922 V, 0.25 | 0.7922 V | 8.295 ns, 0 | 1.340 V |
+| ff_hot | 18.73 / 21.29 GHz | 0.6613 V, 0 | 0.6613 V | 13.10 ns, 0 | 1.209 V |
 
-The band's ends and the stress are those of the short form at every corner, since the frequency rises with VTUNE and the stress peaks at 1.2 V. The least swing moves off 0.25 V at two corners: the short form reads it 2.5 % high at ss_cold and 2.0 % high at ff_hot, and the least of all is 0.8725 V at ff_hot, VTUNE 0.35 V, against 0.884 V in sign-off. The start-up at ss_cold is 2.5 % longer at 0.2 V than the short form's. The swing row holds by 45 % and the startup row by 56 % either way, so the short form stays in sign-off.
+The band's ends, the stress and the greatest start-up are those of the short form at every corner, since the frequency rises with VTUNE, the stress peaks at 1.2 V, and VTUNE 0 is now the slowest point. The least swing of all is 0.6613 V at ff_hot and VTUNE 0, a point that the short form holds. The short form reads the least swing 1.3 % high at tt and 1.1 % high at ss_cold, where it lies at 0.2 V. The swing row holds by 10 % and the startup row by 26 % either way, so the short form stays in sign-off. The same command on the extraction of be6339a, before the repairs (old kick, no wiring resistance), took 8.2 minutes with six runs at once and gave a least swing of 0.8725 V (ff_hot, VTUNE 0.35 V) and a greatest start-up of 8.828 ns (ss_hot).
 
 ### The schematic at the present sizes
 
@@ -155,47 +159,176 @@ The VCO is signed off on its extraction, and the present sizes were set on it. `
 
 The schematic misses band_low at every corner and swing at ss_hot and ss_cold. It carries none of the wiring, spiral oxide and feed capacitance that the extraction adds, so its band sits 6 to 19 % higher than the extraction's, and its `pre_layout=1` fingers add the kit's own estimate of the finger wiring and are lossier, so its least swing is 28 to 41 % under the extraction's. Scaled from step 5, the least swing had been expected near 0.60 V at ss_hot; it is 0.541 V. These are figures of a netlist that sign-off does not judge for the VCO, and no row of `signoff/pending` stands for them.
 
+## After the probe: kick, fingers and wiring
+
+A probe of the signed-off VCO (design review, P1 to P3) ran the sign-off decks with one thing changed at a time and found three figures that rested on choices that sign-off could not see. This section gives each repair and what it moved. Every figure named "at this step" comes from `signoff run signoff/vco.toml` on the sources of 47f49a6 (8 cores), whose spec check passed 10 of 10 rows. "Before the repairs" is the run of ed026d9 in the table above, "after P1" the same command on cab9b97.
+
+### P1: the kick
+
+The tran bench held TP 50 uV above VDD and TN 50 uV below with an `.ic` while the operating point was solved, which also drove 136 uA through the spiral's 0.73 ohm. That current set the tank ringing at several millivolts, far above the 0.1 mV kick that the startup row allows. The bench now solves a balanced operating point at IBIAS 0 and runs 1 ns so, because the kit's RF form starts its non-quasi-static charges away from the operating point and the varactors jolt the tank at t = 0 (0.23 mV across it at ss_hot, gone within 0.5 ns). At 1 ns IBIAS steps to 200 uA in 10 ps, and a current pulse of 2 uA, 1 ps flat with 1 ps edges, puts 4 aC across the tank: 0.034 mV on 119 fF by hand, and 0.029 to 0.042 mV at the five corners at this step (the `kick_mv` column of the post script). Start-up counts from the step.
+
+`moorlc/measure.py` judges the kick as the peak tank voltage over the first 0.1 ns from the step, so a current stored at t = 0 shows there. `tests/test_measure.py` runs the old `.ic` on a stand-in tank in ngspice (137 uA in the spiral, 8 mV within 0.1 ns) and refuses it, passes 0.999 of the bound and refuses 1.001, passes 0.201 of it and refuses 0.199 (a kick that never reached the tank), and checks the pulse against the hand figure within 5 %.
+
+The pulse first carried 8 aC (cab9b97). On the `varactor_cut` fault's tank, about a third of the design's capacitance, that reached 0.155 mV, and the post script refused every run of the fault, so tuning_range had no value to fail. With 4 aC the fault's kick stays inside the bound, and the floor for a kick that never reached the tank is 0.02 mV.
+
+Start-up, greatest of the three points, before the repairs and after P1 alone (no wiring resistance yet):
+
+| Corner | Old `.ic` (ed026d9) | Pulse of 8 aC (cab9b97) |
+|---|---|---|
+| tt | 6.5 ns | 7.17 ns |
+| ss_hot | 8.8 ns | 9.66 ns |
+| ss_cold | 6.5 ns | 7.04 ns |
+| ff_cold | 5.6 ns | 6.16 ns |
+| ff_hot | 7.3 ns | 8.07 ns |
+
+Every start-up figure of the sections above this one, the schematic's included, was made with the old `.ic`; on the extraction that read 0.5 to 0.9 ns short.
+
+**What sets the start-up.** A probe at ss_hot, VTUNE 0, on the extraction of this step, ran the sign-off deck with one change at a time (one point, read by `moorlc/measure.py`):
+
+| Change | Kick over the first 0.1 ns | Start-up |
+|---|---|---|
+| none (4 aC) | 0.030 mV | 14.768 ns |
+| 0.8 aC | 0.006 mV | 14.768 ns |
+| 8 aC | 0.060 mV | 14.768 ns |
+| tighter tolerances (reltol 1e-5, abstol 1e-14, vntol 1e-8) | 0.060 mV, 8 aC | 15.628 ns |
+| no kick | the tank's first swing is 1.6e-8 V the wrong way | refused |
+
+The 0.8 aC run lies under the bench's floor and was read with the floor set to 0 for the probe only. The kick does not set the start-up: while the tail current ramps up after the step, the pair gives the tank too little negative conductance and the kick dies from 40 uV to 10 nV within 2 ns, and the envelope keeps falling to 0.7 nV at 7 to 8 ns before it grows (peak of each nanosecond in the raw file of this step). What it grows from is the small differential part of the tail's own transient, which the extraction's slight asymmetry and the simulator's tolerances set. That moves the start-up by 0.86 ns (5.8 %), inside the row's 26 % margin. In silicon the seed is the tank's thermal noise, about 0.2 mV rms (kT/C at 125 C on 119 fF), so the bench's start-up is a pessimistic figure: grown from 0.1 mV in place of 0.7 nV at the 3.1 per ns measured below (Loop gain), the envelope would reach 0.6 V about 4 ns sooner. A bench whose seed is the kick itself would apply it once the tail has settled; the row defines the kick at the step, and the bench keeps to the row.
+
+### P2: the fingers' description
+
+Our extraction, Magic and the kit's KLayout deck write every finger as its own device (ng=1), and the schematic writes the pair as one device of ng=4. The kit's model gives these different devices for the same layout. `python3 -m moorlc.finger_study` drives each part's terminal at 20 GHz in both forms of the model, with the part's summed junctions kept, at the operating point of our extraction (VTUNE 0, 0.25 and 1.2 V for the varactor):
+
+| Part, side | Description | tt: C, RF form / Q | tt: C, quasi-static / Q | ss_cold: C, RF form / Q |
+|---|---|---|---|---|
+| Pair gate (4 fingers of 3.5 um) | single fingers | 17.38 fF / 19.1 | 17.95 fF / 61.9 | 17.49 fF / 18.6 |
+| | one device, ng=4 | 12.13 fF / 12.9 | 13.77 fF / 80.7 | 12.02 fF / 13.0 |
+| Buffer gate (4 fingers of 1.5 um) | single fingers | 6.41 fF / 19.9 | 6.56 fF / 72.6 | 5.18 fF / 26.1 |
+| | one device, ng=4 | 5.07 fF / 23.5 | 4.78 fF / 99.8 | 4.57 fF / 26.3 |
+| Varactor, VTUNE 0 (38 fingers of 2 um) | single fingers | 122.86 fF / 22.0 | 108.42 fF / 55.7 | 120.13 fF / 21.5 |
+| | one device, ng=38 | 68.48 fF / 2.4 | 78.99 fF / 76.4 | 67.26 fF / 2.4 |
+| | groups, 8 of 4 and 2 of 3 | 80.45 fF / 17.5 | 86.15 fF / 70.0 | 78.46 fF / 17.8 |
+| Varactor, VTUNE 1.2 V | single fingers | 56.66 fF / 43.2 | 73.69 fF / 81.9 | 55.22 fF / 45.1 |
+| | one device, ng=38 | 47.98 fF / 3.5 | 44.24 fF / 136.4 | 47.10 fF / 3.6 |
+| | groups | 52.10 fF / 25.9 | 51.41 fF / 117.4 | 50.93 fF / 26.6 |
+
+For the pair and the buffers, groups of 3 or 4 are the one device. The same study gives the gate network of a side, drawn and in the model:
+
+| Part | Gate contacts drawn | Side, drawn | Side, single fingers (RF form) | Side, one device (RF form) |
+|---|---|---|---|---|
+| Pair | one end of each finger | 29.8 ohm | 19.1 ohm | 49.1 ohm |
+| Buffer | one end of each finger | 30.4 ohm | 27.7 ohm | 57.7 ohm |
+| Varactor | both ends of each finger | 2.0 ohm | 2.5 ohm | 41.5 ohm |
+
+The drawn figure takes the poly over the channel at 7 ohm/sq, each contacted end's neck, contact and Via1, and the card's interface term. The model's figure is its gate resistance a finger from ngspice (rg times ng and m), which the study also works out by hand, with the fingers of a side in parallel.
+
+**The convention.** Our extraction keeps single fingers, and `moorlc/extract.py` says so beside its device conventions. The reasons come from the drawn layout:
+
+- Every finger has its own gate contact, at both ends on the varactors and at one end on the pair and the buffers, and its own gate ends over the field. The card's gate access (rgo, 40 ohm) therefore belongs to each finger once, as single fingers count it. One device of ng fingers puts ng times that access in series with the whole side: 41.5 ohm on a varactor side, 21 times the 2.0 ohm drawn, which is what turns its Q from 22 to 2.4. Single fingers come within 36 % of the drawn network on every part (pair 36 % under, buffer 9 % under, varactor 27 % over), and one device lies 65 % over it at best.
+- The shared diffusions are the same in both: the study keeps each side's summed areas and perimeters, and our extraction splits the shared ones between the fingers that border them.
+- The charge differs as well, and there the layout decides nothing. A single finger carries the card's charge length offset (dlq, +40 nm for ng < 3), one of 38 fingers does not, and no drawn feature tells which the silicon follows. The kit's own deck writes single fingers, so the kit's post-layout flow reads its card as we do.
+
+**The band's spread.** `python3 benches/vco_study.py describe` rewrites the extraction's fingers in each description, keeping every other line and each side's summed junctions, and runs the tran bench's three points at the band's binding corners:
+
+| Description | ss_cold f_min / f_max | ss_hot f_min / f_max | ff_cold f_min / f_max | ff_hot f_min / f_max | band_low margin | band_high margin | Least swing |
+|---|---|---|---|---|---|---|---|
+| single fingers, as extracted | 19.33 / 21.69 GHz | 19.14 / 21.67 GHz | 18.80 / 21.30 GHz | 18.73 / 21.29 GHz | 3.3 % | 6.4 % | 0.661 V |
+| pair and buffers one device each, as the schematic writes them | 19.52 / 22.16 GHz | 19.36 / 22.09 GHz | 19.04 / 21.82 GHz | 18.97 / 21.76 GHz | 2.4 % | 8.8 % | 0.632 V |
+| the same, and the varactors in groups of 4 and 3 | 21.20 / 22.43 GHz | 21.04 / 22.37 GHz | 20.72 / 22.09 GHz | 20.62 / 22.03 GHz | -6.0 % | 10.1 % | 0.814 V |
+| every part one device | 21.41 / 22.75 GHz | none at VTUNE 0 / 22.55 GHz | 21.11 / 22.48 GHz | none at VTUNE 0 / 22.31 GHz | -7.1 % | 11.5 % | none |
+
+The run took 11.3 minutes with three runs at once, on the extraction of 47f49a6's sources. Written as the schematic writes them, the pair and the buffers hold less gate charge, so the band moves up by 1.0 % at f_min (0.19 GHz at ss_cold) and 2.2 % at f_max, and the least swing falls by 4 to 5 %, since the pair's gate network in that description is lossier. The varactor's description moves the band by about ten times as much: in groups it lifts f_min by 9.7 % at ss_cold and misses band_low at every binding corner, and as one device of 38 fingers its Q of 2.4 stops the VCO at VTUNE 0 at both hot corners.
+
+**The band's model allowance.** The band's place rests on the description in two ways, and only one can be held by margin. For the pair and the buffers the descriptions differ by 1.0 % at band_low and help band_high, so the sizes must keep band_low with 1.0 % (0.19 GHz at ss_cold) beyond what single fingers need: the resize is to hold band_low and band_high in the convention of single fingers and again with the pair and the buffers as one device each, and at the present sizes both hold in both (2.4 % and 8.8 % in the second). For the varactor the spread is about 10 %, more than the band itself leaves, so no sizing margin covers it; there the band rests on the convention, argued above from the drawn gate network.
+
+### P3: the wiring's resistance
+
+KLayout-PEX runs in capacitance mode, so no tank-side path carried resistance. `python3 -m moorlc.wiring` follows each path through the drawn shapes of `build/gds/vco.gds`, on both tank sides, and counts its squares and via cuts with the kit's typical sheet and via resistances (SG13G2 open source Process Specification, Sections 2.13 and 2.14). A load spread along a run counts a third of its length, a bar tapped by many vias counts as a comb, and paths in parallel combine. The pair's paths follow the points that the VCO's generator records, so a pair of another size is measured where it lies; every leg is checked against the GDS and fails where the metal does not cover it. The added conductance is the series resistance against the path's reactance at 20 GHz, over the tank's 1 / Rp (691 ohm at ss_hot, VTUNE 0.25 V):
+
+| Path | Layers | R a side | Coefficient | In series with | Added to 1 / Rp |
+|---|---|---|---|---|---|
+| Feed, spiral pin to the tap | TopMetal1 and TopMetal2 | 0.035 ohm | 3711 ppm/K | 593 pH differential | 0.87 % |
+| Tap to the coupling capacitor | top metals, 102 TopVia1, Metal5 | 0.051 ohm | 2143 ppm/K | 111.3 fF | 0.35 % |
+| Coupling capacitor to the varactor gates | TopMetal1, landing of 4 TopVia1, 9 Via4 and 9 Via3, Metal3, four Metal2 gate bars each on one Via2 | 5.534 ohm | 390 ppm/K | 111.3 fF | 37.41 % |
+| Varactor sources and drains to VTUNE | contacts, Metal1 straps, Via1, Metal2 tracks | 0.990 ohm | 2428 ppm/K | 111.3 fF | 6.69 % |
+| Tap to the pair's drain spine | TopMetal2, landing of 8 TopVia2, 45 TopVia1 and 170 Via4, Metal4, 2 Via3 | 5.221 ohm | 326 ppm/K | 27.3 fF | 2.12 % |
+| Common source, one of two spines | Metal4, 2 Via3, Metal3, Via2 | 9.574 ohm | 210 ppm/K | common mode | 0 |
+
+Together the paths add 47 % to the tank's conductance, and the varactor gate path alone 37 %. Most of that path is vias: the four single Via2 cuts onto the gate bars give 2.25 ohm and the landing's 4 TopVia1, 9 Via4 and 9 Via3 cuts 2.55 ohm of its 5.53 ohm. The coefficient of a path is its slope between 27 and 125 C with each metal's coefficient of Section 2.13 (3400 to 3800 ppm/K) and none for the vias, which Section 2.14 gives none. `tests/test_wiring.py` holds straight, bent and comb runs and via counts against hand figures, the worse side in both orders, the added conductance against an ngspice .ac, and ngspice's `tc1` against the hand figure at 125 C.
+
+A second look: KLayout-PEX 0.6.12 in its RC mode refuses the VCO (its tech has no layer for the inductor pin layer 27/2), so `python3 -m moorlc.wiring --kpex` runs it on `varactor_coupled` instead, where its network gives 5.511 ohm for the gate path (0.4 % under ours) and 0.990 ohm for VTUNE.
+
+The extraction now writes each path as an R with its `tc1` (`Rwire_gate_P` and so on), the device side of the path on a net named for it (`xvar_GP_gate`, `TP_pair`, `VTUNE_P`), and the tap side keeping the net's name and its wiring capacitance. A path whose devices the netlist does not hold is left out and named, as in the `varactor_cut` fault; a path whose devices it holds but whose shapes can't be measured fails the extraction.
+
+What the resistance moved, ss_hot, by `python3 -m moorlc.wiring --study ss_hot --tune 0` (the loop-gain bench on our extraction with its wiring taken out, with all of it, and with each path alone):
+
+| Wiring in the extraction | Loop gain at VTUNE 0 / 0.25 / 1.2 V | Rp at VTUNE 0 / 0.25 / 1.2 V | Resonance at VTUNE 0 / 1.2 V |
+|---|---|---|---|
+| none | 1.888 / 1.906 / 2.270 | 685 / 691 / 823 ohm | 18.95 / 21.53 GHz |
+| feed alone | 1.864 / 1.883 / 2.243 | 676 / 683 / 813 ohm | 18.95 / 21.53 GHz |
+| plate alone | 1.879 / 1.899 / 2.265 | 681 / 688 / 821 ohm | 18.95 / 21.53 GHz |
+| varactor gates alone | 1.453 / 1.563 / 2.039 | 527 / 567 / 739 ohm | 19.00 / 21.54 GHz |
+| VTUNE alone | 1.776 / 1.826 / 2.228 | 644 / 662 / 808 ohm | 18.96 / 21.53 GHz |
+| pair alone | 1.896 / 1.906 / 2.244 | 688 / 692 / 814 ohm | 18.86 / 21.41 GHz |
+| common source alone | 1.885 / 1.903 / 2.267 | 685 / 691 / 823 ohm | 18.95 / 21.53 GHz |
+| all, as extracted now | 1.375 / 1.492 / 1.959 | 500 / 542 / 712 ohm | 18.92 / 21.42 GHz |
+
+The same study's tran runs at VTUNE 0 give a swing of 0.9833 V without the wiring and 0.6622 V with it (33 % less), and a start-up of 9.79 and 14.77 ns. Both move far more than 2 %, so the resistance stays in the extraction. The gate path alone raises the tank's conductance by 30 % at VTUNE 0 in the loop-gain bench, against 34 % by the hand figure of the table above taken at the bench's 18.95 GHz; the hand figure puts all of the varactor's capacitance behind the path.
+
+The repairs together, at the five corners, from sign-off's short form:
+
+| Corner | f_min / f_max | Range | Core | Least swing (at VTUNE) | Start-up, greatest | Stress |
+|---|---|---|---|---|---|---|
+| tt | 19.04 / 21.51 GHz | 12.18 % | 2.53 mA | 0.7718 V (0) | 9.99 ns | 1.295 V |
+| ss_hot | 19.14 / 21.67 GHz | 12.39 % | 2.47 mA | 0.6627 V (0) | 14.77 ns | 1.240 V |
+| ss_cold | 19.33 / 21.69 GHz | 11.50 % | 2.45 mA | 0.8063 V (0) | 9.21 ns | 1.375 V |
+| ff_cold | 18.80 / 21.30 GHz | 12.46 % | 2.60 mA | 0.7923 V (0.25) | 8.27 ns | 1.340 V |
+| ff_hot | 18.73 / 21.29 GHz | 12.79 % | 2.59 mA | 0.6615 V (0) | 13.10 ns | 1.209 V |
+| Limit | at most 20 / at least 20 | at least 8 | at most 6 | at least 0.6 | at most 20 | at most 1.65 |
+| Margin | 3.3 % (ss_cold) / 6.4 % (ff_hot) | 44 % | 57 % | 10.2 % (ff_hot) | 26 % (ss_hot) | 16.7 % (ss_cold) |
+
+Against the run of cab9b97 the least swing fell from 0.884 V (ss_hot, VTUNE 0.25 V) to 0.6615 V (ff_hot, VTUNE 0), and the least swing now sits at VTUNE 0 at four of the five corners, where the varactor gate path loses most. Start-up at ss_hot rose from 9.66 to 14.77 ns. The stress fell with the swing, from 1.608 to 1.375 V at ss_cold, and the band moved out at both ends: f_min at ss_cold from 19.47 to 19.33 GHz and the least f_max from 21.19 (ff_cold) to 21.29 GHz (ff_hot). So device_stress now holds by 16.7 %, more than the 10 % that a reliability row is given, and band_low by 3.3 %, more than the 3 % that the spiral model's inductance error needs; band_high holds by 6.4 %.
+
+**At the vias' limits.** Section 2.14 gives Via1 to Via4 a target of 9 ohm a cut and limits of 5 and 20. No corner of the kit moves wiring resistance, so a probe scaled every path's resistance by 20 / 9 = 2.22 at ss_hot (`python3 -m moorlc.wiring --study ss_hot --scale 2.22 --tune 0`; the metals' own spread is smaller, so this overstates their part). The loop gain fell to 1.045 / 1.188 / 1.674 at VTUNE 0 / 0.25 / 1.2 V, and at VTUNE 0 the VCO did not start within 30 ns. At 5 / 9 = 0.56 at ss_cold (`--study ss_cold --scale 0.56 --tune 1.2`) the stress at VTUNE 1.2 V was 1.465 V, inside the row by 11 %. So the design starts only where the vias are near their target. The cure is in the layout, not the sizes: more Via2 cuts onto the gate bars and a wider landing stack on the gate path. It is left for the resize, whose swing target of 0.66 V the present least swing meets by 0.2 %.
+
 ## Loop gain
 
 `benches/vco_loopgain.sp` takes the pair's gm at the balanced operating point, drives the tank differentially, finds the frequency where the admittance is real, and reads the tank's conductance there as that admittance plus gm / 2 (finding R7). With the RF form the figure also counts the pair's own loss at 20 GHz as tank loss. `benches/inline_vco.py` inlines the vco netlist so that the bench reaches the tank, and writes the gm line: device XM1 of the schematic's pair, or on our extraction the sum of the four fingers whose gate is on TN. The bench runs VTUNE 0, 0.25 (the least-Q point of the tran bench at ss_hot) and 1.2 V.
 
-On our extraction of the whole VCO, `python3 benches/vco_study.py loopgain` (run at this step on the present sizes):
+On our extraction of the whole VCO with the wiring's resistance (P3 below), `python3 benches/vco_study.py loopgain` on the sources of 11f122d:
 
 | Corner | gm a side | Core current | Loop gain at VTUNE 0 / 0.25 / 1.2 V | Rp at VTUNE 0 / 0.25 / 1.2 V | Resonance at VTUNE 0 / 1.2 V |
 |---|---|---|---|---|---|
-| tt | 6.67 mS | 2.47 mA | 2.43 / 2.41 / 2.94 | 730 / 724 / 881 ohm | 18.75 / 21.40 GHz |
-| ss_hot | 5.52 mS | 2.43 mA | 1.89 / 1.91 / 2.27 | 685 / 691 / 823 ohm | 18.95 / 21.53 GHz |
-| ss_cold | 6.79 mS | 2.36 mA | 2.71 / 2.66 / 3.33 | 798 / 782 / 980 ohm | 18.86 / 21.54 GHz |
-| ff_cold | 7.35 mS | 2.53 mA | 2.80 / 2.72 / 3.39 | 761 / 740 / 922 ohm | 18.52 / 21.23 GHz |
-| ff_hot | 6.08 mS | 2.57 mA | 1.98 / 1.99 / 2.37 | 651 / 655 / 780 ohm | 18.63 / 21.28 GHz |
+| tt | 6.65 mS | 2.46 mA | 1.77 / 1.89 / 2.58 | 532 / 568 / 775 ohm | 18.70 / 21.26 GHz |
+| ss_hot | 5.50 mS | 2.42 mA | 1.37 / 1.49 / 1.96 | 500 / 542 / 712 ohm | 18.92 / 21.42 GHz |
+| ss_cold | 6.77 mS | 2.35 mA | 1.96 / 2.20 / 2.92 | 579 / 651 / 863 ohm | 18.80 / 21.39 GHz |
+| ff_cold | 7.33 mS | 2.52 mA | 2.02 / 2.09 / 3.00 | 552 / 571 / 819 ohm | 18.47 / 21.08 GHz |
+| ff_hot | 6.06 mS | 2.56 mA | 1.44 / 1.50 / 2.06 | 474 / 496 / 679 ohm | 18.60 / 21.16 GHz |
 
-The least loop gain is 1.89, at ss_hot and VTUNE 0, with VTUNE 0.25 V at 1.91 next to it. A second look at that point from the tran bench: in the start-up study's run of the full pair at ss_hot and VTUNE 0, the tank's envelope grows at 4.88 per ns from 7 to 8 ns (`python3 benches/vco_study.py growth RAW 7 8`, a line through the log of the peak of each 0.25 ns), once the kick has died away and the tail has nearly settled. The loop-gain bench predicts (gm / 2 - 1 / Rp) / (2 C) = 5.45 per ns, with C = 118.9 fF resonating with the spiral's 580 pH and the feeds' 12.9 pH at 18.95 GHz. The growth gives a loop gain of 1 + 2 C x 4.88 per ns x Rp = 1.80 against the bench's 1.89, 5 % lower, while the common source still sits 0.02 to 0.03 V above its operating point (0.384 V). The small-signal resonance lies 0.3 to 0.5 GHz under the tran bench's large-signal frequency, since the varactor's mean capacitance falls with the swing.
+The least loop gain is 1.37, at ss_hot and VTUNE 0, where it was 1.89 before the wiring's resistance went into the extraction (the table that stood here before, from the same command on the same sizes, gave 2.43 / 1.89 / 2.71 / 2.80 / 1.98 at VTUNE 0 for the five corners in this order). The least loop gain has moved to VTUNE 0 at every corner, since the varactor gate path loses most where the varactor holds most charge. A second look at that point from the tran bench: in the sign-off run of 47f49a6's sources at ss_hot and VTUNE 0, the tank's envelope grows at 3.11 per ns from 11 to 13 ns (`python3 benches/vco_study.py growth RAW 11 13`, a line through the log of the peak of each 0.25 ns; 3.01 from 10 to 12 ns and 3.16 from 12 to 14 ns), once the tail has settled. The loop-gain bench predicts (gm / 2 - 1 / Rp) / (2 C) = (1.375 - 1) / (2 C Rp) = 3.14 per ns, with C = 119.3 fF resonating with the spiral's 580 pH and the feeds' 12.9 pH at 18.92 GHz. The growth gives a loop gain of 1 + 2 C x 3.11 per ns x Rp = 1.37 against the bench's 1.375. Before the wiring the same check gave 4.88 per ns against 5.45 predicted, a loop gain of 1.80 against 1.89, while the common source had not settled; the slower growth now starts later, once it has. The small-signal resonance lies 0.2 to 0.5 GHz under the tran bench's large-signal frequency, since the varactor's mean capacitance falls with the swing.
 
-The schematic at the present sizes (`signoff sim signoff/vco.toml loopgain --schematic --corner NAME`, run at this step) gives the same gm, as it should at the same bias, and a loop gain of 1.42 / 1.39 / 1.67 at ss_hot (VTUNE 0 / 0.25 / 1.2 V), 1.91 / 1.74 / 2.24 at ss_cold and 1.77 / 1.69 / 2.05 at tt. Its Rp is 503 to 607 ohm at ss_hot against 685 to 823 ohm extracted, because the schematic's `pre_layout=1` fingers are lossier and it holds no spiral oxide or wiring. At the step-5 sizes the schematic's least loop gain was 1.65 (ss_hot, VTUNE 0.3 V).
+The schematic at the present sizes (`signoff sim signoff/vco.toml loopgain --schematic --corner NAME`, run at this step) gives the same gm, as it should at the same bias, and a loop gain of 1.42 / 1.39 / 1.67 at ss_hot (VTUNE 0 / 0.25 / 1.2 V), 1.91 / 1.74 / 2.24 at ss_cold and 1.77 / 1.69 / 2.05 at tt. Its Rp is 503 to 607 ohm at ss_hot against 685 to 823 ohm extracted without the wiring's resistance (500 to 712 ohm with it), because the schematic's `pre_layout=1` fingers are lossier and it holds no spiral oxide or wiring. At the step-5 sizes the schematic's least loop gain was 1.65 (ss_hot, VTUNE 0.3 V).
 
 The tail's drain sits at the common-source voltage (the source spiral carries no DC), 0.384 V at ss_hot and 0.350 V at ss_cold in the schematic at the present sizes, against a Vdsat of the mirror's output device of 0.257 V and 0.161 V there (`make mirror-study`).
 
 ## Start-up margin
 
-`python3 benches/vco_study.py startup` sweeps the pair's width on our extraction of the whole VCO (`build/pex/vco.spice`) at ss_hot and ss_cold (finding R3). It scales w, ad, as, pd and ps of the eight pair fingers, those whose drain, gate and source all lie on TP, TN and CS, and fails unless it changed exactly those eight and each was in the RF form. The wiring stays as drawn for the full pair. Each tuning point runs 30 ns as a run of its own, at VTUNE 0, 0.25 V (the least-Q point) and 1.2 V, and prints whether its swing settled. `python3 benches/vco_study.py startup 0.4375 0.25` added two widths. Start-up at VTUNE 0 / 0.25 / 1.2 V:
+`python3 benches/vco_study.py startup` sweeps the pair's width on our extraction of the whole VCO (`build/pex/vco.spice`) at ss_hot and ss_cold (finding R3). It scales w, ad, as, pd and ps of the eight pair fingers, those whose drain, gate and source all lie on TP, TN and CS or the nets wired to them, and fails unless it changed exactly those eight and each was in the RF form. The wiring, and its resistance, stays as drawn for the full pair. Each tuning point runs 30 ns as a run of its own, at VTUNE 0, 0.25 V and 1.2 V, and prints whether its swing settled. `python3 benches/vco_study.py startup 1.0 0.75 0.5` on the sources of 47f49a6, with the 4 aC kick and the wiring's resistance, gives at VTUNE 0 / 0.25 / 1.2 V:
 
 | Pair, a side | ss_hot start-up | ss_hot least swing | ss_hot stress | ss_cold start-up | ss_cold least swing | ss_cold stress | ss_cold f_min |
 |---|---|---|---|---|---|---|---|
-| 14 um (design) | 8.83 / 8.63 / 7.11 ns | 0.884 V | 1.407 V | 6.46 / 6.49 / 5.66 ns | 0.997 V | 1.608 V | 19.47 GHz |
-| 10.5 um | 10.61 / 10.32 / 7.93 ns | 0.874 V | 1.464 V | 7.12 / 7.17 / 6.04 ns | 1.034 V | 1.657 V | 19.83 GHz |
-| 7 um (half) | 17.72 / 16.92 / 10.36 ns | 0.756 V | 1.539 V | 8.75 / 8.86 / 6.86 ns | 1.036 V | 1.709 V | 20.17 GHz |
-| 6.125 um | 25.32 / 23.58 / 11.96 ns | 0.642 V | 1.560 V | 9.65 / 9.80 / 7.26 ns | 1.017 V | 1.722 V | 20.24 GHz |
-| 5.25 um | none at VTUNE 0 and 0.25 V (30 ns reported, unsettled) / 15.26 ns | none | 1.568 V | 11.16 / 11.39 / 7.87 ns | 0.981 V | 1.737 V | 20.30 GHz |
-| 3.5 um | none at any point (30 ns reported, unsettled) | none | 1.084 V | 25.93 / 30, unsettled / 11.28 ns | 0.639 V | 1.766 V | 20.24 GHz |
+| 14 um (design) | 14.77 / 12.52 / 9.15 ns | 0.662 V | 1.240 V | 9.18 / 8.14 / 6.62 ns | 0.806 V | 1.375 V | 19.33 GHz |
+| 10.5 um | 24.21 / 17.20 / 10.63 ns | 0.566 V | 1.309 V | 11.03 / 9.11 / 7.11 ns | 0.777 V | 1.431 V | 19.61 GHz |
+| 7 um (half) | none at VTUNE 0 and 0.25 V (30 ns reported, unsettled) / 15.32 ns | none | 1.402 V | 16.56 / 12.54 / 8.34 ns | 0.690 V | 1.495 V | 19.84 GHz |
 
-The smallest width that starts within 20 ns at every point is 7 um at ss_hot (6.125 um takes 25.3 ns at VTUNE 0) and 5.25 um at ss_cold (3.5 um has not settled at VTUNE 0.25 V by 30 ns). The design's 14 um is twice the smallest that starts at ss_hot, where it starts in 8.8 ns. VTUNE 0 is the slowest point at ss_hot at every width, as the loop gain has it. The stress at ss_cold rises as the pair narrows, since a narrower pair needs more gate drive for the same current: 10.5 um already misses the device_stress row there (1.657 V), and the frequency rises as the pair's capacitance falls, so f_min passes 20 GHz at ss_cold from 7 um down.
+The design's 14 um is the smallest width of the sweep that starts within 20 ns at ss_hot: at 10.5 um VTUNE 0 takes 24.2 ns and swings 0.566 V, under both rows. At ss_cold the half width still meets every row. Without the wiring's resistance the half width had started at ss_hot, in 17.7 ns at VTUNE 0 with the old `.ic` and in 20.66 ns with the 8 aC kick (the same command on cab9b97, where 10.5 um took 11.69 ns). The resistance took most of that margin, and VTUNE 0 is now the slowest and the least-swinging point at both slow corners.
 
-The sweep's half width was checked against the half-width layout itself: the `xcp_half_width` patch applied to a copy, rebuilt and extracted, and run by `python3 benches/vco_study.py startup 1.0` there. It starts in 17.61 / 16.80 / 10.26 ns at ss_hot and 8.73 / 8.85 / 6.83 ns at ss_cold, within 1 % of the scaled netlist, with a stress of 1.717 V at ss_cold and an f_min of 20.33 GHz there (20.05 GHz at ss_hot), a little higher than the scaled netlist's, since the narrower pair's wiring is smaller too.
+The half width was checked against the half-width layout itself: the `xcp_half_width` patch applied to a copy, rebuilt and extracted with its wiring, and run by `python3 benches/vco_study.py check ss_hot` and `check ss_cold` there. At ss_hot it does not oscillate at VTUNE 0 and 0.25 V within 30 ns and starts in 15.05 ns at 1.2 V. At ss_cold it starts in 16.38 ns at most, swings 0.683 V at least, stresses a device to 1.488 V and has an f_min of 19.98 GHz, within every row. Extracting the half-width layout with its wiring found a gap of 0.13 um between the common-source strap's Metal3 and the shorter pair's source spines, which the generator drew for any pair whose fingers end above the strap; the extraction had joined the two by their label before. The generator now runs Metal3 up into the spines in that case, and the design's own layout is unchanged.
 
 What each fault is expected to do, from these runs and before the fault runs in sign-off:
 
-- **`xcp_half_width`** starts within the startup row at both slow corners, by 2.4 ns at ss_hot, so the start-up row alone would let it escape. At ss_cold its pair runs at a larger gate swing for the same current and stresses a device to 1.717 V, over the device_stress row's 1.65 V, and its f_min of 20.33 GHz also misses band_low. So it runs as its own command at ss_cold (`python3 benches/vco_study.py check ss_cold`, which fails a point that misses the startup, swing or device_stress row), and is expected to be caught there by device_stress. The design is not changed to catch it: the stress row holds with the full pair by 2.5 % at ss_cold.
-- **`varactor_cut`** leaves the tank with no tuning capacitance. On a copy at tt (`signoff sim signoff/vco.toml tran --corner tt`, run at this step) it oscillates at 28.35 GHz at every tuning voltage, a tuning range of 3e-5 %, with a swing of 1.658 V and a start-up of 6.1 ns. It is expected to fail tuning_range at every corner.
+- **`xcp_half_width`** does not start at ss_hot at VTUNE 0 and 0.25 V, and meets every row at ss_cold. So its command runs at ss_hot (`python3 benches/vco_study.py check ss_hot`, which fails a point that misses the startup, swing or device_stress row), and is expected to be caught there by the startup and swing rows. The design is not changed to catch it.
+- **`varactor_cut`** leaves the tank with no tuning capacitance and about a third of its capacitance. It is expected to fail tuning_range at every corner. Its kick reaches 0.078 mV, inside the row's bound.
 - **`guard_ring_deleted`** is expected to raise unguarded_mos from 0 to 12 (Layout, below).
 
 ## Layout
@@ -237,15 +370,15 @@ A gate counts as guarded only by the innermost closed tap ring around it. That r
 
 Each fault is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. `signoff run` applies it to a copy of the project, runs the entry's build there, and counts the fault caught when the named check, which passes on the clean design, fails on the copy. No switch in the product plants a fault.
 
-| Fault | Patch | Build in the copy | Expected to fail | Outcome in `signoff run` (`.ci/run` on a clean clone of 51f775e) |
+| Fault | Patch | Build in the copy | Expected to fail | Outcome in `signoff run` on the sources of 47f49a6 (8 cores) |
 |---|---|---|---|---|
 | guard_ring_deleted | drops the Activ and implant of the pair's substrate ring | `make build/gds/vco.gds` | spec:guard_ring (12 unguarded gates) | caught: unguarded_mos 12 at every corner |
-| varactor_cut | takes every shape of the placed varactor_coupled out of the layout but the Metal1 of its ring, and deletes `xvar` from the schematic | layout, schematic and our extraction of the vco | spec:tuning_range at every corner | caught: tuning_range 2.7e-8 % (ff_cold) to 1.6e-4 % at the five corners, against at least 8 % |
-| xcp_half_width | draws the pair with 1.75 um fingers, its bottom edge where the full pair's is, and halves both devices and the dummies in `xschem/xcp_pair.sch` | layout, schematic and our extraction of the vco | `python3 benches/vco_study.py check ss_cold`: device_stress at VTUNE 1.2 V | caught: the command exited 1, `check ss_cold: outside the specification at vt120 (stress 1.717 V, over 1.65)`, with f_min 20.33 GHz and start-up 8.85 ns at most; on the clean copy it passed |
+| varactor_cut | takes every shape of the placed varactor_coupled out of the layout but the Metal1 of its ring, and deletes `xvar` from the schematic | layout, schematic and our extraction of the vco, which leaves out the gate, plate and VTUNE wiring, whose devices are gone | spec:tuning_range at every corner | caught: tuning_range 4.8e-8 % (ff_hot) to 2.2e-4 % at the five corners, against at least 8 %; it oscillates at 28.5 GHz at tt with a kick of 0.078 mV |
+| xcp_half_width | draws the pair with 1.75 um fingers, its bottom edge where the full pair's is, and halves both devices and the dummies in `xschem/xcp_pair.sch` | layout, schematic and our extraction of the vco | `python3 benches/vco_study.py check ss_hot`: startup and swing at VTUNE 0 and 0.25 V | caught: the command exited 1, `check ss_hot: outside the specification at vt0 (not settled, start-up 29.99 ns, over 20, swing 9.448e-14 V, under 0.6), vt25 (...)`; on the clean copy it passed |
 
-- **varactor_cut and R12.** Without varactors, the VTUNE port carries wiring only, and the kit deck makes no port of a net without a device. Our extraction now finds such a port among the nets of the wiring, and still fails where the label is missing altogether (`tests/test_extract.py`). The tran bench saves every net without a list, so the run writes all three points, and the post script measures a VCO at one fixed frequency.
-- **xcp_half_width and R15.** The pair fault runs as its own command at ss_cold alone, since the start-up margin study finds it missing a row there and nowhere at ss_hot. The command runs the three tuning points of the start-up study on the copy's extraction, 30 ns each as a run of its own, and fails a point that misses the startup, swing or device_stress row (limits held to the specification's by `tests/test_vco_study.py`). It prints `outside the specification` where it fails, which is what the entry's `says` asks for.
-- **Builds.** Both new faults call `python3 -m moorlc.extract vco` directly, so that a copy never remakes the KLayout-PEX environment that the project's build shares.
+- **varactor_cut and R12.** Without varactors, the VTUNE port carries wiring only, and the kit deck makes no port of a net without a device. Our extraction now finds such a port among the nets of the wiring, and still fails where the label is missing altogether (`tests/test_extract.py`). The tran bench saves every net without a list, so the run writes all three points, and the post script measures a VCO at one fixed frequency. The kick of 8 aC that cab9b97 gave the bench reached 0.155 mV on this tank, which the post script refused, so tuning_range had no value and the fault went uncaught in `signoff run` on the sources of 11f122d; the kick is now 4 aC.
+- **xcp_half_width and R15.** The pair fault runs as its own command at ss_hot alone, since the start-up margin study finds it missing a row there and nowhere at ss_cold. The command runs the three tuning points of the start-up study on the copy's extraction, 30 ns each as a run of its own, and fails a point that misses the startup, swing or device_stress row (limits held to the specification's by `tests/test_vco_study.py`). It prints `outside the specification` where it fails, which is what the entry's `says` asks for. In `signoff run` on the sources of 11f122d its build failed at the extraction, which found the half-width layout's open common source (Start-up margin, above).
+- **Builds.** Both faults that change the VCO call `python3 -m moorlc.extract vco` directly, so that a copy never remakes the KLayout-PEX environment that the project's build shares.
 
 ## CI time
 
