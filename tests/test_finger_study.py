@@ -34,6 +34,15 @@ def test_junctions_of_a_varactor_side():
     assert close(totals["pd"], 38 * 2.4e-6) and close(totals["ps"], 38 * 2.38e-6)
 
 
+def test_junctions_of_wired_nets():
+    """The extraction writes the pair on TP_pair, TN_pair and CS_pair and a varactor on xvar_GP_gate and VTUNE_P."""
+    wired = (EXTRACTED.replace(" TP ", " TP_pair ").replace(" TN ", " TN_pair ").replace(" CS ", " CS_pair ")
+             .replace("X7 VTUNE xvar_GP VTUNE", "X7 VTUNE_P xvar_GP_gate VTUNE_P"))
+    assert wired != EXTRACTED and "TP_pair TN_pair CS_pair" in wired
+    assert study.junctions(wired, PAIR, 3.5, 0.13, 4) == study.junctions(EXTRACTED, PAIR, 3.5, 0.13, 4)
+    assert study.junctions(wired, VARACTOR, 2.0, 0.13, 38) == study.junctions(EXTRACTED, VARACTOR, 2.0, 0.13, 38)
+
+
 def test_junctions_of_described_devices():
     text = "X1 TP TN CS VSS sg13_lv_nmos w=1.4e-05 l=1.3e-07 ng=4 ad=3e-12 as=2e-12 pd=2e-05 ps=1e-05\n"
     assert study.junctions(text, PAIR, 3.5, 0.13, 4, single=False)["ad"] == 3e-12

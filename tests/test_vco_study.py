@@ -438,6 +438,13 @@ def test_pair_gm_of_the_extraction():
     assert inline.pair_gm(lines) == " + ".join(f"@n.x{index}.nsg13_lv_nmos[gm]" for index in (4, 5, 7, 10))
 
 
+def test_pair_gm_of_the_wired_extraction():
+    """The extraction writes the pair on TP_pair, TN_pair and CS_pair behind the wiring's resistance."""
+    wired = wiring.insert_wiring((CASES / "study_vco_whole.spice").read_text(), {"pair": 5.0, "cs": 9.0}, ".ends")
+    assert "TN_pair" in wired
+    assert inline.pair_gm(inline.body(wired)) == " + ".join(f"@n.x{index}.nsg13_lv_nmos[gm]" for index in (4, 5, 7, 10))
+
+
 def test_pair_gm_of_merged_fingers():
     """The kit's model gives the gm of all m fingers, so X10 of m=2 appears once."""
     lines = inline.body(merged_pair(whole()))
