@@ -5,8 +5,8 @@
 The template's line '* VCO' is replaced by the body of .subckt vco, its ports renamed to the bench's nodes, and
 its word PAIR_GM by the ngspice expression of the gm of the pair's device whose gate is on TN: device XM1 of the
 schematic's xpair, or the sum over the extracted devices whose gate is on TN and whose drain and source are TP
-and CS, or the nets wired to those in the extraction (moorlc.wiring). Those must hold the pair's fingers of one side, counted by their m, since the kit's model gives the gm
-of all m fingers of a device.
+and CS, or the nets that the extraction wires to those (moorlc.wiring). Those must hold the pair's fingers of one
+side, counted by their m, since the kit's model gives the gm of all m fingers of a device.
 """
 
 import re

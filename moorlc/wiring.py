@@ -514,10 +514,9 @@ def pair_geometry():
     try:
         top, parts = vco.draw(SIZES, VCO_SIZES)
         landing, strap = parts["wiring: TP landing"], parts["wiring: TP strap"]
-        cs_strap, spines = parts["wiring: CS strap"], parts["wiring: CS spines"]
+        cs_strap, spine = parts["wiring: CS strap"], parts["wiring: CS via"]
     except (KeyError, ValueError) as error:
         raise WiringError(f"the VCO's generator gives no pair wiring: {error}") from None
-    spine = db.Box(spines.left, cs_strap.bottom, spines.left + (strap.right - strap.left), cs_strap.top)
     tracks = sorted({shape.region.bbox().center().y * DBU for shape in top.shapes
                      if shape.layer == ("Metal2", "drawing") and shape.net == "CS"
                      and shape.region.bbox().left <= spine.center().x <= shape.region.bbox().right})
@@ -586,14 +585,16 @@ def vco_paths(points=None):
     ]
 
 
+def sides(path, layout, kit):
+    """(TP Result, TN Result) of one path."""
+    return path.tree.measure(layout, kit), path.tree.measure(layout, kit, flip=True)
+
+
 def measure(gds, cell=None, kit=None, paths=None):
     """[(TankPath, TP Result, TN Result)] of each path."""
     layout = Layout(gds, cell)
     kit = kit or read_itf(kit_root() / ITF)
-    found = []
-    for path in paths or vco_paths():
-        found.append((path, path.tree.measure(layout, kit), path.tree.measure(layout, kit, flip=True)))
-    return found
+    return [(path, *sides(path, layout, kit)) for path in paths or vco_paths()]
 
 
 def _legs(result, depth=0):
@@ -922,8 +923,7 @@ def values(gds, cell=None):
     ohms, coefficients, absent = {}, {}, {}
     for path in vco_paths():
         try:
-            cold = worse(path.tree.measure(layout, kit).ohm, path.tree.measure(layout, kit, flip=True).ohm)
-            warm = worse(path.tree.measure(layout, hot).ohm, path.tree.measure(layout, hot, flip=True).ohm)
+            cold, warm = (worse(*(result.ohm for result in sides(path, layout, resistances))) for resistances in (kit, hot))
         except WiringError as error:
             absent[path.name] = str(error)
             continue

@@ -302,12 +302,13 @@ def draw(sizes, vco_sizes, tech=None):
 
     # COMMON SOURCE: both source spines to Metal4, down the axis and onto the tail spiral on TopMetal2
     cs_strap = db.Box(sources.left, strap.bottom - nm(2.0), sources.right, strap.bottom - nm(1.2))
-    parts["wiring: CS strap"], parts["wiring: CS spines"] = cs_strap, sources
     top.box("Metal4", cs_strap.left, cs_strap.bottom, cs_strap.right, cs_strap.top, "CS")
     for x in (sources.left, sources.right - nm(0.38)):
         stack(top, db.Box(x, cs_strap.bottom, x + nm(0.38), cs_strap.top), "Metal3", "Metal4", "CS")
         if sources.bottom > cs_strap.top:  # a pair of shorter fingers ends above the strap: Metal3 up into its spine
             top.box("Metal3", x, cs_strap.top, x + nm(0.38), sources.bottom + nm(0.38), "CS")
+    # the left spine's stack, along which moorlc.wiring measures the common source
+    parts["wiring: CS strap"], parts["wiring: CS via"] = cs_strap, db.Box(sources.left, cs_strap.bottom, sources.left + nm(0.38), cs_strap.top)
     cs_feed = boxes(tail, "TopMetal2", "CS")
     turn = vbuf_y - nm(3.0)
     top.box("Metal4", -nm(0.5), turn - nm(2.0), nm(0.5), cs_strap.top, "CS")
