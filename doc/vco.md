@@ -169,7 +169,7 @@ The tran bench held TP 50 uV above VDD and TN 50 uV below with an `.ic` while th
 
 `moorlc/measure.py` judges the kick as the peak tank voltage over the first 0.1 ns from the step, so a current stored at t = 0 shows there. `tests/test_measure.py` runs the old `.ic` on a stand-in tank in ngspice (137 uA in the spiral, 8 mV within 0.1 ns) and refuses it, passes 0.999 of the bound and refuses 1.001, passes 0.201 of it and refuses 0.199 (a kick that never reached the tank), and checks the pulse against the hand figure within 5 %.
 
-The pulse first carried 8 aC (cab9b97). On the `varactor_cut` fault's tank, about a third of the design's capacitance, that reached 0.155 mV, and the post script refused every run of the fault, so tuning_range had no value to fail. With 4 aC the fault's kick stays inside the bound, and the floor for a kick that never reached the tank is 0.02 mV.
+The pulse first carried 8 aC (cab9b97). On the `varactor_cut` fault's tank, about a third of the design's capacitance, that reached 0.155 mV in `signoff run` on the sources of 11f122d, and the post script refused every run of the fault, so tuning_range had no value to fail. With 4 aC the fault's kick stays inside the bound, and the floor for a kick that never reached the tank is 0.02 mV.
 
 Start-up, greatest of the three points, before the repairs and after P1 alone (no wiring resistance yet):
 
@@ -197,7 +197,7 @@ The 0.8 aC run lies under the bench's floor and was read with the floor set to 0
 
 ### P2: the fingers' description
 
-Our extraction, Magic and the kit's KLayout deck write every finger as its own device (ng=1), and the schematic writes the pair as one device of ng=4. The kit's model gives these different devices for the same layout. `python3 -m moorlc.finger_study` drives each part's terminal at 20 GHz in both forms of the model, with the part's summed junctions kept, at the operating point of our extraction (VTUNE 0, 0.25 and 1.2 V for the varactor):
+Our extraction, Magic and the kit's KLayout deck write every finger as its own device (ng=1), and the schematic writes the pair as one device of ng=4. The kit's model gives these different devices for the same layout. `python3 -m moorlc.finger_study` drives each part's terminal at 20 GHz in both forms of the model, with the part's summed junctions kept, at the operating point of our extraction (VTUNE 0, 0.25 and 1.2 V for the varactor). On the extraction of 11f122d's sources it gave:
 
 | Part, side | Description | tt: C, RF form / Q | tt: C, quasi-static / Q | ss_cold: C, RF form / Q |
 |---|---|---|---|---|
