@@ -15,7 +15,7 @@ SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py moorlc/blocks/*.py)
 .PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements layout-picture
 .DELETE_ON_ERROR:
 
-all: gds netlists build/models/spiral.lib build/benches/vco_loopgain.sp build/benches/vco_loopgain_extracted.sp pex
+all: gds netlists build/models/spiral.lib build/benches/vco_loopgain.sp build/benches/vco_loopgain_extracted.sp build/benches/vco_noise.sp pex
 
 gds: $(GDS)
 netlists: $(NETLISTS)
@@ -48,6 +48,10 @@ build/benches/vco_loopgain.sp: benches/vco_loopgain.sp benches/inline_vco.py bui
 	$(PYTHON) benches/inline_vco.py $< build/netlist/vco.spice $@
 
 build/benches/vco_loopgain_extracted.sp: benches/vco_loopgain.sp benches/inline_vco.py build/pex/vco.spice | $(REQUIREMENTS)
+	$(PYTHON) benches/inline_vco.py $< build/pex/vco.spice $@
+
+# The noise bench keeps the vco as one instance and reads the pair's gm by the extracted devices' names
+build/benches/vco_noise.sp: benches/vco_noise.sp benches/inline_vco.py build/pex/vco.spice | $(REQUIREMENTS)
 	$(PYTHON) benches/inline_vco.py $< build/pex/vco.spice $@
 
 # KLayout-PEX installs on Python 3.12 only, so it lives in a virtual environment of its own

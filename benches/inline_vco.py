@@ -7,6 +7,9 @@ its word PAIR_GM by the ngspice expression of the gm of the pair's device whose 
 schematic's xpair, or the sum over the extracted devices whose gate is on TN and whose drain and source are TP
 and CS, or the nets that the extraction wires to those (moorlc.wiring). Those must hold the pair's fingers of one
 side, counted by their m, since the kit's model gives the gm of all m fingers of a device.
+
+A template that instantiates the vco (the noise bench) keeps that instance, so that sign-off supplies the cell,
+and only PAIR_GM is written, with the devices' names under the instance's.
 """
 
 import re
@@ -26,8 +29,10 @@ MOS = "sg13_lv_nmos"
 SIDE_FINGERS = SIZES["xcp_pair"]["fingers"]
 
 
-def pair_gm(lines):
-    """The gm expression of the pair's side whose gate is on TN, from the inlined lines."""
+def pair_gm(lines, instance=""):
+    """The gm expression of the pair's side whose gate is on TN, from the inlined lines, with its devices under
+    the instance's name where the bench keeps the vco as one instance."""
+    prefix = f"{instance}." if instance else ""
     pairs = [line for line in lines if line.split()[0].lower() == "xpair"]
     fingers, count = [], 0
     for line in lines:
@@ -46,11 +51,11 @@ def pair_gm(lines):
     if pairs:
         if len(pairs) != 1 or pairs[0].split()[1:5] != ["TP", "TN", "CS", "0"]:
             raise SystemExit(f"inline_vco: the pair is {' / '.join(pairs)}, where one xpair on TP TN CS VSS was expected")
-        return SCHEMATIC_GM
+        return SCHEMATIC_GM.replace("@n.", f"@n.{prefix}")
     if count != SIDE_FINGERS:
         raise SystemExit(f"inline_vco: {count} extracted fingers with their gate on TN between TP and CS, "
                          f"where the pair has {SIDE_FINGERS} a side")
-    return " + ".join(f"@n.{name}.nsg13_lv_nmos[gm]" for name in fingers)
+    return " + ".join(f"@n.{prefix}{name}.nsg13_lv_nmos[gm]" for name in fingers)
 
 
 def body(netlist):
@@ -68,15 +73,33 @@ def body(netlist):
     raise SystemExit("inline_vco: no .subckt vco in the netlist")
 
 
+def kept_instance(text):
+    """The name of the template's one instance of the vco, or '' where it has none."""
+    names = [line.split()[0] for line in text.splitlines()
+             if line.split()[:1] and line.split()[0].lower().startswith("x") and line.split()[-1].lower() == "vco"]
+    if len(names) > 1:
+        raise SystemExit(f"inline_vco: {len(names)} instances of the vco, where one was expected")
+    return names[0].lower() if names else ""
+
+
 def main(template, netlist, output):
     text = Path(template).read_text()
-    if text.count("\n* VCO\n") != 1:
-        raise SystemExit(f"inline_vco: {template} needs one line '* VCO'")
     inlined = body(Path(netlist).read_text())
-    if "PAIR_GM" in text:
-        text = text.replace("PAIR_GM", pair_gm(inlined))
+    instance = kept_instance(text)
+    if instance:
+        if "\n* VCO\n" in text:
+            raise SystemExit(f"inline_vco: {template} both instantiates the vco and asks for it inlined")
+        if "PAIR_GM" not in text:
+            raise SystemExit(f"inline_vco: {template} keeps the vco as {instance} and has no PAIR_GM to write")
+        text = text.replace("PAIR_GM", pair_gm(inlined, instance))
+    else:
+        if text.count("\n* VCO\n") != 1:
+            raise SystemExit(f"inline_vco: {template} needs one line '* VCO' or one instance of the vco")
+        if "PAIR_GM" in text:
+            text = text.replace("PAIR_GM", pair_gm(inlined))
+        text = text.replace("\n* VCO\n", "\n* VCO, inlined from " + str(netlist) + "\n" + "\n".join(inlined) + "\n")
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    Path(output).write_text(text.replace("\n* VCO\n", "\n* VCO, inlined from " + str(netlist) + "\n" + "\n".join(inlined) + "\n"))
+    Path(output).write_text(text)
 
 
 if __name__ == "__main__":

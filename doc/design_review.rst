@@ -48,10 +48,10 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - The plan states the measured figures, and the mirror must deliver its current at 0.3 V at ss_hot. The VCO sizing set the tail to 1:9 at l 1 um (1.8 mA nominal), to keep the swing inside the device_stress row.
      - ``make mirror-study``: the 1:13 ``mirror_n`` gives 2.47 mA at 0.3 V at ss_hot with its output device saturated (Vdsat 0.257 V), and the mirror bench (``make primitive-benches``) gives the ratio error there (at the 1:9 size). ``benches/vco_loopgain.sp`` on the RF-form schematic prints gm 7.55 mS a device, the common source at 0.376 V, 3.04 mA of core current and a loop gain of 2.08 to 2.48 over VTUNE at tt, and 1.69 at least at ss_hot (VCO sizing note).
    * - R8
-     - Leeson inputs taken with the pair in the loop are off by 1/|G-1|, 7.6 dB at tt.
+     - Leeson inputs taken with the pair in the loop are off by 1 / abs(G - 1), 7.6 dB at tt.
      - Moderate
      - Loaded Q from the passive tank, noise factor from noise current densities at one node.
-     - Not built yet: the hand Leeson figure at tt against the noise bench.
+     - ``benches/vco_noise.sp`` takes the tank's conductance as Re(Y) + gm / 2 at the zero of Im(Y) and F from the input-referred density of one source across the tank, and ``tests/test_noise.py`` holds the post script to Q = Rp / (omega0 L) and F = 1 on a stand-in tank with a noiseless negative conductance. The hand Leeson figure at tt is in the VCO sizing note, Phase noise.
    * - R9
      - The paper's FOM row is 185.67 dB, which the paper truncates to 185.
      - Moderate
@@ -61,7 +61,7 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - The FOM row limits the core current to 3.33 mA, while the plan counted on spare current under the core current row.
      - Moderate
      - The tail is budgeted against start-up, swing and FOM together.
-     - The tail is 2.6 mA nominal and the core draws 3.02 mA at worst (ff_cold) on the RF-form schematic, inside the 3.33 mA budget (VCO sizing note). Not built yet: the noise bench.
+     - The tail is 2.6 mA nominal and the core draws 3.02 mA at worst (ff_cold) on the RF-form schematic, inside the 3.33 mA budget (VCO sizing note). The noise bench at tt with IBIAS 160, 200, 273 and 318 uA (tails of 1.76 to 3.5 mA at the drawn 11:1 mirror) gives FOM 181.6 to 182.8 dB and L -99.5 to -103.4 dBc/Hz (VCO sizing note, Phase noise).
 
 Second round
 ------------
@@ -131,7 +131,7 @@ A second reading of the plan and the specification raised four more cases. Each 
      - The kit's default sg13_lv_nmos model gives a varactor no channel loss. Its Q is exactly 1/(w Rg C) with a fixed gate resistance of 10.0 ohm for a 10 um unit of 10 fingers. Near threshold the channel dominates: at VTUNE 0.6 V and tt the model gives Q 58, against 13.6 for the channel alone by hand and 11.0 with the gate resistance in series (see below). The tran bench runs only VTUNE 0 and 1.2 V, where the loss is least.
      - Serious
      - The loss reaches the netlists themselves through the kit's RF form (R11), which replaced the study that put the hand loss across the tank. The tran deck runs tuning points around the lowest varactor Q, and the model's Q is printed beside the two hand bounds.
-     - ``benches/vco_tran.sp`` runs VTUNE 0.2, 0.25, 0.3 and 0.35 V, which hold the RF form's least Q at every corner with the gates at 0.8 V (``python3 -m moorlc.varactor``). On the RF-form schematic every tran row holds at the five corners (VCO sizing note). Not built yet: the noise bench (``moorlc:stretch:phase_noise``).
+     - ``benches/vco_tran.sp`` runs VTUNE 0.2, 0.25, 0.3 and 0.35 V, which hold the RF form's least Q at every corner with the gates at 0.8 V (``python3 -m moorlc.varactor``). On the RF-form schematic every tran row holds at the five corners (VCO sizing note). The noise bench runs the RF form on our extraction at the five corners, so the varactor's loss lowers Q and G carries it (VCO sizing note, Phase noise).
    * - C4
      - The charge pump has no defined inputs or switches, and its bench compares UP and DN currents at mid supply only. A pump whose UP input is active low sources its full current while a phase detector idles, and still meets the mismatch row.
      - Serious
@@ -165,6 +165,41 @@ The varactor figures of C3 come from ``make varactor-study``, which runs ``bench
      - 0.567
 
 The hand figure takes the channel of each finger, contacted at both ends, as R = L / (12 u Cox W Vov), with u = 0.02 m2/Vs, Cox = 3.9 e0 / 2.2404 nm = 15.41 fF/um2 from the model card's oxide thickness, W = 1 um and L = 0.13 um. At VTUNE 0.6 V, Vov = 0.6 - 0.518 = 0.082 V, so R = 0.13e-6 / (12 x 0.02 x 0.01541 x 1e-6 x 0.0825) = 426 ohm a finger, 42.6 ohm for the unit, and Q = 1 / (1.2566e11 x 42.6 x 13.70e-15) = 13.6. The model's Q is 4.3 times that. At VTUNE 0 the channel alone gives Q 102, and with the 10.0 ohm gate resistance in series 32.8, so there the model's 48.3 is 1.5 times the hand figure. The strong-inversion expression is rough at an overdrive of 0.08 V, so the mid-range figure is an estimate of the size of the loss, not a value to design to. The same deck runs a second unit in the kit's RF form of the model (rfmode=1). It gives 20.6 to 12.7 fF and Q between 7.4 and 10.9 over the sweep, mostly from the model card's gate resistance offset rgo of 40 ohm, which that form switches on. The array's own bench repeats the comparison on ``varactor_array`` (see the primitives note): the quasi-static model gives 4.3 times the hand Q at VTUNE 0.6 V. Since the second round (R11) the VCO's netlists carry the RF form itself, and ``python3 -m moorlc.varactor`` prints both forms beside the two hand bounds (VCO sizing note).
+
+Third round
+-----------
+
+A third reading of the plan's steps for the noise bench, the resize, the impulse sensitivity study, the charge pump and the crossings raised four more findings (R16 to R19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The noise bench's Q read twice the tank's, since dIm(Y)/domega is 2C at resonance, and .noise with a pair of half sources reads the input density four times high.
+     - Serious
+     - Q = (omega0 / 2G) dIm(Y)/domega, one ``ac 1`` source across TP and TN as the .noise input, and Q and F printed beside L.
+     - ``tests/test_noise.py`` on the stand-in tank: Q and F within 1 % of 9.700 and 1, and two deliberate test bugs, a copy of the post script without the 1/2 and a deck with two sources, each failing. At tt Q, F and L are checked by hand (VCO sizing note, Phase noise).
+   * - R17
+     - After the resize the pair fault would be listed as escaping while band_low still catches it.
+     - Serious
+     - The fault's command fails a point on every tran row, and the width sweep runs again after the resize to choose its corners.
+     - Not done yet: the resize (plan, Order of work, step 11).
+   * - R18
+     - Matching, not headroom, limits the charge pump at l 1 um.
+     - Serious
+     - Current devices of l 2 um or more, or each diode's Vds matched to its output, with a systematic mismatch under 2 % at every corner before samples are run.
+     - Not built yet: the charge pump and its bench (``moorlc:cell:cp``).
+   * - R19
+     - The RF layout check fails on a layout with no inductor.
+     - Moderate
+     - A mode that counts guarded gates alone.
+     - Not built yet: the charge pump (``moorlc:cell:cp``).
 
 Probe of the signed-off VCO
 ---------------------------

@@ -299,6 +299,12 @@ def plain_net(name):
     return own[0] if own else parts[0]
 
 
+def mim_order(device):
+    """Sort key of a cap_cmim: its nets by their own names, then w and l, then its parameters as written."""
+    values = dict(device.parameters)
+    return [plain_net(net) for net in device.nets], spice_number(values["w"]), spice_number(values["l"]), device.parameters
+
+
 def schematic_ports(text, cell, source="schematic"):
     found = subcircuits(text, source)
     if cell not in found:
@@ -499,8 +505,14 @@ def assemble(cell, extracted, ports, spirals_expected, rf=frozenset(), mims=(), 
     if len(spirals) != spirals_expected:
         raise ExtractError(f"the schematic of {cell} holds {spirals_expected} spiral(s), the layout {len(spirals)}")
 
-    # Names first, so that a spiral's own nodes can be checked against every net
-    every = list(extracted.devices) + list(mims)
+    # Names first, so that a spiral's own nodes can be checked against every net. The layout does not fix the
+    # deck's device order, so the cap_cmim devices are sorted by nets and size to write the same netlist every run.
+    # The other devices keep the deck's order and names, because the benches name the pair's fingers (X77).
+    try:
+        mims = sorted(mims, key=mim_order)
+    except KeyError as error:
+        raise ExtractError(f"a {MIM} has no {error.args[0]}") from None
+    every = list(extracted.devices) + mims
     nets = [plain_net(net) for device in every for net in device.nets]
     nets += wired
     names = NetNames(ports, dict.fromkeys(nets))

@@ -1,6 +1,9 @@
 import os
+import random
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -550,3 +553,66 @@ def test_mim_capacitors_come_from_the_deck_netlist():
     assert [(mim.nets, mim.model, mim.parameters) for mim in mims] == [(["n_5", "A"], "cap_cmim", [("w", "28u"), ("l", "28u")])]
     with pytest.raises(ExtractError, match="has no w"):
         extract.read_mims("C$1 a b cap_cmim l=2u\n")
+
+
+# RUN TO RUN
+
+def mim(nets, width, length):
+    return extract.Device(nets, "cap_cmim", [("w", width), ("l", length)])
+
+
+DECK_MIMS = [mim(["LA|TP", "VSS"], "18.2u", "18.2u"), mim(["LB", "LA"], "8u", "8u"), mim(["LA", "LB"], "28u", "28u"),
+             mim(["LA", "LB"], "8u", "8u"), mim(["LA|TP", "VSS"], "18.2u", "18.2u"), mim(["VSS", "LB"], "28u", "28u")]
+
+
+def test_mims_are_written_in_one_order_whatever_the_deck_order():
+    extracted, ports, count = spiral_case()
+    written = extract.assemble("spiral_case", extracted, ports, count, mims=DECK_MIMS)
+    for seed in range(6):
+        shuffled = list(DECK_MIMS)
+        random.Random(seed).shuffle(shuffled)
+        assert extract.assemble("spiral_case", extracted, ports, count, mims=shuffled) == written
+
+    lines = statements(written)
+    mims = [words for words in lines if "cap_cmim" in words]
+    assert [" ".join(words) for words in mims] == [
+        "X3 LA LB cap_cmim w=8u l=8u", "X4 LA LB cap_cmim w=28u l=28u", "X5 LB LA cap_cmim w=8u l=8u",
+        "X6 TP VSS cap_cmim w=18.2u l=18.2u", "X7 TP VSS cap_cmim w=18.2u l=18.2u", "X8 VSS LB cap_cmim w=28u l=28u"]
+    # The deck's own devices keep their names
+    alone = statements(extract.assemble("spiral_case", extracted, ports, count))
+    assert lines[1:3] == alone[1:3]
+
+
+@pytest.mark.parametrize("parameters, message", [
+    ([("w", "8x"), ("l", "8u")], "not a SPICE number"),
+    ([("w", "8u")], "cap_cmim has no l"),
+])
+def test_a_garbled_mim_fails(parameters, message):
+    extracted, ports, count = spiral_case()
+    garbled = extract.Device(["LA", "LB"], "cap_cmim", parameters)
+    with pytest.raises(ExtractError, match=message):
+        extract.assemble("spiral_case", extracted, ports, count, mims=[DECK_MIMS[0], garbled])
+
+
+def test_extraction_writes_the_same_netlist_twice(tmp_path):
+    """varactor_coupled is the smallest cell with cap_cmim devices on different nets, and it has merged MOS fingers
+    and unnamed nets too. Each run is a process of its own with its own hash seed, as make runs it."""
+    venv = installed_venv()
+    cell = "varactor_coupled"
+    for path in (f"gds/{cell}.gds", f"netlist/{cell}.spice"):
+        if not (BUILD / path).is_file():
+            pytest.fail(f"{BUILD / path} is missing: run make")
+        (tmp_path / path).parent.mkdir(exist_ok=True)
+        shutil.copy(BUILD / path, tmp_path / path)
+
+    written = []
+    for seed in ("1", "2"):
+        done = subprocess.run([sys.executable, "-m", "moorlc.extract", cell, "--build", str(tmp_path)], cwd=ROOT,
+                              capture_output=True, text=True, timeout=extract.TIMEOUT,
+                              env=os.environ | {"PYTHONHASHSEED": seed, "KPEX_VENV": str(venv)})
+        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+        written.append((tmp_path / "pex" / f"{cell}.spice").read_bytes())
+    assert written[0] == written[1]
+
+    mims = [words for words in statements(written[0].decode()) if "cap_cmim" in words]
+    assert len(mims) == 2 and mims[0][1:3] != mims[1][1:3]

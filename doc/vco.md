@@ -311,6 +311,57 @@ The schematic at the present sizes (`signoff sim signoff/vco.toml loopgain --sch
 
 The tail's drain sits at the common-source voltage (the source spiral carries no DC), 0.384 V at ss_hot and 0.350 V at ss_cold in the schematic at the present sizes, against a Vdsat of the mirror's output device of 0.257 V and 0.161 V there (`make mirror-study`).
 
+## Phase noise
+
+`benches/vco_noise.sp` runs on our extraction at VTUNE 0, 0.25 and 1.2 V. At each point one 1 A source across TP and TN drives an .ac and is the input of a .noise whose output is v(tp, tn), both from 15 to 30 GHz in 301 steps at the balanced operating point, and a .tran with the tran bench's kick, loads and step control gives the settled swing A and the frequency f0. `python3 -m moorlc.noise` takes the tank's conductance G = Re(Y) + gm / 2 where Im(Y) rises through zero, Q = (omega0 / 2G) dIm(Y)/domega, F as the input-referred density over 4kTG at the corner's temperature, Psig = A^2 G / 2, Leeson's L(1 MHz) with f0 from the .tran, and FOM with the core power of the tran bench. `benches/inline_vco.py` writes the pair's gm into the deck by the extracted devices' names. A point that does not oscillate, has not settled or has no single zero of Im(Y) in the sweep stops the bench. On the stand-in tank of `tests/test_noise.py` (685 ohm, 592.9 pH, 118.9 fF, loop gain 1.89, 125 C) it gives Q 9.700 against 9.700 and F 1.000, while a copy without the 1/2 in Q and a deck that takes .noise from one of two sources each fail the test.
+
+`signoff run signoff/vco.toml --only spec` on the sources of this step, 404 s on six cores:
+
+| Corner | VTUNE | f0 | Loop gain | G | Q | F | A | Pdc | L(1 MHz) | FOM |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 19.04 GHz | 1.77 | 1.880 mS | 7.38 | 2.84 | 0.772 V | 3.03 mW | -101.55 dBc/Hz | 182.33 dB |
+| tt | 0.25 | 20.05 GHz | 1.89 | 1.761 mS | 7.60 | 2.97 | 0.774 V | 3.03 mW | -100.90 dBc/Hz | 182.13 dB |
+| tt | 1.2 | 21.51 GHz | 2.58 | 1.291 mS | 9.55 | 3.68 | 1.204 V | 3.03 mW | -103.84 dBc/Hz | 185.68 dB |
+| ss_hot | 0 | 19.14 GHz | 1.38 | 2.002 mS | 6.79 | 2.46 | 0.663 V | 2.95 mW | -99.12 dBc/Hz | 180.06 dB |
+| ss_hot | 0.25 | 20.16 GHz | 1.49 | 1.845 mS | 7.08 | 2.59 | 0.697 V | 2.93 mW | -98.90 dBc/Hz | 180.32 dB |
+| ss_hot | 1.2 | 21.67 GHz | 1.96 | 1.405 mS | 8.64 | 3.08 | 1.092 V | 2.97 mW | -101.97 dBc/Hz | 183.96 dB |
+| ss_cold | 0 | 19.33 GHz | 1.96 | 1.726 mS | 8.05 | 3.00 | 0.806 V | 2.92 mW | -103.04 dBc/Hz | 184.12 dB |
+| ss_cold | 0.25 | 20.53 GHz | 2.20 | 1.537 mS | 8.43 | 3.26 | 0.832 V | 2.94 mW | -102.34 dBc/Hz | 183.90 dB |
+| ss_cold | 1.2 | 21.69 GHz | 2.92 | 1.159 mS | 10.64 | 3.97 | 1.305 V | 2.94 mW | -105.70 dBc/Hz | 187.74 dB |
+| ff_cold | 0 | 18.80 GHz | 2.02 | 1.813 mS | 7.80 | 3.07 | 0.827 V | 3.12 mW | -103.34 dBc/Hz | 183.89 dB |
+| ff_cold | 0.25 | 19.73 GHz | 2.09 | 1.753 mS | 7.85 | 3.14 | 0.792 V | 3.11 mW | -102.36 dBc/Hz | 183.34 dB |
+| ff_cold | 1.2 | 21.30 GHz | 3.00 | 1.222 mS | 10.24 | 4.06 | 1.264 V | 3.10 mW | -105.38 dBc/Hz | 187.04 dB |
+| ff_hot | 0 | 18.73 GHz | 1.44 | 2.112 mS | 6.54 | 2.51 | 0.661 V | 3.10 mW | -99.11 dBc/Hz | 179.64 dB |
+| ff_hot | 0.25 | 19.40 GHz | 1.50 | 2.015 mS | 6.71 | 2.59 | 0.684 V | 3.10 mW | -98.99 dBc/Hz | 179.84 dB |
+| ff_hot | 1.2 | 21.29 GHz | 2.06 | 1.473 mS | 8.33 | 3.16 | 1.054 V | 3.11 mW | -101.59 dBc/Hz | 183.23 dB |
+
+Both rows are stretch rows and print at every corner, and both miss at the hot corners. The worst phase noise is -98.90 dBc/Hz at ss_hot and VTUNE 0.25 V, 1.1 dB over the -100 dBc/Hz row, and ff_hot misses too (-98.99). The lowest FOM is 179.64 dB at ff_hot and VTUNE 0, 0.36 dB under the 180 dB row. With the band of that corner's three points (18.73 to 21.29 GHz, 12.79 %) FOM_T there is 181.78 dB, and at ss_hot (12.39 %, FOM 180.32 dB at the noisiest point) 182.18 dB. The hot corners lose on two counts: the tank's conductance is highest there, so Q is lowest, and the swing is least. Both misses stand in `signoff/pending` for the resize, which sets the tail against swing, stress and phase noise together.
+
+The figure is a linear estimate at the balanced operating point. It takes the pair's noise where its gm is largest, so F is pessimistic against a pair that switches, and it leaves out the tail's noise near 2 f0, which the tail spiral and its capacitors filter, and flicker noise, whose upconversion may reach 1 MHz. The impulse sensitivity study of the next step is the second estimate. Q here is the loaded Q of the whole tank at its small-signal resonance, which lies 0.3 to 0.7 GHz under the .tran's f0, while Leeson's term takes f0 from the .tran.
+
+A probe of the bench at tt: the local fit of Im(Y) and the noise density over 3 to 8 samples either side and of order 1 to 3 moved Q by at most 0.11 % and L by at most 0.01 dB. The .tran is the tran bench's own and gives its figures to the last digit at tt (swing 0.7718 V, 19.040 GHz at VTUNE 0).
+
+### Tail current (R10)
+
+The mirror's ratio is drawn at 11, so the other tails were set by the reference current at tt, outside CI (`signoff sim signoff/vco.toml noise --corner tt --at iref=160u,273u,318u`, with the present 200 uA from the table above). Pdc includes the reference itself.
+
+| IBIAS | Tail at 11:1 | Least A | Worst L(1 MHz) | Lowest FOM | F at VTUNE 0.25 V |
+|---|---|---|---|---|---|
+| 160 uA | 1.76 mA | 0.617 V | -99.50 dBc/Hz | 181.60 dB | 2.69 |
+| 200 uA | 2.2 mA | 0.772 V | -100.90 dBc/Hz | 182.13 dB | 2.97 |
+| 273 uA | 3.0 mA | 1.003 V | -102.60 dBc/Hz | 182.57 dB | 3.44 |
+| 318 uA | 3.5 mA | 1.129 V | -103.36 dBc/Hz | 182.77 dB | 3.71 |
+
+Each point is at VTUNE 0.25 V, where L is worst at every tail. L improves by 3.9 dB from the 160 to the 318 uA tail while FOM rises by only 1.2 dB, since F rises with the loop gain and the power doubles. The swing grows past the tran bench's present figures, and the device_stress row, which the noise bench does not judge, bounds the tail (1.375 V at ss_cold at 200 uA, 16.7 % inside the row). The resize chooses the tail from this table and the stress row together.
+
+### Hand check at tt
+
+At tt and VTUNE 0.25 V, from the figures of the table above:
+
+- Q: Rp = 1 / G = 567.9 ohm, and the tank's inductance is the spiral model's 580 pH with the feeds' 12.9 pH, the figures that the loop-gain check above takes. At the resonance of 19.427 GHz, omega0 L = 72.37 ohm and Rp / (omega0 L) = 7.85, 3.3 % over the bench's 7.60. The bench's slope counts every reactance that the tank sees, among them the bias tees' loads and the spiral's own capacitance, where the hand figure assumes an ideal parallel tank.
+- F: 1 + gamma x loop gain with the bench's loop gain of 1.888 gives 2.26 for the long-channel gamma of 2/3 and 2.89 for gamma = 1, against the bench's 2.97. The bench's F equals the second within 3 %. A gamma measured on the pair's device in the kit's model at its operating point is not in this note yet, so the part of F that the tail, the varactors' bias resistors and the buffers add is not separated from the pair's.
+- L: Leeson by hand with Rp 567.9 ohm, Q 7.85, Psig = A^2 / (2 Rp) = 0.527 mW from A = 0.774 V, f0 = 20.051 GHz and 300.15 K gives -101.30 dBc/Hz with F = 2.89 (gamma = 1), 0.40 dB under the bench's -100.90, and -102.37 dBc/Hz with F = 2.26 (gamma = 2/3), 1.47 dB under it. The hand figure meets the 1 dB check with gamma = 1 and misses it with the long-channel gamma, so the check holds only once gamma is measured.
+
 ## Start-up margin
 
 `python3 benches/vco_study.py startup` sweeps the pair's width on our extraction of the whole VCO (`build/pex/vco.spice`) at ss_hot and ss_cold (finding R3). It scales w, ad, as, pd and ps of the eight pair fingers, those whose drain, gate and source all lie on TP, TN and CS or the nets wired to them, and fails unless it changed exactly those eight and each was in the RF form. The wiring, and its resistance, stays as drawn for the full pair. Each tuning point runs 30 ns as a run of its own, at VTUNE 0, 0.25 V and 1.2 V, and prints whether its swing settled. `python3 benches/vco_study.py startup 1.0 0.75 0.5` on the sources of 47f49a6, with the 4 aC kick and the wiring's resistance, gives at VTUNE 0 / 0.25 / 1.2 V:
