@@ -356,11 +356,18 @@ Each point is at VTUNE 0.25 V, where L is worst at every tail. L improves by 3.9
 
 ### Hand check at tt
 
-At tt and VTUNE 0.25 V, from the figures of the table above:
+`python3 benches/noise_hand.py build/signoff/vco/spec/noise/tt`, on the tt folder of the spec run above, at VTUNE 0.25 V:
 
-- Q: Rp = 1 / G = 567.9 ohm, and the tank's inductance is the spiral model's 580 pH with the feeds' 12.9 pH, the figures that the loop-gain check above takes. At the resonance of 19.427 GHz, omega0 L = 72.37 ohm and Rp / (omega0 L) = 7.85, 3.3 % over the bench's 7.60. The bench's slope counts every reactance that the tank sees, among them the bias tees' loads and the spiral's own capacitance, where the hand figure assumes an ideal parallel tank.
-- F: 1 + gamma x loop gain with the bench's loop gain of 1.888 gives 2.26 for the long-channel gamma of 2/3 and 2.89 for gamma = 1, against the bench's 2.97. The bench's F equals the second within 3 %. A gamma measured on the pair's device in the kit's model at its operating point is not in this note yet, so the part of F that the tail, the varactors' bias resistors and the buffers add is not separated from the pair's.
-- L: Leeson by hand with Rp 567.9 ohm, Q 7.85, Psig = A^2 / (2 Rp) = 0.527 mW from A = 0.774 V, f0 = 20.051 GHz and 300.15 K gives -101.30 dBc/Hz with F = 2.89 (gamma = 1), 0.40 dB under the bench's -100.90, and -102.37 dBc/Hz with F = 2.26 (gamma = 2/3), 1.47 dB under it. The hand figure meets the 1 dB check with gamma = 1 and misses it with the long-channel gamma, so the check holds only once gamma is measured.
+| Figure | Hand | Bench | Difference |
+|---|---|---|---|
+| Q = Rp / (omega0 L) | 7.839 | 7.599 | +3.2 % |
+| F = 1 + gamma x loop gain, gamma 0.970 | 2.832 | 2.971 | -4.7 % |
+| F with the long-channel gamma of 2/3 | 2.259 | 2.971 | -24 % |
+| L(1 MHz) | -101.38 dBc/Hz | -100.90 dBc/Hz | -0.48 dB |
+
+- Q: Rp = 1 / G = 567.8 ohm. L is 593.4 pH at the resonance of 19.427 GHz, the spiral model's 580.6 pH (its ladder's Im(Z) / omega there, with the centre tap at AC ground) and the two feeds' 6.43 pH each. The spiral's low-frequency 604.9 pH would give 7.53. A second .ac of the tank without the spiral, with the spiral model added back by hand, gives the bench's f_res, Q and G to the last digit. The bench's slope is 3.1 % under 2C because the spiral model's inductance falls with frequency in its skin-effect ladder (-2.1 %), the varactors sit behind their wiring (-0.65 %), and the pair and the rest add -0.26 %.
+- F: gamma was measured on one pair finger as extracted (rfmode=1, pre_layout=0) in the kit's tt model at the pair's operating point from the bench's .op (Vgs = Vds = 0.788 V, Vbs = -0.406 V, 273 uA, gm 1.663 mS), as S_id / (4kT gm) with gate and drain held: 0.970 at 19.43 GHz, of which the channel gives 0.817 and the gate resistance most of the rest. A .noise at f_res that prints each device's share gives the pair 2.015 of F, the spiral, its substrate and feeds 0.436, the varactors with their coupling and wiring 0.393, the pair's wiring 0.096, and the bias resistors, buffers and loads 0.032 together. The tail adds under 0.0005, since at f0 its noise is common mode. The pair's share by hand is 0.999 (gamma of the current that reaches the tank, gate noise included) x 1.888 x 1.073, the last factor from its noise entering behind the 5.22 ohm of drain wiring that faces -gm, so 2.024 against 2.015.
+- L: Leeson by hand with the hand Q and F, Psig = A^2 / (2 Rp) = -2.78 dBm from A = 0.774 V, and f0 = 20.051 GHz, is 0.48 dB under the bench (0.27 dB from Q, 0.21 dB from F), inside the 1 dB check. With the long-channel gamma it would be 1.5 dB under.
 
 ## Start-up margin
 
