@@ -454,6 +454,6 @@ The runs of be6339a and 446c0d7 were held to two cores, the plan's machine, and 
 
 The run of 1c92f4f, with the wiring's resistance in the extraction and the fault of the pair at ss_hot, took 27.6 minutes in all and `signoff run` 24.5 of them; its lock check passed, and every row, fault and check passed but drc, lvs and pex, which are open only for the charge pump. The faults took 3.4 minutes less than in the run of 446c0d7; the log gives no stage time for each fault, so which of them gained was not measured.
 
-The run of e0747d3 added the noise bench, which runs the tran bench's transient again beside its .ac and .noise at the same three points. The spec check took 933 s on two cores against 404 s without it, `signoff run` 36.3 minutes and the whole CI 40.6, inside both budgets. Its lock check passed, and it printed phase_noise and fom at the five corners with the figures of the section Phase noise to the last digit.
+The run of e0747d3 added the noise bench, which runs the tran bench's transient again beside its .ac and .noise at the same three points. The spec check took 933 s on two cores against 404 s without it, `signoff run` 36.3 minutes and the whole CI 40.6, inside both budgets. `make test` took 200 s, over its 3-minute share, after the double extraction of `varactor_coupled` in `tests/test_extract.py` and the stand-in runs of `tests/test_noise.py` were added; which of them costs most on two cores was not measured. Its lock check passed, and it printed phase_noise and fom at the five corners with the figures of the section Phase noise to the last digit.
 
 `benches/vco_tran.sp` stays the short form (VTUNE 0, 0.25 and 1.2 V for 24 ns). The six points stay in `benches/vco_tran_long.sp`, which `benches/vco_study.py` runs, and the section Six tuning points on the extraction compares the two.
