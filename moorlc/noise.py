@@ -193,6 +193,7 @@ def point_figures(ac_path, noise_path, tran_path, gm, kelvin, vdd):
         "power_w": power,
         "pn_dbc": noise_dbc,
         "fom_db": fom.fom_db(carrier, OFFSET_HZ, noise_dbc, power),
+        "length_s": tran["length_s"],
     }
 
 
@@ -253,7 +254,7 @@ def run_points(folder, celsius, vdd):
         tran = folder / f"tran_{label}.raw"
         points[label] = point_figures(folder / f"ac_{label}.raw", folder / f"noise_{label}.raw", tran,
                                       gms[label], kelvin, vdd)
-        length = float(measure.read_raw(tran)["time"][-1])
+        length = points[label]["length_s"]
         if length < stop * (1 - measure.STOP_TOLERANCE):
             raise DataError(f"{tran}: the run ends at {length * 1e9:.4g} ns, short of the deck's {stop * 1e9:.4g} ns, "
                             "so the transient stopped early")
