@@ -321,6 +321,34 @@ class Comb:
 
 
 @dataclasses.dataclass
+class Strapped:
+    """A comb doubled by a second metal over it, the two tied by a via on every tap. A tie elsewhere, such as one at
+    the feed, is left out, on the safe side.
+
+    The two runs share the current in the ratio of their conductances. The upper run's share crosses the ties to
+    reach each tap, so the ties add that share squared times one cut, weighted by each tap's share squared.
+    """
+
+    lower: Comb
+    upper: Comb
+    ties: str
+    label: str = ""
+
+    def measure(self, layout, kit, flip=False):
+        low, high = self.lower.measure(layout, kit, flip), self.upper.measure(layout, kit, flip)
+        taps = self.lower.positions(layout, kit, flip)[4]
+        tied = Comb(self.upper.layer, self.upper.start, self.upper.end, self.ties).positions(layout, kit, flip)[4]
+        missing = set(taps) - set(tied)
+        if missing:
+            raise WiringError(f"{self.label}: {len(missing)} of its {len(taps)} taps have no {self.ties} tie")
+        shares = [1 / len(taps)] * len(taps) if self.lower.weights is None else self.lower.weights(layout, kit, flip, taps)
+        upper_share = low.ohm / (low.ohm + high.ohm)
+        ties = Result(f"{self.ties} ties", self.ties, 0.0, len(taps),
+                      kit.via(self.ties)[0] * upper_share ** 2 * sum(share ** 2 for share in shares))
+        return _total(self.label, [low, high, ties], low.ohm * high.ohm / (low.ohm + high.ohm) + ties.ohm)
+
+
+@dataclasses.dataclass
 class Series:
     parts: list
     label: str = ""
@@ -438,10 +466,10 @@ FEED_X = -10.0
 MARKER_Y = 0.77  # lower edge of the tank spiral's IND marker, where its own model ends
 TAP_Y = -19.5  # middle of the tap strip, where the feed meets the varactor and buffer plates
 FEED_OVERLAP_Y = -12.0  # TopMetal2 joins the feed below the VDD crossing
-GATE_LANDING = (-15.84, -38.03, -13.78, -35.97)  # the coupling capacitor's top plate down to Metal3
+GATE_LANDING = (-15.84, -39.71, -13.78, -34.29)  # the coupling capacitor's top plate down to Metal3
 GATE_RUN_Y = -37.0
 GATE_SPINE_X = -12.27
-GATE_SPINE = (-37.73, -36.27)  # the run's edges along the spine
+GATE_SPINE = (-39.41, -34.59)  # the run's edges along the spine
 GATE_BARS = (-39.835, -37.255, -36.745, -34.165)  # the Metal2 gate bars of the two rows, the outer ones first
 BAR_END_X = -1.4
 VTUNE_TRACKS = (-38.545, -35.455)  # Metal2 VTUNE tracks of the two rows
@@ -456,10 +484,13 @@ TOP_PLATE_X = (-30.61, -16.61)  # middle of the top plate to its edge at the lan
 
 
 def _gate_bar(y):
-    taps = Comb("Metal2", (GATE_SPINE_X, y), (BAR_END_X, y), "Via1", f"Metal2 gate bar at {y:g}")
+    # The bar's Metal3 is the spine's own polygon, so the run is fed on Metal3; the spine's Via2 onto the Metal2
+    # bar is left out, on the safe side.
+    taps = Strapped(Comb("Metal2", (GATE_SPINE_X, y), (BAR_END_X, y), "Via1", f"Metal2 gate bar at {y:g}"),
+                    Comb("Metal3", (GATE_SPINE_X, y), (BAR_END_X, y), "Via1", f"Metal3 over the gate bar at {y:g}"),
+                    "Via2", f"gate bar at {y:g}, both metals")
     cuts = Cuts("Via1", (GATE_SPINE_X - 0.2, y - 0.13, BAR_END_X, y + 0.13), f"Via1 on the gate bar at {y:g}")
-    parts = [Cuts("Via2", (GATE_SPINE_X - 0.1, y - 0.1, GATE_SPINE_X + 0.1, y + 0.1), f"Via2 to the gate bar at {y:g}"),
-             taps, cuts]
+    parts = [taps, cuts]
     edge = GATE_SPINE[0] if y < GATE_SPINE[0] else GATE_SPINE[1] if y > GATE_SPINE[1] else None
     if edge is not None:
         parts.insert(0, Wire("Metal3", ((GATE_SPINE_X, edge), (GATE_SPINE_X, y)), f"Metal3 spine to the bar at {y:g}"))
@@ -468,8 +499,11 @@ def _gate_bar(y):
 
 def _vtune_row(y):
     gates = Comb("Metal2", (GATE_SPINE_X, ROW_BARS[y][0]), (BAR_END_X, ROW_BARS[y][0]), "Via1")
-    track = Comb("Metal2", (0.0, y), (TRACK_END_X, y), "Via1", f"Metal2 VTUNE track at {y:g}")
-    track.weights = strap_shares(gates, track)
+    metal2 = Comb("Metal2", (0.0, y), (TRACK_END_X, y), "Via1", f"Metal2 VTUNE track at {y:g}")
+    metal2.weights = strap_shares(gates, metal2)
+    metal3 = Comb("Metal3", (0.0, y), (TRACK_END_X, y), "Via1", f"Metal3 over the VTUNE track at {y:g}")
+    metal3.weights = metal2.weights
+    track = Strapped(metal2, metal3, "Via2", f"VTUNE track at {y:g}, both metals")
     strap_x = sum(STRAP_X) / 2
     lower, upper = ROW_STRAPS[y]
     strap = Series([
@@ -479,7 +513,7 @@ def _vtune_row(y):
               "Metal1 strap"),
         Cuts("Via1", (STRAP_X[0], y - 0.15, STRAP_X[1], y + 0.15), "Via1 of one strap"),
     ], "one strap")
-    return Series([Fingers(strap, lambda layout, kit, flip: track.weights(layout, kit, flip, track.positions(layout, kit, flip)[4]),
+    return Series([Fingers(strap, lambda layout, kit, flip: metal2.weights(layout, kit, flip, metal2.positions(layout, kit, flip)[4]),
                            f"straps of the row at {y:g}"), track], f"VTUNE row at {y:g}")
 
 

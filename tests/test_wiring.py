@@ -113,6 +113,29 @@ def test_comb_against_hand(tmp_path, tech, kit):
     assert found.ohm == pytest.approx(0.088 * 2 * (1 + 4 / 9 + 1 / 9), rel=1e-6)
 
 
+def strapped_case(ties=(1, 2, 3)):
+    boxes = [("Metal1", 0, 0, 3.5, 0.5), ("Metal2", 0, 0, 3.5, 0.5), ("Metal3", 0, 0, 3.5, 0.5)]
+    boxes += [("Via1", x - 0.095, 0.155, x + 0.095, 0.345) for x in (1, 2, 3)]
+    boxes += [("Via2", x - 0.095, 0.155, x + 0.095, 0.345) for x in ties]
+    run = wiring.Strapped(wiring.Comb("Metal2", (0, 0.25), (3.5, 0.25), "Via1"),
+                          wiring.Comb("Metal3", (0, 0.25), (3.5, 0.25), "Via1"), "Via2", "strapped")
+    return boxes, run
+
+
+def test_strapped_comb_against_hand(tmp_path, tech, kit):
+    """The comb above on Metal2 and Metal3 alike: half of it, and the ties carry half of each tap's third,
+    9 x 3 x (1/6)^2 = 0.75 ohm."""
+    boxes, run = strapped_case()
+    found = ohm(tmp_path, tech, kit, boxes, run)
+    assert found.ohm == pytest.approx(0.088 * 2 * (1 + 4 / 9 + 1 / 9) / 2 + 0.75, rel=1e-6)
+
+
+def test_strapped_comb_with_a_tap_untied_fails(tmp_path, tech, kit):
+    boxes, run = strapped_case(ties=(1, 2))
+    with pytest.raises(wiring.WiringError, match="1 of its 3 taps have no Via2 tie"):
+        ohm(tmp_path, tech, kit, boxes, run)
+
+
 def test_strap_shares(tmp_path, tech, kit):
     """Two fingers between three straps: the middle strap takes half the row's current, each end a quarter."""
     boxes = [("Metal1", 0, 0, 3, 0.5), ("Metal2", 0, 0, 3, 0.5), ("Metal1", 0, 1, 3, 1.5), ("Metal2", 0, 1, 3, 1.5)]
@@ -267,35 +290,43 @@ def test_vco_sides_agree(vco):
 
 
 def test_vco_gate_path_against_hand(vco):
-    """The drawn gate path: 4 TopVia1, 9 Via4 and 9 Via3 cuts at the landing, then one Via2 on each of four Metal2
-    bars of 0.26 um that feed 19 fingers at 0.51 um pitch through a Via1 each, the first 1.545 um from the spine.
+    """The drawn gate path: a landing of 12 TopVia1 (2.2 ohm each), 36 Via4 and 36 Via3 cuts, 4.82 um tall, then
+    four bars of 0.26 um that feed 19 fingers at 0.51 um pitch through a Via1 each, the first 1.545 um from the
+    spine. Each bar is Metal2 with Metal3 over it, the Metal3 part of the spine, tied by a Via2 on each Via1.
 
-    A bar counts 1.545 / 0.26 + (0.51 / 0.26) x (sum of k^2 for k = 1 to 18) / 19^2 = 5.94 + 1.962 x 5.842 = 17.40
-    squares at full current, 1.531 ohm. Each bar takes a quarter of the current, so its branch counts a sixteenth.
+    One metal of a bar counts 1.545 / 0.26 + (0.51 / 0.26) x (sum of k^2 for k = 1 to 18) / 19^2 = 17.40 squares at
+    full current, 1.531 ohm. The two metals take half each, so the ties carry half of each finger's share:
+    9 x 19 x (0.5 / 19)^2 = 9 / 76 ohm. Each bar takes a quarter of the current, so its branch counts a sixteenth.
     """
     tp = vco["gate"][0]
     cuts = {leaf.label: leaf.cuts for leaf in leaves(tp) if leaf.cuts}
-    assert cuts["TopVia1 of the landing"] == 4 and cuts["Via4 of the landing"] == 9 and cuts["Via3 of the landing"] == 9
-    bars = [leaf for leaf in leaves(tp) if leaf.label.startswith("Metal2 gate bar")]
-    assert len(bars) == 4
+    assert cuts["TopVia1 of the landing"] == 12 and cuts["Via4 of the landing"] == 36 and cuts["Via3 of the landing"] == 36
+    bars = [leaf for leaf in leaves(tp) if leaf.label.startswith(("Metal2 gate bar", "Metal3 over the gate bar"))]
+    assert len(bars) == 8
     bar = 0.088 * (1.545 / 0.26 + 0.51 / 0.26 * sum(k * k for k in range(1, 19)) / 19 ** 2)
     assert all(leaf.ohm == pytest.approx(bar, rel=1e-3) for leaf in bars)
     assert [cuts[f"Via1 on the gate bar at {y:g}"] for y in wiring.GATE_BARS] == [19] * 4
     spine = 0.088 * (wiring.GATE_SPINE[0] - wiring.GATE_BARS[0]) / 0.38
-    branch_inner = 9 + bar + 9 / 19
-    hand = 0.55 + 1 + 1 + 0.003 + 0.0154 + 0.1531 + (2 * branch_inner + 2 * (branch_inner + spine)) / 16
+    branch_inner = bar / 2 + 9 / 76 + 9 / 19
+    plate = 0.018 * 14.0 / 2 / 14.0 / 3  # TopMetal1, 14 um of the plate 14 um wide, spread
+    stub = 0.018 * 1.8 / 5.46  # to the middle of the landing, as wide as the landing
+    run = 0.088 * 2.54 / 4.82  # Metal3 from the landing's middle to the spine
+    hand = plate + stub + 2.2 / 12 + 9 / 36 + 9 / 36 + run + (2 * branch_inner + 2 * (branch_inner + spine)) / 16
     assert tp.ohm == pytest.approx(hand, rel=0.01)
 
 
 def test_vtune_path_against_hand(vco):
     """One strap: 6 contacts of 17 ohm, a Via1 of 9 ohm and its Metal1. Each row has 19 fingers, so the straps weigh
-    (19 - 0.5) / 19^2 of one strap, and each row's Metal2 track adds its own comb."""
+    (19 - 0.5) / 19^2 of one strap, and each row's track, Metal2 with Metal3 over it, adds its own comb."""
     tp = vco["vtune"][0]
     found = {leaf.label: leaf for leaf in leaves(tp)}
     assert found["contacts of one strap"].cuts == 6 and found["Via1 of one strap"].cuts == 1
     strap = 17 / 6 + 9 + found["Metal1 strap, lower half"].ohm / 2
     row = tp.parts[0]
     assert row.parts[0].ohm == pytest.approx(strap * 18.5 / 361, rel=1e-3)
+    metal2, metal3 = found["Metal2 VTUNE track at -38.545"], found["Metal3 over the VTUNE track at -38.545"]
+    assert metal2.ohm == pytest.approx(metal3.ohm, rel=1e-9)
+    assert row.parts[1].ohm == pytest.approx(metal2.ohm / 2 + found["Via2 ties"].ohm, rel=1e-9)
 
 
 def test_pair_path_drop_onto_the_spine(vco):

@@ -67,6 +67,14 @@ def boxes(sketch, layer, net):
     return found
 
 
+def tallest(sketch, layer, net):
+    """Bounding box of the tallest shape of net on layer, such as a spine among the runs that it feeds."""
+    found = [shape.region.bbox() for shape in sketch.shapes if shape.layer == (layer, "drawing") and shape.net == net]
+    if not found:
+        raise ValueError(f"no {layer} shape on {net}")
+    return max(found, key=lambda box: box.height())
+
+
 def place(top, part, trans, rename):
     """Add part to top moved by trans. Nets and labels are renamed, except the inductor pins that the kit deck reads."""
     moved = part.transformed(trans, rename)
@@ -229,14 +237,14 @@ def draw(sizes, vco_sizes, tech=None):
 
     # VARACTORS, their capacitor plates 2 um under the tank taps
     varactor, _ = varactor_array.draw(**sizes["varactor_coupled"])
-    axis = boxes(varactor, "Metal3", "VTUNE").center().x
+    axis = tallest(varactor, "Metal3", "VTUNE").center().x
     pad = db.Box(0, crossing_bottom - nm(8.0) - nm(PAD), 0, crossing_bottom - nm(8.0))
     mim_top = pad.bottom - nm(2.0)
     varactor = place(top, varactor, move(-axis, mim_top - boxes(varactor, "TopMetal1", "GP").top),
                      {"VP": "TP", "VN": "TN", "VB": "VVAR", "GP": "xvar_GP", "GN": "xvar_GN"})
     parts["varactor_coupled"] = varactor.bbox()
     plate = boxes(varactor, "Metal5", "TP")
-    spine = boxes(varactor, "Metal3", "VTUNE")
+    spine = tallest(varactor, "Metal3", "VTUNE")
     varactor_ring = boxes(varactor, "Metal1", "VSS")
     bias_strap = boxes(varactor, "Metal1", "VVAR")
     gate = boxes(varactor, "Metal5", "xvar_GP").center()  # the landing of the coupling capacitor's top plate

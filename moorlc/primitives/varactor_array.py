@@ -17,6 +17,7 @@ SWAP = {"VP": "VN", "GP": "GN"}
 # largest capacitance of the default half (128.6 fF on the tt schematic bench), and the rppd is 20.5 kOhm,
 # so the bias network's corner 1 / (2 pi R C) is 7.8 MHz, far under 20 GHz.
 COUPLING = {"capacitor_width": 25.8, "capacitor_length": 25.8, "resistor_width": 0.5, "resistor_length": 40.0}
+LANDING_ROWS = 6  # TopVia1 rows from the coupling capacitor's top plate down to the gate spine, two cuts a row
 
 
 @dataclasses.dataclass
@@ -95,7 +96,8 @@ def _couple(tech, rule, sizes, outer, axis, spine_x, spine_bottom, middle):
     sketch.label("Metal5", "VP", plate.left + nm(tech.rule("Mim.c")) // 2, middle)
 
     # Top plate down to the gate spine
-    reach = min(length, stack + 2 * top_enclosure)
+    # The landing is as tall as the gate spine allows: a 2 by 2 stack cost 2.5 ohm of the gate path.
+    reach = min(length, LANDING_ROWS * cut + (LANDING_ROWS - 1) * cut_space + 2 * top_enclosure)
     low, high = middle - sketch.half(reach), middle - sketch.half(reach) + reach
     sketch.box("TopMetal1", right, low, right + keep + stack + top_enclosure, high, "GP")
     cuts = sketch.cuts("TopVia1", cut, cut_space, right + keep, low + top_enclosure, right + keep + stack, high - top_enclosure)
@@ -138,6 +140,26 @@ def _couple(tech, rule, sizes, outer, axis, spine_x, spine_bottom, middle):
     return sketch, (strap_bottom + strap_top) // 2
 
 
+def _vias_in(sketch, box):
+    """Centre x of each Via1 cut of sketch inside box."""
+    return sorted(shape.region.bbox().center().x for shape in sketch.shapes
+                  if shape.layer == ("Via1", "drawing") and box.contains(shape.region.bbox().center()))
+
+
+def _strapped(sketch, rule, left, bottom, right, top, net, xs):
+    """A Metal2 run with Metal3 over it and a Via2 on each Via1 under it, at xs.
+
+    The tank's current reaches every finger through these runs, so each carries a second metal. The Metal3 joins
+    its spine directly, which spares the single Via2 that fed each run before.
+    """
+    half = rule["V2.a"] // 2
+    sketch.box("Metal2", left, bottom, right, top, net)
+    sketch.box("Metal3", left, bottom, right, top, net)
+    middle = (bottom + top) // 2
+    for x in xs:
+        sketch.box("Via2", x - half, middle - half, x - half + rule["V2.a"], middle - half + rule["V2.a"])
+
+
 def draw(finger_width=2.0, fingers=20, rows=2, length=0.13, dummies=1, ring_width=0.5, coupling=None, tech=None):
     """The array as a Sketch. Sizes in um; fingers and rows of each half, dummies per row end.
 
@@ -164,11 +186,13 @@ def draw(finger_width=2.0, fingers=20, rows=2, length=0.13, dummies=1, ring_widt
     for placed_row, shift in placed:
         for side in ("above", "below"):
             left, bottom, right, top = placed_row.bars[(side, gate)]
-            sketch.box("Metal2", gate_x - endcap, bottom + shift, right, top + shift, gate)
+            bar = db.Box(left, bottom + shift, right, top + shift)
+            _strapped(sketch, rule, gate_x - endcap, bottom + shift, right, top + shift, gate, _vias_in(placed_row.sketch, bar))
             gate_ys.append((bottom + top) // 2 + shift)
         y = placed_row.tracks["VTUNE"] + shift
         xs = placed_row.vias["VTUNE"]
-        sketch.box("Metal2", min(xs) - endcap, y - placed_row.track // 2, axis + endcap, y + placed_row.track - placed_row.track // 2, "VTUNE")
+        _strapped(sketch, rule, min(xs) - endcap, y - placed_row.track // 2, axis + endcap, y + placed_row.track - placed_row.track // 2,
+                  "VTUNE", xs)
         tune_ys.append(y)
     for x, ys, net in ((gate_x, gate_ys, gate), (axis, tune_ys, "VTUNE")):
         for y in ys:
