@@ -8,8 +8,8 @@
     python3 benches/vco_study.py startup [SCALE ...]  the pair's width against start-up at ss_hot and ss_cold on our
                                                  own extraction of the whole VCO (make), at VTUNE 0, 0.25 and 1.2 V
     python3 benches/vco_study.py check CORNER    our own extraction of the whole VCO at one corner, at the same three
-                                                 points; exits 1 unless every point holds the startup, swing and
-                                                 device_stress rows (the command of the xcp_half_width fault)
+                                                 points; exits 1 unless the run holds every tran row of the
+                                                 specification (the command of the xcp_half_width fault)
     python3 benches/vco_study.py whole           our own extraction of the whole VCO at the five corners, at the
                                                  six tuning points, each a run of its own
     python3 benches/vco_study.py describe        our own extraction of the whole VCO with the pair's and the buffers'
@@ -26,6 +26,7 @@ works in build/study/vco/NAME/ and prints a line for each tuning point and one l
 sets how many runs go at once, at most 6.
 """
 
+import math
 import os
 import re
 import shutil
@@ -73,9 +74,13 @@ SCALED = ("w", "ad", "as", "pd", "ps")
 STARTUP_TUNES = (0.0, 0.25, 1.2)
 STARTUP_SCALES = (1.0, 0.75, 0.5, 0.375)
 STARTUP_CORNERS = ("ss_hot", "ss_cold")
-STARTUP_LIMIT_NS = 20.0  # the limits of the startup, swing and device_stress rows, held to signoff/vco.limits.toml by a test
+STARTUP_LIMIT_NS = 20.0  # the limits of the check's rows, held to signoff/vco.limits.toml by a test
 SWING_MIN_V = 0.6
 STRESS_MAX_V = 1.65
+RANGE_MIN_PCT = 8.0
+CORE_MAX_MA = 6.0
+CHECKED_ROWS = ("band_low", "band_high", "tuning_range", "core_current", "swing", "startup", "device_stress")
+CHECKED_FIGURES = ("frequency_hz", "core_a", "swing_v", "startup_s", "stress_v")
 VCO_PAIR_NETS = frozenset({"tp", "tn", "cs"})
 GROWTH_WINDOW_S = 0.25e-9
 
@@ -586,18 +591,87 @@ def band_spread(results):
 
 
 def check_verdict(results):
-    """Print whether every point of a check run holds the startup, swing and device_stress rows; 0 if so, else 1."""
+    """Print whether a check run holds every tran row of the specification; 0 if so, else 1.
+
+    The band_low, band_high and tuning_range rows are figures over the run's points, so they are judged on the
+    least and the greatest frequency among them. The other rows are judged at each point.
+    """
     if len(results) != 1 or len(results[0][2]) != len(STARTUP_TUNES):
         raise StudyError(f"a check gives one run of {len(STARTUP_TUNES)} points, not {[(name, len(points)) for name, _, points in results]}")
     name, _, points = results[0]
+    labels = {f"vt{round(tune * 100)}" for tune in STARTUP_TUNES}
+    if set(points) != labels:
+        raise StudyError(f"{name}: tuning points {', '.join(ordered(points))}, where {', '.join(ordered(labels))} were expected")
+    for label, point in points.items():
+        check_figures(f"{name} {label}", point)
+
     found = {label: misses(point) for label, point in points.items()}
-    outside = {label: missed for label, missed in found.items() if missed}
-    if not outside:
-        print(f"{name}: every point starts within {STARTUP_LIMIT_NS:g} ns, swings at least {SWING_MIN_V:g} V "
-              f"and stresses a device by at most {STRESS_MAX_V:g} V")
+    outside = [f"{label} ({', '.join(missed)})" for label, missed in found.items() if missed]
+    band, figures = band_misses(points)
+    if not outside and not band:
+        low, at_low, high, at_high, spread = figures
+        rows = ", ".join(CHECKED_ROWS[:-1]) + " and " + CHECKED_ROWS[-1]
+        print(f"{name}: {rows} hold: f_min {low:.6g} GHz at {at_low} (at most {BAND_GHZ:g}), f_max {high:.6g} GHz "
+              f"at {at_high} (at least {BAND_GHZ:g}), range {spread:.4g} % (at least {RANGE_MIN_PCT:g}), and every point "
+              f"draws at most {CORE_MAX_MA:g} mA in the core, starts within {STARTUP_LIMIT_NS:g} ns, swings at least "
+              f"{SWING_MIN_V:g} V and stresses a device by at most {STRESS_MAX_V:g} V")
         return 0
-    print(f"{name}: outside the specification at " + ", ".join(f"{label} ({', '.join(found)})" for label, found in outside.items()))
+    parts = (["at " + ", ".join(outside)] if outside else []) + (["in " + ", ".join(band)] if band else [])
+    print(f"{name}: outside the specification " + "; ".join(parts))
     return 1
+
+
+def ordered(labels):
+    return sorted(labels, key=lambda label: int(label[2:]))
+
+
+def named(labels):
+    labels = ordered(labels)
+    return " and ".join(labels) if len(labels) < 3 else ", ".join(labels[:-1]) + " and " + labels[-1]
+
+
+def check_figures(where, point):
+    """Refuse a point whose figures the check can't judge: each of CHECKED_FIGURES a finite number, the frequency
+    not negative, and settled yes or no."""
+    for key in (*CHECKED_FIGURES, "settled"):
+        if key not in point:
+            raise StudyError(f"{where}: no {key}, so the check can't judge the point")
+    for key in CHECKED_FIGURES:
+        value = point[key]
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not math.isfinite(value):
+            raise StudyError(f"{where}: {key} is {value!r}, where a finite number was expected")
+    if point["frequency_hz"] < 0:
+        raise StudyError(f"{where}: frequency_hz is {point['frequency_hz']!r}, where a frequency is never negative")
+    if not isinstance(point["settled"], (bool, np.bool_)):
+        raise StudyError(f"{where}: settled is {point['settled']!r}, where yes or no was expected")
+
+
+def band_misses(points):
+    """What the run misses of the band_low, band_high and tuning_range rows, as measure.summary forms their
+    figures over the points, and (f_min, its points, f_max, its points, range) in GHz and %.
+
+    measure writes a frequency of 0 for a point that does not oscillate, which would hold band_low. Such a point
+    leaves the three rows undecided instead, and that fails them.
+    """
+    dead = [label for label, point in points.items() if point["frequency_hz"] <= 0]
+    if dead:
+        return [f"band_low, band_high and tuning_range (no frequency at {named(dead)}, so undecided)"], None
+
+    frequencies = {label: point["frequency_hz"] for label, point in points.items()}
+    low, high = min(frequencies.values()), max(frequencies.values())
+    at_low = named(label for label, frequency in frequencies.items() if frequency == low)
+    at_high = named(label for label, frequency in frequencies.items() if frequency == high)
+    spread = 200 * (high - low) / (high + low)
+
+    found = []
+    if low / 1e9 > BAND_GHZ:
+        found.append(f"band_low (f_min {low / 1e9:.6g} GHz at {at_low}, over {BAND_GHZ:g})")
+    if high / 1e9 < BAND_GHZ:
+        found.append(f"band_high (f_max {high / 1e9:.6g} GHz at {at_high}, under {BAND_GHZ:g})")
+    if spread < RANGE_MIN_PCT:
+        found.append(f"tuning_range ({spread:.4g} % from f_min at {at_low} to f_max at {at_high}, under {RANGE_MIN_PCT:g})")
+    return found, (low / 1e9, at_low, high / 1e9, at_high, spread)
 
 
 def start_misses(point):
@@ -611,12 +685,14 @@ def start_misses(point):
 
 
 def misses(point):
-    """What a tuning point misses of the startup, swing and device_stress rows."""
+    """What a tuning point misses of the startup, swing, device_stress and core_current rows."""
     found = start_misses(point)
     if point["swing_v"] < SWING_MIN_V:
         found.append(f"swing {point['swing_v']:.4g} V, under {SWING_MIN_V:g}")
     if point["stress_v"] > STRESS_MAX_V:
         found.append(f"stress {point['stress_v']:.4g} V, over {STRESS_MAX_V:g}")
+    if point["core_a"] * 1e3 > CORE_MAX_MA:
+        found.append(f"core current {point['core_a'] * 1e3:.4g} mA, over {CORE_MAX_MA:g}")
     return found
 
 

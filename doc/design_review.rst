@@ -189,7 +189,7 @@ A third reading of the plan's steps for the noise bench, the resize, the impulse
      - After the resize the pair fault would be listed as escaping while band_low still catches it.
      - Serious
      - The fault's command fails a point on every tran row, and the width sweep runs again after the resize to choose its corners.
-     - Not done yet: the resize (plan, Order of work, step 11).
+     - The command: ``tests/test_vco_study.py``, each tran row at its limit and just past it, with band_low, band_high and tuning_range judged over the points and undecided where a point does not oscillate. The width sweep: not done yet, the resize (plan, Order of work, step 11).
    * - R18
      - Matching, not headroom, limits the charge pump at l 1 um.
      - Serious

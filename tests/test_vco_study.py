@@ -472,27 +472,110 @@ def test_pair_gm_that_fails(lines, message):
         inline.pair_gm(lines)
 
 
-# THE START-UP CHECK OF THE xcp_half_width FAULT
+# THE CHECK OF THE xcp_half_width FAULT
 
-def check_run(outcomes):
-    return [("check ss_hot", {}, {label: point_at(*outcome) for label, outcome in outcomes.items()})]
+CHECK_LABELS = ("vt0", "vt25", "vt120")
+CHECK_FREQUENCIES = {"vt0": 19.0e9, "vt25": 19.6e9, "vt120": 21.0e9}  # a range of 10 %
 
 
-def check_point(settled=True, startup_ns=8.0, swing=0.8, stress=1.5):
-    point = point_at(settled, startup_ns, swing=swing)
+def check_point(label, settled=True, startup_ns=8.0, swing=0.8, stress=1.5, core_ma=2.5, frequency=None):
+    point = point_at(settled, startup_ns, CHECK_FREQUENCIES[label] if frequency is None else frequency, swing)
     point["stress_v"] = stress
+    point["core_a"] = core_ma * 1e-3
     return point
 
 
 def check_run(changes):
     """A check run at ss_hot whose three points hold every row, but for the changes {label: point keywords}."""
-    return [("check ss_hot", {}, {label: check_point(**changes.get(label, {})) for label in ("vt0", "vt25", "vt120")})]
+    return [("check ss_hot", {}, {label: check_point(label, **changes.get(label, {})) for label in CHECK_LABELS})]
+
+
+def spread(frequencies, order):
+    """Changes that give the points these frequencies in GHz, from vt0 up (order 1) or from vt120 down (-1)."""
+    return {label: {"frequency": frequency * 1e9} for label, frequency in zip(CHECK_LABELS[::order], frequencies)}
 
 
 def test_check_passes_when_every_point_holds(capsys):
-    assert study.check_verdict(check_run({"vt25": {"startup_ns": 20.0, "swing": 0.6, "stress": 1.65}})) == 0
-    assert capsys.readouterr().out == ("check ss_hot: every point starts within 20 ns, swings at least 0.6 V "
-                                       "and stresses a device by at most 1.65 V\n")
+    changes = {"vt25": {"startup_ns": 20.0, "swing": 0.6, "stress": 1.65, "core_ma": 6.0}}
+    assert study.check_verdict(check_run(changes)) == 0
+    assert capsys.readouterr().out == (
+        "check ss_hot: band_low, band_high, tuning_range, core_current, swing, startup and device_stress hold: "
+        "f_min 19 GHz at vt0 (at most 20), f_max 21 GHz at vt120 (at least 20), range 10 % (at least 8), and every "
+        "point draws at most 6 mA in the core, starts within 20 ns, swings at least 0.6 V and stresses a device "
+        "by at most 1.65 V\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("frequencies, held", [
+    ((20.0, 21.0, 22.0), "f_min 20 GHz"),  # band_low at its limit
+    ((19.99, 21.0, 22.0), "f_min 19.99 GHz"),
+    ((18.0, 19.0, 20.0), "f_max 20 GHz"),  # band_high at its limit
+    ((18.0, 19.0, 20.01), "f_max 20.01 GHz"),
+    ((19.2, 20.0, 20.8), "range 8 %"),  # tuning_range at its limit
+    ((19.2, 20.0, 20.81), "range 8.048 %"),
+])
+def test_check_band_at_and_inside_its_limits(capsys, frequencies, held, order):
+    assert study.check_verdict(check_run(spread(frequencies, order))) == 0
+    assert held in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_names_the_points_of_f_min_and_f_max(capsys, order):
+    assert study.check_verdict(check_run(spread((19.5, 20.5, 21.5), order))) == 0
+    low, high = CHECK_LABELS[::order][0], CHECK_LABELS[::order][2]
+    said = capsys.readouterr().out
+    assert f"f_min 19.5 GHz at {low} (" in said and f"f_max 21.5 GHz at {high} (" in said
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("frequencies, said", [
+    ((20.01, 21.0, 22.0), "band_low (f_min 20.01 GHz at {0}, over 20)"),
+    ((18.0, 19.0, 19.99), "band_high (f_max 19.99 GHz at {2}, under 20)"),
+    ((19.2, 20.0, 20.79), "tuning_range (7.952 % from f_min at {0} to f_max at {2}, under 8)"),
+    ((21.0, 22.0, 23.0), "band_low (f_min 21 GHz at {0}, over 20)"),
+    ((17.0, 18.0, 19.0), "band_high (f_max 19 GHz at {2}, under 20)"),
+    ((20.5, 20.5, 20.5), "band_low (f_min 20.5 GHz at vt0, vt25 and vt120, over 20), "
+                         "tuning_range (0 % from f_min at vt0, vt25 and vt120 to f_max at vt0, vt25 and vt120, under 8)"),
+])
+def test_check_fails_a_run_outside_the_band(capsys, frequencies, said, order):
+    assert study.check_verdict(check_run(spread(frequencies, order))) == 1
+    labels = CHECK_LABELS[::order]
+    assert capsys.readouterr().out == f"check ss_hot: outside the specification in {said.format(*labels)}\n"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_names_every_point_at_the_least_frequency(capsys, order):
+    assert study.check_verdict(check_run(spread((20.2, 20.2, 21.0), order))) == 1
+    tied = "vt0 and vt25" if order == 1 else "vt25 and vt120"
+    assert f"band_low (f_min 20.2 GHz at {tied}, over 20)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("changes, said", [
+    # measure writes 0 for a point that does not oscillate, which as f_min would hold band_low
+    ({"vt25": {"frequency": 0.0}}, "in band_low, band_high and tuning_range (no frequency at vt25, so undecided)"),
+    ({"vt120": {"frequency": 0.0}, "vt0": {"frequency": 0.0}},
+     "in band_low, band_high and tuning_range (no frequency at vt0 and vt120, so undecided)"),
+    ({label: {"frequency": 0.0} for label in CHECK_LABELS},
+     "in band_low, band_high and tuning_range (no frequency at vt0, vt25 and vt120, so undecided)"),
+    ({"vt0": {"settled": False, "startup_ns": 29.99, "swing": 9.4e-14, "frequency": 0.0}},
+     "at vt0 (not settled, start-up 29.99 ns, over 20, swing 9.4e-14 V, under 0.6); "
+     "in band_low, band_high and tuning_range (no frequency at vt0, so undecided)"),
+])
+def test_check_fails_a_run_with_a_point_that_does_not_oscillate(capsys, changes, said):
+    assert study.check_verdict(check_run(changes)) == 1
+    assert capsys.readouterr().out == f"check ss_hot: outside the specification {said}\n"
+
+
+def test_check_fails_a_point_and_the_band_together(capsys):
+    changes = {"vt0": {"frequency": 20.01e9}, "vt25": {"frequency": 21e9, "core_ma": 6.2}, "vt120": {"frequency": 22e9}}
+    assert study.check_verdict(check_run(changes)) == 1
+    assert capsys.readouterr().out == ("check ss_hot: outside the specification at vt25 (core current 6.2 mA, over 6); "
+                                       "in band_low (f_min 20.01 GHz at vt0, over 20)\n")
+
+
+@pytest.mark.parametrize("core_ma", [5.99, 6.0])
+def test_check_core_current_at_and_inside_its_limit(core_ma):
+    assert study.check_verdict(check_run({"vt120": {"core_ma": core_ma}})) == 0
 
 
 @pytest.mark.parametrize("changes, said", [
@@ -502,16 +585,34 @@ def test_check_passes_when_every_point_holds(capsys):
     ({"vt120": {"stress": 1.66}}, "vt120 (stress 1.66 V, over 1.65)"),
     ({"vt25": {"swing": 0.59}}, "vt25 (swing 0.59 V, under 0.6)"),
     ({"vt0": {"stress": 1.7}, "vt120": {"swing": 0.5}}, "vt0 (stress 1.7 V, over 1.65), vt120 (swing 0.5 V, under 0.6)"),
+    ({"vt120": {"core_ma": 6.01}}, "vt120 (core current 6.01 mA, over 6)"),
+    ({"vt0": {"core_ma": 6.5, "swing": 0.55}}, "vt0 (swing 0.55 V, under 0.6, core current 6.5 mA, over 6)"),
 ])
 def test_check_fails_when_a_point_misses_a_row(capsys, changes, said):
     assert study.check_verdict(check_run(changes)) == 1
     assert capsys.readouterr().out == f"check ss_hot: outside the specification at {said}\n"
 
 
+def spec_rows():
+    return {row["name"]: row for row in tomllib.loads((ROOT / "signoff/vco.limits.toml").read_text())["spec"]}
+
+
 def test_check_limits_are_the_specification_s():
-    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/vco.limits.toml").read_text())["spec"]}
+    rows = spec_rows()
     assert (rows["startup"]["max"], rows["swing"]["min"], rows["device_stress"]["max"]) == (
         study.STARTUP_LIMIT_NS, study.SWING_MIN_V, study.STRESS_MAX_V)
+    assert (rows["band_low"]["max"], rows["band_high"]["min"], rows["tuning_range"]["min"], rows["core_current"]["max"]) == (
+        study.BAND_GHZ, study.BAND_GHZ, study.RANGE_MIN_PCT, study.CORE_MAX_MA)
+
+
+def test_check_judges_every_tran_row():
+    rows = spec_rows()
+    assert sorted(name for name, row in rows.items() if row["figure"].startswith("tran.")) == sorted(study.CHECKED_ROWS)
+    assert {name: rows[name]["figure"] for name in study.CHECKED_ROWS} == {
+        "band_low": "tran.f_min_ghz", "band_high": "tran.f_max_ghz", "tuning_range": "tran.range_pct",
+        "core_current": "tran.core_ma", "swing": "tran.swing_vpk", "startup": "tran.startup_ns",
+        "device_stress": "tran.stress_v"}
+    assert rows["tuning_range"]["about"] == "200 (f_max - f_min) / (f_max + f_min)"
 
 
 def test_check_with_a_point_missing():
@@ -519,6 +620,52 @@ def test_check_with_a_point_missing():
     del run[0][2]["vt25"]
     with pytest.raises(study.StudyError, match="one run of 3 points"):
         study.check_verdict(run)
+
+
+def test_check_with_a_point_that_is_not_the_study_s():
+    run = check_run({})
+    run[0][2]["vt30"] = run[0][2].pop("vt25")
+    with pytest.raises(study.StudyError, match="tuning points vt0, vt30, vt120, where vt0, vt25, vt120 were expected"):
+        study.check_verdict(run)
+
+
+@pytest.mark.parametrize("key", ["frequency_hz", "core_a", "swing_v", "startup_s", "stress_v", "settled"])
+def test_check_with_a_figure_missing(key):
+    run = check_run({})
+    del run[0][2]["vt120"][key]
+    with pytest.raises(study.StudyError, match=f"check ss_hot vt120: no {key},"):
+        study.check_verdict(run)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("frequency_hz", float("nan")), ("frequency_hz", "20e9"), ("frequency_hz", None), ("frequency_hz", -20e9),
+    ("core_a", float("inf")), ("swing_v", True), ("startup_s", "8n"), ("stress_v", float("nan")), ("settled", "yes"),
+    ("settled", 1),
+])
+def test_check_with_a_garbled_figure(key, value):
+    run = check_run({})
+    run[0][2]["vt0"][key] = value
+    with pytest.raises(study.StudyError, match=f"check ss_hot vt0: {key} is"):
+        study.check_verdict(run)
+
+
+def fault_tran(name, corner, whole=False, tunes=None):
+    """A run of the half-width pair at ss_hot, as the VCO note gives it: no oscillation at VTUNE 0 and 0.25 V."""
+    label = f"vt{round(tunes[0] * 100)}"
+    live = label == "vt120"
+    point = {"frequency_hz": 21.4e9 if live else 0.0, "swing_v": 0.71 if live else 9.4e-14, "settled": live,
+             "startup_s": 15.05e-9 if live else 29.99e-9, "core_a": 2.4e-3, "stress_v": 1.5 if live else 0.9}
+    return {}, {label: point}
+
+
+def test_main_check_fails_the_half_width_pair(monkeypatch, capsys):
+    monkeypatch.setattr(study, "tran", fault_tran)
+    monkeypatch.setenv("MOORLC_WORKERS", "1")
+    assert study.main(["vco_study.py", "check", "ss_hot"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == (
+        "check ss_hot: outside the specification at vt0 (not settled, start-up 29.99 ns, over 20, swing 9.4e-14 V, "
+        "under 0.6), vt25 (not settled, start-up 29.99 ns, over 20, swing 9.4e-14 V, under 0.6); "
+        "in band_low, band_high and tuning_range (no frequency at vt0 and vt25, so undecided)")
 
 
 def test_check_needs_a_corner(capsys):

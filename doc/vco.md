@@ -385,7 +385,7 @@ The half width was checked against the half-width layout itself: the `xcp_half_w
 
 What each fault is expected to do, from these runs and before the fault runs in sign-off:
 
-- **`xcp_half_width`** does not start at ss_hot at VTUNE 0 and 0.25 V, and meets every row at ss_cold. So its command runs at ss_hot (`python3 benches/vco_study.py check ss_hot`, which fails a point that misses the startup, swing or device_stress row), and is expected to be caught there by the startup and swing rows. The design is not changed to catch it.
+- **`xcp_half_width`** does not start at ss_hot at VTUNE 0 and 0.25 V, and meets every row at ss_cold. So its command runs at ss_hot (`python3 benches/vco_study.py check ss_hot`, which fails when the run misses any tran row), and is expected to be caught there by the startup and swing rows. The design is not changed to catch it.
 - **`varactor_cut`** leaves the tank with no tuning capacitance and about a third of its capacitance. It is expected to fail tuning_range at every corner. Its kick reaches 0.078 mV, inside the row's bound.
 - **`guard_ring_deleted`** is expected to raise unguarded_mos from 0 to 12 (Layout, below).
 
@@ -435,7 +435,7 @@ Each fault is a patch under `tests/faults/` whose first lines say that it is a d
 | xcp_half_width | draws the pair with 1.75 um fingers, its bottom edge where the full pair's is, and halves both devices and the dummies in `xschem/xcp_pair.sch` | layout, schematic and our extraction of the vco | `python3 benches/vco_study.py check ss_hot`: startup and swing at VTUNE 0 and 0.25 V | caught: the command exited 1, `check ss_hot: outside the specification at vt0 (not settled, start-up 29.99 ns, over 20, swing 9.448e-14 V, under 0.6), vt25 (...)`; on the clean copy it passed |
 
 - **varactor_cut and R12.** Without varactors, the VTUNE port carries wiring only, and the kit deck makes no port of a net without a device. Our extraction now finds such a port among the nets of the wiring, and still fails where the label is missing altogether (`tests/test_extract.py`). The tran bench saves every net without a list, so the run writes all three points, and the post script measures a VCO at one fixed frequency. The kick of 8 aC that cab9b97 gave the bench reached 0.155 mV on this tank, which the post script refused, so tuning_range had no value and the fault went uncaught in `signoff run` on the sources of 11f122d; the kick is now 4 aC.
-- **xcp_half_width and R15.** The pair fault runs as its own command at ss_hot alone, since the start-up margin study finds it missing a row there and nowhere at ss_cold. The command runs the three tuning points of the start-up study on the copy's extraction, 30 ns each as a run of its own, and fails a point that misses the startup, swing or device_stress row (limits held to the specification's by `tests/test_vco_study.py`). It prints `outside the specification` where it fails, which is what the entry's `says` asks for. In `signoff run` on the sources of 11f122d its build failed at the extraction, which found the half-width layout's open common source (Start-up margin, above).
+- **xcp_half_width and R15.** The pair fault runs as its own command at ss_hot alone, since the start-up margin study finds it missing a row there and nowhere at ss_cold. The command runs the three tuning points of the start-up study on the copy's extraction, 30 ns each as a run of its own, and judges every tran row (limits held to the specification's by `tests/test_vco_study.py`). The band_low, band_high and tuning_range rows are judged on the least and greatest frequency over the three points, and a point that does not oscillate leaves them undecided, which fails them. The other rows are judged at each point. It prints `outside the specification` where it fails, which is what the entry's `says` asks for. In `signoff run` on the sources of 11f122d its build failed at the extraction, which found the half-width layout's open common source (Start-up margin, above).
 - **Builds.** Both faults that change the VCO call `python3 -m moorlc.extract vco` directly, so that a copy never remakes the KLayout-PEX environment that the project's build shares.
 
 ## CI time
