@@ -583,9 +583,13 @@ def band_spread(results):
             raise StudyError(f"{name!r} is not a describe study's run name")
         if len(points) != len(STARTUP_TUNES):
             raise StudyError(f"{name}: {len(points)} tuning points, where {len(STARTUP_TUNES)} were run")
-        low, high = figures["f_min_ghz"], figures["f_max_ghz"]
-        lines.append(f"{words[1]:12} {words[2]:8} {low:9.4f} {100 * (BAND_GHZ - low) / BAND_GHZ:7.2f} {high:9.4f} "
-                     f"{100 * (high - BAND_GHZ) / BAND_GHZ:8.2f} {figures['swing_vpk']:7.4f} {figures['stress_v']:8.4f} "
+        if "f_min_ghz" in figures:
+            low, high = figures["f_min_ghz"], figures["f_max_ghz"]
+            band = (f"{low:9.4f} {100 * (BAND_GHZ - low) / BAND_GHZ:7.2f} {high:9.4f} "
+                    f"{100 * (high - BAND_GHZ) / BAND_GHZ:8.2f}")
+        else:
+            band = f"{'none':>9} {'':7} {'':9} {'':8}"  # a point does not oscillate
+        lines.append(f"{words[1]:12} {words[2]:8} {band} {figures['swing_vpk']:7.4f} {figures['stress_v']:8.4f} "
                      f"{figures['startup_ns']:10.3f}")
     return lines
 

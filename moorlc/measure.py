@@ -410,10 +410,13 @@ def summary(points):
         raise DataError("no tuning points")
     frequencies = [point["frequency_hz"] for point in points.values()]
     low, high = min(frequencies), max(frequencies)
-    figures = {
-        "f_min_ghz": low / 1e9,
-        "f_max_ghz": high / 1e9,
-        "range_pct": 200 * (high - low) / (high + low) if high + low > 0 else 0.0,
+    figures = {}
+
+    # A point that does not oscillate has no frequency, so the band's ends and the range are not printed and their
+    # rows fail as unmeasured; a 0 would pass band_low.
+    if low > 0:
+        figures |= {"f_min_ghz": low / 1e9, "f_max_ghz": high / 1e9, "range_pct": 200 * (high - low) / (high + low)}
+    figures |= {
         "core_ma": max(point["core_a"] for point in points.values()) * 1e3,
         "swing_vpk": min(point["swing_v"] for point in points.values()),
         "startup_ns": max(point["startup_s"] for point in points.values()) * 1e9,

@@ -298,13 +298,16 @@ def test_swing_just_under_the_row(tmp_path, capsys):
     assert figures["swing_v_vt000"] == 0.599
 
 
-def test_dead_point_gives_figures(tmp_path, capsys):
+@pytest.mark.parametrize("order", ["dead first", "dead last"])
+def test_dead_point_gives_figures(tmp_path, capsys, order):
     dead = point(lambda time: KICK * np.exp(-time / 0.3e-9) * steady(1)(time))
-    figures = printed(run_folder(tmp_path, {"vt000": dead, "vt120": point(steady(0.8))}), capsys)
-    assert figures["f_min_ghz"] == 0 and figures["f_max_ghz"] == pytest.approx(20)
-    assert figures["range_pct"] == pytest.approx(200)
+    labels = ("vt000", "vt120") if order == "dead first" else ("vt120", "vt000")
+    figures = printed(run_folder(tmp_path, {labels[0]: dead, labels[1]: point(steady(0.8))}), capsys)
+    # No band and no range: a dead point has no frequency
+    assert not {"f_min_ghz", "f_max_ghz", "range_pct"} & set(figures)
+    assert figures[f"freq_ghz_{labels[0]}"] == 0 and figures[f"freq_ghz_{labels[1]}"] == pytest.approx(20)
     assert figures["startup_ns"] == pytest.approx(10)
-    assert figures["startup_ns_vt120"] == pytest.approx(0.1125)
+    assert figures[f"startup_ns_{labels[1]}"] == pytest.approx(0.1125)
 
 
 # BAD RUNS

@@ -800,6 +800,13 @@ def test_band_spread_by_hand():
     assert lines[2].split() == ["groups", "ff_hot", "20.4000", "-2.00", "19.9000", "-0.50", "0.7100", "1.4300", "7.200"]
 
 
+def test_band_spread_with_a_dead_point():
+    figures, points = describe_run(19.5, 21.5)
+    del figures["f_min_ghz"], figures["f_max_ghz"]
+    line = study.band_spread([("describe all_device ss_hot", figures, points)])[1]
+    assert line.split() == ["all_device", "ss_hot", "none", "0.7100", "1.4300", "7.200"]
+
+
 @pytest.mark.parametrize("name, points, message", [
     ("describe rows ss_cold", 3, "not a describe study's run name"), ("startup ss_cold 14 um", 3, "not a describe"),
     ("describe device ss_cold", 2, "2 tuning points, where 3"),
