@@ -471,6 +471,7 @@ GATE_RUN_Y = -37.0
 GATE_SPINE_X = -12.27
 GATE_SPINE = (-39.41, -34.59)  # the run's edges along the spine
 GATE_BARS = (-39.835, -37.255, -36.745, -34.165)  # the Metal2 gate bars of the two rows, the outer ones first
+BAR_FIRST_X = -10.725  # the bar's first finger
 BAR_END_X = -1.4
 VTUNE_TRACKS = (-38.545, -35.455)  # Metal2 VTUNE tracks of the two rows
 TRACK_END_X = -11.635
@@ -484,13 +485,14 @@ TOP_PLATE_X = (-30.61, -16.61)  # middle of the top plate to its edge at the lan
 
 
 def _gate_bar(y):
-    # The bar's Metal3 is the spine's own polygon, so the run is fed on Metal3; the spine's Via2 onto the Metal2
-    # bar is left out, on the safe side.
-    taps = Strapped(Comb("Metal2", (GATE_SPINE_X, y), (BAR_END_X, y), "Via1", f"Metal2 gate bar at {y:g}"),
-                    Comb("Metal3", (GATE_SPINE_X, y), (BAR_END_X, y), "Via1", f"Metal3 over the gate bar at {y:g}"),
+    # The bar's Metal3 is the spine's own polygon, so the current reaches the first finger on Metal3 alone; the
+    # spine's Via2 onto the Metal2 bar is left out, on the safe side.
+    lead = Wire("Metal3", ((GATE_SPINE_X, y), (BAR_FIRST_X, y)), f"Metal3 to the first finger of the bar at {y:g}")
+    taps = Strapped(Comb("Metal2", (BAR_FIRST_X, y), (BAR_END_X, y), "Via1", f"Metal2 gate bar at {y:g}"),
+                    Comb("Metal3", (BAR_FIRST_X, y), (BAR_END_X, y), "Via1", f"Metal3 over the gate bar at {y:g}"),
                     "Via2", f"gate bar at {y:g}, both metals")
     cuts = Cuts("Via1", (GATE_SPINE_X - 0.2, y - 0.13, BAR_END_X, y + 0.13), f"Via1 on the gate bar at {y:g}")
-    parts = [taps, cuts]
+    parts = [lead, taps, cuts]
     edge = GATE_SPINE[0] if y < GATE_SPINE[0] else GATE_SPINE[1] if y > GATE_SPINE[1] else None
     if edge is not None:
         parts.insert(0, Wire("Metal3", ((GATE_SPINE_X, edge), (GATE_SPINE_X, y)), f"Metal3 spine to the bar at {y:g}"))

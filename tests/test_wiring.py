@@ -294,20 +294,21 @@ def test_vco_gate_path_against_hand(vco):
     four bars of 0.26 um that feed 19 fingers at 0.51 um pitch through a Via1 each, the first 1.545 um from the
     spine. Each bar is Metal2 with Metal3 over it, the Metal3 part of the spine, tied by a Via2 on each Via1.
 
-    One metal of a bar counts 1.545 / 0.26 + (0.51 / 0.26) x (sum of k^2 for k = 1 to 18) / 19^2 = 17.40 squares at
-    full current, 1.531 ohm. The two metals take half each, so the ties carry half of each finger's share:
-    9 x 19 x (0.5 / 19)^2 = 9 / 76 ohm. Each bar takes a quarter of the current, so its branch counts a sixteenth.
+    The Metal3 alone carries the current to the first finger, 1.545 / 0.26 = 5.94 squares. From there one metal
+    counts (0.51 / 0.26) x (sum of k^2 for k = 1 to 18) / 19^2 = 11.46 squares at full current, and the two take
+    half each, so the ties carry half of each finger's share: 9 x 19 x (0.5 / 19)^2 = 9 / 76 ohm. Each bar takes a
+    quarter of the current, so its branch counts a sixteenth.
     """
     tp = vco["gate"][0]
     cuts = {leaf.label: leaf.cuts for leaf in leaves(tp) if leaf.cuts}
     assert cuts["TopVia1 of the landing"] == 12 and cuts["Via4 of the landing"] == 36 and cuts["Via3 of the landing"] == 36
     bars = [leaf for leaf in leaves(tp) if leaf.label.startswith(("Metal2 gate bar", "Metal3 over the gate bar"))]
     assert len(bars) == 8
-    bar = 0.088 * (1.545 / 0.26 + 0.51 / 0.26 * sum(k * k for k in range(1, 19)) / 19 ** 2)
+    bar = 0.088 * 0.51 / 0.26 * sum(k * k for k in range(1, 19)) / 19 ** 2
     assert all(leaf.ohm == pytest.approx(bar, rel=1e-3) for leaf in bars)
     assert [cuts[f"Via1 on the gate bar at {y:g}"] for y in wiring.GATE_BARS] == [19] * 4
     spine = 0.088 * (wiring.GATE_SPINE[0] - wiring.GATE_BARS[0]) / 0.38
-    branch_inner = bar / 2 + 9 / 76 + 9 / 19
+    branch_inner = 0.088 * 1.545 / 0.26 + bar / 2 + 9 / 76 + 9 / 19
     plate = 0.018 * 14.0 / 2 / 14.0 / 3  # TopMetal1, 14 um of the plate 14 um wide, spread
     stub = 0.018 * 1.8 / 5.46  # to the middle of the landing, as wide as the landing
     run = 0.088 * 2.54 / 4.82  # Metal3 from the landing's middle to the spine
