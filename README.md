@@ -65,6 +65,8 @@ Each row reads ABBA repeated, so the two fingers that share a drain belong to on
 
 `varactor_coupled` has the ports VP, VN (bottom plates of the coupling capacitors, Metal5), VTUNE (Metal3), VB (bias of both gate nodes through the resistors, Metal1) and VSS (Metal1), in that order.
 
+The tank's current reaches every varactor finger through the gate bars and the VTUNE tracks, so each of these Metal2 runs carries Metal3 over it, tied by a Via2 on every finger and joined to its Metal3 spine. In the VCO this holds the gate path to 1.16 ohm a side, where one Via2 a bar gave 5.5 ohm (VCO sizing note, Resize for margin).
+
 ### spiral_tank and spiral_tail
 
 | Port | Net |
