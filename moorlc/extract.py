@@ -6,12 +6,15 @@ import re
 import shutil
 import subprocess
 import sys
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
 from moorlc import spiral_model
 from moorlc.feeds import FeedError, spiral_feeds
 from moorlc.fingers import FingerError, finger_count
+from moorlc.netlist import NetlistError, instances, read_cell, read_subcircuits, statements
+from moorlc.netlist import spice_number as netlist_number
 from moorlc.tech import KitError
 from moorlc.wiring import WiringError, wire
 
@@ -91,9 +94,7 @@ WIRED = {"vco"}
 # fingers, so every multi-finger device differs, and sign-off matches the netlist itself.
 LVS_ERRORS_ALLOWED = ("Netlists don't match",)
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 PLAIN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 
 
 class ExtractError(RuntimeError):
@@ -102,44 +103,18 @@ class ExtractError(RuntimeError):
 
 # SPICE TEXT
 
+@contextmanager
+def reading():
+    """A NetlistError raised inside as an ExtractError, which the callers of the extraction catch."""
+    try:
+        yield
+    except NetlistError as error:
+        raise ExtractError(str(error)) from None
+
+
 def spice_number(text):
-    found = NUMBER.fullmatch(text.strip())
-    if not found:
-        raise ExtractError(f"{text!r} is not a SPICE number")
-    value = float(found[1]) * SCALE.get((found[2] or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise ExtractError(f"{text!r} is not finite")
-    return value
-
-
-def statements(text, source):
-    """(line number, words) of each statement, continuation lines joined, comments and blank lines dropped."""
-    result = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not result:
-                raise ExtractError(f"{source}:{number}: a continuation line with nothing to continue")
-            result[-1][1].extend(stripped[1:].split())
-            continue
-        result.append((number, stripped.split()))
-    return result
-
-
-def split_call(words, where):
-    """(nets, model, [(name, value text)]) of an instance line's words after its name."""
-    count = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    if count < 2:
-        raise ExtractError(f"{where}: an instance needs nets and a model, not {' '.join(words)!r}")
-    parameters = []
-    for word in words[count:]:
-        name, _, value = word.partition("=")
-        if not name or not value or "=" in value:
-            raise ExtractError(f"{where}: {word!r} is not a parameter NAME=VALUE")
-        parameters.append((name, value))
-    return words[:count - 1], words[count - 1], parameters
+    with reading():
+        return netlist_number(text)
 
 
 @dataclass
@@ -161,54 +136,17 @@ class Netlist:
 def read_kpex(text, cell, source="KLayout-PEX netlist"):
     """The one subcircuit of a KLayout-PEX 2.5D netlist. Any statement that is not understood fails."""
     version = re.search(r"created by KLayout-PEX (\S+)", text)
-    netlist, ended = None, False
-    for number, words in statements(text, source):
-        where = f"{source}:{number}"
-        head = words[0].lower()
-        if head == ".subckt":
-            if netlist is not None:
-                raise ExtractError(f"{where}: a second .subckt")
-            if len(words) < 2 or words[1] != cell:
-                raise ExtractError(f"{where}: the subcircuit is {' '.join(words[1:2]) or 'unnamed'}, not {cell}")
-            netlist = Netlist(cell, words[2:], [], [], version[1] if version else "")
-        elif netlist is None or ended:
-            raise ExtractError(f"{where}: {' '.join(words)!r} stands outside the subcircuit")
-        elif head == ".ends":
-            if len(words) > 2 or (len(words) == 2 and words[1] != cell):
-                raise ExtractError(f"{where}: {' '.join(words)!r} does not end {cell}")
-            ended = True
-        elif head[0] == "x":
-            netlist.devices.append(Device(*split_call(words[1:], where)))
-        elif head[0] in "cr" and len(words) == 4:
-            try:
-                value = spice_number(words[3])
-            except ExtractError as error:
-                raise ExtractError(f"{where}: {error}") from None
-            netlist.elements.append((head[0].upper(), words[1], words[2], value))
-        else:
-            raise ExtractError(f"{where}: can't read {' '.join(words)!r}")
-    if netlist is None:
-        raise ExtractError(f"{source}: no subcircuit {cell}")
-    if not ended:
-        raise ExtractError(f"{source}: the subcircuit {cell} has no .ends")
-    return netlist
+    with reading():
+        found = read_cell(text, cell, source)
+    devices = [Device(item.nets, item.model, item.parameters) for item in found.instances]
+    return Netlist(cell, found.ports, devices, found.elements, version[1] if version else "")
 
 
 def subcircuits(text, source):
-    """{name: (ports, [(model, nets)] of its instances)} of a netlist, for schematics."""
-    found, current = {}, None
-    for number, words in statements(text, source):
-        head = words[0].lower()
-        if head == ".subckt":
-            if len(words) < 2:
-                raise ExtractError(f"{source}:{number}: a .subckt without a name")
-            current = found[words[1]] = ([word for word in words[2:] if "=" not in word], [])
-        elif head == ".ends":
-            current = None
-        elif current is not None and head[0] == "x":
-            nets, model, _ = split_call(words[1:], f"{source}:{number}")
-            current[1].append((model, nets))
-    return found
+    """{name: (ports, [Instance] of its X lines)} of a netlist, for schematics."""
+    with reading():
+        found = read_subcircuits(text, source)
+        return {name: (block.ports, instances(block.body, source)) for name, block in found.items()}
 
 
 def schematic_devices(text, cell, source="schematic"):
@@ -216,19 +154,7 @@ def schematic_devices(text, cell, source="schematic"):
 
     A net inside an instance takes the instance's path and its own name joined by '_' (x1/n becomes x1_n).
     """
-    found = {}
-    current = None
-    for number, words in statements(text, source):
-        head = words[0].lower()
-        if head == ".subckt":
-            if len(words) < 2:
-                raise ExtractError(f"{source}:{number}: a .subckt without a name")
-            current = found[words[1]] = ([word for word in words[2:] if "=" not in word], [])
-        elif head == ".ends":
-            current = None
-        elif current is not None and head[0] == "x":
-            nets, model, parameters = split_call(words[1:], f"{source}:{number}")
-            current[1].append((words[0], model, nets, dict(parameters)))
+    found = subcircuits(text, source)
     if cell not in found:
         raise ExtractError(f"{source}: no .subckt {cell}")
 
@@ -237,15 +163,15 @@ def schematic_devices(text, cell, source="schematic"):
     def walk(name, mapping, prefix, depth):
         if depth > len(found):
             raise ExtractError(f"{source}: the subcircuit {name} calls itself")
-        for instance, model, nets, parameters in found[name][1]:
-            outer = [mapping.get(net, prefix + net) for net in nets]
-            if model in found:
-                ports = found[model][0]
+        for item in found[name][1]:
+            outer = [mapping.get(net, prefix + net) for net in item.nets]
+            if item.model in found:
+                ports = found[item.model][0]
                 if len(ports) != len(outer):
-                    raise ExtractError(f"{source}: {instance} gives {model} {len(outer)} nets for its {len(ports)} ports")
-                walk(model, dict(zip(ports, outer)), f"{prefix}{instance}_", depth + 1)
+                    raise ExtractError(f"{source}: {item.name} gives {item.model} {len(outer)} nets for its {len(ports)} ports")
+                walk(item.model, dict(zip(ports, outer)), f"{prefix}{item.name}_", depth + 1)
             else:
-                devices.append((model, outer, parameters))
+                devices.append((item.model, outer, dict(item.parameters)))
 
     walk(cell, {port: port for port in found[cell][0]}, "", 0)
     return devices
@@ -278,7 +204,9 @@ def rf_signatures(devices):
 def read_mims(text, source="LVS netlist"):
     """The kit's cap_cmim devices of the deck's own netlist, as Devices with w and l."""
     mims = []
-    for number, words in statements(text, source):
+    with reading():
+        found = statements(text, source)
+    for number, words in found:
         if words[0][0].lower() == "c" and len(words) > 3 and words[3] == MIM:
             parameters = dict(word.split("=", 1) for word in words[4:] if "=" in word)
             missing = [name for name in ("w", "l") if name not in parameters]
@@ -319,8 +247,8 @@ def spiral_count(text, cell, source="schematic"):
     def count(name, depth):
         if depth > len(found):
             raise ExtractError(f"{source}: the subcircuit {name} calls itself")
-        return sum(1 if model in SPIRALS else count(model, depth + 1) if model in found else 0
-                   for model, _ in found[name][1])
+        return sum(1 if item.model in SPIRALS else count(item.model, depth + 1) if item.model in found else 0
+                   for item in found[name][1])
 
     if cell not in found:
         raise ExtractError(f"{source}: no .subckt {cell}")
@@ -329,34 +257,9 @@ def spiral_count(text, cell, source="schematic"):
 
 def wiring_capacitance(text, source="netlist"):
     """Sum of the C elements of a flat extracted netlist in F. It must hold one subcircuit of X, C and R lines."""
-    total, opened, ended = 0.0, False, False
-    for number, words in statements(text, source):
-        where = f"{source}:{number}"
-        head = words[0].lower()
-        if head == ".subckt":
-            if opened:
-                raise ExtractError(f"{where}: a second .subckt")
-            opened = True
-        elif not opened or ended:
-            raise ExtractError(f"{where}: {' '.join(words)!r} stands outside the subcircuit")
-        elif head == ".ends":
-            ended = True
-        elif head[0] == "x":
-            split_call(words[1:], where)
-        elif head[0] in "cr" and len(words) == 4:
-            try:
-                value = spice_number(words[3])
-            except ExtractError as error:
-                raise ExtractError(f"{where}: {error}") from None
-            if head[0] == "c":
-                total += value
-        else:
-            raise ExtractError(f"{where}: can't read {' '.join(words)!r}")
-    if not opened:
-        raise ExtractError(f"{source}: no subcircuit")
-    if not ended:
-        raise ExtractError(f"{source}: the subcircuit has no .ends")
-    return total
+    with reading():
+        found = read_cell(text, None, source)
+    return sum(value for kind, *_, value in found.elements if kind == "C")
 
 
 def deviation(ours, reference):

@@ -5,8 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from moorlc import varactor
-from moorlc.extract import ExtractError, spice_number, split_call, statements
 from moorlc.fingers import FingerError, finger_count
+from moorlc.netlist import NetlistError, read_instances, spice_number
 from moorlc.varactor import CORNERS, FREQUENCY, GATE_CONTACT, POLY_SHEET, DataError, models, run_ngspice
 from moorlc.wiring import node
 
@@ -73,26 +73,20 @@ def junctions(text, nets, finger_width, length, fingers, source="extracted netli
     totals = dict(ad=0.0, as_=0.0, pd=0.0, ps=0.0)
     count = 0
     try:
-        found = statements(text, source)
-    except ExtractError as error:
+        found = read_instances(text, source)
+    except NetlistError as error:
         raise DataError(str(error)) from None
-    for number, words in found:
-        if words[0][0].lower() != "x":
-            continue
-        where = f"{source}:{number}"
-        try:
-            terminals, model, parameters = split_call(words[1:], where)
-        except ExtractError as error:
-            raise DataError(str(error)) from None
-        terminals = [node(net) for net in terminals]
-        if model != MODEL or len(terminals) != 4 or terminals[1] != gate or {terminals[0], terminals[2]} != {drain, source_net}:
+    for item in found:
+        where = f"{source}:{item.line}"
+        terminals = [node(net) for net in item.nets]
+        if item.model != MODEL or len(terminals) != 4 or terminals[1] != gate or {terminals[0], terminals[2]} != {drain, source_net}:
             continue
         values = {}
         try:
-            for name, text_value in parameters:
+            for name, text_value in item.parameters:
                 values[name.lower()] = spice_number(text_value)
-            copies = finger_count(words, where)
-        except (ExtractError, FingerError) as error:
+            copies = finger_count(item.words, where)
+        except (NetlistError, FingerError) as error:
             raise DataError(str(error)) from None
         missing = [name for name in ("w", "l", "ad", "as", "pd", "ps") if name not in values]
         if missing:

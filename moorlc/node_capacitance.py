@@ -8,7 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from moorlc.extract import ExtractError, spice_number, split_call, statements
+from moorlc.netlist import NetlistError, read_cell, read_text, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 # At 100 MHz the gate and channel networks of the RF form, sized for 20 GHz, add nothing measurable. The RF
@@ -30,45 +30,22 @@ class NodeCapacitanceError(Exception):
 
 # NETLIST
 
+def netlist_text(path):
+    try:
+        return read_text(path)
+    except NetlistError as error:
+        raise NodeCapacitanceError(str(error)) from None
+
+
 def read_ports(text, cell, source="netlist"):
     """Ports of the one subcircuit cell in text, after every statement of it has been read.
 
     The file must hold that subcircuit alone, of X, C and R lines, as both extractions write it.
     """
-    ports, ended = None, False
     try:
-        for number, words in statements(text, source):
-            where = f"{source}:{number}"
-            head = words[0].lower()
-            if head == ".subckt":
-                if ports is not None:
-                    raise NodeCapacitanceError(f"{where}: a second .subckt")
-                if len(words) < 2 or words[1] != cell:
-                    raise NodeCapacitanceError(f"{where}: the subcircuit is {' '.join(words[1:2]) or 'unnamed'}, not {cell}")
-                ports = words[2:]
-                if not ports or any("=" in port for port in ports):
-                    raise NodeCapacitanceError(f"{where}: the subcircuit {cell} needs plain ports, not {' '.join(ports)!r}")
-            elif ports is None or ended:
-                raise NodeCapacitanceError(f"{where}: {' '.join(words)!r} stands outside the subcircuit {cell}")
-            elif head == ".ends":
-                if len(words) > 2 or (len(words) == 2 and words[1] != cell):
-                    raise NodeCapacitanceError(f"{where}: {' '.join(words)!r} does not end {cell}")
-                ended = True
-            elif head[0] == "x":
-                _, _, parameters = split_call(words[1:], where)
-                for name, value in parameters:
-                    spice_number(value)
-            elif head[0] in "cr" and len(words) == 4:
-                spice_number(words[3])
-            else:
-                raise NodeCapacitanceError(f"{where}: can't read {' '.join(words)!r}")
-    except ExtractError as error:
-        raise NodeCapacitanceError(f"{source}: {error}") from None
-
-    if ports is None:
-        raise NodeCapacitanceError(f"{source}: no subcircuit {cell}")
-    if not ended:
-        raise NodeCapacitanceError(f"{source}: the subcircuit {cell} has no .ends")
+        ports = read_cell(text, cell, source).ports
+    except NetlistError as error:
+        raise NodeCapacitanceError(str(error)) from None
     if len({port.lower() for port in ports}) != len(ports):
         raise NodeCapacitanceError(f"{source}: the subcircuit {cell} names a port twice")
     return ports
@@ -85,7 +62,7 @@ def parse_bias(items):
             raise NodeCapacitanceError(f"{item!r} is not a bias PORT=V")
         try:
             found[port] = spice_number(value)
-        except ExtractError:
+        except NetlistError:
             raise NodeCapacitanceError(f"{item!r} is not a bias PORT=V") from None
     return found
 
@@ -199,9 +176,7 @@ def measure(cell, netlist, folder, settings=None, frequency=FREQUENCY, title="ex
     if not (math.isfinite(frequency) and frequency > 0):
         raise NodeCapacitanceError(f"the frequency must be above 0 Hz, not {frequency!r}")
     netlist = Path(netlist)
-    if not netlist.is_file():
-        raise NodeCapacitanceError(f"the netlist {netlist} is missing")
-    ports = read_ports(netlist.read_text(), cell, str(netlist))
+    ports = read_ports(netlist_text(netlist), cell, str(netlist))
     bias, defaulted = bias_table(cell, ports, settings)
     output = run_ngspice(folder, deck(cell, ports, bias, frequency, title), netlist, ngspice)
     return parse(output, ports), bias, defaulted
@@ -210,11 +185,9 @@ def measure(cell, netlist, folder, settings=None, frequency=FREQUENCY, title="ex
 def compare(cell, ours, magic, folder, settings=None, frequency=FREQUENCY, ngspice="ngspice"):
     """Rows (port, ours fF, Magic fF, difference %) and the bias table, both netlists run side by side."""
     ours, magic = Path(ours), Path(magic)
-    for path in (ours, magic):
-        if not path.is_file():
-            raise NodeCapacitanceError(f"the netlist {path} is missing")
-    ours_ports = read_ports(ours.read_text(), cell, str(ours))
-    magic_ports = read_ports(magic.read_text(), cell, str(magic))
+    ours_text, magic_text = netlist_text(ours), netlist_text(magic)
+    ours_ports = read_ports(ours_text, cell, str(ours))
+    magic_ports = read_ports(magic_text, cell, str(magic))
     if sorted(port.lower() for port in ours_ports) != sorted(port.lower() for port in magic_ports):
         raise NodeCapacitanceError(f"the netlists have other ports: {' '.join(ours_ports)} in {ours}, "
                                    f"{' '.join(magic_ports)} in {magic}")

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from moorlc import extract, field2d
+from moorlc import extract, field2d, netlist
 from moorlc.extract import ExtractError
 from moorlc.primitives import guard_ring
 from moorlc.tech import kit_root
@@ -43,7 +43,7 @@ def installed_venv():
 
 
 def statements(text):
-    return [words for _, words in extract.statements(text, "netlist")]
+    return [words for _, words in netlist.statements(text, "netlist")]
 
 
 # SPICE TEXT
@@ -440,7 +440,7 @@ def test_every_extracted_model_is_defined():
     for path in netlists:
         for words in statements(path.read_text()):
             if words[0].lower().startswith("x"):
-                _, model, _ = extract.split_call(words[1:], path.name)
+                _, model, _ = netlist.split_call(words[1:], path.name)
                 if model.lower() not in ours | kit:
                     undefined.append(f"{path.name}: {words[0]} calls {model}")
                 elif model in extract.SPIRALS and model.lower() not in ours:
