@@ -12,7 +12,6 @@ A template that instantiates the vco (the noise bench) keeps that instance, so t
 and only PAIR_GM is written, with the devices' names under the instance's.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from moorlc.cells import SIZES  # noqa: E402
 from moorlc.fingers import FingerError, finger_count  # noqa: E402
+from moorlc.netlist import NetlistError, read_instances, read_subcircuits, read_text  # noqa: E402
 from moorlc.wiring import node  # noqa: E402
 
 PORTS = {"VDD": "vdd", "VSS": "0", "VTUNE": "vtune", "IBIAS": "ibias", "OUTP": "outp", "OUTN": "outn"}
@@ -33,18 +33,22 @@ def pair_gm(lines, instance=""):
     """The gm expression of the pair's side whose gate is on TN, from the inlined lines, with its devices under
     the instance's name where the bench keeps the vco as one instance."""
     prefix = f"{instance}." if instance else ""
-    pairs = [line for line in lines if line.split()[0].lower() == "xpair"]
+    try:
+        found = read_instances("\n".join(lines), "vco")
+    except NetlistError as error:
+        raise SystemExit(f"inline_vco: {error}") from None
+    pairs = [" ".join(item.words) for item in found if item.name.lower() == "xpair"]
     fingers, count = [], 0
-    for line in lines:
-        words = [word for word in line.split() if "=" not in word]
-        if words[0].lower().startswith("x") and words[-1] == MOS and len(words) == 6:
-            drain, gate, source = (node(word) for word in words[1:4])
-            if gate == "tn" and {drain, source} == {"tp", "cs"}:
-                fingers.append(words[0].lower())
-                try:
-                    count += finger_count(line.split(), words[0])
-                except FingerError as error:
-                    raise SystemExit(f"inline_vco: {error}") from None
+    for item in found:
+        if item.model != MOS or len(item.nets) != 4:
+            continue
+        drain, gate, source = (node(net) for net in item.nets[:3])
+        if gate == "tn" and {drain, source} == {"tp", "cs"}:
+            fingers.append(item.name.lower())
+            try:
+                count += finger_count(item.words, item.name)
+            except FingerError as error:
+                raise SystemExit(f"inline_vco: {error}") from None
     if pairs and fingers or not (pairs or fingers):
         raise SystemExit(f"inline_vco: {len(pairs)} xpair instances and {len(fingers)} extracted pair fingers, "
                          "where one of the two was expected")
@@ -59,18 +63,20 @@ def pair_gm(lines, instance=""):
 
 
 def body(netlist):
-    lines, inside = [], False
-    for line in netlist.splitlines():
+    try:
+        cell = read_subcircuits(netlist, "netlist").get("vco")
+    except NetlistError as error:
+        raise SystemExit(f"inline_vco: {error}") from None
+    if cell is None:
+        raise SystemExit("inline_vco: no .subckt vco in the netlist")
+    if cell.header[2:] != list(PORTS):
+        raise SystemExit(f"inline_vco: the vco's ports are {' '.join(cell.header[2:])}, not {' '.join(PORTS)}")
+    lines = []
+    for line in netlist.splitlines()[cell.first:cell.last - 1]:
         words = line.split()
-        if words[:2] == [".subckt", "vco"]:
-            if words[2:] != list(PORTS):
-                raise SystemExit(f"inline_vco: the vco's ports are {' '.join(words[2:])}, not {' '.join(PORTS)}")
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            return lines
-        elif inside and words and not line.startswith("*"):
+        if words and not line.startswith("*"):
             lines.append(" ".join(PORTS.get(word, word) if index else word for index, word in enumerate(words)))
-    raise SystemExit("inline_vco: no .subckt vco in the netlist")
+    return lines
 
 
 def kept_instance(text):
@@ -84,7 +90,10 @@ def kept_instance(text):
 
 def main(template, netlist, output):
     text = Path(template).read_text()
-    inlined = body(Path(netlist).read_text())
+    try:
+        inlined = body(read_text(netlist))
+    except NetlistError as error:
+        raise SystemExit(f"inline_vco: {error}") from None
     instance = kept_instance(text)
     if instance:
         if "\n* VCO\n" in text:

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from moorlc import fom, noise, spiral_model  # noqa: E402
 from moorlc.measure import DataError, spice_lines, spice_number  # noqa: E402
+from moorlc.netlist import NetlistError, read_subcircuits  # noqa: E402
 from moorlc.wiring import node  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -120,20 +121,18 @@ class Element:
 def read_vco(folder):
     """(.subckt line, body lines, [Element]) of the vco in the run's cells.spice."""
     path = folder / "cells.spice"
-    header, lines, inside = None, [], False
-    for line in read_text(path).splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "vco"]:
-            header, inside = line, True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and words and not line.startswith("*"):
-            if line.startswith("+"):
-                raise DataError(f"{path}: a continuation line, which the extraction never writes")
-            lines.append(line)
-    else:
+    text = read_text(path)
+    try:
+        cell = read_subcircuits(text, str(path)).get("vco")
+    except NetlistError as error:
+        raise DataError(str(error)) from None
+    if cell is None:
         raise DataError(f"{path}: no complete .subckt vco")
-    return header, lines, [Element(line.split()) for line in lines]
+    lines = text.splitlines()
+    body = [line for line in lines[cell.first:cell.last - 1] if line.split() and not line.startswith("*")]
+    if any(line.startswith("+") for line in body):
+        raise DataError(f"{path}: a continuation line, which the extraction never writes")
+    return lines[cell.first - 1], body, [Element(line.split()) for line in body]
 
 
 def one(elements, test, what):

@@ -43,6 +43,7 @@ from moorlc import measure  # noqa: E402
 from moorlc.cells import SIZES  # noqa: E402
 from moorlc.finger_study import DataError, describe, junctions, label, part_sizes  # noqa: E402
 from moorlc.fingers import FingerError, finger_count  # noqa: E402
+from moorlc.netlist import NetlistError, read_instances, read_subcircuits  # noqa: E402
 from moorlc.wiring import node  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -104,18 +105,14 @@ class StudyError(Exception):
     pass
 
 
-def subcircuits(text):
-    found, name, body = {}, None, []
-    for line in text.splitlines():
-        words = line.lower().split()
-        if words[:1] == [".subckt"]:
-            name, body = words[1], [line]
-        elif name:
-            body.append(line)
-            if words[:1] == [".ends"]:
-                found[name] = "\n".join(body)
-                name = None
-    return found
+def subcircuits(text, source="netlist"):
+    """{name in lower case: text of its lines from .subckt to .ends}."""
+    try:
+        found = read_subcircuits(text, source)
+    except NetlistError as error:
+        raise StudyError(str(error)) from None
+    lines = text.splitlines()
+    return {name.lower(): "\n".join(lines[block.first - 1:block.last]) for name, block in found.items()}
 
 
 def header(corner):
@@ -176,19 +173,21 @@ def workers():
 def _devices(text, cell):
     """(line index, words, (d, g, s) in lower case) of every sg13_lv_nmos line of a subcircuit's text, each net given
     as the tank node that it is wired to (moorlc.wiring) where the extraction wires it."""
-    found = []
-    for index, line in enumerate(text.splitlines()):
-        words = line.split()
-        if not words or words[0].startswith("*"):
+    continued = [line.strip() for line in text.splitlines() if line.strip().startswith("+")]
+    if continued:
+        raise StudyError(f"{cell}: a continued line {continued[0]!r}, which the edits can't follow")
+    try:
+        found = read_instances(text, cell)
+    except NetlistError as error:
+        raise StudyError(str(error)) from None
+    devices = []
+    for item in found:
+        if item.model.lower() != DEVICE_MODEL:
             continue
-        if words[0].startswith("+"):
-            raise StudyError(f"{cell}: a continued line {line.strip()!r}, which the edits can't follow")
-        plain = [word.lower() for word in words if "=" not in word]
-        if plain[0].startswith("x") and plain[-1] == DEVICE_MODEL:
-            if len(plain) != 6:
-                raise StudyError(f"{cell}: {words[0]} has {len(plain) - 2} nodes, where d g s b was expected")
-            found.append((index, words, tuple(node(net) for net in plain[1:4])))
-    return found
+        if len(item.nets) != 4:
+            raise StudyError(f"{cell}: {item.name} has {len(item.nets)} nodes, where d g s b was expected")
+        devices.append((item.line - 1, item.words, tuple(node(net) for net in item.nets[:3])))
+    return devices
 
 
 def fingers(words, cell):
@@ -390,13 +389,14 @@ def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=Fa
     shutil.rmtree(folder, ignore_errors=True)
     pair_fingers = 2 * SIZES["xcp_pair"]["fingers"]
     if not whole:
-        cells = subcircuits((ROOT / "build/netlist/vco.spice").read_text())
+        schematic = ROOT / "build/netlist/vco.spice"
+        cells = subcircuits(schematic.read_text(), str(schematic))
     else:
         if extracted or routing:
             raise StudyError("the whole extracted VCO holds its own wiring and cells")
         if not EXTRACTED_VCO.is_file():
             raise StudyError(f"{EXTRACTED_VCO} is missing: run make first")
-        found = subcircuits(EXTRACTED_VCO.read_text())
+        found = subcircuits(EXTRACTED_VCO.read_text(), str(EXTRACTED_VCO))
         if "vco" not in found:
             raise StudyError(f"{EXTRACTED_VCO} holds no subcircuit vco")
         require_rf_form(found["vco"], "vco", VCO_PAIR_NETS, pair_fingers)
@@ -406,7 +406,7 @@ def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=Fa
             netlist = ROOT / "build/signoff/vco/netlists" / f"{cell}.spice"
             if not netlist.is_file():
                 raise StudyError(f"{netlist} is missing: run signoff run signoff/vco.toml first")
-            found = subcircuits(netlist.read_text())
+            found = subcircuits(netlist.read_text(), str(netlist))
             if cell not in found:
                 raise StudyError(f"{netlist} holds no subcircuit {cell}")
             cells[cell] = found[cell]

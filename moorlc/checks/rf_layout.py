@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from moorlc.fingers import FingerError, finger_count
+from moorlc.netlist import NetlistError, instances, read_subcircuits, read_text
 from moorlc.tech import DBU, KitError, sg13g2
 
 DEFAULT_GDS = Path("build/gds/vco.gds")
@@ -475,25 +476,17 @@ def netlist_devices(path, cell):
     path = Path(path)
     if not path.is_file():
         raise LayoutCheckError(f"no netlist {path}")
-    count, inside, found = 0, False, False
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            found |= inside
-        elif head == ".ends":
-            inside = False
-        elif inside and head[0] in "xm" and any(word in MOS_MODELS for word in words[1:]):
-            try:
-                count += finger_count(words, f"{path}: {words[0]}")
-            except FingerError as error:
-                raise LayoutCheckError(str(error)) from None
-    if not found:
+    try:
+        found = read_subcircuits(read_text(path), str(path))
+    except NetlistError as error:
+        raise LayoutCheckError(str(error)) from None
+    if cell not in found:
         raise LayoutCheckError(f"{path} holds no subcircuit {cell}")
-    return count
+    try:
+        devices = [item for item in instances(found[cell].body, str(path), "xm") if item.model in MOS_MODELS]
+        return sum(finger_count(item.words, f"{path}: {item.name}") for item in devices)
+    except (NetlistError, FingerError) as error:
+        raise LayoutCheckError(str(error)) from None
 
 
 def main(argv=None):
