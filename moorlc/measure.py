@@ -51,8 +51,9 @@ def _vector_key(name, kind):
     return name
 
 
-def read_raw(path):
-    """{vector: array} from one plot of an ngspice ASCII raw file, with keys 'time', 'v(net)' and 'i(source)'."""
+def read_raw_header(path):
+    """(header {key: value}, [(name, kind)] of the variables, number of points, text of the values) of an ngspice
+    ASCII raw file of one plot."""
     path = Path(path)
     try:
         text = path.read_text(errors="replace")
@@ -64,11 +65,11 @@ def read_raw(path):
     head, marker, body = text.partition("\nValues:\n")
     if not marker:
         raise DataError(f"{path}: no 'Values:' line, so this is not an ngspice ASCII raw file")
+    if "Title:" in body or "Plotname:" in body:
+        raise DataError(f"{path}: more than one plot in the file")
     lines = head.splitlines()
-    header = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
-    header = {key.strip(): value.strip() for key, value in header.items()}
-    if "complex" in header.get("Flags", ""):
-        raise DataError(f"{path}: complex data, where a transient was expected")
+    header = {key.strip(): value.strip() for key, _, value in
+              (line.partition(":") for line in lines if ":" in line and not line.startswith("\t"))}
     try:
         count = int(header["No. Variables"])
         points = int(header["No. Points"])
@@ -79,19 +80,27 @@ def read_raw(path):
     listed = lines[marks[0] + 1:] if marks else []
     if len(listed) != count:
         raise DataError(f"{path}: {len(listed)} variables listed, where the header gives {count}")
-    names = []
+    variables = []
     for line in listed:
         words = line.split()
-        if len(words) < 3 or words[0] != str(len(names)):
+        if len(words) < 3 or words[0] != str(len(variables)):
             raise DataError(f"{path}: garbled variable line {line.strip()!r}")
-        names.append(_vector_key(words[1], words[2]))
+        variables.append((words[1], words[2]))
+    return header, variables, points, body
+
+
+def read_raw(path):
+    """{vector: array} from one plot of an ngspice ASCII raw file, with keys 'time', 'v(net)' and 'i(source)'."""
+    header, variables, points, body = read_raw_header(path)
+    if "complex" in header.get("Flags", ""):
+        raise DataError(f"{path}: complex data, where a transient was expected")
+    names = [_vector_key(name, kind) for name, kind in variables]
     if names[0] != "time":
         raise DataError(f"{path}: the first variable is {names[0]!r}, where time was expected")
     if len(set(names)) != len(names):
         raise DataError(f"{path}: a variable is listed twice")
 
-    if "Title:" in body or "Plotname:" in body:
-        raise DataError(f"{path}: more than one plot in the file")
+    count = len(names)
     try:
         values = np.fromstring(body, sep=" ")
     except ValueError:

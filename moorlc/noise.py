@@ -27,38 +27,13 @@ GM_LINE = re.compile(r"^gm_s_(vt\w+) = (\S+)\s*$", re.MULTILINE)
 
 def read_sweep(path):
     """{vector: array} from an ngspice ASCII raw file of one frequency sweep, complex where the plot is."""
-    path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise DataError(f"{path}: can't be read ({error.strerror or error})") from None
-    head, marker, body = text.partition("\nValues:\n")
-    if not marker:
-        raise DataError(f"{path}: no 'Values:' line, so this is not an ngspice ASCII raw file")
-    if "Plotname:" in body:
-        raise DataError(f"{path}: more than one plot in the file")
-    lines = head.splitlines()
-    header = {key.strip(): value.strip() for key, _, value in
-              (line.partition(":") for line in lines if ":" in line and not line.startswith("\t"))}
-    try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise DataError(f"{path}: the header gives no number of variables or points") from None
-    marks = [index for index, line in enumerate(lines) if line.strip() == "Variables:"]
-    listed = lines[marks[0] + 1:] if marks else []
-    if len(listed) != count:
-        raise DataError(f"{path}: {len(listed)} variables listed, where the header gives {count}")
-    names = []
-    for line in listed:
-        words = line.split()
-        if len(words) < 3 or words[0] != str(len(names)):
-            raise DataError(f"{path}: garbled variable line {line.strip()!r}")
-        names.append(words[1].lower())
+    header, variables, points, body = measure.read_raw_header(path)
+    names = [name.lower() for name, _ in variables]
     if names[0] != "frequency":
         raise DataError(f"{path}: the first variable is {names[0]!r}, where frequency was expected")
 
     complex_data = "complex" in header.get("Flags", "")
+    count = len(names)
     words = body.split()
     width = count + 1
     if len(words) != points * width:

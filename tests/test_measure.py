@@ -113,6 +113,35 @@ def test_vector_names_in_any_case_and_spelling(tmp_path):
     assert waves["i(vdd)"] == pytest.approx(vectors["i(vdd)"])
 
 
+def test_raw_header_is_read_for_both_plots(tmp_path):
+    path = tmp_path / "tran_vt000.raw"
+    path.write_text(raw_text({"time": [0.0, 1e-12], "v(tp)": [0.1, 0.2], "vdd#branch": [1e-3, 2e-3]}))
+    header, variables, points, body = measure.read_raw_header(path)
+    assert header["Flags"] == "real" and points == 2
+    assert variables == [("time", "time"), ("v(tp)", "voltage"), ("vdd#branch", "current")]
+    assert body.split()[:2] == ["0", "0.000000000000000e+00"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("No. Points: 2", "No. Points: two"), "no number of variables or points"),
+    (("No. Variables: 3", "No. Variables: 4"), "3 variables listed, where the header gives 4"),
+    (("\t1\tv(tp)\tvoltage", "\t1\tv(tp)"), "garbled variable line"),
+    (("Values:\n", "Valeurs:\n"), "no 'Values:' line"),
+])
+def test_garbled_raw_header_fails(tmp_path, change, message):
+    text = raw_text({"time": [0.0, 1e-12], "v(tp)": [0.1, 0.2], "vdd#branch": [1e-3, 2e-3]})
+    assert change[0] in text
+    path = tmp_path / "tran_vt000.raw"
+    path.write_text(text.replace(*change))
+    with pytest.raises(DataError, match=message):
+        measure.read_raw_header(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(DataError, match="can't be read"):
+        measure.read_raw_header(tmp_path / "tran_vt000.raw")
+
+
 def test_raw_file_that_ngspice_writes(tmp_path):
     # Sources of 0.6 +- 0.3 V at 20 GHz on the tank from 0.11 ns, 0.1 mV apart for 20 ps from 0 as the kick; 1.2 V into 400 ohm
     # and into 1 kohm with 1 pF to ground.
