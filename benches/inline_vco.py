@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from moorlc.cells import SIZES  # noqa: E402
-from moorlc.fingers import FingerError, finger_count  # noqa: E402
+from moorlc.multiplier import FingerError, finger_count  # noqa: E402
 from moorlc.netlist import NetlistError, read_instances, read_subcircuits, read_text  # noqa: E402
 from moorlc.wiring import node  # noqa: E402
 

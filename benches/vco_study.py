@@ -42,7 +42,7 @@ sys.path.insert(0, str(ROOT))
 from moorlc import measure  # noqa: E402
 from moorlc.cells import SIZES  # noqa: E402
 from moorlc.finger_study import DataError, describe, junctions, label, part_sizes  # noqa: E402
-from moorlc.fingers import FingerError, finger_count  # noqa: E402
+from moorlc.multiplier import FingerError, finger_count  # noqa: E402
 from moorlc.netlist import NetlistError, read_instances, read_subcircuits  # noqa: E402
 from moorlc.wiring import node  # noqa: E402
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from moorlc import spiral_model
 from moorlc.feeds import FeedError, spiral_feeds
-from moorlc.fingers import FingerError, finger_count
+from moorlc.multiplier import FingerError, finger_count
 from moorlc.netlist import NetlistError, instances, read_cell, read_subcircuits, statements
 from moorlc.netlist import spice_number as netlist_number
 from moorlc.tech import KitError

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from moorlc import varactor
-from moorlc.fingers import FingerError, finger_count
+from moorlc.multiplier import FingerError, finger_count
 from moorlc.netlist import NetlistError, read_instances, spice_number
 from moorlc.varactor import CORNERS, FREQUENCY, GATE_CONTACT, POLY_SHEET, DataError, models, run_ngspice
 from moorlc.wiring import node

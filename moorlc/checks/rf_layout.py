@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from moorlc.fingers import FingerError, finger_count
+from moorlc.multiplier import FingerError, finger_count
 from moorlc.netlist import NetlistError, instances, read_subcircuits, read_text
 from moorlc.tech import DBU, KitError, sg13g2
 

@@ -1,6 +1,6 @@
 import pytest
 
-from moorlc.fingers import FingerError, finger_count
+from moorlc.multiplier import FingerError, finger_count
 
 
 @pytest.mark.parametrize("line, count", [
