@@ -67,23 +67,6 @@ def test_subcircuits_and_their_instances():
     assert [item.name for item in netlist.read_instances(HIERARCHY, "case")] == ["x1", "XM1"]
 
 
-@pytest.mark.parametrize("change, message", [
-    ((".ends top", ""), "case:.* inside top"),
-    ((".ends\n", ""), "the subcircuit half has no .ends"),
-    ((".ends top", ".ends other"), "does not end top"),
-    (("* two cells", ".ends"), "case:1: .ends outside any subcircuit"),
-    ((".subckt half A B VSS p=1", ".subckt top A"), "case:6: a second .subckt top"),
-    ((".subckt half A B VSS p=1", ".subckt"), "case:6: a .subckt without a name"),
-    (("C1 A VSS 1f", "X2 A"), "case:8: an instance needs nets"),
-])
-def test_garbled_subcircuits_fail(change, message):
-    assert change[0] in HIERARCHY
-    text = HIERARCHY.replace(*change)
-    with pytest.raises(NetlistError, match=message):
-        for block in netlist.read_subcircuits(text, "case").values():
-            netlist.instances(block.body, "case")
-
-
 # EXTRACTED CELLS
 
 def test_extracted_cell_is_read_whole():
@@ -94,25 +77,40 @@ def test_extracted_cell_is_read_whole():
     assert netlist.read_cell(CELL).name == "pair"
 
 
-@pytest.mark.parametrize("change, message", [
-    (("C0 DA DB 4f", "C0 DA DB 4q"), "case:4: '4q' is not a SPICE number"),
-    (("l=0.13u", "l=0.13x"), "case:2: '0.13x' is not a SPICE number"),
-    (("R0 DA VSS 10", "L0 DA VSS 1n"), "case:5: can't read"),
-    ((".ends pair", ""), "no .ends"),
-    ((".ends pair", ".ends pair\nC9 DA VSS 1f"), "case:7: 'C9 DA VSS 1f' stands outside the subcircuit pair"),
-    ((".ends pair", ".ends pair\n.subckt other A\n.ends"), "case:7: a second .subckt"),
-    ((".subckt pair", ".subckt other"), "the subcircuit is other, not pair"),
-    ((".subckt pair DA DB VSS", ".subckt pair DA w=1"), "needs plain ports"),
-])
-def test_garbled_extracted_cell_fails(change, message):
-    assert change[0] in CELL
-    with pytest.raises(NetlistError, match=message):
-        netlist.read_cell(CELL.replace(*change), "pair", "case")
-
-
 def test_extracted_netlist_without_the_cell_fails():
     with pytest.raises(NetlistError, match="case: no subcircuit pair"):
         netlist.read_cell("* nothing here\n", "pair", "case")
+
+
+# GARBLED NETLISTS
+
+def subcircuit_instances(text):
+    for block in netlist.read_subcircuits(text, "case").values():
+        netlist.instances(block.body, "case")
+
+
+def extracted_cell(text):
+    netlist.read_cell(text, "pair", "case")
+
+
+# The garbled lines that the extraction and the node capacitance readers meet are tested beside them
+@pytest.mark.parametrize("read, text, change, message", [
+    (subcircuit_instances, HIERARCHY, (".ends top", ""), "case:.* inside top"),
+    (subcircuit_instances, HIERARCHY, (".ends\n", ""), "the subcircuit half has no .ends"),
+    (subcircuit_instances, HIERARCHY, (".ends top", ".ends other"), "does not end top"),
+    (subcircuit_instances, HIERARCHY, ("* two cells", ".ends"), "case:1: .ends outside any subcircuit"),
+    (subcircuit_instances, HIERARCHY, (".subckt half A B VSS p=1", ".subckt top A"), "case:6: a second .subckt top"),
+    (subcircuit_instances, HIERARCHY, (".subckt half A B VSS p=1", ".subckt"), "case:6: a .subckt without a name"),
+    (subcircuit_instances, HIERARCHY, ("C1 A VSS 1f", "X2 A"), "case:8: an instance needs nets"),
+    (extracted_cell, CELL, ("l=0.13u", "l=0.13x"), "case:2: '0.13x' is not a SPICE number"),
+    (extracted_cell, CELL, (".ends pair", ".ends other"), "does not end pair"),
+    (extracted_cell, CELL, (".ends pair", ".ends pair\n.subckt other A\n.ends"), "case:7: a second .subckt"),
+    (extracted_cell, CELL, (".subckt pair DA DB VSS", ".subckt pair DA w=1"), "needs plain ports"),
+])
+def test_garbled_netlists_fail(read, text, change, message):
+    assert change[0] in text
+    with pytest.raises(NetlistError, match=message):
+        read(text.replace(*change))
 
 
 @pytest.mark.parametrize("text", ["2.8x", "", "f", "1e400", "4.9588#e-15", "1..2"])
