@@ -26,7 +26,7 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - Whether the half-width pair fault is caught depends on the tail headroom.
      - Serious
      - The tail is sized for the design, saturated at 0.3 V at ss_hot. The start-up margin study states the fault's expected outcome.
-     - ``python3 benches/vco_study.py startup`` sweeps the pair from 14 to 3.5 um on our extraction of the whole VCO at ss_hot and ss_cold, and the half-width layout itself was extracted and run as a cross-check (VCO sizing note, Start-up margin). Without the wiring's resistance the half-width pair started within the row at both slow corners (17.6 ns at ss_hot) but stressed a device to 1.717 V at ss_cold, where ``signoff run`` in ``.ci/run`` on a clean clone of 51f775e caught it. With the resistance in the extraction (P3) it does not start at ss_hot at VTUNE 0 and 0.25 V and meets every row at ss_cold, so the ``xcp_half_width`` fault's command now runs at ss_hot, and ``signoff run`` on the sources of 47f49a6 caught it there (VCO sizing note, Start-up margin and Planted faults).
+     - ``python3 benches/vco_study.py startup`` sweeps the pair from 14 to 3.5 um on our extraction of the whole VCO at ss_hot and ss_cold, and the half-width layout itself was extracted and run as a cross-check (VCO sizing note, Start-up margin). Without the wiring's resistance the half-width pair started within the row at both slow corners (17.6 ns at ss_hot) but stressed a device to 1.717 V at ss_cold, where ``signoff run`` in ``.ci/run`` on a clean clone of 51f775e caught it. With the resistance in the extraction (P3) it does not start at ss_hot at VTUNE 0 and 0.25 V and meets every row at ss_cold, so the ``xcp_half_width`` fault's command now runs at ss_hot, and ``signoff run`` on the sources of 47f49a6 caught it there (VCO sizing note, Start-up margin and Planted faults) After the resize of the varactor gate path the sweep ran again, the half width still misses the startup and swing rows at ss_hot, and ``signoff run`` on the sources of 9c38c42 caught it there (same note).
    * - R4
      - The one-turn spiral is written as ``inductor`` by the kit's deck and by KLayout-PEX, so a model named ``inductor2`` leaves ngspice with an unknown subcircuit.
      - Serious
@@ -61,7 +61,7 @@ The plan of the VCO was reviewed once before design work began. This table keeps
      - The FOM row limits the core current to 3.33 mA, while the plan counted on spare current under the core current row.
      - Moderate
      - The tail is budgeted against start-up, swing and FOM together.
-     - The tail is 2.6 mA nominal and the core draws 3.02 mA at worst (ff_cold) on the RF-form schematic, inside the 3.33 mA budget (VCO sizing note). The noise bench at tt with IBIAS 160, 200, 273 and 318 uA (tails of 1.76 to 3.5 mA at the drawn 11:1 mirror) gives FOM 181.6 to 182.8 dB and L -99.5 to -103.4 dBc/Hz (VCO sizing note, Phase noise).
+     - The tail is 2.6 mA nominal and the core draws 3.02 mA at worst (ff_cold) on the RF-form schematic, inside the 3.33 mA budget (VCO sizing note). The noise bench at tt with IBIAS 160, 200, 273 and 318 uA (tails of 1.76 to 3.5 mA at the drawn 11:1 mirror) gives FOM 183.2 to 183.6 dB and L -101.2 to -104.4 dBc/Hz on the resized gate path, against 181.6 to 182.8 dB and -99.5 to -103.4 dBc/Hz before (VCO sizing note, Phase noise).
 
 Second round
 ------------
@@ -189,7 +189,7 @@ A third reading of the plan's steps for the noise bench, the resize, the impulse
      - After the resize the pair fault would be listed as escaping while band_low still catches it.
      - Serious
      - The fault's command fails a point on every tran row, and the width sweep runs again after the resize to choose its corners.
-     - The command: ``tests/test_vco_study.py``, each tran row at its limit and just past it, with band_low, band_high and tuning_range judged over the points and undecided where a point does not oscillate. The width sweep: not done yet, the resize (plan, Order of work, step 11).
+     - The command: ``tests/test_vco_study.py``, each tran row at its limit and just past it, with band_low, band_high and tuning_range judged over the points and undecided where a point does not oscillate. The tran post script no longer prints a band or a range for a run with a dead point (``tests/test_measure.py``). The width sweep ran again on the resized extraction at both slow corners, and the half-width layout was checked at both: it misses the startup and swing rows at ss_hot by a wide margin and band_low at ss_cold by 0.08 GHz, so the command stays at ss_hot (VCO sizing note, Start-up margin). ``signoff run`` on the sources of 9c38c42 caught it (same note, Planted faults).
    * - R18
      - Matching, not headroom, limits the charge pump at l 1 um.
      - Serious
@@ -224,9 +224,9 @@ A probe ran the sign-off decks of the signed-off VCO with one thing changed at a
      - The kit's model gives one layout different devices by its description: the pair's gate reads 17.4 fF as single fingers and 12.1 fF as one device of ng=4, and a varactor side 122.9 fF (Q 22) against 68.5 fF (Q 2.4).
      - Serious
      - Single fingers merged by m, the description closest to the drawn gate network, stated in ``moorlc/extract.py`` and the VCO note with the band's spread under the other descriptions and the band's model allowance.
-     - ``python3 -m moorlc.finger_study`` (C and Q at 20 GHz of each part in each description and both forms at tt and ss_cold, and the gate network drawn against the model's) and ``python3 benches/vco_study.py describe`` (the whole VCO at the band's binding corners in each description), with ``tests/test_finger_study.py`` and ``tests/test_vco_study.py`` (VCO sizing note, After the probe). Not done yet: the resize (plan, Order of work, step 11) must hold the band with the pair and the buffers in the schematic's description too.
+     - ``python3 -m moorlc.finger_study`` (C and Q at 20 GHz of each part in each description and both forms at tt and ss_cold, and the gate network drawn against the model's) and ``python3 benches/vco_study.py describe`` (the whole VCO at the band's binding corners in each description), with ``tests/test_finger_study.py`` and ``tests/test_vco_study.py`` (VCO sizing note, After the probe). After the resize, ``describe`` on the sources of 9c38c42 holds band_low by 2.5 % and band_high by 7.8 % with the pair and the buffers written as one device each, against 3.6 % and 5.4 % as extracted (VCO sizing note, Resize for margin).
    * - P3
      - Our extraction carried no wiring resistance, so the swing and start-up were optimistic by an unmeasured amount.
      - Serious
      - ``moorlc/wiring.py`` counts each tank-side path's resistance from the drawn shapes and the kit's sheet and via resistances, with the metals' temperature coefficients, and the extraction writes it into the path.
-     - ``tests/test_wiring.py`` (runs, combs, via counts and ``tc1`` against hand figures, the added conductance against ngspice, both sides in both orders, and the paths of a netlist without varactors). KLayout-PEX in RC mode on ``varactor_coupled`` gives the gate path within 0.4 %. ``signoff run`` on the sources of 47f49a6 passed every row with the wiring in; the least swing is 0.6615 V, 10 % inside the row. Open: at the vias' upper limit of 20 ohm a cut the VCO does not start at ss_hot, VTUNE 0, and the cure, more cuts on the varactor gate path, is left for the resize (plan, Order of work, step 11; VCO sizing note, After the probe).
+     - ``tests/test_wiring.py`` (runs, combs, via counts and ``tc1`` against hand figures, the added conductance against ngspice, both sides in both orders, and the paths of a netlist without varactors). KLayout-PEX in RC mode on ``varactor_coupled`` gave the gate path within 0.4 % of ours before the resize and 8 % over ours after it. ``signoff run`` on the sources of 47f49a6 passed every row with the wiring in, with a least swing of 0.6615 V. With the vias at their upper limit the VCO then did not start at ss_hot. The resize doubled the varactor gate bars and VTUNE tracks on Metal3 and widened the gate path's landing, which took the gate path from 5.53 to 1.16 ohm a side. At the vias' upper limit the VCO now starts at ss_hot in 13.3 ns with 0.706 V of swing (VCO sizing note, Resize for margin).

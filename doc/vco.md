@@ -4,13 +4,13 @@ The VCO is the cross-coupled NMOS oscillator of the plan, drawn in `xschem/vco.s
 
 The sections from The varactor in the RF form to Room for the layout size the schematic at step 5 (114 um spiral, 1:13 tail). The extracted VCO led to the 106 um spiral and the 1:11 tail of the table below (Extracted VCO).
 
-The tables before the section After the probe keep their figures as they were measured. Their start-up figures were made with the tran bench's old `.ic` kick, which stored a current in the spiral, and read 0.5 to 0.9 ns short on the extraction. Their extracted figures carry no wiring resistance, which now lowers the least swing by about a quarter. The section After the probe gives the present figures.
+The tables before the section After the probe keep their figures as they were measured. Their start-up figures were made with the tran bench's old `.ic` kick, which stored a current in the spiral, and read 0.5 to 0.9 ns short on the extraction. Their extracted figures carry no wiring resistance. The section After the probe gives the figures with the probe's repairs and the varactor gate path as it was then, and the section Resize for margin gives the present layout and figures, which the sections after it use.
 
 | Part | Cell or device | Size |
 |---|---|---|
 | Pair | `xcp_pair` | 2 x 14 um (4 fingers of 3.5 um), l 0.13 um, RF form |
 | Tank | `spiral_tank` (inductor3) | 2 turns, w 8 um, s 2 um, 106 um across (580 pH, Q 19.3 at 20 GHz and 27 C by `python3 -m moorlc.spiral_model --show 8e-6 2e-6 70e-6 2`), centre tap on VDD |
-| Varactors | `varactor_coupled` | 2 x 76 um (38 fingers of 2 um), l 0.13 um, RF form, gates coupled through 1.18 pF cap_cmim and biased through 20.5 kOhm rppd |
+| Varactors | `varactor_coupled` | 2 x 76 um (38 fingers of 2 um), l 0.13 um, RF form, gates coupled through 1.18 pF cap_cmim and biased through 20.5 kOhm rppd, gate bars and VTUNE tracks on Metal2 and Metal3 |
 | Varactor bias | rppd divider, 25 um over 50 um | VVAR = 0.8 V, about 29 uA from VDD |
 | Tail | `mirror_n` 1:11, l 1 um | 2.2 mA from the 200 uA reference |
 | Tail shunt | `cmim_array` | 2.0 pF |
@@ -104,15 +104,15 @@ The aim of 3 % between 20 GHz and each band edge with the allowance is therefore
 - **Fingers' description.** Every finger is written as a device of its own (ng=1), and fingers in parallel are merged by m, as the kit's KLayout deck and Magic write them. This is the description closest to the drawn gate network (P2 below).
 - **Wiring resistance.** KLayout-PEX runs in capacitance mode, so `moorlc/wiring.py` counts the resistance of each tank-side path from the drawn shapes and the kit's typical sheet and via resistances, and the extraction writes it into the path as an R with the path's temperature coefficient (P3 below).
 
-`python3 -m moorlc.node_capacitance CELL` compares the total capacitance of every port node, by .ac at 100 MHz, between our extraction and Magic's (`signoff extract`):
+`python3 -m moorlc.node_capacitance CELL` compares the total capacitance of every port node, by .ac at 100 MHz, between our extraction and Magic's (`signoff extract`). The varactor_coupled rows are of the resized gate path (sources of 9c38c42), where the Metal3 over the gate bars added about 2 fF to each tank port in both extractions:
 
 | Cell | Port | Ours | Magic | Difference |
 |---|---|---|---|---|
 | xcp_pair (ports at 0.6 V) | DA, DB | 27.32 fF | 26.18 fF | +4.4 % |
 | | CS | 24.72 fF | 24.21 fF | +2.1 % |
-| varactor_coupled (VTUNE 0, VB 0.8 V) | VP, VN | 144.64 fF | 144.58 fF | +0.0 % |
-| | VTUNE | 335.0 fF | 452.3 fF | -25.9 % |
-| | VSS | 155.4 fF | 279.6 fF | -44.4 % |
+| varactor_coupled (VTUNE 0, VB 0.8 V) | VP, VN | 147.08 fF | 146.62 fF | +0.3 % |
+| | VTUNE | 339.1 fF | 455.4 fF | -25.6 % |
+| | VSS | 157.0 fF | 280.9 fF | -44.1 % |
 
 With `pre_layout` left to the kit's default, our DA would read 30 % higher and our VP 28 % higher. The VTUNE and VSS gap is Magic's. It writes the whole VTUNE diffusion on one finger and `as=0` on the other 83, and the kit's model fills those in with its own figures, so Magic's netlist holds about 166 um2 of junction where 66 um2 are drawn (`moorlc:tool:magic_junctions`).
 
@@ -289,23 +289,135 @@ The repairs together, at the five corners, from sign-off's short form:
 
 Against the run of cab9b97 the least swing fell from 0.884 V (ss_hot, VTUNE 0.25 V) to 0.6615 V (ff_hot, VTUNE 0), and the least swing now sits at VTUNE 0 at four of the five corners, where the varactor gate path loses most. Start-up at ss_hot rose from 9.66 to 14.77 ns. The stress fell with the swing, from 1.608 to 1.375 V at ss_cold, and the band moved out at both ends: f_min at ss_cold from 19.47 to 19.33 GHz and the least f_max from 21.19 (ff_cold) to 21.29 GHz (ff_hot). So device_stress now holds by 16.7 %, more than the 10 % that a reliability row is given, and band_low by 3.3 %, more than the 3 % that the spiral model's inductance error needs; band_high holds by 6.4 %.
 
-**At the vias' limits.** Section 2.14 gives Via1 to Via4 a target of 9 ohm a cut and limits of 5 and 20. No corner of the kit moves wiring resistance, so a probe scaled every path's resistance by 20 / 9 = 2.22 at ss_hot (`python3 -m moorlc.wiring --study ss_hot --scale 2.22 --tune 0`; the metals' own spread is smaller, so this overstates their part). The loop gain fell to 1.045 / 1.188 / 1.674 at VTUNE 0 / 0.25 / 1.2 V, and at VTUNE 0 the VCO did not start within 30 ns. At 5 / 9 = 0.56 at ss_cold (`--study ss_cold --scale 0.56 --tune 1.2`) the stress at VTUNE 1.2 V was 1.465 V, inside the row by 11 %. So the design starts only where the vias are near their target. The cure is in the layout, not the sizes: more Via2 cuts onto the gate bars and a wider landing stack on the gate path. It is left for the resize, whose swing target of 0.66 V the present least swing meets by 0.2 %.
+**At the vias' limits.** Section 2.14 gives Via1 to Via4 a target of 9 ohm a cut and limits of 5 and 20. No corner of the kit moves wiring resistance, so a probe scaled every path's resistance by 20 / 9 = 2.22 at ss_hot (`python3 -m moorlc.wiring --study ss_hot --scale 2.22 --tune 0`; the metals' own spread is smaller, so this overstates their part). The loop gain fell to 1.045 / 1.188 / 1.674 at VTUNE 0 / 0.25 / 1.2 V, and at VTUNE 0 the VCO did not start within 30 ns. At 5 / 9 = 0.56 at ss_cold (`--study ss_cold --scale 0.56 --tune 1.2`) the stress at VTUNE 1.2 V was 1.465 V, inside the row by 11 %. So the design started only where the vias were near their target. The cure was in the layout, not the sizes, and the resize made it (Resize for margin, below).
+
+## Resize for margin
+
+After the probe's repairs every binding row held at the five corners, but two figures sat on the edge of the margins that the plan asks for. The least swing was 0.6615 V (ff_hot, VTUNE 0), 0.2 % over the 0.66 V that 10 % inside the swing row gives, and at the vias' upper limit the VCO did not start at ss_hot. Both came from one cause. The varactor gate path alone added 37 % to the tank's conductance, and most of its 5.53 ohm were single vias (After the probe, P3). The phase noise missed its stretch row at both hot corners for the same reason, since the tank's Q was lowest there.
+
+The targets, 10 % inside each row where a row allows it and 3 % between 20 GHz and each band edge:
+
+| Row | Limit | Target |
+|---|---|---|
+| device_stress | at most 1.65 V | at most 1.485 V |
+| band_low | f_min at most 20 GHz | at most 19.4 GHz, and at most 20 GHz with the pair and the buffers as one device each |
+| band_high | f_max at least 20 GHz | at least 20.6 GHz, and at least 20 GHz with the pair and the buffers as one device each |
+| swing | at least 0.6 V | at least 0.66 V |
+| startup | at most 20 ns | at most 18 ns |
+| tuning_range, core_current | at least 8 %, at most 6 mA | the rows |
+
+### The lever: the varactor gate path
+
+The tail current moves the swing and the stress together, and at 1:11 the stress had 7.4 % to its target while the swing had 0.2 %. A larger tail would have traded one for the other. The loss sat in the layout instead, so we mended the layout and kept every size of `SIZES`:
+
+- **Gate bars.** Each of the four Metal2 gate bars of a half was fed from the gate spine by one Via2 (9 ohm), and the bars ran 0.26 um wide along 19 fingers. Each bar now carries Metal3 over it, joined to the spine's Metal3 directly and tied to the Metal2 by a Via2 on each finger's Via1.
+- **VTUNE tracks.** The Metal2 VTUNE track of each row carries Metal3 over it in the same way, joined to the VTUNE spine on the axis.
+- **Landing.** The stack from the coupling capacitor's top plate down to Metal3 grew from 2 by 2 TopVia1 and 3 by 3 Via4 and Via3 cuts to 2 by 6 TopVia1 and 3 by 12 Via4 and Via3 cuts, as tall as the gate spine allows.
+
+The cells keep their footprints. `signoff run signoff/vco.toml --only drc,lvs,pex` passed on `varactor_coupled`, `varactor_array` and `vco` with the new layout. `python3 -m moorlc.wiring` now counts the doubled runs as two combs tied by their vias, with the current on Metal3 alone from the spine to the first finger (`Strapped` in `moorlc/wiring.py`, held against a hand figure in `tests/test_wiring.py`):
+
+| Path | R a side before | R a side now | Added to 1 / Rp before | Now |
+|---|---|---|---|---|
+| Coupling capacitor to the varactor gates | 5.534 ohm | 1.156 ohm | 37.41 % | 7.81 % |
+| Varactor sources and drains to VTUNE | 0.990 ohm | 0.705 ohm | 6.69 % | 4.77 % |
+| All tank-side paths | | | 47.45 % | 15.92 % |
+
+The landing went from 2.55 to 0.68 ohm and the bars from 2.81 to 0.42 ohm of the gate path. KLayout-PEX 0.6.12 in RC mode on `varactor_coupled` (`python3 -m moorlc.wiring --kpex`) gives 1.244 ohm for the gate path, 8 % over ours, and 0.692 ohm for VTUNE, 2 % under ours. Before the lead to the first finger was counted on Metal3 alone, our figure was 1.090 ohm, 12 % under KLayout-PEX's. The remaining 0.09 ohm is under 1 % of the tank's conductance.
+
+### Attempts
+
+| Attempt | Layout and sizes | Run | Result |
+|---|---|---|---|
+| 0 | The sizes of the table above, the gate path of P3 | `signoff run` on the sources of 47f49a6 (After the probe) | Every row met. Targets missed: swing 0.6615 V (target met by 0.2 %), no start at ss_hot with the vias at their upper limit. Phase noise -98.90 dBc/Hz at ss_hot, FOM 179.64 dB at ff_hot. |
+| 1 | The same sizes, the gate path above, tail 1:11 | `signoff run signoff/vco.toml --only spec` on the sources of 24dfa48 (gate path 1.085 ohm) | Every target met: stress 1.474 V, f_min 19.29 GHz, f_max 21.08 GHz, least swing 0.804 V, start-up 11.70 ns. Phase noise -100.56 dBc/Hz at ss_hot, FOM 181.70 dB at ff_hot. |
+| 1, final | The same layout, with the lead to each bar's first finger counted on Metal3 alone (gate path 1.156 ohm) | `signoff run signoff/vco.toml` on the sources of 9c38c42 | Every target met: stress 1.473 V, f_min 19.29 GHz, f_max 21.08 GHz, least swing 0.802 V, start-up 11.93 ns. Phase noise -100.53 dBc/Hz at ss_hot, FOM 181.67 dB at ff_hot (At five corners, below). |
+
+One attempt met every target, so no second size was needed. The stress is now the closest figure to its target, 0.8 % under 1.485 V at ss_cold, and the tail stays at 1:11. A 1:10 tail would give it room, but it would also lower the swing and the phase noise at ss_hot, where the stretch row now holds by 0.53 dB (Phase noise, Tail current, below, gives L against the tail at tt).
+
+### At five corners
+
+The short form, from `signoff run signoff/vco.toml` on the sources of 9c38c42 (five cores, spec check 447 s), whose spec check passed 10 of 10 rows:
+
+| Corner | f_min / f_max | Range | Core | Least swing (at VTUNE) | Start-up, greatest | Stress |
+|---|---|---|---|---|---|---|
+| tt | 18.97 / 21.28 GHz | 11.47 % | 2.56 mA | 0.8677 V (0.25) | 8.11 ns | 1.383 V |
+| ss_hot | 19.10 / 21.45 GHz | 11.57 % | 2.47 mA | 0.8018 V (0.25) | 11.93 ns | 1.306 V |
+| ss_cold | 19.29 / 21.45 GHz | 10.63 % | 2.46 mA | 0.9250 V (0.25) | 7.81 ns | 1.473 V |
+| ff_cold | 18.72 / 21.08 GHz | 11.86 % | 2.59 mA | 0.8823 V (0.25) | 6.82 ns | 1.438 V |
+| ff_hot | 18.63 / 21.08 GHz | 12.33 % | 2.59 mA | 0.8063 V (0.25) | 9.68 ns | 1.264 V |
+| Limit | at most 20 / at least 20 | at least 8 | at most 6 | at least 0.6 | at most 20 | at most 1.65 |
+
+The six-point long form, `python3 benches/vco_study.py whole` on the extraction of 21fae60's sources (the same netlist, byte for byte, as 9c38c42's), about 13 minutes with three runs at once:
+
+| Corner | f_min / f_max | Range | Core | Least swing, at VTUNE | Start-up, greatest, at VTUNE | Stress |
+|---|---|---|---|---|---|---|
+| tt | 18.97 / 21.28 GHz | 11.47 % | 2.56 mA | 0.8676 V, 0.25 | 8.11 ns, 0 | 1.383 V |
+| ss_hot | 19.10 / 21.45 GHz | 11.57 % | 2.48 mA | 0.7978 V, 0.2 | 11.93 ns, 0 | 1.306 V |
+| ss_cold | 19.29 / 21.45 GHz | 10.63 % | 2.45 mA | 0.8981 V, 0.2 | 7.85 ns, 0 | 1.473 V |
+| ff_cold | 18.72 / 21.08 GHz | 11.86 % | 2.62 mA | 0.8826 V, 0.25 | 6.82 ns, 0 | 1.438 V |
+| ff_hot | 18.63 / 21.08 GHz | 12.33 % | 2.61 mA | 0.7970 V, 0.3 | 9.68 ns, 0 | 1.264 V |
+
+The least swing has left VTUNE 0 at every corner and now lies between 0.2 and 0.3 V, near the varactor's least-Q point, as on the extraction before the wiring's resistance was counted. The long form reads it lower than the short form at three corners: 0.7970 against 0.8063 V at ff_hot, 0.7978 against 0.8018 V at ss_hot and 0.8981 against 0.9250 V at ss_cold. The band's ends and the stress are the short form's at every corner, and the greatest start-up and the core current agree with it within 1 %.
+
+The margin of every row, on the short form of the run of 9c38c42's sources, with the long form where it reads worse:
+
+| Row | Limit | Target | Worst | Where | Margin to the limit | Target met |
+|---|---|---|---|---|---|---|
+| band_low | at most 20 GHz | at most 19.4 GHz | 19.287 GHz | ss_cold | 3.6 % | yes |
+| band_high | at least 20 GHz | at least 20.6 GHz | 21.078 GHz | ff_cold | 5.4 % | yes |
+| tuning_range | at least 8 % | the row | 10.63 % | ss_cold | 33 % | yes |
+| core_current | at most 6 mA | the row | 2.59 mA | ff_hot | 57 % | yes |
+| swing | at least 0.6 V | at least 0.66 V | 0.8018 V (short), 0.7970 V (long, ff_hot, VTUNE 0.3 V) | ss_hot | 34 % (short), 33 % (long) | yes |
+| startup | at most 20 ns | at most 18 ns | 11.93 ns | ss_hot | 40 % | yes |
+| device_stress | at most 1.65 V | at most 1.485 V | 1.473 V | ss_cold | 10.7 % | yes, by 0.012 V |
+| guard_ring | at most 0 | the row | 0 | every corner | | yes |
+| inductor_keepout | at least 15 um | the row | 15.21 um | layout | 1.4 % | yes |
+| phase_noise (stretch) | at most -100 dBc/Hz | the row | -100.53 dBc/Hz | ss_hot | 0.53 dB | yes |
+| fom (stretch) | at least 180 dB | the row | 181.67 dB | ff_hot | 1.67 dB | yes |
+
+### At the vias' limits
+
+The same probe as in After the probe scaled every path's resistance by the vias' limits of Section 2.14 (5 and 20 ohm a cut against the target of 9), on the sources of 21fae60:
+
+| Probe | Command | Loop gain at VTUNE 0 / 0.25 / 1.2 V | Tran point | Swing | Start-up | Stress |
+|---|---|---|---|---|---|---|
+| ss_hot, 20 / 9 = 2.22 times | `python3 -m moorlc.wiring --study ss_hot --scale 2.22 --tune 0` | 1.484 / 1.574 / 1.970 | VTUNE 0 | 0.7056 V | 13.35 ns | 1.107 V |
+| ss_hot, no wiring | the same run | 1.887 / 1.905 / 2.264 | VTUNE 0 | 0.9847 V | 9.82 ns | 1.233 V |
+| ss_cold, 5 / 9 = 0.56 times | `python3 -m moorlc.wiring --study ss_cold --scale 0.56 --tune 1.2` | 2.581 / 2.596 / 3.271 | VTUNE 1.2 V | 1.4731 V | 6.28 ns | 1.527 V |
+| ss_cold, no wiring | the same run | 2.711 / 2.662 / 3.326 | VTUNE 1.2 V | 1.5569 V | 6.16 ns | 1.606 V |
+
+With the gate path of P3 the VCO did not start at ss_hot and VTUNE 0 with the vias at their upper limit. It now starts in 13.35 ns with 0.706 V of swing, inside the startup and swing targets. At the vias' lower limit the stress at ss_cold rises to 1.527 V, over the 1.485 V target and 7.5 % inside the row. The targets are set on the kit's typical sheet and via resistances, as the extraction writes them, and no corner of the kit moves them, so this spread is recorded here and not judged.
+
+### The band in the schematic's description
+
+`python3 benches/vco_study.py describe` on the extraction of 9c38c42's sources, about 11 minutes with three runs at once, at the band's binding corners (After the probe, P2):
+
+| Description | ss_cold f_min / f_max | ss_hot f_min / f_max | ff_cold f_min / f_max | ff_hot f_min / f_max | band_low margin | band_high margin | Least swing |
+|---|---|---|---|---|---|---|---|
+| single fingers, as extracted | 19.29 / 21.45 GHz | 19.10 / 21.45 GHz | 18.72 / 21.08 GHz | 18.63 / 21.08 GHz | 3.6 % | 5.4 % | 0.802 V |
+| pair and buffers one device each, as the schematic writes them | 19.49 / 21.94 GHz | 19.33 / 21.89 GHz | 18.99 / 21.61 GHz | 18.90 / 21.56 GHz | 2.5 % | 7.8 % | 0.777 V |
+| the same, and the varactors in groups of 4 and 3 | 21.03 / 22.20 GHz | 20.91 / 22.15 GHz | 20.57 / 21.87 GHz | 20.47 / 21.83 GHz | -5.2 % | 9.1 % | 0.953 V |
+| every part one device | 21.18 / 22.53 GHz | none at VTUNE 0 / 22.33 GHz | 20.88 / 22.25 GHz | none at VTUNE 0 / 22.09 GHz | -5.9 % | 10.5 % | none |
+
+With the pair and the buffers written as the schematic writes them, band_low holds by 2.5 % and band_high by 7.8 %, so the band's model allowance of P2 holds. The varactor's own description still moves the band by about 9 %, as before, and rests on the convention argued in P2.
 
 ## Loop gain
 
 `benches/vco_loopgain.sp` takes the pair's gm at the balanced operating point, drives the tank differentially, finds the frequency where the admittance is real, and reads the tank's conductance there as that admittance plus gm / 2 (finding R7). With the RF form the figure also counts the pair's own loss at 20 GHz as tank loss. `benches/inline_vco.py` inlines the vco netlist so that the bench reaches the tank, and writes the gm line: device XM1 of the schematic's pair, or on our extraction the sum of the four fingers whose gate is on TN. The bench runs VTUNE 0, 0.25 (the least-Q point of the tran bench at ss_hot) and 1.2 V.
 
-On our extraction of the whole VCO with the wiring's resistance (P3 below), `python3 benches/vco_study.py loopgain` on the sources of 11f122d:
+On our extraction of the whole VCO with the resized gate path (Resize for margin, above), `python3 benches/vco_study.py loopgain` on the sources of 21fae60:
 
 | Corner | gm a side | Core current | Loop gain at VTUNE 0 / 0.25 / 1.2 V | Rp at VTUNE 0 / 0.25 / 1.2 V | Resonance at VTUNE 0 / 1.2 V |
 |---|---|---|---|---|---|
-| tt | 6.65 mS | 2.46 mA | 1.77 / 1.89 / 2.58 | 532 / 568 / 775 ohm | 18.70 / 21.26 GHz |
-| ss_hot | 5.50 mS | 2.42 mA | 1.37 / 1.49 / 1.96 | 500 / 542 / 712 ohm | 18.92 / 21.42 GHz |
-| ss_cold | 6.77 mS | 2.35 mA | 1.96 / 2.20 / 2.92 | 579 / 651 / 863 ohm | 18.80 / 21.39 GHz |
-| ff_cold | 7.33 mS | 2.52 mA | 2.02 / 2.09 / 3.00 | 552 / 571 / 819 ohm | 18.47 / 21.08 GHz |
-| ff_hot | 6.06 mS | 2.56 mA | 1.44 / 1.50 / 2.06 | 474 / 496 / 679 ohm | 18.60 / 21.16 GHz |
+| tt | 6.65 mS | 2.46 mA | 2.22 / 2.25 / 2.83 | 666 / 678 / 850 ohm | 18.56 / 21.10 GHz |
+| ss_hot | 5.50 mS | 2.42 mA | 1.68 / 1.74 / 2.13 | 612 / 633 / 774 ohm | 18.77 / 21.25 GHz |
+| ss_cold | 6.77 mS | 2.35 mA | 2.49 / 2.55 / 3.23 | 734 / 752 / 952 ohm | 18.66 / 21.22 GHz |
+| ff_cold | 7.33 mS | 2.52 mA | 2.58 / 2.56 / 3.32 | 704 / 699 / 906 ohm | 18.33 / 20.92 GHz |
+| ff_hot | 6.06 mS | 2.56 mA | 1.77 / 1.81 / 2.24 | 584 / 596 / 739 ohm | 18.46 / 20.99 GHz |
 
-The least loop gain is 1.37, at ss_hot and VTUNE 0, where it was 1.89 before the wiring's resistance went into the extraction (the table that stood here before, from the same command on the same sizes, gave 2.43 / 1.89 / 2.71 / 2.80 / 1.98 at VTUNE 0 for the five corners in this order). The least loop gain has moved to VTUNE 0 at every corner, since the varactor gate path loses most where the varactor holds most charge. A second look at that point from the tran bench: in the sign-off run of 47f49a6's sources at ss_hot and VTUNE 0, the tank's envelope grows at 3.11 per ns from 11 to 13 ns (`python3 benches/vco_study.py growth RAW 11 13`, a line through the log of the peak of each 0.25 ns; 3.01 from 10 to 12 ns and 3.16 from 12 to 14 ns), once the tail has settled. The loop-gain bench predicts (gm / 2 - 1 / Rp) / (2 C) = (1.375 - 1) / (2 C Rp) = 3.14 per ns, with C = 119.3 fF resonating with the spiral's 580 pH and the feeds' 12.9 pH at 18.92 GHz. The growth gives a loop gain of 1 + 2 C x 3.11 per ns x Rp = 1.37 against the bench's 1.375. Before the wiring the same check gave 4.88 per ns against 5.45 predicted, a loop gain of 1.80 against 1.89, while the common source had not settled; the slower growth now starts later, once it has. The small-signal resonance lies 0.2 to 0.5 GHz under the tran bench's large-signal frequency, since the varactor's mean capacitance falls with the swing.
+The least loop gain is 1.68, at ss_hot and VTUNE 0. With the gate path of P3 the same command on the sources of 11f122d gave 1.77 / 1.37 / 1.96 / 2.02 / 1.44 at VTUNE 0 for the five corners in this order, and 1.89 at ss_hot before any wiring resistance. The resize took back about two thirds of what the wiring had cost. The pair's gm is unchanged, as it should be at the same bias, and the resonance fell by 0.1 to 0.3 GHz with the Metal3 over the gate bars and the VTUNE tracks.
+
+A second look at the loop gain from the tran bench was made on the gate path of P3. In the sign-off run of 47f49a6's sources at ss_hot and VTUNE 0, the tank's envelope grows at 3.11 per ns from 11 to 13 ns (`python3 benches/vco_study.py growth RAW 11 13`, a line through the log of the peak of each 0.25 ns; 3.01 from 10 to 12 ns and 3.16 from 12 to 14 ns), once the tail has settled. The loop-gain bench predicted (gm / 2 - 1 / Rp) / (2 C) = (1.375 - 1) / (2 C Rp) = 3.14 per ns, with C = 119.3 fF resonating with the spiral's 580 pH and the feeds' 12.9 pH at 18.92 GHz. The growth gives a loop gain of 1 + 2 C x 3.11 per ns x Rp = 1.37 against the bench's 1.375. Before the wiring the same check gave 4.88 per ns against 5.45 predicted, a loop gain of 1.80 against 1.89, while the common source had not settled. The small-signal resonance lies 0.2 to 0.5 GHz under the tran bench's large-signal frequency, since the varactor's mean capacitance falls with the swing.
 
 The schematic at the present sizes (`signoff sim signoff/vco.toml loopgain --schematic --corner NAME`, run at this step) gives the same gm, as it should at the same bias, and a loop gain of 1.42 / 1.39 / 1.67 at ss_hot (VTUNE 0 / 0.25 / 1.2 V), 1.91 / 1.74 / 2.24 at ss_cold and 1.77 / 1.69 / 2.05 at tt. Its Rp is 503 to 607 ohm at ss_hot against 685 to 823 ohm extracted without the wiring's resistance (500 to 712 ohm with it), because the schematic's `pre_layout=1` fingers are lossier and it holds no spiral oxide or wiring. At the step-5 sizes the schematic's least loop gain was 1.65 (ss_hot, VTUNE 0.3 V).
 
@@ -315,63 +427,90 @@ The tail's drain sits at the common-source voltage (the source spiral carries no
 
 `benches/vco_noise.sp` runs on our extraction at VTUNE 0, 0.25 and 1.2 V. At each point one 1 A source across TP and TN drives an .ac and is the input of a .noise whose output is v(tp, tn), both from 15 to 30 GHz in 301 steps at the balanced operating point, and a .tran with the tran bench's kick, loads and step control gives the settled swing A and the frequency f0. `python3 -m moorlc.noise` takes the tank's conductance G = Re(Y) + gm / 2 where Im(Y) rises through zero, Q = (omega0 / 2G) dIm(Y)/domega, F as the input-referred density over 4kTG at the corner's temperature, Psig = A^2 G / 2, Leeson's L(1 MHz) with f0 from the .tran, and FOM with the core power of the tran bench. `benches/inline_vco.py` writes the pair's gm into the deck by the extracted devices' names. A point that does not oscillate, has not settled or has no single zero of Im(Y) in the sweep stops the bench. On the stand-in tank of `tests/test_noise.py` (685 ohm, 592.9 pH, 118.9 fF, loop gain 1.89, 125 C) it gives Q 9.700 against 9.700 and F 1.000, while a copy without the 1/2 in Q and a deck that takes .noise from one of two sources each fail the test.
 
-`signoff run signoff/vco.toml --only spec` on the sources of this step, 404 s on six cores:
+`signoff run signoff/vco.toml` on the sources of 9c38c42 (the resized gate path, Resize for margin), spec check 447 s on five cores:
 
 | Corner | VTUNE | f0 | Loop gain | G | Q | F | A | Pdc | L(1 MHz) | FOM |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 19.04 GHz | 1.77 | 1.880 mS | 7.38 | 2.84 | 0.772 V | 3.03 mW | -101.55 dBc/Hz | 182.33 dB |
-| tt | 0.25 | 20.05 GHz | 1.89 | 1.761 mS | 7.60 | 2.97 | 0.774 V | 3.03 mW | -100.90 dBc/Hz | 182.13 dB |
-| tt | 1.2 | 21.51 GHz | 2.58 | 1.291 mS | 9.55 | 3.68 | 1.204 V | 3.03 mW | -103.84 dBc/Hz | 185.68 dB |
-| ss_hot | 0 | 19.14 GHz | 1.38 | 2.002 mS | 6.79 | 2.46 | 0.663 V | 2.95 mW | -99.12 dBc/Hz | 180.06 dB |
-| ss_hot | 0.25 | 20.16 GHz | 1.49 | 1.845 mS | 7.08 | 2.59 | 0.697 V | 2.93 mW | -98.90 dBc/Hz | 180.32 dB |
-| ss_hot | 1.2 | 21.67 GHz | 1.96 | 1.405 mS | 8.64 | 3.08 | 1.092 V | 2.97 mW | -101.97 dBc/Hz | 183.96 dB |
-| ss_cold | 0 | 19.33 GHz | 1.96 | 1.726 mS | 8.05 | 3.00 | 0.806 V | 2.92 mW | -103.04 dBc/Hz | 184.12 dB |
-| ss_cold | 0.25 | 20.53 GHz | 2.20 | 1.537 mS | 8.43 | 3.26 | 0.832 V | 2.94 mW | -102.34 dBc/Hz | 183.90 dB |
-| ss_cold | 1.2 | 21.69 GHz | 2.92 | 1.159 mS | 10.64 | 3.97 | 1.305 V | 2.94 mW | -105.70 dBc/Hz | 187.74 dB |
-| ff_cold | 0 | 18.80 GHz | 2.02 | 1.813 mS | 7.80 | 3.07 | 0.827 V | 3.12 mW | -103.34 dBc/Hz | 183.89 dB |
-| ff_cold | 0.25 | 19.73 GHz | 2.09 | 1.753 mS | 7.85 | 3.14 | 0.792 V | 3.11 mW | -102.36 dBc/Hz | 183.34 dB |
-| ff_cold | 1.2 | 21.30 GHz | 3.00 | 1.222 mS | 10.24 | 4.06 | 1.264 V | 3.10 mW | -105.38 dBc/Hz | 187.04 dB |
-| ff_hot | 0 | 18.73 GHz | 1.44 | 2.112 mS | 6.54 | 2.51 | 0.661 V | 3.10 mW | -99.11 dBc/Hz | 179.64 dB |
-| ff_hot | 0.25 | 19.40 GHz | 1.50 | 2.015 mS | 6.71 | 2.59 | 0.684 V | 3.10 mW | -98.99 dBc/Hz | 179.84 dB |
-| ff_hot | 1.2 | 21.29 GHz | 2.06 | 1.473 mS | 8.33 | 3.16 | 1.054 V | 3.11 mW | -101.59 dBc/Hz | 183.23 dB |
+| tt | 0 | 18.97 GHz | 2.21 | 1.501 mS | 9.36 | 3.31 | 0.959 V | 3.04 mW | -103.90 dBc/Hz | 184.63 dB |
+| tt | 0.25 | 19.89 GHz | 2.25 | 1.476 mS | 9.18 | 3.35 | 0.868 V | 3.07 mW | -102.31 dBc/Hz | 183.41 dB |
+| tt | 1.2 | 21.28 GHz | 2.83 | 1.176 mS | 10.57 | 3.94 | 1.305 V | 3.02 mW | -104.82 dBc/Hz | 186.58 dB |
+| ss_hot | 0 | 19.10 GHz | 1.68 | 1.635 mS | 8.42 | 2.79 | 0.859 V | 2.94 mW | -101.83 dBc/Hz | 182.76 dB |
+| ss_hot | 0.25 | 20.03 GHz | 1.74 | 1.579 mS | 8.38 | 2.86 | 0.802 V | 2.95 mW | -100.53 dBc/Hz | 181.87 dB |
+| ss_hot | 1.2 | 21.45 GHz | 2.13 | 1.293 mS | 9.47 | 3.26 | 1.185 V | 2.96 mW | -102.95 dBc/Hz | 184.87 dB |
+| ss_cold | 0 | 19.29 GHz | 2.49 | 1.362 mS | 10.34 | 3.54 | 0.967 V | 2.95 mW | -105.07 dBc/Hz | 186.07 dB |
+| ss_cold | 0.25 | 20.34 GHz | 2.54 | 1.330 mS | 9.85 | 3.61 | 0.925 V | 2.90 mW | -103.61 dBc/Hz | 185.16 dB |
+| ss_cold | 1.2 | 21.45 GHz | 3.23 | 1.050 mS | 11.85 | 4.28 | 1.413 V | 2.94 mW | -106.67 dBc/Hz | 188.62 dB |
+| ff_cold | 0 | 18.72 GHz | 2.58 | 1.420 mS | 10.09 | 3.64 | 1.024 V | 3.11 mW | -105.66 dBc/Hz | 186.18 dB |
+| ff_cold | 0.25 | 19.57 GHz | 2.56 | 1.430 mS | 9.74 | 3.63 | 0.882 V | 3.08 mW | -103.73 dBc/Hz | 184.67 dB |
+| ff_cold | 1.2 | 21.08 GHz | 3.32 | 1.104 mS | 11.42 | 4.39 | 1.371 V | 3.07 mW | -106.35 dBc/Hz | 187.96 dB |
+| ff_hot | 0 | 18.63 GHz | 1.77 | 1.713 mS | 8.16 | 2.86 | 0.868 V | 3.11 mW | -101.97 dBc/Hz | 182.45 dB |
+| ff_hot | 0.25 | 19.30 GHz | 1.81 | 1.677 mS | 8.16 | 2.91 | 0.806 V | 3.10 mW | -100.86 dBc/Hz | 181.67 dB |
+| ff_hot | 1.2 | 21.08 GHz | 2.24 | 1.353 mS | 9.15 | 3.35 | 1.144 V | 3.10 mW | -102.58 dBc/Hz | 184.14 dB |
 
-Both rows are stretch rows and print at every corner, and both miss at the hot corners. The worst phase noise is -98.90 dBc/Hz at ss_hot and VTUNE 0.25 V, 1.1 dB over the -100 dBc/Hz row, and ff_hot misses too (-98.99). The lowest FOM is 179.64 dB at ff_hot and VTUNE 0, 0.36 dB under the 180 dB row. With the band of that corner's three points (18.73 to 21.29 GHz, 12.79 %) FOM_T there is 181.78 dB, and at ss_hot (12.39 %, FOM 180.32 dB at the noisiest point) 182.18 dB. The hot corners lose on two counts: the tank's conductance is highest there, so Q is lowest, and the swing is least. Both misses stand in `signoff/pending` for the resize, which sets the tail against swing, stress and phase noise together.
+Both rows are stretch rows and print at every corner, and both now hold at every corner. The worst phase noise is -100.53 dBc/Hz at ss_hot and VTUNE 0.25 V, 0.53 dB inside the -100 dBc/Hz row, and ff_hot follows at -100.86 dBc/Hz. The lowest FOM is 181.67 dB at ff_hot and VTUNE 0.25 V, 1.67 dB inside the 180 dB row. With the band of that corner's three points (18.63 to 21.08 GHz, 12.33 %) FOM_T there is 183.49 dB, and at ss_hot (11.57 %, FOM 181.87 dB at the noisiest point) 183.14 dB. Before the resize, on the sources of e0747d3, the worst phase noise was -98.90 dBc/Hz (ss_hot, VTUNE 0.25 V) and the lowest FOM 179.64 dB (ff_hot, VTUNE 0), so the resize gained 1.63 dB of phase noise and 2.03 dB of FOM at the worst corners at the same power. Both gains come from the tank: G at ss_hot and VTUNE 0.25 V fell from 1.845 to 1.579 mS, which raised Q from 7.08 to 8.38 and the swing from 0.697 to 0.802 V, while F rose from 2.59 to 2.86 with the loop gain. The hot corners remain the noisiest, since the tank's conductance is highest there and the swing least.
 
 The figure is a linear estimate at the balanced operating point. It takes the pair's noise where its gm is largest, so F is pessimistic against a pair that switches, and it leaves out the tail's noise near 2 f0, which the tail spiral and its capacitors filter, and flicker noise, whose upconversion may reach 1 MHz. The impulse sensitivity study of the next step is the second estimate. Q here is the loaded Q of the whole tank at its small-signal resonance, which lies 0.3 to 0.7 GHz under the .tran's f0, while Leeson's term takes f0 from the .tran.
 
-A probe of the bench at tt: the local fit of Im(Y) and the noise density over 3 to 8 samples either side and of order 1 to 3 moved Q by at most 0.11 % and L by at most 0.01 dB. The .tran is the tran bench's own and gives its figures to the last digit at tt (swing 0.7718 V, 19.040 GHz at VTUNE 0).
+A probe of the bench at tt, on the sources of e0747d3: the local fit of Im(Y) and the noise density over 3 to 8 samples either side and of order 1 to 3 moved Q by at most 0.11 % and L by at most 0.01 dB. The .tran is the tran bench's own and gives its figures to the last digit at tt (swing 0.7718 V, 19.040 GHz at VTUNE 0 on those sources, and 0.9593 V, 18.97 GHz on 9c38c42's).
 
 ### Tail current (R10)
 
-The mirror's ratio is drawn at 11, so the other tails were set by the reference current at tt, outside CI (`signoff sim signoff/vco.toml noise --corner tt --at iref=160u,273u,318u`, with the present 200 uA from the table above). Pdc includes the reference itself.
+The mirror's ratio is drawn at 11, so the other tails were set by the reference current at tt, outside CI (`signoff sim signoff/vco.toml noise --corner tt --at iref=160u,273u,318u` on the sources of 9c38c42, with the present 200 uA from the table above). Pdc includes the reference itself.
 
 | IBIAS | Tail at 11:1 | Least A | Worst L(1 MHz) | Lowest FOM | F at VTUNE 0.25 V |
 |---|---|---|---|---|---|
-| 160 uA | 1.76 mA | 0.617 V | -99.50 dBc/Hz | 181.60 dB | 2.69 |
-| 200 uA | 2.2 mA | 0.772 V | -100.90 dBc/Hz | 182.13 dB | 2.97 |
-| 273 uA | 3.0 mA | 1.003 V | -102.60 dBc/Hz | 182.57 dB | 3.44 |
-| 318 uA | 3.5 mA | 1.129 V | -103.36 dBc/Hz | 182.77 dB | 3.71 |
+| 160 uA | 1.76 mA | 0.725 V | -101.16 dBc/Hz | 183.17 dB | 3.02 |
+| 200 uA | 2.2 mA | 0.868 V | -102.31 dBc/Hz | 183.41 dB | 3.35 |
+| 273 uA | 3.0 mA | 1.091 V | -103.73 dBc/Hz | 183.65 dB | 3.91 |
+| 318 uA | 3.5 mA | 1.214 V | -104.38 dBc/Hz | 183.64 dB | 4.23 |
 
-Each point is at VTUNE 0.25 V, where L is worst at every tail. L improves by 3.9 dB from the 160 to the 318 uA tail while FOM rises by only 1.2 dB, since F rises with the loop gain and the power doubles. The swing grows past the tran bench's present figures, and the device_stress row, which the noise bench does not judge, bounds the tail (1.375 V at ss_cold at 200 uA, 16.7 % inside the row). The resize chooses the tail from this table and the stress row together.
+Each point is at VTUNE 0.25 V, where L is worst at every tail. L improves by 3.2 dB from the 160 to the 318 uA tail while FOM rises by only 0.5 dB, since F rises with the loop gain and the power nearly doubles. Going by this table, the 20 % less current of 160 uA costs 1.15 dB at tt. The device_stress row, which the noise bench does not judge, bounds the tail: at 200 uA the stress is 1.473 V at ss_cold, 0.012 V under the resize's target. Before the resize, on the sources of e0747d3, the same command gave -99.50 / -100.90 / -102.60 / -103.36 dBc/Hz and 181.60 / 182.13 / 182.57 / 182.77 dB in the same order.
 
 ### Hand check at tt
 
-`python3 benches/noise_hand.py build/signoff/vco/spec/noise/tt`, on the tt folder of the spec run above, at VTUNE 0.25 V:
+`python3 benches/noise_hand.py build/signoff/vco/spec/noise/tt`, on the tt folder of the run of 9c38c42's sources above, at VTUNE 0.25 V:
 
 | Figure | Hand | Bench | Difference |
 |---|---|---|---|
-| Q = Rp / (omega0 L) | 7.839 | 7.599 | +3.2 % |
-| F = 1 + gamma x loop gain, gamma 0.970 | 2.832 | 2.971 | -4.7 % |
-| F with the long-channel gamma of 2/3 | 2.259 | 2.971 | -24 % |
-| L(1 MHz) | -101.38 dBc/Hz | -100.90 dBc/Hz | -0.48 dB |
+| Q = Rp / (omega0 L) | 9.426 | 9.176 | +2.7 % |
+| F = 1 + gamma x loop gain, gamma 0.970 | 3.186 | 3.352 | -4.9 % |
+| F with the long-channel gamma of 2/3 | 2.502 | 3.352 | -25 % |
+| L(1 MHz) | -102.76 dBc/Hz | -102.31 dBc/Hz | -0.45 dB |
 
-- Q: Rp = 1 / G = 567.8 ohm. L is 593.4 pH at the resonance of 19.427 GHz, the spiral model's 580.6 pH (its ladder's Im(Z) / omega there, with the centre tap at AC ground) and the two feeds' 6.43 pH each. The spiral's low-frequency 604.9 pH would give 7.53. A second .ac of the tank without the spiral, with the spiral model added back by hand, gives the bench's f_res, Q and G to the last digit. The bench's slope is 3.1 % under 2C because the spiral model's inductance falls with frequency in its skin-effect ladder (-2.1 %), the varactors sit behind their wiring (-0.65 %), and the pair and the rest add -0.26 %.
-- F: gamma was measured on one pair finger as extracted (rfmode=1, pre_layout=0) in the kit's tt model at the pair's operating point from the bench's .op (Vgs = Vds = 0.788 V, Vbs = -0.406 V, 273 uA, gm 1.663 mS), as S_id / (4kT gm) with gate and drain held: 0.970 at 19.43 GHz, of which the channel gives 0.817 and the gate resistance most of the rest. A .noise at f_res that prints each device's share gives the pair 2.015 of F, the spiral, its substrate and feeds 0.436, the varactors with their coupling and wiring 0.393, the pair's wiring 0.096, and the bias resistors, buffers and loads 0.032 together. The tail adds under 0.0005, since at f0 its noise is common mode. The pair's share by hand is 0.999 (gamma of the current that reaches the tank, gate noise included) x 1.888 x 1.073, the last factor from its noise entering behind the 5.22 ohm of drain wiring that faces -gm, so 2.024 against 2.015.
-- L: Leeson by hand with the hand Q and F, Psig = A^2 / (2 Rp) = -2.78 dBm from A = 0.774 V, and f0 = 20.051 GHz, is 0.48 dB under the bench (0.27 dB from Q, 0.21 dB from F), inside the 1 dB check. With the long-channel gamma it would be 1.5 dB under.
+- Q: Rp = 1 / G = 677.6 ohm. L is 593.6 pH at the resonance of 19.275 GHz, the spiral model's 580.7 pH (its ladder's Im(Z) / omega there, with the centre tap at AC ground) and the two feeds' 6.43 pH each. The spiral's low-frequency 604.9 pH would give 9.06. A second .ac of the tank without the spiral, with the spiral model added back by hand, gives the bench's f_res, Q and G to the last digit. The bench's slope is 2.7 % under 2C mostly because the spiral model's inductance falls with frequency in its skin-effect ladder (-2.1 %). The spiral and its feeds now give 49 % of the tank's conductance, so the spiral is the next lever on Q.
+- F: gamma was measured on one pair finger as extracted (rfmode=1, pre_layout=0) in the kit's tt model at the pair's operating point from the bench's .op (Vgs = Vds = 0.788 V, Vbs = -0.406 V, 273 uA, gm 1.663 mS), as S_id / (4kT gm) with gate and drain held: 0.970 at 19.28 GHz, of which the channel gives 0.817 and the gate resistance most of the rest. A .noise at f_res that prints each device's share gives the pair 2.403 of F, the spiral, its substrate and feeds 0.524, the varactors with their coupling and wiring 0.273, the pair's wiring 0.114, and the bias resistors, buffers and loads 0.038 together. The tail adds under 0.0005, since at f0 its noise is common mode. The pair's share by hand is 0.998 (gamma of the current that reaches the tank, gate noise included) x 2.254 x 1.073, the last factor from its noise entering behind the 5.22 ohm of drain wiring that faces -gm, so 2.414 against 2.403.
+- L: Leeson by hand with the hand Q and F, Psig = A^2 / (2 Rp) = -2.55 dBm from A = 0.868 V, and f0 = 19.893 GHz, is 0.45 dB under the bench (0.23 dB from Q, 0.22 dB from F), inside the 1 dB check. With the long-channel gamma it would be about 1.5 dB under.
+
+On the sources of e0747d3, before the resize, the same command gave Q 7.839 against 7.599, F 2.832 against 2.971 and L -101.38 against -100.90 dBc/Hz.
 
 ## Start-up margin
 
-`python3 benches/vco_study.py startup` sweeps the pair's width on our extraction of the whole VCO (`build/pex/vco.spice`) at ss_hot and ss_cold (finding R3). It scales w, ad, as, pd and ps of the eight pair fingers, those whose drain, gate and source all lie on TP, TN and CS or the nets wired to them, and fails unless it changed exactly those eight and each was in the RF form. The wiring, and its resistance, stays as drawn for the full pair. Each tuning point runs 30 ns as a run of its own, at VTUNE 0, 0.25 V and 1.2 V, and prints whether its swing settled. `python3 benches/vco_study.py startup 1.0 0.75 0.5` on the sources of 47f49a6, with the 4 aC kick and the wiring's resistance, gives at VTUNE 0 / 0.25 / 1.2 V:
+`python3 benches/vco_study.py startup` sweeps the pair's width on our extraction of the whole VCO (`build/pex/vco.spice`) at ss_hot and ss_cold (finding R3). It scales w, ad, as, pd and ps of the eight pair fingers, those whose drain, gate and source all lie on TP, TN and CS or the nets wired to them, and fails unless it changed exactly those eight and each was in the RF form. The wiring, and its resistance, stays as drawn for the full pair. Each tuning point runs 30 ns as a run of its own, at VTUNE 0, 0.25 V and 1.2 V, and prints whether its swing settled. `python3 benches/vco_study.py startup 1.0 0.75 0.5` on the sources of 21fae60, with the resized gate path, gives at VTUNE 0 / 0.25 / 1.2 V:
+
+| Pair, a side | ss_hot start-up | ss_hot least swing | ss_hot stress | ss_cold start-up | ss_cold least swing | ss_cold stress | ss_cold f_min |
+|---|---|---|---|---|---|---|---|
+| 14 um (design) | 11.93 / 10.84 / 8.40 ns | 0.802 V | 1.306 V | 7.81 / 7.48 / 6.41 ns | 0.925 V | 1.473 V | 19.29 GHz |
+| 10.5 um | 14.50 / 13.23 / 9.52 ns | 0.781 V | 1.377 V | 8.81 / 8.42 / 6.84 ns | 0.952 V | 1.540 V | 19.62 GHz |
+| 7 um (half) | not settled at VTUNE 0 (0.062 V at 30 ns) / 25.03 / 13.18 ns | 0.062 V | 1.469 V | 11.58 / 10.63 / 7.95 ns | 0.926 V | 1.611 V | 19.93 GHz |
+
+At ss_hot the design starts within 20 ns down to 10.5 um, where the gate path of P3 needed the full 14 um (24.2 ns at 10.5 um on the sources of 47f49a6). The half width still misses the startup and swing rows there. At ss_cold the half width meets every row of the sweep, with f_min 0.07 GHz under band_low and its stress 0.04 V under the row.
+
+The half width was checked against the half-width layout itself: the `xcp_half_width` patch applied to a copy of 9c38c42's sources (the same design as 21fae60), rebuilt and extracted with its wiring, and run by `python3 benches/vco_study.py check ss_hot` and `check ss_cold` there. The check now judges every tran row (R17).
+
+| Corner | VTUNE 0 | VTUNE 0.25 V | VTUNE 1.2 V | Verdict |
+|---|---|---|---|---|
+| ss_hot | 19.57 GHz, 0.108 V, not settled at 30 ns | 20.90 GHz, 0.622 V, 24.57 ns | 22.66 GHz, 1.191 V, 12.98 ns | outside: startup at VTUNE 0 and 0.25 V, swing at VTUNE 0 |
+| ss_cold | 20.08 GHz | 21.10 GHz | 22.71 GHz, stress 1.612 V | outside: band_low, f_min 20.077 GHz |
+
+The drawn half-width pair holds less capacitance than the sweep's scaled fingers, so its f_min at ss_cold lies 0.15 GHz above the sweep's and just misses band_low. That catch rests on 0.4 %, while at ss_hot the pair misses the startup row by 23 % and the swing row by a factor of 5.6.
+
+What each fault is expected to do, from these runs and before the faults run in sign-off:
+
+- **`xcp_half_width`** runs its command at ss_hot alone (`python3 benches/vco_study.py check ss_hot`), where it is expected to fail the startup and swing rows with a wide margin. ss_cold would catch it on band_low by 0.08 GHz only, a catch that a small model change could undo, so it is not added. The design is not changed to catch it.
+- **`varactor_cut`** leaves the tank with no tuning capacitance and about a third of its capacitance. It is expected to fail tuning_range at every corner.
+- **`guard_ring_deleted`** is expected to raise unguarded_mos from 0 to 12 (Layout, below).
+
+The table of 47f49a6's sources, with the gate path of P3:
 
 | Pair, a side | ss_hot start-up | ss_hot least swing | ss_hot stress | ss_cold start-up | ss_cold least swing | ss_cold stress | ss_cold f_min |
 |---|---|---|---|---|---|---|---|
@@ -379,15 +518,7 @@ Each point is at VTUNE 0.25 V, where L is worst at every tail. L improves by 3.9
 | 10.5 um | 24.21 / 17.20 / 10.63 ns | 0.566 V | 1.309 V | 11.03 / 9.11 / 7.11 ns | 0.777 V | 1.431 V | 19.61 GHz |
 | 7 um (half) | none at VTUNE 0 and 0.25 V (30 ns reported, unsettled) / 15.32 ns | none | 1.402 V | 16.56 / 12.54 / 8.34 ns | 0.690 V | 1.495 V | 19.84 GHz |
 
-The design's 14 um is the smallest width of the sweep that starts within 20 ns at ss_hot: at 10.5 um VTUNE 0 takes 24.2 ns and swings 0.566 V, under both rows. At ss_cold the half width still meets every row. Without the wiring's resistance the half width had started at ss_hot, in 17.7 ns at VTUNE 0 with the old `.ic` and in 20.66 ns with the 8 aC kick (the same command on cab9b97, where 10.5 um took 11.69 ns). The resistance took most of that margin, and VTUNE 0 is now the slowest and the least-swinging point at both slow corners.
-
-The half width was checked against the half-width layout itself: the `xcp_half_width` patch applied to a copy, rebuilt and extracted with its wiring, and run by `python3 benches/vco_study.py check ss_hot` and `check ss_cold` there. At ss_hot it does not oscillate at VTUNE 0 and 0.25 V within 30 ns and starts in 15.05 ns at 1.2 V. At ss_cold it starts in 16.38 ns at most, swings 0.683 V at least, stresses a device to 1.488 V and has an f_min of 19.98 GHz, within every row. Extracting the half-width layout with its wiring found a gap of 0.13 um between the common-source strap's Metal3 and the shorter pair's source spines, which the generator drew for any pair whose fingers end above the strap; the extraction had joined the two by their label before. The generator now runs Metal3 up into the spines in that case, and the design's own layout is unchanged.
-
-What each fault is expected to do, from these runs and before the fault runs in sign-off:
-
-- **`xcp_half_width`** does not start at ss_hot at VTUNE 0 and 0.25 V, and meets every row at ss_cold. So its command runs at ss_hot (`python3 benches/vco_study.py check ss_hot`, which fails when the run misses any tran row), and is expected to be caught there by the startup and swing rows. The design is not changed to catch it.
-- **`varactor_cut`** leaves the tank with no tuning capacitance and about a third of its capacitance. It is expected to fail tuning_range at every corner. Its kick reaches 0.078 mV, inside the row's bound.
-- **`guard_ring_deleted`** is expected to raise unguarded_mos from 0 to 12 (Layout, below).
+Extracting the half-width layout with its wiring at that step found a gap of 0.13 um between the common-source strap's Metal3 and the shorter pair's source spines, which the generator drew for any pair whose fingers end above the strap. The generator runs Metal3 up into the spines in that case, and the design's own layout is unchanged.
 
 ## Layout
 
@@ -428,14 +559,14 @@ A gate counts as guarded only by the innermost closed tap ring around it. That r
 
 Each fault is a patch under `tests/faults/` whose first lines say that it is a deliberate test bug. `signoff run` applies it to a copy of the project, runs the entry's build there, and counts the fault caught when the named check, which passes on the clean design, fails on the copy. No switch in the product plants a fault.
 
-| Fault | Patch | Build in the copy | Expected to fail | Outcome in `signoff run` on the sources of 47f49a6 (8 cores) |
-|---|---|---|---|---|---|
+| Fault | Patch | Build in the copy | Expected to fail | Outcome in `signoff run` on the sources of 9c38c42 (five cores) |
+|---|---|---|---|---|
 | guard_ring_deleted | drops the Activ and implant of the pair's substrate ring | `make build/gds/vco.gds` | spec:guard_ring (12 unguarded gates) | caught: unguarded_mos 12 at every corner |
-| varactor_cut | takes every shape of the placed varactor_coupled out of the layout but the Metal1 of its ring, and deletes `xvar` from the schematic | layout, schematic and our extraction of the vco, which leaves out the gate, plate and VTUNE wiring, whose devices are gone | spec:tuning_range at every corner | caught: tuning_range 4.8e-8 % (ff_hot) to 2.2e-4 % at the five corners, against at least 8 %; it oscillates at 28.5 GHz at tt with a kick of 0.078 mV |
-| xcp_half_width | draws the pair with 1.75 um fingers, its bottom edge where the full pair's is, and halves both devices and the dummies in `xschem/xcp_pair.sch` | layout, schematic and our extraction of the vco | `python3 benches/vco_study.py check ss_hot`: startup and swing at VTUNE 0 and 0.25 V | caught: the command exited 1, `check ss_hot: outside the specification at vt0 (not settled, start-up 29.99 ns, over 20, swing 9.448e-14 V, under 0.6), vt25 (...)`; on the clean copy it passed |
+| varactor_cut | takes every shape of the placed varactor_coupled out of the layout but the Metal1 of its ring, and deletes `xvar` from the schematic | layout, schematic and our extraction of the vco, which leaves out the gate, plate and VTUNE wiring, whose devices are gone | spec:tuning_range at every corner | caught: tuning_range 4.8e-8 % (ff_hot) to 2.2e-4 % at the five corners, against at least 8 %; it oscillates at 28.50 GHz at tt with a kick of 0.078 mV |
+| xcp_half_width | draws the pair with 1.75 um fingers, its bottom edge where the full pair's is, and halves both devices and the dummies in `xschem/xcp_pair.sch` | layout, schematic and our extraction of the vco | `python3 benches/vco_study.py check ss_hot`: startup and swing at VTUNE 0 and 0.25 V, judged with every tran row | caught: the command exited 1, `check ss_hot: outside the specification at vt0 (not settled, start-up 29.99 ns, over 20, swing 0.1068 V, under 0.6), vt25 (start-up 24.6 ns, over 20)`; on the clean copy it passed every tran row |
 
 - **varactor_cut and R12.** Without varactors, the VTUNE port carries wiring only, and the kit deck makes no port of a net without a device. Our extraction now finds such a port among the nets of the wiring, and still fails where the label is missing altogether (`tests/test_extract.py`). The tran bench saves every net without a list, so the run writes all three points, and the post script measures a VCO at one fixed frequency. The kick of 8 aC that cab9b97 gave the bench reached 0.155 mV on this tank, which the post script refused, so tuning_range had no value and the fault went uncaught in `signoff run` on the sources of 11f122d; the kick is now 4 aC.
-- **xcp_half_width and R15.** The pair fault runs as its own command at ss_hot alone, since the start-up margin study finds it missing a row there and nowhere at ss_cold. The command runs the three tuning points of the start-up study on the copy's extraction, 30 ns each as a run of its own, and judges every tran row (limits held to the specification's by `tests/test_vco_study.py`). The band_low, band_high and tuning_range rows are judged on the least and greatest frequency over the three points, and a point that does not oscillate leaves them undecided, which fails them. The other rows are judged at each point. It prints `outside the specification` where it fails, which is what the entry's `says` asks for. In `signoff run` on the sources of 11f122d its build failed at the extraction, which found the half-width layout's open common source (Start-up margin, above).
+- **xcp_half_width and R15.** The pair fault runs as its own command at ss_hot alone, where the start-up margin study finds it far outside the startup and swing rows; at ss_cold the half-width layout misses band_low by 0.08 GHz only (Start-up margin, above). The command runs the three tuning points of the start-up study on the copy's extraction, 30 ns each as a run of its own, and judges every tran row (limits held to the specification's by `tests/test_vco_study.py`). The band_low, band_high and tuning_range rows are judged on the least and greatest frequency over the three points, and a point that does not oscillate leaves them undecided, which fails them. The other rows are judged at each point. It prints `outside the specification` where it fails, which is what the entry's `says` asks for. In `signoff run` on the sources of 11f122d its build failed at the extraction, which found the half-width layout's open common source (Start-up margin, above).
 - **Builds.** Both faults that change the VCO call `python3 -m moorlc.extract vco` directly, so that a copy never remakes the KLayout-PEX environment that the project's build shares.
 
 ## CI time
