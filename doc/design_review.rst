@@ -188,7 +188,7 @@ A third reading of the plan's steps for the noise bench, the resize, the impulse
    * - R17
      - After the resize the pair fault would be listed as escaping while band_low still catches it.
      - Serious
-     - The fault's command fails a point on every tran row, and the width sweep runs again after the resize to choose its corners.
+     - The fault's command fails on every tran row, at a point for the rows judged at each point and over the run's points for band_low, band_high and tuning_range, and the width sweep runs again after the resize to choose its corners.
      - The command: ``tests/test_vco_study.py``, each tran row at its limit and just past it, with band_low, band_high and tuning_range judged over the points and undecided where a point does not oscillate. The tran post script no longer prints a band or a range for a run with a dead point (``tests/test_measure.py``). The width sweep ran again on the resized extraction at both slow corners, and the half-width layout was checked at both: it misses the startup and swing rows at ss_hot by a wide margin and band_low at ss_cold by 0.08 GHz, so the command stays at ss_hot (VCO sizing note, Start-up margin). ``signoff run`` on the sources of 9c38c42 caught it (same note, Planted faults).
    * - R18
      - Matching, not headroom, limits the charge pump at l 1 um.
