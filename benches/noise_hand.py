@@ -44,8 +44,8 @@ def read_text(path):
         raise DataError(f"{path}: can't be read ({error.strerror or error})") from None
 
 
-def run_settings(folder):
-    """(deck lines outside .control, .lib lines, temperature in C, vdd) of the bench's run.sp."""
+def run_settings(folder, corner=CORNER):
+    """(deck lines outside .control, .lib lines, temperature in C, vdd) of the bench's run.sp at the MOS corner."""
     path = folder / noise.DECK_FILE
     text = read_text(path)
     kept, libraries, inside = [], [], False
@@ -68,8 +68,8 @@ def run_settings(folder):
         raise DataError(f"{path}: {len(temperatures)} .temp lines, where the bench has one")
     if len(set(supplies)) != 1:
         raise DataError(f"{path}: the deck sets vdd {len(set(supplies))} ways, where one value was expected")
-    if not any(line.split()[-1].lower() == CORNER for line in libraries):
-        raise DataError(f"{path}: no '.lib ... {CORNER}' line, so this is not a run at tt")
+    if not any(line.split()[-1].lower() == corner for line in libraries):
+        raise DataError(f"{path}: no '.lib ... {corner}' line, so this is not a run at {corner.removeprefix('mos_')}")
     includes = [line for line in kept if re.fullmatch(r'\s*\.include\s+"?cells\.spice"?\s*', line, re.IGNORECASE)]
     if len(includes) != 1 or not any(line.lower().startswith("iac ") for line in kept):
         raise DataError(f"{path}: the deck must include cells.spice once and drive the tank from iac")
