@@ -104,7 +104,7 @@ The pair, the varactor fingers and the buffers are placed with the kit's RF symb
 | `mirror`, `varactor`, `varactor_tran`, `spiral_ac` | `benches/` | the primitives' figures, by `moorlc/characterise.py` where they are computed |
 | `layout` | command `python3 -m moorlc.checks.rf_layout build/gds/vco.gds` | unguarded_mos and keepout_um, from the drawn layout alone |
 
-`python3 -m moorlc.varactor` prints C and Q of one varactor finger at 20 GHz against VTUNE in both forms of the model, with the hand bounds. `make primitive-benches`, `make mirror-study` and `python3 benches/vco_study.py allowance|width|extracted|extracted_bare|startup|whole|describe|loopgain|growth` run the studies outside CI; `startup` sweeps the pair's width on our extraction of the whole VCO, `whole` runs the six tuning points on it at the five corners, `describe` runs it with the fingers written in the kit's other descriptions at the band's binding corners, and `loopgain` runs the loop-gain bench on it (`build/benches/vco_loopgain_extracted.sp`).
+`python3 -m moorlc.varactor` prints C and Q of one varactor finger at 20 GHz against VTUNE in both forms of the model, with the hand bounds. `make primitive-benches`, `make mirror-study` and `python3 benches/vco_study.py allowance|width|extracted|extracted_bare|startup|whole|describe|loopgain|growth` run the studies outside CI; `startup` sweeps the pair's width on our extraction of the whole VCO, `whole` runs the six tuning points on it at the five corners, `describe` runs it with the fingers written in the kit's other descriptions at the band's binding corners, and `loopgain` runs the loop-gain bench on it (`build/benches/vco_loopgain_extracted.sp`). `python3 benches/vco_isf.py CORNER` measures the impulse sensitivity function of the extracted VCO at VTUNE 0.25 V and prints L(1 MHz) from it beside the noise bench's figure; it needs the noise bench's folder of that corner from `signoff run`, and takes about 12 minutes of CPU a corner.
 
 Sign-off plants three faults, each a patch under `tests/faults/` applied to a copy: `guard_ring_deleted` (caught by spec:guard_ring), `varactor_cut` (spec:tuning_range) and `xcp_half_width`, whose command `python3 benches/vco_study.py check ss_hot` fails when the run misses any tran row of the specification at ss_hot.
 

@@ -449,7 +449,7 @@ The tail's drain sits at the common-source voltage (the source spiral carries no
 
 Both rows are stretch rows and print at every corner, and both now hold at every corner. The worst phase noise is -100.53 dBc/Hz at ss_hot and VTUNE 0.25 V, 0.53 dB inside the -100 dBc/Hz row, and ff_hot follows at -100.86 dBc/Hz. The lowest FOM is 181.67 dB at ff_hot and VTUNE 0.25 V, 1.67 dB inside the 180 dB row. With the band of that corner's three points (18.63 to 21.08 GHz, 12.33 %) FOM_T there is 183.49 dB, and at ss_hot (11.57 %, FOM 181.87 dB at the noisiest point) 183.14 dB. Before the resize, on the sources of e0747d3, the worst phase noise was -98.90 dBc/Hz (ss_hot, VTUNE 0.25 V) and the lowest FOM 179.64 dB (ff_hot, VTUNE 0), so the resize gained 1.63 dB of phase noise and 2.03 dB of FOM at the worst corners at the same power. Both gains come from the tank: G at ss_hot and VTUNE 0.25 V fell from 1.845 to 1.579 mS, which raised Q from 7.08 to 8.38 and the swing from 0.697 to 0.802 V, while F rose from 2.59 to 2.86 with the loop gain. The hot corners remain the noisiest, since the tank's conductance is highest there and the swing least.
 
-The figure is a linear estimate at the balanced operating point. It takes the pair's noise where its gm is largest, so F is pessimistic against a pair that switches, and it leaves out the tail's noise near 2 f0, which the tail spiral and its capacitors filter, and flicker noise, whose upconversion may reach 1 MHz. The impulse sensitivity study of the next step is the second estimate. Q here is the loaded Q of the whole tank at its small-signal resonance, which lies 0.3 to 0.7 GHz under the .tran's f0, while Leeson's term takes f0 from the .tran.
+The figure is a linear estimate at the balanced operating point. It takes the pair's noise where its gm is largest, so F is pessimistic against a pair that switches, and it leaves out the tail's noise near 2 f0, which the tail spiral and its capacitors filter, and flicker noise, whose upconversion may reach 1 MHz. The impulse sensitivity study below is the second estimate. Q here is the loaded Q of the whole tank at its small-signal resonance, which lies 0.3 to 0.7 GHz under the .tran's f0, while Leeson's term takes f0 from the .tran.
 
 A probe of the bench at tt, on the sources of e0747d3: the local fit of Im(Y) and the noise density over 3 to 8 samples either side and of order 1 to 3 moved Q by at most 0.11 % and L by at most 0.01 dB. The .tran is the tran bench's own and gives its figures to the last digit at tt (swing 0.7718 V, 19.040 GHz at VTUNE 0 on those sources, and 0.9593 V, 18.97 GHz on 9c38c42's).
 
@@ -482,6 +482,52 @@ Each point is at VTUNE 0.25 V, where L is worst at every tail. L improves by 3.2
 - L: Leeson by hand with the hand Q and F, Psig = A^2 / (2 Rp) = -2.55 dBm from A = 0.868 V, and f0 = 19.893 GHz, is 0.45 dB under the bench (0.23 dB from Q, 0.22 dB from F), inside the 1 dB check. With the long-channel gamma it would be about 1.5 dB under.
 
 On the sources of e0747d3, before the resize, the same command gave Q 7.839 against 7.599, F 2.832 against 2.971 and L -101.38 against -100.90 dBc/Hz.
+
+### Impulse sensitivity: the second estimate
+
+ngspice 45 has no periodic steady-state analysis, so the second estimate measures the impulse sensitivity function of A General Theory of Phase Noise in Electrical Oscillators (Hajimiri and Lee), Sections III and IV, in .tran on our extraction. `python3 benches/vco_isf.py CORNER` runs `benches/vco_isf.sp`, the tran bench with its supplies, loads and kick, at VTUNE 0.25 V, where the noise bench finds L worst at every corner. After 22 ns, past the slowest start-up (11.9 ns at ss_hot), a 1 fC trapezoid of current (about 1 % of q_max) is injected at each of 16 phases, one every ten cycles, the phases alternating between the two halves of the cycle so that the run's lead stays small. Each run works in its own folder on one thread with the step fixed at 0.5 ps as both the print and the largest step, so the runs share one time grid. The shift that remains ten cycles after each pulse is read from the zero crossings of v(TP) - v(TN) against a run without injection.
+
+- Definition: Gamma(phi) = delta phi x q_max / q, with phi the phase of the pulse's centre after the positive peak of v(TP) - v(TN), q_max = C x A, C = G Q / omega_res across TP and TN from the noise bench's .ac, and A the settled differential peak of the run without injection. L(1 MHz) depends on delta phi / q alone, so the choice of C does not change it, only the scale of Gamma.
+- Sites: across the tank (TN to TP), through the TP side of the pair drain to source (its channel noise), and from ground into the common source (the tail's noise). Each site is a run of its own beside the run without injection.
+- Noise sources: the tank's conductance, 4kTG with the bench's G, stationary. The pair's channel noise is cyclostationary: 4kT gamma gm(t) for one side, with gamma of one pair finger from the kit model at the bench's bias (the hand check's measurement) and gm(t) the sum of the TP side's four fingers' instantaneous gm in the run without injection, so that alpha(phi) = sqrt(gm(phi) / gm_peak) and the effective function is Gamma_pair x alpha; the TN side is the same half a cycle on and doubles the power. The tail's noise is a .noise of v(CS) at 2 f0 at the bias point, the tail and mirror devices' share referred to a current into CS, converted by the common source function's second Fourier coefficient c2 (effective rms c2 / sqrt 2).
+- Linearity: 2 fC against 1 fC at every phase whose shift at 2 fC is at least a fifth of the largest, the ratio furthest from 2 printed; the driver stops beyond 10 %. Step: the tank's function again at 0.25 ps, its largest change over the largest |Gamma| printed; the driver stops over 5 %.
+- On the stand-in of `tests/test_isf.py` (an ideal LC tank with a smooth limiting negative conductance) the function is -sin(phi) with rms 0.70687, and the tank's L equals Leeson's with F = 1 within 0.003 dB.
+
+The extraction and noise bench folders of `signoff run signoff/vco.toml --only spec` on f69ae82's sources (whose noise figures equal those of 9c38c42 above to the last digit), and the driver of e85dee9, `python3 benches/vco_isf.py tt --workers 3 --plot doc/isf_tt.svg` and the same at ss_hot with `--plot doc/isf_ss_hot.svg`:
+
+| Figure | tt | ss_hot (the noise bench's worst) |
+|---|---|---|
+| C, A, q_max, period | 111.81 fF, 0.8676 V, 97.00 fC, 50.266 ps | 107.60 fF, 0.8010 V, 86.19 fC, 49.929 ps |
+| Gamma of the tank: rms, dc, largest | 0.8686, -0.0116, 1.237 | 0.8456, -0.0048, 1.173 |
+| Gamma of one pair side: rms; effective rms, dc | 0.5060; 0.2852, 0.0029 | 0.4705; 0.3232, 0.0143 |
+| Gamma of the common source: rms; c0, c2 | 0.2645; 0.1297, 0.3617 | 0.1899; 0.0733, 0.2634 |
+| Linearity, 2q over q (2 is linear; 10 % allowed) | 2.0475 | 2.0495 |
+| Step halved: change of Gamma of the tank | 2.38 % | 2.27 % |
+| Pair finger gamma; side gm peak | 0.970; 9.359 mS | 1.019; 7.013 mS |
+| Densities: tank 4kTG; pair side peak 4kT gamma gm; tail into CS at 2 f0 | 2.446e-23, 1.505e-22, 9.181e-24 A^2/Hz | 3.471e-23, 1.571e-22, 1.365e-23 A^2/Hz |
+| L(1 MHz) from the tank | -106.05 dBc/Hz | -103.73 dBc/Hz |
+| L(1 MHz) from the pair, both sides | -104.82 dBc/Hz | -102.52 dBc/Hz |
+| L(1 MHz) from the tail near 2 f0 | -120.92 dBc/Hz | -120.93 dBc/Hz |
+| **L(1 MHz) from the function** | **-102.32 dBc/Hz** | **-100.04 dBc/Hz** |
+| L(1 MHz) of the noise bench (Leeson) | -102.31 dBc/Hz | -100.53 dBc/Hz |
+| Leeson with F = 1, the tank alone, Q = omega0 C / G | -107.84 dBc/Hz | -105.29 dBc/Hz |
+| 1/f^3 corner from the pair's flicker | 3.01 kHz | 59.1 kHz |
+| CPU, seven runs on one thread each | 12.8 minutes (4.7 minutes on three cores) | 11.7 minutes (4.0 minutes on three cores) |
+
+The functions are plotted in `isf_tt.svg` and `isf_ss_hot.svg` beside this note, written by the driver's `--plot`: the tank's function, the pair side's effective function and the common source's function against phase.
+
+Why the two estimates differ, counted against Leeson with F = 1 for the tank alone (a power ratio of 1):
+
+- The tank: the function gives 1.51 at tt and 1.43 at ss_hot, where a linear tank gives 1, since Gamma's rms is 0.869 and 0.846 against 1/sqrt 2 (+1.79 and +1.55 dB). Its largest value is 1.24 and 1.17 against 1: the phase moves 17 to 24 % more per injected charge than in a linear tank with the bench's C and the settled A. The stand-in gives 1 within 0.003 dB, so the excess belongs to the VCO, not to the method. Conversion of amplitude to phase through the varactors and the shape of the swing are the likely causes; this study does not separate them. Leeson counts the tank's own noise once, as 4kTG.
+- The pair: the function gives 2.00 at tt and 1.89 at ss_hot. At tt the noise bench gives the pair 2.40 of its F of 3.35 (Hand check at tt), since it takes the pair's noise at the balanced gm for the whole cycle. The function weights it by gm(t), which is largest while a side turns on or off, dips as the side enters triode at full conduction, and falls to zero as it cuts off (alpha in the driver's table).
+- The tail near 2 f0: 0.05 at tt and 0.03 at ss_hot, 13 and 16 dB under the tank. The common source's function is mostly second harmonic, as expected of a differential pair's common source.
+- At tt the tank's excess (+0.5) and the pair's saving (-0.4) nearly cancel, and the two estimates agree within 0.01 dB. At ss_hot the pair's saving is smaller against the bench's F, and the function's figure lies 0.49 dB above the bench's.
+
+The phase_noise row is defined by the Leeson bench and holds by 0.53 dB. The second estimate holds by only 0.04 dB at ss_hot and VTUNE 0.25 V, so a designer should take this corner as at the row's limit; the tank's conductance (49 % in the spiral and its feeds) is the lever, as the hand check says.
+
+Flicker: one pair finger's 1/f corner in the kit model at the bench's bias is 29.8 MHz at tt and 30 MHz at ss_hot. With the pair's effective function's dc of 0.0029 and 0.0143, the 1/f^3 corner, f_1/f (dc / rms)^2, is 3.0 kHz and 59 kHz, far under 1 MHz, so the pair's flicker noise does not reach the row's offset. The tail's noise at low frequency, flicker included, enters through the common source's dc (c0 of 0.13 and 0.07) and is not counted here; it is an open part of the study.
+
+Probes at ss_hot: 24 phases instead of 16 (`--phases 24`, 14.6 minutes of CPU) moved L by under 0.01 dB, the tank's rms from 0.8456 to 0.8468, and the 1/f^3 corner from 59.1 to 49.7 kHz, since the effective dc is small and sensitive to the phases sampled. The charge and the step are probed at every run by the linearity and step figures above.
 
 ## Start-up margin
 
