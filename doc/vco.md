@@ -529,6 +529,8 @@ Flicker: one pair finger's 1/f corner in the kit model at the bench's bias is 29
 
 Probes at ss_hot: 24 phases instead of 16 (`--phases 24`, 14.6 minutes of CPU) moved L by under 0.01 dB, the tank's rms from 0.8456 to 0.8468, and the 1/f^3 corner from 59.1 to 49.7 kHz, since the effective dc is small and sensitive to the phases sampled. The charge and the step are probed at every run by the linearity and step figures above.
 
+The driver's tests (`tests/test_vco_isf.py`) list one miss: the reader of the pair's fingers does not itself fail on a block without its `.ends`, since it reads instance lines only; the driver hands it the text that `benches/vco_study.py` cuts from the extraction, which checks the block's closure.
+
 ## Start-up margin
 
 `python3 benches/vco_study.py startup` sweeps the pair's width on our extraction of the whole VCO (`build/pex/vco.spice`) at ss_hot and ss_cold (finding R3). It scales w, ad, as, pd and ps of the eight pair fingers, those whose drain, gate and source all lie on TP, TN and CS or the nets wired to them, and fails unless it changed exactly those eight and each was in the RF form. The wiring, and its resistance, stays as drawn for the full pair. Each tuning point runs 30 ns as a run of its own, at VTUNE 0, 0.25 V and 1.2 V, and prints whether its swing settled. `python3 benches/vco_study.py startup 1.0 0.75 0.5` on the sources of 21fae60, with the resized gate path, gives at VTUNE 0 / 0.25 / 1.2 V:
