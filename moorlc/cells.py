@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from moorlc.blocks import vco
+from moorlc.blocks import cp, vco
 from moorlc.primitives import cmim_array, current_mirror, spiral, varactor_array, xcp_pair
 from moorlc.tech import DBU, KitError
 
@@ -52,6 +52,7 @@ GENERATORS = {
 }
 CELLS = {name: (lambda layout, name=name: GENERATORS[name](layout, name, **SIZES[name])) for name in GENERATORS}
 CELLS["vco"] = lambda layout: vco.generate(layout, "vco", SIZES, VCO_SIZES)
+CELLS["cp"] = lambda layout: cp.generate(layout, "cp", CP_SIZES)
 
 
 def build(name, path):
