@@ -7,7 +7,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from moorlc.cells import SIZES, VCO_SIZES
+from moorlc.cells import CP_SIZES, SIZES, VCO_SIZES
 from moorlc.primitives import spiral, varactor_array
 
 # Pin offsets of the kit's sg13g2_pr symbols, from their .sym files
@@ -163,6 +163,7 @@ CELL_PORTS = {
     "varactor_coupled": ["VP", "VN", "VTUNE", "VB", "VSS"],
     "spiral_tank": ["LA", "LB", "LC", "VSS"],
     "spiral_tail": ["LA", "LB", "VSS"],
+    "cp": ["VDD", "VSS", "IREF", "UP", "DN", "OUT"],
 }
 
 
@@ -194,6 +195,34 @@ def vco():
                 rppd("RVL", "VVAR", "VSS", varactor_bias["width"], varactor_bias["lower"])]
     return block("VCO: cross-coupled pair, centre-tapped tank, MOS varactors, filtered tail, open-drain buffers",
                  instances, devices, ["VDD", "VSS", "VTUNE", "IBIAS", "OUTP", "OUTN"])
+
+
+def cp_devices(sizes):
+    """The charge pump's devices: sink and feed mirrors sharing IREF, the source mirror fed from PB, the two
+    switches and UP's inverter."""
+    devices = []
+    for role, nets in (("sink", {"IN": "IREF", "OUT": "NS"}), ("feed", {"IN": "IREF", "OUT": "PB"}),
+                       ("source", {"IN": "PB", "OUT": "PS"})):
+        for name, model, pins, values in mirror(**sizes[role]):
+            pins = {pin: nets.get(net, net) for pin, net in pins.items()}
+            devices.append((f"M{role.upper()}{name[1:]}", model, pins, values))
+
+    def device(name, model, drain, gate, source, body, role):
+        found = sizes[role]
+        return mos(name, model, drain, gate, source, body, found["fingers"] * found["finger_width"],
+                   found["length"], found["fingers"])
+
+    return devices + [device("MSN", "sg13_lv_nmos", "OUT", "DN", "NS", "VSS", "switch_n"),
+                      device("MSP", "sg13_lv_pmos", "OUT", "UPB", "PS", "VDD", "switch_p"),
+                      device("MIN", "sg13_lv_nmos", "UPB", "UP", "VSS", "VSS", "inverter_n"),
+                      device("MIP", "sg13_lv_pmos", "UPB", "UP", "VDD", "VDD", "inverter_p")]
+
+
+def cp():
+    sink, source = CP_SIZES["sink"], CP_SIZES["source"]
+    title = (f"Charge pump: sink and feed mirrors 1:{sink['ratio']} from IREF, source mirror 1:{source['ratio']} "
+             f"from PB, switches MSN and MSP, UP inverted by MIN and MIP")
+    return text(title, cp_devices(CP_SIZES), CELL_PORTS["cp"])
 
 
 SYMBOLS = {name: (lambda ports=ports: symbol(ports)) for name, ports in CELL_PORTS.items()}
@@ -234,6 +263,7 @@ SCHEMATICS = {
     "spiral_tank": lambda: inductor(_spiral_title("spiral_tank", "Tank spiral"), SIZES["spiral_tank"], ["LA", "LB", "LC", "VSS"]),
     "spiral_tail": lambda: inductor(_spiral_title("spiral_tail", "Tail spiral"), SIZES["spiral_tail"], ["LA", "LB", "VSS"]),
     "vco": vco,
+    "cp": cp,
 }
 
 

@@ -1,8 +1,10 @@
+import re
 from pathlib import Path
 
 import pytest
 
 from moorlc import schematic
+from moorlc.cells import CP_SIZES
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -50,3 +52,32 @@ def test_rf_devices_carry_the_rf_form():
 def test_rf_symbol_writes_the_kit_model():
     line = schematic.text("t", [schematic.mos("M1", "sg13_lv_rf_nmos", "D", "G", "S", "B", 4.0, 0.13, 2)], ["D"])
     assert "model=sg13_lv_nmos\n" in line and "rfmode=1\n" in line and "sg13_lv_rf_nmos.sym" in line
+
+
+def test_cp_joins_the_mirrors_switches_and_inverter():
+    devices = {name: (model, nets, values) for name, model, nets, values in schematic.cp_devices(CP_SIZES)}
+    assert devices["MSINK1"][1] == {"D": "IREF", "G": "IREF", "S": "VSS", "B": "VSS"}
+    assert devices["MSINK2"][1] == {"D": "NS", "G": "IREF", "S": "VSS", "B": "VSS"}
+    assert devices["MFEED1"][1] == {"D": "IREF", "G": "IREF", "S": "VSS", "B": "VSS"}
+    assert devices["MFEED2"][1] == {"D": "PB", "G": "IREF", "S": "VSS", "B": "VSS"}
+    assert devices["MSOURCE1"][1] == {"D": "PB", "G": "PB", "S": "VDD", "B": "VDD"}
+    assert devices["MSOURCE2"][1] == {"D": "PS", "G": "PB", "S": "VDD", "B": "VDD"}
+    assert devices["MSN"][:2] == ("sg13_lv_nmos", {"D": "OUT", "G": "DN", "S": "NS", "B": "VSS"})
+    assert devices["MSP"][:2] == ("sg13_lv_pmos", {"D": "OUT", "G": "UPB", "S": "PS", "B": "VDD"})
+    assert devices["MIN"][:2] == ("sg13_lv_nmos", {"D": "UPB", "G": "UP", "S": "VSS", "B": "VSS"})
+    assert devices["MIP"][:2] == ("sg13_lv_pmos", {"D": "UPB", "G": "UP", "S": "VDD", "B": "VDD"})
+    assert all(values["m"] == 1 for _, _, values in devices.values())
+
+    dummies = {name: nets for name, (_, nets, _) in devices.items() if re.fullmatch(r"M(SINK|FEED|SOURCE)D\d", name)}
+    assert sorted(dummies) == sorted(f"M{role}D{index}" for role in ("SINK", "FEED", "SOURCE") for index in range(1, 5))
+    for name, nets in dummies.items():
+        assert set(nets.values()) == ({"VDD"} if name.startswith("MSOURCE") else {"VSS"}), name
+
+
+def test_cp_widths_follow_the_sizes():
+    sizes = {**CP_SIZES, "sink": dict(kind="n", finger_width=3.0, fingers=4, ratio=5, length=2.5, dummies=1),
+             "switch_p": dict(finger_width=7.0, fingers=3, length=0.15)}
+    devices = {name: values for name, _, _, values in schematic.cp_devices(sizes)}
+    assert devices["MSINK1"] == {"w": 12.0, "l": 2.5, "ng": 4, "m": 1}
+    assert devices["MSINK2"] == {"w": 60.0, "l": 2.5, "ng": 20, "m": 1}
+    assert devices["MSP"] == {"w": 21.0, "l": 0.15, "ng": 3, "m": 1}
