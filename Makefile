@@ -7,7 +7,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
 CELLS := xcp_pair mirror_n mirror_p cmim_array varactor_array varactor_coupled spiral_tank spiral_tail
-BLOCKS := vco
+BLOCKS := vco cp
 GDS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py moorlc/blocks/*.py)
