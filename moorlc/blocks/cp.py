@@ -12,7 +12,9 @@ from moorlc.primitives.sizes import check_count, check_fingers
 from moorlc.tech import DBU, sg13g2
 
 PORTS = ("VDD", "VSS", "IREF", "UP", "DN", "OUT")
-INTERNAL = ("NS", "PB", "PS", "UPB")
+MIRROR_KINDS = {"sink": "n", "feed": "n", "source": "p"}
+DEVICES = ("switch_n", "switch_p", "inverter_n", "inverter_p")
+INTERNAL = ("NS", "PB", "PS", "UPB")  # labelled too, so that the extracted netlist keeps their names
 
 # FLOORPLAN (um)
 GAP = 1.0  # between the tap rings of neighbouring parts
@@ -42,12 +44,22 @@ def boxes(sketch, layer, net):
     return found
 
 
-def check_device(tech, label, finger_width, fingers, length):
-    check_count(f"{label} fingers", fingers)
-    try:
-        check_fingers(tech, finger_width, length, RING, 0)
-    except ValueError as error:
-        raise ValueError(f"{label}: {error}") from None
+def check(tech, sizes):
+    missing = [role for role in (*MIRROR_KINDS, *DEVICES) if role not in sizes]
+    if missing:
+        raise ValueError(f"charge pump sizes lack {', '.join(missing)}")
+    for role, kind in MIRROR_KINDS.items():
+        if sizes[role].get("kind") != kind:
+            raise ValueError(f"the {role} mirror must be of kind {kind!r}, not {sizes[role].get('kind')!r}")
+    for role in DEVICES:
+        keys = set(sizes[role])
+        if keys != {"finger_width", "fingers", "length"}:
+            raise ValueError(f"{role} sizes must be finger_width, fingers and length, not {', '.join(sorted(keys))}")
+        try:
+            check_count("fingers", sizes[role]["fingers"])
+            check_fingers(tech, sizes[role]["finger_width"], sizes[role]["length"], RING, 0)
+        except ValueError as error:
+            raise ValueError(f"{role}: {error}") from None
 
 
 def device(tech, kind, finger_width, fingers, length, gate, drain, source, side):
@@ -134,8 +146,7 @@ def draw(sizes, tech=None):
     """
     tech = tech or sg13g2()
     nm = tech.nm
-    for name in ("switch_n", "switch_p", "inverter_n", "inverter_p"):
-        check_device(tech, name, **sizes[name])
+    check(tech, sizes)
     top = Sketch(tech)
     route = Router(top)
     parts = {}
@@ -249,6 +260,7 @@ def draw(sizes, tech=None):
     for end in ends:
         route.extend(end, upb_x, "UPB")
     route.up(upb_x, min(end.center().y for end in ends), max(end.center().y for end in ends), "UPB")
+    top.label("Metal3", "UPB", upb_x, lane)
 
     # UP: both inverter gate bars on a Metal3 column, and across the channel to the right edge
     bars = [boxes(inverter_n, "Metal2", "UP")[0], boxes(inverter_p, "Metal2", "UP")[0]]
