@@ -84,9 +84,10 @@ signoff: all
 clean:
 	rm -rf build
 
-# The VCO note's picture of the layout, committed; rewrite it after the layout changes
-layout-picture: build/gds/vco.gds | $(REQUIREMENTS)
-	PYTHONPATH=$(CURDIR) $(PYTHON) doc/layout_picture.py $< doc/vco_layout.png 420
+# The pictures of the VCO's and the charge pump's layouts, committed; rewrite them after a layout changes
+layout-picture: build/gds/vco.gds build/gds/cp.gds | $(REQUIREMENTS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/layout_picture.py build/gds/vco.gds doc/vco_layout.png 420
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/layout_picture.py build/gds/cp.gds doc/cp_layout.png 900
 
 # Study outside CI: C and Q of one varactor unit at 20 GHz against VTUNE
 varactor-study:
