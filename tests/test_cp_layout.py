@@ -84,6 +84,7 @@ def test_dimensions(built):
 @pytest.mark.parametrize("role, changes", [
     ("switch_n", dict(fingers=3)),
     ("inverter_p", dict(fingers=2, finger_width=3.0)),
+    ("inverter_n", dict(finger_width=0.3)),
     ("sink", dict(fingers=8, ratio=2)),
     ("source", dict(fingers=4, ratio=3)),
 ])
