@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py moorlc/blocks/*.py)
 
-.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements layout-picture
+.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements layout-picture cp-study
 .DELETE_ON_ERROR:
 
 all: gds netlists build/models/spiral.lib build/benches/vco_loopgain.sp build/benches/vco_loopgain_extracted.sp build/benches/vco_noise.sp pex
@@ -122,4 +122,14 @@ mirror-study: build/netlist/mirror_n.spice
 	  corner=$${point%%:*}; temp=$${point#*:}; \
 	  sed "s/CORNER_TEMP/$$corner $$temp/; s/mos_CORNER/mos_$$corner/; s/^.temp TEMP/.temp $$temp/" $(CURDIR)/benches/mirror_op.sp > mirror_op_$$corner$$temp.sp; \
 	  PDK=ihp-sg13g2 ngspice -b mirror_op_$$corner$$temp.sp | grep '^corner' || exit 1; \
+	done
+
+# Study outside CI: the charge pump's current devices and switches at OUT = 0.6 V over the five corners
+cp-study: build/netlist/cp.spice
+	@mkdir -p build/study
+	cp $(KIT)/libs.tech/ngspice/.spiceinit build/study/
+	@cd build/study && for point in $(MIRROR_CORNERS); do \
+	  corner=$${point%%:*}; temp=$${point#*:}; \
+	  sed "s/CORNER_TEMP/$$corner $$temp/; s/mos_CORNER/mos_$$corner/; s/^.temp TEMP/.temp $$temp/" $(CURDIR)/benches/cp_op.sp > cp_op_$$corner$$temp.sp; \
+	  PDK=ihp-sg13g2 ngspice -b cp_op_$$corner$$temp.sp | grep '^corner' || exit 1; \
 	done

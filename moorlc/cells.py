@@ -29,14 +29,14 @@ VCO_SIZES = {
     "varactor_bias": dict(width=0.5, upper=25.0, lower=50.0),
 }
 # The charge pump (um): two NMOS mirrors share IREF, each diode taking half of it, one sinking at OUT and one
-# feeding the PMOS mirror, whose output sources at OUT; switches and UP's inverter of our own devices. The first
-# sizes, from a hand estimate, for the circuit study to set
+# feeding the PMOS mirror, whose output sources at OUT; switches and UP's inverter of our own devices.
+# l 3 and 4 um and the narrow NMOS fingers raise each diode's Vds towards its output's (design review, R18)
 CP_SIZES = {
-    "sink": dict(kind="n", finger_width=4.5, fingers=4, ratio=4, length=2.0, dummies=1),
-    "feed": dict(kind="n", finger_width=4.5, fingers=4, ratio=4, length=2.0, dummies=1),
-    "source": dict(kind="p", finger_width=9.0, fingers=8, ratio=1, length=2.0, dummies=1),
-    "switch_n": dict(finger_width=5.0, fingers=2, length=0.13),
-    "switch_p": dict(finger_width=10.0, fingers=2, length=0.13),
+    "sink": dict(kind="n", finger_width=2.0, fingers=4, ratio=4, length=3.0, dummies=1),
+    "feed": dict(kind="n", finger_width=2.0, fingers=4, ratio=4, length=3.0, dummies=1),
+    "source": dict(kind="p", finger_width=9.0, fingers=12, ratio=1, length=4.0, dummies=1),
+    "switch_n": dict(finger_width=5.0, fingers=4, length=0.13),
+    "switch_p": dict(finger_width=10.0, fingers=4, length=0.13),
     "inverter_n": dict(finger_width=1.0, fingers=1, length=0.13),
     "inverter_p": dict(finger_width=2.0, fingers=1, length=0.13),
 }

@@ -7,8 +7,8 @@ E {}
 T {Charge pump: sink and feed mirrors 1:4 from IREF, source mirror 1:1 from PB, switches MSN and MSP, UP inverted by MIN and MIP} 0 -200 0 0 0.4 0.4 {}
 T {Written by moorlc/schematic.py} 0 -160 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSINK1
-l=2u
-w=18u
+l=3u
+w=8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -19,8 +19,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=MSINK2
-l=2u
-w=72u
+l=3u
+w=32u
 ng=16
 m=1
 model=sg13_lv_nmos
@@ -31,8 +31,8 @@ C {lab_pin.sym} 140 0 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 180 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MSINKD1
-l=2u
-w=4.5u
+l=3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -43,8 +43,8 @@ C {lab_pin.sym} 300 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MSINKD2
-l=2u
-w=4.5u
+l=3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -55,8 +55,8 @@ C {lab_pin.sym} 460 0 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MSINKD3
-l=2u
-w=4.5u
+l=3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -67,8 +67,8 @@ C {lab_pin.sym} 620 0 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MSINKD4
-l=2u
-w=4.5u
+l=3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -79,8 +79,8 @@ C {lab_pin.sym} 780 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MFEED1
-l=2u
-w=18u
+l=3u
+w=8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -91,8 +91,8 @@ C {lab_pin.sym} 940 0 0 0 {name=l26 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 980 30 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 0 0 0 {name=MFEED2
-l=2u
-w=72u
+l=3u
+w=32u
 ng=16
 m=1
 model=sg13_lv_nmos
@@ -103,8 +103,8 @@ C {lab_pin.sym} 1100 0 0 0 {name=l30 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1140 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1140 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MFEEDD1
-l=2u
-w=4.5u
+l=3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -115,8 +115,8 @@ C {lab_pin.sym} 1260 0 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1300 30 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1300 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MFEEDD2
-l=2u
-w=4.5u
+l=3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -127,8 +127,8 @@ C {lab_pin.sym} 1420 0 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 30 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 0 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MFEEDD3
-l=2u
-w=4.5u
+l=3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -139,8 +139,8 @@ C {lab_pin.sym} 1580 0 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 30 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 0 0 0 {name=MFEEDD4
-l=2u
-w=4.5u
+l=3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -151,9 +151,9 @@ C {lab_pin.sym} 1740 0 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 30 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 0 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MSOURCE1
-l=2u
-w=72u
-ng=8
+l=4u
+w=108u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -163,9 +163,9 @@ C {lab_pin.sym} 1900 0 0 0 {name=l50 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1940 -30 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1940 0 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 0 0 0 {name=MSOURCE2
-l=2u
-w=72u
-ng=8
+l=4u
+w=108u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -175,7 +175,7 @@ C {lab_pin.sym} 2060 0 0 0 {name=l54 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 2100 -30 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2100 0 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MSOURCED1
-l=2u
+l=4u
 w=9u
 ng=1
 m=1
@@ -187,7 +187,7 @@ C {lab_pin.sym} 2220 0 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2260 -30 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2260 0 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MSOURCED2
-l=2u
+l=4u
 w=9u
 ng=1
 m=1
@@ -199,7 +199,7 @@ C {lab_pin.sym} 2380 0 0 0 {name=l62 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 -30 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 0 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 0 0 0 {name=MSOURCED3
-l=2u
+l=4u
 w=9u
 ng=1
 m=1
@@ -211,7 +211,7 @@ C {lab_pin.sym} 2540 0 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2580 -30 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2580 0 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2720 0 0 0 {name=MSOURCED4
-l=2u
+l=4u
 w=9u
 ng=1
 m=1
@@ -224,8 +224,8 @@ C {lab_pin.sym} 2740 -30 0 0 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2740 0 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 0 0 0 {name=MSN
 l=0.13u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -236,8 +236,8 @@ C {lab_pin.sym} 2900 30 0 0 {name=l75 sig_type=std_logic lab=NS}
 C {lab_pin.sym} 2900 0 0 0 {name=l76 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3040 0 0 0 {name=MSP
 l=0.13u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
