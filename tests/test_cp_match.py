@@ -16,18 +16,18 @@ CASES = Path(__file__).parent / "cases"
 HAND = {"neither": 2.2903e-4, "up": 101.77, "dn": -102.33, "both": -0.55388}
 
 
-def run_bench(folder, source, sink, leak=0.0):
+def run_bench(folder, source, sink, leak=0.0, cell="cp_standin.spice", errors=False):
     """The cp bench deck by hand, on the stand-in cp of ideal switched sources; returns its figures."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", folder)
     title, *rest = (ROOT / "benches/cp_match.sp").read_text().splitlines()
     values = f".param i_source={source}u i_sink={sink}u i_leak={leak}u"
-    (folder / "run.sp").write_text("\n".join([title, values, f'.include "{CASES / "cp_standin.spice"}"', *rest]) + "\n")
+    (folder / "run.sp").write_text("\n".join([title, values, f'.include "{CASES / cell}"', *rest]) + "\n")
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log[-2000:]
-    assert not [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))], log[-2000:]
+    assert errors or not [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))], log[-2000:]
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M)}
 
 
@@ -124,3 +124,12 @@ def test_bench_with_a_reversed_sink_fails_the_post_script(tmp_path, capsys):
     assert figures["i_dn_ua"] == pytest.approx(-80.0, rel=1e-6)
     assert cp_match.main([str(tmp_path)]) == 1
     assert "DN alone" in capsys.readouterr().err
+
+
+def test_bench_with_up_active_low_fails_when_neither_is_asserted(tmp_path, capsys):
+    # Design review C4: such a pump sources its full current while the phase detector idles. With DN alone
+    # the two currents cancel, so the deck's mismatch divides by zero and ngspice voids the run as well.
+    run_bench(tmp_path, 100.0, 100.0, cell="cp_standin_up_low.spice", errors=True)
+    assert cp_match.read_states(tmp_path / cp_match.DATA_FILE)["neither"] == pytest.approx(100.0, rel=1e-6)
+    assert cp_match.main([str(tmp_path)]) == 1
+    assert "UP alone" in capsys.readouterr().err
