@@ -1,0 +1,74 @@
+# Charge pump
+
+The charge pump `cp` turns the phase detector's UP and DN pulses into a current at OUT, 100 uA each way. Two NMOS mirrors share the 50 uA reference at IREF, so each diode takes 25 uA. The sink mirror's output (NS) feeds the DN switch MSN. The feed mirror's output (PB) drives the diode of a PMOS mirror, whose output (PS) feeds the UP switch MSP. Both currents therefore follow the one reference. UP is active high, so it is inverted to UPB by MIN and MIP before it reaches the gate of MSP. Every device is an ordinary sg13_lv_nmos or sg13_lv_pmos of our own, with no kit cell and no RF form.
+
+| Port | Function |
+|---|---|
+| VDD, VSS | 1.2 V supply and ground |
+| IREF | reference current into the cell, 50 uA nominal |
+| UP | active high; sources 100 uA out of OUT |
+| DN | active high; sinks 100 uA into OUT |
+| OUT | output to the loop filter |
+
+The schematic `xschem/cp.sch` is written by `python3 -m moorlc.schematic cp` from `CP_SIZES` in `moorlc/cells.py`, and the mirrors use the same device groups as `moorlc/primitives/current_mirror.py`.
+
+## Sizes
+
+| Group | Device | Reference | Output | Ratio | l (um) |
+|---|---|---|---|---|---|
+| sink (IREF to NS) | sg13_lv_nmos | 4 fingers of 2 um | 16 fingers of 2 um | 1:4 | 3 |
+| feed (IREF to PB) | sg13_lv_nmos | 4 fingers of 2 um | 16 fingers of 2 um | 1:4 | 3 |
+| source (PB to PS) | sg13_lv_pmos | 12 fingers of 9 um | 12 fingers of 9 um | 1:1 | 4 |
+| MSN | sg13_lv_nmos | | 4 fingers of 5 um | | 0.13 |
+| MSP | sg13_lv_pmos | | 4 fingers of 10 um | | 0.13 |
+| MIN, MIP | sg13_lv_nmos, sg13_lv_pmos | | 1 um, 2 um | | 0.13 |
+
+Each mirror has one dummy finger at each row end (four per mirror), on VSS for the NMOS mirrors and on VDD for the PMOS mirror. The switches and the inverter have none.
+
+Matching sets these sizes (design review, R18). The systematic mismatch comes from the Vds of each diode differing from that of its output. The headroom study deck (`benches/cp_op.sp`) on the first hand-estimate sizes (NMOS fingers of 4.5 um, every mirror at l 2 um, switches of 2 fingers) gave 2.56 % at ff_cold and 2.36 % at ff_hot, with currents of 104 to 113 uA. There the NMOS diodes sat at 0.26 to 0.40 V in moderate inversion, against 0.50 to 0.56 V at NS and 0.54 to 0.65 V at PB, so the outputs ran 5 to 10 % above 100 uA. Narrower NMOS fingers at l 3 um raise the diodes' Vgs to 0.41 to 0.50 V, closer to their outputs, with a larger overdrive and a smaller drain conductance. The PMOS mirror went to l 4 um for the same reason, with 12 fingers instead of 8 so that its Vsg stays near 0.6 to 0.7 V. The switches were doubled to 4 fingers to take their largest drop at ss_cold from about 0.12 V to 0.086 V. Finger counts of the mirror references stay multiples of 4, as the mirror generator needs.
+
+## Results
+
+The `cp` bench (`benches/cp_match.sp`, post script `python3 -m moorlc.cp_match`) holds OUT at 0.6 V with a voltage source, feeds 50 uA into IREF, and drives the four input states by `alterparam` in one run. The deck prints the UP current, the DN current (both counted positive) and mismatch_pct = 200 |I_up - I_dn| / (I_up + I_dn). The post script reads `cp_match.data` and fails the run with a message when UP alone sources less than 50 uA, DN alone sinks less than 50 uA, both together leave 10 uA or more at OUT, or neither leaves 1 uA or more. With both on, the net current is I_up - I_dn, which is 5 uA at the row's 5 % limit, so the 10 uA bound passes every sample that the row passes and refuses a switch stuck off. The 1 uA bound is 1 % of the output current. A pump whose UP is active low (design review, C4) fails here. On a copy of the schematic netlist with the gate of MSP on UP, run by hand at tt, UP alone gave 0.0002 uA and neither gave 101.77 uA, and the post script failed the run.
+
+Systematic figures, mismatch off, on the schematic netlist (`signoff sim signoff/vco.toml cp --schematic --corner C --samples 0`, sources of ddc0322):
+
+| Corner | I_up (uA) | I_dn (uA) | mismatch (%) | Both on (uA) | Neither (uA) |
+|---|---|---|---|---|---|
+| tt | 101.77 | 102.33 | 0.543 | -0.554 | 0.0002 |
+| ss_cold | 99.84 | 100.94 | 1.095 | -1.099 | 0.000001 |
+| ss_hot | 100.02 | 101.11 | 1.078 | -1.089 | 0.0052 |
+| ff_cold | 104.38 | 103.86 | 0.499 | 0.520 | 0.0001 |
+| ff_hot | 103.41 | 102.72 | 0.672 | 0.537 | 0.158 |
+
+Every corner is under the 2 % that R18 asks for before samples are run, and every current is within 5 % of 100 uA. As a hand check at tt, the 25 uA in each diode times 4 gives 100 uA, against 102.33 uA sunk, and the currents in `cp_match.data` (101.7741 and 102.3281 uA) give 200 x 0.5540 / 204.1023 = 0.5429 %, as printed.
+
+With 10 mismatch samples (`--samples 10`, the row's fixed seeds, same sources), the row `cp_mismatch` held at every corner:
+
+| Corner | mismatch, least to worst (%) | Worst sample |
+|---|---|---|
+| tt | 0.139 to 1.574 | 9 |
+| ss_cold | 0.596 to 2.335 | 9 |
+| ss_hot | 0.742 to 1.851 | 9 |
+| ff_cold | 0.004 to 0.974 | 3 |
+| ff_hot | 0.025 to 1.011 | 4 |
+
+## Headroom
+
+With OUT at 0.6 V, each current device and its switch share 0.6 V. `make cp-study` runs `benches/cp_op.sp` on the schematic netlist at the five corners and prints the operating point of each output device with its switch on (Vdsat is the model's vdss).
+
+| Corner | Sink Vds / Vdsat (V) | MSN Vds / Vdsat (V) | Source Vsd / Vdsat (V) | MSP Vsd / Vdsat (V) | Feed Vds / Vdsat (V) |
+|---|---|---|---|---|---|
+| tt | 0.569 / 0.224 | 0.031 / 0.180 | 0.560 / 0.266 | 0.040 / 0.183 | 0.552 / 0.224 |
+| ss, -40 C | 0.538 / 0.184 | 0.062 / 0.135 | 0.514 / 0.228 | 0.086 / 0.132 | 0.512 / 0.184 |
+| ss, 125 C | 0.564 / 0.296 | 0.036 / 0.199 | 0.554 / 0.318 | 0.046 / 0.209 | 0.517 / 0.296 |
+| ff, -40 C | 0.575 / 0.181 | 0.025 / 0.177 | 0.570 / 0.230 | 0.030 / 0.173 | 0.603 / 0.181 |
+| ff, 125 C | 0.582 / 0.291 | 0.018 / 0.253 | 0.580 / 0.314 | 0.020 / 0.273 | 0.617 / 0.291 |
+
+At ss and -40 C the sink device is 0.354 V above its Vdsat and the source device 0.286 V, and each switch works well below its Vdsat (0.062 and 0.086 V against 0.135 and 0.132 V), so it is fully on. The least saturation margin is the source device's 0.236 V at ss and 125 C.
+
+## Not run
+
+- No layout, LVS or extraction of `cp`, so every figure above is from the schematic netlist, and `cp_mismatch` has not been judged by `signoff run`.
+- No transient, so switching speed, the switches' charge injection and feedthrough, and the inverter's delay between UP and DN are not known.
+- The long form that sweeps OUT from 0.2 to 1.0 V, the supply at 1.08 V, the crossings, and noise.
