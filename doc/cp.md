@@ -55,7 +55,7 @@ With 10 mismatch samples (`--samples 10`, the row's fixed seeds, same sources), 
 
 ## Headroom
 
-With OUT at 0.6 V, each current device and its switch share 0.6 V. `make cp-study` runs `benches/cp_op.sp` on the schematic netlist at the five corners and prints the operating point of each output device with its switch on (Vdsat is the model's vdss).
+With OUT at 0.6 V, each current device and its switch share 0.6 V. `make cp-study` runs `benches/cp_op.sp` on the schematic netlist at the five corners and prints the operating point of each output device with its switch on (Vdsat is the model's vdss). As a check, each current device's Vds and its switch's add up to the 0.6 V at OUT (0.569 + 0.031 V for the sink at tt, and 0.560 + 0.040 V for the source), and the feed's Vds is the supply less the PMOS diode's Vsd (1.2 - 0.648 = 0.552 V at tt).
 
 | Corner | Sink Vds / Vdsat (V) | MSN Vds / Vdsat (V) | Source Vsd / Vdsat (V) | MSP Vsd / Vdsat (V) | Feed Vds / Vdsat (V) |
 |---|---|---|---|---|---|
