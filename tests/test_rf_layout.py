@@ -6,7 +6,9 @@ import klayout.db as db
 import pytest
 
 from conftest import new_layout, region
+from moorlc.cells import SIZES
 from moorlc.checks.rf_layout import RING_REACH, LayoutCheckError, count_unguarded, keepouts, main, measure
+from moorlc.primitives import current_mirror
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "gds"
@@ -301,12 +303,18 @@ def test_cells_lose_gates_with_any_ring(tech, name):
 
 # FIGURES AND FAILURES
 
-def whole(tech):
+def one_of_two_guarded(tech):
     layout, cell = layout_with()
-    spiral(cell, tech)
     nmos(cell, tech, 60, 18)
     ring(cell, tech, (59, 17, 63, 20))
     nmos(cell, tech, 80, 18)
+    return layout
+
+
+def whole(tech):
+    layout = one_of_two_guarded(tech)
+    cell = layout.top_cell()
+    spiral(cell, tech)
     return layout, cell
 
 
@@ -346,6 +354,16 @@ def no_mos(tech):
     return layout
 
 
+def case_file(tech, tmp_path, case):
+    """case.gds in tmp_path: absent, garbled, or the layout that case draws."""
+    path = tmp_path / "case.gds"
+    if case == "garbled":
+        path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a record stream" * 3)
+    elif case != "missing":
+        write(case(tech), tmp_path)
+    return path
+
+
 @pytest.mark.parametrize("case, message", [
     ("missing", "no such file"),
     ("garbled", "can't be read"),
@@ -355,17 +373,102 @@ def no_mos(tech):
     (no_mos, "no MOS gate"),
 ])
 def test_failures(tech, tmp_path, capsys, case, message):
-    path = tmp_path / "case.gds"
-    if case == "garbled":
-        path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a record stream" * 3)
-    elif case != "missing":
-        write(case(tech), tmp_path)
+    path = case_file(tech, tmp_path, case)
     with pytest.raises(LayoutCheckError, match=message):
         measure(path)
     assert main([str(path)]) != 0
     output = capsys.readouterr()
     assert message in output.err
     assert "unguarded_mos" not in output.out and "keepout_um" not in output.out
+
+
+# GATES ALONE
+
+def mirror(tmp_path):
+    """The sign-off mirror_n drawn afresh, gates in a ring and no inductor."""
+    layout = new_layout()
+    current_mirror.generate(layout, "mirror_n", **SIZES["mirror_n"])
+    return write(layout, tmp_path, "mirror_n.gds")
+
+
+def gates_only(path, capsys, *options):
+    """The unguarded gates that --gates-only prints for the GDS at path, after checking it prints nothing else."""
+    assert main([str(path), "--gates-only", *options]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert all(line.startswith("note: ") for line in lines[:-1])
+    name, value = lines[-1].split(" = ")
+    assert name == "unguarded_mos"
+    return int(value)
+
+
+def test_gates_only_on_the_mirror(tmp_path, capsys):
+    assert gates_only(mirror(tmp_path), capsys) == 0
+
+
+def test_gates_only_counts_a_deleted_ring(tech, tmp_path, capsys):
+    path = mirror(tmp_path)
+    before = gates_only(path, capsys)
+    cuts = list(ring_cuts(path, tech))
+    assert cuts, "the mirror has no ring around a gate"
+    for index, (tap, layout) in enumerate(cuts):
+        assert gates_only(write(layout, tmp_path, f"cut{index}.gds"), capsys) > before, f"the mirror without the ring at {tap.bbox()}"
+
+
+def test_default_mode_refuses_a_layout_without_inductor(tmp_path, capsys):
+    assert main([str(mirror(tmp_path))]) == 1
+    output = capsys.readouterr()
+    assert "no inductor marker" in output.err
+    assert "unguarded_mos" not in output.out
+
+
+@pytest.mark.parametrize("cell, code", [(None, 0), ("case", 0), ("merged", 0), ("other", 1)])
+def test_gates_only_figure_and_netlist(tech, tmp_path, capsys, cell, code):
+    path = write(one_of_two_guarded(tech), tmp_path)
+    options = [] if cell is None else ["--netlist", str(ROOT / "tests/cases/rf_layout_two_mos.spice"), "--cell", cell]
+    if code:
+        assert main([str(path), "--gates-only", *options]) == code
+        assert "not this layout's" in capsys.readouterr().err
+    else:
+        assert gates_only(path, capsys, *options) == 1
+
+
+def no_gate(tech):
+    layout, cell = layout_with()
+    ring(cell, tech, (-1, -1, 3, 2))
+    return layout
+
+
+def two_tops_without_inductor(tech):
+    layout = one_of_two_guarded(tech)
+    layout.create_cell("other")
+    return layout
+
+
+def with_inductor(tech):
+    layout, _ = whole(tech)
+    return layout
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "no such file"),
+    ("garbled", "can't be read"),
+    ("truncated", "can't be read"),
+    (two_tops_without_inductor, "exactly one top cell"),
+    (no_gate, "no MOS gate"),
+    (with_inductor, "has an inductor marker"),
+])
+def test_gates_only_failures(tech, tmp_path, capsys, case, message):
+    if case == "truncated":
+        path = write(one_of_two_guarded(tech), tmp_path)
+        path.write_bytes(path.read_bytes()[:path.stat().st_size * 9 // 10])
+    else:
+        path = case_file(tech, tmp_path, case)
+    with pytest.raises(LayoutCheckError, match=message):
+        measure(path, gates_only=True)
+    assert main([str(path), "--gates-only"]) != 0
+    output = capsys.readouterr()
+    assert message in output.err
+    assert "unguarded_mos" not in output.out
 
 
 # THE VCO

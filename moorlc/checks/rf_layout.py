@@ -69,7 +69,7 @@ class Figures:
     """The two figures, with the gates and inductors behind them."""
 
     unguarded_mos: int  # gate polygons, Activ & GatPoly merged
-    keepout_um: float
+    keepout_um: float | None  # None when only the gates were measured
     gates: list
     inductors: list
     unknown_layers: list
@@ -451,18 +451,27 @@ def keepouts(source, tech=None):
 
 # FIGURES
 
-def measure(source, tech=None, ground=GROUND, supply=SUPPLY, reach=RING_REACH):
-    """Both figures of a layout that holds at least one inductor and one MOS gate."""
+def measure(source, tech=None, ground=GROUND, supply=SUPPLY, reach=RING_REACH, gates_only=False):
+    """Both figures of a layout that holds at least one inductor and one MOS gate, or with gates_only the
+    guard-ring figure alone of a layout that holds MOS gates and no inductor."""
     flat = _source(source, tech)
-    if flat.region("IND").is_empty():
-        raise LayoutCheckError("the layout has no inductor marker (IND drawing)")
+
+    # Each mode refuses the other's layouts, so that an inductor is never left unmeasured
+    marked = not flat.region("IND").is_empty()
+    if gates_only and marked:
+        raise LayoutCheckError("the layout has an inductor marker (IND drawing), so its keep-out must be measured too")
+    if not gates_only and not marked:
+        raise LayoutCheckError("the layout has no inductor marker (IND drawing), and --gates-only checks one without")
     if (flat.region("Activ") & flat.region("GatPoly")).is_empty():
         raise LayoutCheckError("the layout has no MOS gate (Activ & GatPoly)")
+
     gates = guard(flat, tech, ground, supply, reach)
+    unguarded = sum(1 for gate in gates if gate.fault)
+    if gates_only:
+        return Figures(unguarded, None, gates, [], [])
     inductors = keepouts(flat, tech)
     _, unknown = counted_layers(flat)
-    return Figures(sum(1 for gate in gates if gate.fault), min(inductor.keepout_um for inductor in inductors),
-                   gates, inductors, unknown)
+    return Figures(unguarded, min(inductor.keepout_um for inductor in inductors), gates, inductors, unknown)
 
 
 # NETLIST
@@ -498,9 +507,11 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
                         help="extracted netlist whose MOS devices must be the layout's gates (default $SIGNOFF_NETLIST)")
     parser.add_argument("--cell", help="the netlist's subcircuit (default the GDS file's name)")
+    parser.add_argument("--gates-only", action="store_true",
+                        help="count unguarded gates alone, on a layout without an inductor (the default mode refuses it)")
     args = parser.parse_args(argv)
     try:
-        figures = measure(args.gds, ground=args.ground, supply=args.supply)
+        figures = measure(args.gds, ground=args.ground, supply=args.supply, gates_only=args.gates_only)
         # The gates are counted from the GDS, so the netlist under sign-off must be the extraction of that GDS
         if args.netlist:
             devices = netlist_devices(args.netlist, args.cell or args.gds.stem)
@@ -515,7 +526,8 @@ def main(argv=None):
     if args.netlist:
         print(f"note: {len(figures.gates)} gates, as many as the MOS devices of {args.netlist}")
     print(f"unguarded_mos = {figures.unguarded_mos}")
-    print(f"keepout_um = {figures.keepout_um:.3f}")
+    if figures.keepout_um is not None:
+        print(f"keepout_um = {figures.keepout_um:.3f}")
     return 0
 
 

@@ -83,7 +83,7 @@ Magic cannot extract an inductor, so sign-off simulates these two cells on our o
 
 Sign-off simulates the VCO on our own extraction, `build/pex/vco.spice` (`moorlc/extract.py`, with `pre_layout=0`, the RF form, the kit's cap_cmim, the kit's sidewall coefficient and the drawn feed inductance of `moorlc/feeds.py`; fingers in parallel are written as one device with their count in `m`, each finger a device of its own, ng=1). In the VCO it writes each tank-side path's series resistance, which `python3 -m moorlc.wiring` counts from the drawn shapes and the kit's sheet and via resistances (`--study CORNER` runs the loop-gain and tran benches with and without it). `python3 -m moorlc.finger_study` gives C and Q at 20 GHz of the pair, a buffer and a varactor side in each finger description of the kit's model. `python3 -m moorlc.node_capacitance CELL` compares its port nodes with Magic's, and `moorlc/field2d.py` is the field solution that its sidewall coupling is tested against.
 
-`python3 -m moorlc.checks.rf_layout build/gds/vco.gds` is the own layout check of the `layout` bench. It prints `unguarded_mos`, the MOS gates that the innermost closed tap ring around them does not guard, and `keepout_um`, the least distance from an inductor's turns to any shape that is neither the inductor's nor its feeds'.
+`python3 -m moorlc.checks.rf_layout build/gds/vco.gds` is the own layout check of the `layout` bench. It prints `unguarded_mos`, the MOS gates that the innermost closed tap ring around them does not guard, and `keepout_um`, the least distance from an inductor's turns to any shape that is neither the inductor's nor its feeds'. It fails on a layout without an inductor marker. With `--gates-only` it prints `unguarded_mos` alone, for a block without an inductor such as the charge pump, and then fails on a layout that has one.
 
 The pair, the varactor fingers and the buffers are placed with the kit's RF symbol (`sg13_lv_rf_nmos`), so every netlist that sign-off simulates gives them `rfmode=1`, the model's non-quasi-static form with its gate and bulk networks. The quasi-static form has no channel loss at 20 GHz.
 
