@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import new_layout, region
+from moorlc import cells
 from moorlc.cells import SIZES
 from moorlc.checks.rf_layout import RING_REACH, LayoutCheckError, count_unguarded, keepouts, main, measure
 from moorlc.primitives import current_mirror
@@ -469,6 +470,21 @@ def test_gates_only_failures(tech, tmp_path, capsys, case, message):
     output = capsys.readouterr()
     assert message in output.err
     assert "unguarded_mos" not in output.out
+
+
+# THE CHARGE PUMP
+
+# The charge pump's generator comes with the merge of branch cp-layout, and this branch draws none before it
+@pytest.mark.xfail("cp" not in cells.CELLS, raises=KeyError, strict=True, reason="no charge pump before the merge of cp-layout")
+def test_charge_pump_gates_alone(tech, tmp_path, capsys):
+    layout = new_layout()
+    cells.CELLS["cp"](layout)
+    path = write(layout, tmp_path, "cp.gds")
+    assert gates_only(path, capsys) == 0
+    cuts = list(ring_cuts(path, tech))
+    assert len(cuts) >= 5, "the three mirrors, the switches and the inverter each have a ring"
+    for index, (tap, copy) in enumerate(cuts):
+        assert gates_only(write(copy, tmp_path, f"cut{index}.gds"), capsys) > 0, f"the charge pump without the ring at {tap.bbox()}"
 
 
 # THE VCO
