@@ -474,8 +474,6 @@ def test_gates_only_failures(tech, tmp_path, capsys, case, message):
 
 # THE CHARGE PUMP
 
-# The charge pump's generator comes with the merge of branch cp-layout, and this branch draws none before it
-@pytest.mark.xfail("cp" not in cells.CELLS, raises=KeyError, strict=True, reason="no charge pump before the merge of cp-layout")
 def test_charge_pump_gates_alone(tech, tmp_path, capsys):
     layout = new_layout()
     cells.CELLS["cp"](layout)
