@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the VCO was reviewed once before design work began. This table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. A finding whose test or run does not exist yet says so, and the pending item ``moorlc:review:table`` stays open until every row is covered.
+The plan of the VCO was reviewed once before design work began. This table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. Every finding below now names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ A second reading of the plan and the specification raised four more cases. Each 
      - The charge pump has no defined inputs or switches, and its bench compares UP and DN currents at mid supply only. A pump whose UP input is active low sources its full current while a phase detector idles, and still meets the mismatch row.
      - Serious
      - The ``cp`` cell has a port table with UP and DN active high and a switch generator of its own, and its bench drives all four input states, checking the direction of the output current and the off-state current.
-     - Not built yet: pending under ``moorlc:cell:cp`` and ``moorlc:stretch:cp_mismatch``.
+     - The ``cp`` bench's post script (``moorlc/cp_match.py``) fails a run where UP alone sources under 50 uA, DN alone sinks under 50 uA, both leave 10 uA or more, or neither leaves 1 uA or more. ``tests/test_cp_match.py`` runs the deck on a stand-in pump with UP active low, which fails, and each bound just inside and just past. On a copy of the schematic netlist with the gate of MSP on UP, run at tt, UP alone gave 0.0002 uA and the post script failed the run. ``signoff run signoff/vco.toml`` on the sources of 289038d runs the bench on Magic's extraction with 10 samples at each of the five corners, and every run passed its four states (charge pump note, On the extraction).
 
 The varactor figures of C3 come from ``make varactor-study``, which runs ``benches/varactor_unit.sp`` (one sg13_lv_nmos unit, w 10 um, 10 fingers, l 0.13 um, gate at 1.2 V, source and drain at VTUNE, .ac at 20 GHz, tt, 27 C). The model figures below are from its default form.
 
@@ -194,12 +194,12 @@ A third reading of the plan's steps for the noise bench, the resize, the impulse
      - Matching, not headroom, limits the charge pump at l 1 um.
      - Serious
      - Current devices of l 2 um or more, or each diode's Vds matched to its output, with a systematic mismatch under 2 % at every corner before samples are run.
-     - Not built yet: the charge pump and its bench (``moorlc:cell:cp``).
+     - Mirrors at l 3 um (NMOS) and 4 um (PMOS). With mismatch off the systematic mismatch is 0.50 to 1.10 % over the five corners on the schematic and on Magic's extraction alike (``signoff sim signoff/vco.toml cp --corner C --samples 0``), and the worst of 10 samples is 1.846 % at ss_cold on the extraction (``signoff run`` on the sources of 289038d). ``make cp-study`` prints each current device's Vds and Vdsat with its switch on at OUT 0.6 V: at ss and -40 C the sink device is 0.354 V and the source device 0.286 V above saturation (charge pump note, Headroom).
    * - R19
      - The RF layout check fails on a layout with no inductor.
      - Moderate
      - A mode that counts guarded gates alone.
-     - Not built yet: the charge pump (``moorlc:cell:cp``).
+     - ``python3 -m moorlc.checks.rf_layout --gates-only`` prints ``unguarded_mos`` alone and refuses a layout with an inductor marker, while the default mode still refuses one without. ``tests/test_rf_layout.py`` runs it on the mirror and on ``cp``, each with 0, and on copies with one ring's tap deleted, each higher. In sign-off the ``cp_layout`` bench runs it on ``cp`` and the ``cp_guard_ring`` row holds the count at 0 (charge pump note, Layout).
 
 Probe of the signed-off VCO
 ---------------------------

@@ -67,8 +67,30 @@ With OUT at 0.6 V, each current device and its switch share 0.6 V. `make cp-stud
 
 At ss and -40 C the sink device is 0.354 V above its Vdsat and the source device 0.286 V, and each switch works well below its Vdsat (0.062 and 0.086 V against 0.135 and 0.132 V), so it is fully on. The least saturation margin is the source device's 0.236 V at ss and 125 C.
 
+## On the extraction
+
+`signoff run signoff/vco.toml` on the sources of f910d4d passes drc, lvs and pex on `cp` (22 devices and 6 ports matched, 374 fF of wiring), and the `cp` bench runs on Magic's extraction, one device a finger. The locked row `cp_mismatch` draws its 10 samples at tt alone, so `signoff/vco.toml` adds `cp_mismatch_corners`, the same figure and limit with 10 samples at each corner. `signoff run signoff/vco.toml --only spec` on the sources of 289038d:
+
+| Corner | mismatch over 10 samples, least to worst (%) |
+|---|---|
+| tt | 0.242 to 1.154 |
+| ss_cold | 0.142 to 1.846 |
+| ss_hot | 0.454 to 1.533 |
+| ff_cold | 0.030 to 1.434 |
+| ff_hot | 0.232 to 1.287 |
+
+The worst sample is 1.846 % at ss_cold, 3.15 points inside the 5 % row. With mismatch off (`signoff sim signoff/vco.toml cp --corner C --samples 0`) the extraction gives the schematic's currents, mismatch, net current and leakage above to the last printed digit at all five corners, since Magic's capacitors do not enter a DC figure and the kit's model gives a device of n fingers the current of n devices of one finger. The samples differ from the schematic's because each extracted finger draws its own mismatch (worst 1.846 against 2.335 % at ss_cold, 1.154 against 1.574 % at tt).
+
+## Layout
+
+![Layout of cp](cp_layout.png)
+
+`moorlc/blocks/cp.py` places the feed and sink mirrors side by side in the bottom row, each drawn by the mirror generator in two common-centroid rows with its own dummies and ptap ring, then the sink switch MSN and the inverter's MIN in rings of their own. The source mirror sits above the sink and feed mirrors with the source switch MSP and the inverter's MIP, all in one n-well with ntap rings. Metal2 runs across and Metal3 up and down. The cell is 104.8 by 36.5 um. `python3 -m moorlc.checks.rf_layout --gates-only build/gds/cp.gds` counts 0 unguarded gates of the 86 that Magic's extraction holds (dummies included), and the `cp_guard_ring` row holds it at 0 in sign-off. Deleting the tap of any one of its rings in a copy raises the count (`tests/test_rf_layout.py`).
+
+Each mirror matches its diode to its output by common centroid, but the sink and feed mirrors are two cells side by side, so the UP current's NMOS device and the DN current's NMOS device match by area alone. A gradient across the about 45 um between their centres is not in the kit's mismatch model and is not covered by the samples above.
+
 ## Not run
 
-- No layout, LVS or extraction of `cp`, so every figure above is from the schematic netlist, and `cp_mismatch` has not been judged by `signoff run`.
-- No transient, so switching speed, the switches' charge injection and feedthrough, and the inverter's delay between UP and DN are not known.
-- The long form that sweeps OUT from 0.2 to 1.0 V, the supply at 1.08 V, the crossings, and noise.
+- The long form that sweeps OUT from 0.2 to 1.0 V and the charge of an overlap of UP and DN, unless a section above gives them.
+- The supply at 1.08 V, the crossings, and noise.
+- A transient of single UP or DN pulses, so the switching speed, the switches' charge injection and feedthrough, and the inverter's delay between UP and DN are not known beyond the overlap figure.
