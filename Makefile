@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py moorlc/blocks/*.py)
 
-.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements layout-picture cp-study
+.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements layout-picture cp-study cp-long
 .DELETE_ON_ERROR:
 
 all: gds netlists build/models/spiral.lib build/benches/vco_loopgain.sp build/benches/vco_loopgain_extracted.sp build/benches/vco_noise.sp pex
@@ -134,3 +134,24 @@ cp-study: build/netlist/cp.spice
 	  sed "s/CORNER_TEMP/$$corner $$temp/; s/mos_CORNER/mos_$$corner/; s/^.temp TEMP/.temp $$temp/" $(CURDIR)/benches/cp_op.sp > cp_op_$$corner$$temp.sp; \
 	  PDK=ihp-sg13g2 ngspice -b cp_op_$$corner$$temp.sp | grep '^corner' || exit 1; \
 	done
+
+# Study outside CI: the charge pump with OUT swept 0.2 to 1.0 V, and the charge of a 100 ps overlap of UP and
+# DN, over the five corners, on the schematic netlist and on the extraction that sign-off wrote
+CP_EXTRACTED ?= build/signoff/vco.sim.cp/spec/cp/ff_hot_sample_1/cells.spice
+cp-long: build/netlist/cp.spice
+	@mkdir -p build/study/cp_long
+	cp $(KIT)/libs.tech/ngspice/.spiceinit build/study/cp_long/
+	cp build/netlist/cp.spice build/study/cp_long/cp_schematic.spice
+	cp $(CP_EXTRACTED) build/study/cp_long/cp_extracted.spice
+	@cd build/study/cp_long && for netlist in schematic extracted; do \
+	  for point in $(MIRROR_CORNERS); do \
+	    corner=$${point%%:*}; temp=$${point#*:}; label=$$netlist-$$corner$$temp; \
+	    for bench in cp_sweep cp_overlap; do \
+	      sed "s/mos_CORNER/mos_$$corner/; s/^.temp TEMP/.temp $$temp/; s/NETLIST/cp_$$netlist.spice/; s/LABEL/$$label/g" \
+	        $(CURDIR)/benches/$$bench.sp > $${bench}_$$label.sp; \
+	      PDK=ihp-sg13g2 taskset -c 0,1 ngspice -b $${bench}_$$label.sp > $${bench}_$$label.log || exit 1; \
+	    done; \
+	    grep '^overlap' cp_overlap_$$label.log; \
+	  done; \
+	done | tee overlap.txt
+	$(PYTHON) -m moorlc.cp_long build/study/cp_long
