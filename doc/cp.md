@@ -67,8 +67,38 @@ With OUT at 0.6 V, each current device and its switch share 0.6 V. `make cp-stud
 
 At ss and -40 C the sink device is 0.354 V above its Vdsat and the source device 0.286 V, and each switch works well below its Vdsat (0.062 and 0.086 V against 0.135 and 0.132 V), so it is fully on. The least saturation margin is the source device's 0.236 V at ss and 125 C.
 
+## Long form
+
+`make cp-long` (sources of 1da624e) runs two decks at the five corners, on the schematic netlist and on Magic's extraction of `cp` that sign-off wrote (`CP_EXTRACTED`, here `build/signoff/vco.sim.cp/spec/cp/ff_hot_sample_1/cells.spice` of the main tree, which is the same file in every sample folder). `benches/cp_sweep.sp` sweeps OUT from 0.2 to 1.0 V in 10 mV steps with UP alone and with DN alone, and writes both currents and the Vds of the sink output, sink diode, feed output, source output and source diode at every step. `python3 -m moorlc.cp_long` reads those files. A current's compliance range is the run of swept points on either side of 0.6 V over which it stays within 5 % of its value at 0.6 V, so each edge is the last point that passes and the true edge lies less than 10 mV beyond it. An edge at 0.20 or 1.00 V is the end of the sweep, not of the range.
+
+The DC figures of the two netlists agree to the printed digits, except 8.18 % (extracted) against 8.19 % at ff, -40 C and 1.0 V, and the currents at 0.6 V are those of the mismatch row above.
+
+| Corner | UP within 5 % (V) | DN within 5 % (V) | Mismatch at 0.2 V (%) | at 0.6 V (%) | at 1.0 V (%) |
+|---|---|---|---|---|---|
+| tt | 0.20 to 0.95 | 0.35 to 1.00 | 10.89 | 0.55 | 12.84 |
+| ss, -40 C | 0.20 to 0.98 | 0.35 to 1.00 | 9.08 | 1.10 | 8.52 |
+| ss, 125 C | 0.20 to 0.91 | 0.33 to 1.00 | 17.48 | 1.08 | 20.33 |
+| ff, -40 C | 0.20 to 0.98 | 0.38 to 1.00 | 11.58 | 0.50 | 8.18 |
+| ff, 125 C | 0.20 to 0.92 | 0.34 to 1.00 | 19.00 | 0.67 | 18.61 |
+
+Both currents hold within 5 % from 0.38 to 0.91 V at every corner. Below that the sink device leaves saturation (its Vds is 0.196 V at OUT 0.2 V at tt, against a Vdsat of 0.224 V at OUT 0.6 V), and above it the source device does (Vsd 0.194 V at OUT 1.0 V). The mismatch at the sweep's ends is therefore set by headroom, not by matching, and reaches 20.33 % at ss, 125 C and 1.0 V. As a hand check at tt, 95 % of the UP current at 0.6 V (101.775 uA) is 96.686 uA, which 0.95 V passes (97.365 uA) and 0.96 V does not (96.564 uA), and at 0.2 V the currents 101.978 and 91.445 uA give 200 x 10.533 / 193.423 = 10.89 %.
+
+`benches/cp_overlap.sp` holds OUT at 0.6 V and drives UP and DN with pulses that rise together at 1 ns with 20 ps edges, stay high for 100 ps and fall together. The charge is the integral of i(vout) from 0.5 to 8 ns, positive when sourced into OUT. The integral to 6 ns differs by 0.33 fC or less, so the tail has settled. The net charge is that of the overlap less that of neither input (0.002 fC at tt, 1.18 fC at ff and 125 C from leakage), and the equivalent time offset is the net charge over the 100 uA pump current.
+
+| Corner | Schematic net (fC) | Offset (ps) | Extracted net (fC) | Offset (ps) | Extracted UP alone, DN alone (fC) |
+|---|---|---|---|---|---|
+| tt | 39.67 | 397 | 61.82 | 618 | 141.6, -80.6 |
+| ss, -40 C | -20.85 | -208 | -17.02 | -170 | 53.3, -70.6 |
+| ss, 125 C | -39.73 | -397 | -41.16 | -412 | 51.1, -92.9 |
+| ff, -40 C | 133.47 | 1335 | 163.71 | 1637 | 237.1, -74.4 |
+| ff, 125 C | 94.15 | 941 | 123.04 | 1230 | 217.0, -95.6 |
+
+The hand check does not hold for a short pulse. UP alone for 100 ps should leave about 100 uA x 120 ps = 12 fC (the hold plus half of each edge), and the schematic gave 102.1 fC at tt (141.6 fC extracted). With UP low, PS rests within 3 uV of VDD, so the source device sits in deep triode, and we take the excess to be the charge of its channel and junctions on PS. That charge, and the like charge of NS resting at VSS, is dumped into OUT when the switch closes, and the overlap leaves about the sum of the two (39.0 fC from UP and DN alone at tt, against 39.67 fC). The current itself checks out over a long pulse. UP held for 40 ns left 1030.1 fC more than UP held for 30 ns at tt, so 103.0 uA against 101.77 uA in DC, and 100.6 to 105.5 uA over the corners on both netlists. The excess is the source mirror's gate still recovering from the kick, which takes tens of ns.
+
+In lock the loop cancels the overlap's charge with a phase error, so the static phase offset is the time offset above, 0.40 ns at tt on the schematic, 0.62 ns on the extraction, and up to 1.64 ns at ff and -40 C with a sign that changes between ss and ff. This is far larger than the current mismatch alone would give (0.55 % of a 100 ps overlap is 0.55 ps), so the pump needs its PS and NS held near OUT while the switches are open, for example by steering the currents into a dummy branch held at OUT by a buffer, before the offset is worth trimming.
+
 ## Not run
 
-- No layout, LVS or extraction of `cp`, so every figure above is from the schematic netlist, and `cp_mismatch` has not been judged by `signoff run`.
-- No transient, so switching speed, the switches' charge injection and feedthrough, and the inverter's delay between UP and DN are not known.
-- The long form that sweeps OUT from 0.2 to 1.0 V, the supply at 1.08 V, the crossings, and noise.
+- No layout, LVS or extraction of `cp` for the sections above the long form, so their figures are from the schematic netlist, and `cp_mismatch` has not been judged by `signoff run`.
+- No transient beyond the long form's charges, so switching speed and the inverter's delay between UP and DN are not known apart.
+- The supply at 1.08 V, the crossings, and noise. The long form has no mismatch samples and no overlap other than 100 ps.
