@@ -149,7 +149,7 @@ cp-long: build/netlist/cp.spice
 	    for bench in cp_sweep cp_overlap; do \
 	      sed "s/mos_CORNER/mos_$$corner/; s/^.temp TEMP/.temp $$temp/; s/NETLIST/cp_$$netlist.spice/; s/LABEL/$$label/g" \
 	        $(CURDIR)/benches/$$bench.sp > $${bench}_$$label.sp; \
-	      PDK=ihp-sg13g2 taskset -c 0,1 ngspice -b $${bench}_$$label.sp > $${bench}_$$label.log || exit 1; \
+	      PDK=ihp-sg13g2 ngspice -b $${bench}_$$label.sp > $${bench}_$$label.log || exit 1; \
 	    done; \
 	    grep '^overlap' cp_overlap_$$label.log; \
 	  done; \
