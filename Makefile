@@ -137,7 +137,7 @@ cp-study: build/netlist/cp.spice
 
 # Study outside CI: the charge pump with OUT swept 0.2 to 1.0 V, and the charge of a 100 ps overlap of UP and
 # DN, over the five corners, on the schematic netlist and on the extraction that sign-off wrote
-CP_EXTRACTED ?= build/signoff/vco.sim.cp/spec/cp/ff_hot_sample_1/cells.spice
+CP_EXTRACTED ?= build/signoff/vco/spec/cp/tt_sample_1/cells.spice
 cp-long: build/netlist/cp.spice
 	@mkdir -p build/study/cp_long
 	cp $(KIT)/libs.tech/ngspice/.spiceinit build/study/cp_long/

@@ -91,7 +91,7 @@ Each mirror matches its diode to its output by common centroid, but the sink and
 
 ## Long form
 
-`make cp-long` (sources of 1da624e) runs two decks at the five corners, on the schematic netlist and on Magic's extraction of `cp` that sign-off wrote (`CP_EXTRACTED`, here `build/signoff/vco.sim.cp/spec/cp/ff_hot_sample_1/cells.spice` of the main tree, which is the same file in every sample folder). `benches/cp_sweep.sp` sweeps OUT from 0.2 to 1.0 V in 10 mV steps with UP alone and with DN alone, and writes both currents and the Vds of the sink output, sink diode, feed output, source output and source diode at every step. `python3 -m moorlc.cp_long` reads those files. A current's compliance range is the run of swept points on either side of 0.6 V over which it stays within 5 % of its value at 0.6 V, so each edge is the last point that passes and the true edge lies less than 10 mV beyond it. An edge at 0.20 or 1.00 V is the end of the sweep, not of the range.
+`make cp-long` (sources of 1da624e) runs two decks at the five corners, on the schematic netlist and on Magic's extraction of `cp` that sign-off wrote (`CP_EXTRACTED`, by default the netlist of `signoff run`'s first tt sample, `build/signoff/vco/spec/cp/tt_sample_1/cells.spice`; these figures were made with the same netlist from a `signoff sim` folder, identical in every sample folder). `benches/cp_sweep.sp` sweeps OUT from 0.2 to 1.0 V in 10 mV steps with UP alone and with DN alone, and writes both currents and the Vds of the sink output, sink diode, feed output, source output and source diode at every step. `python3 -m moorlc.cp_long` reads those files. A current's compliance range is the run of swept points on either side of 0.6 V over which it stays within 5 % of its value at 0.6 V, so each edge is the last point that passes and the true edge lies less than 10 mV beyond it. An edge at 0.20 or 1.00 V is the end of the sweep, not of the range.
 
 The DC figures of the two netlists agree to the printed digits, except 8.18 % (extracted) against 8.19 % at ff, -40 C and 1.0 V, and the currents at 0.6 V are those of the mismatch row above.
 
