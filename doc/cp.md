@@ -119,8 +119,22 @@ The hand check does not hold for a short pulse. UP alone for 100 ps should leave
 
 In lock the loop cancels the overlap's charge with a phase error, so the static phase offset is the time offset above, 0.40 ns at tt on the schematic, 0.62 ns on the extraction, and up to 1.64 ns at ff and -40 C with a sign that changes between ss and ff. This is far larger than the current mismatch alone would give (0.55 % of a 100 ps overlap is 0.55 ps), so the pump needs its PS and NS held near OUT while the switches are open, for example by steering the currents into a dummy branch held at OUT by a buffer, before the offset is worth trimming.
 
+## Crossings
+
+The same `signoff sim signoff/crossings.toml tran cp --corner ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs --samples 0` that ran the VCO's crossings (VCO sizing note, Crossings and mismatch, sources of c2772d0) ran the `cp` bench on Magic's extraction:
+
+| Crossing | MOS, temperature, passives, supply | I_up (uA) | I_dn (uA) | mismatch (%) | Both on (uA) | Neither (uA) |
+|---|---|---|---|---|---|---|
+| ss_cold_bcs | ss, -40 C, bcs, 1.2 V | 99.84 | 100.94 | 1.095 | -1.099 | 0.000001 |
+| ss_hot_bcs | ss, 125 C, bcs, 1.2 V | 100.02 | 101.11 | 1.078 | -1.089 | 0.0052 |
+| ff_cold_wcs | ff, -40 C, wcs, 1.2 V | 104.38 | 103.86 | 0.499 | 0.520 | 0.0001 |
+| ff_hot_wcs | ff, 125 C, wcs, 1.2 V | 103.41 | 102.72 | 0.672 | 0.537 | 0.158 |
+| ff_hot_low (outside the specification) | ff, 125 C, bcs, 1.08 V | 101.32 | 101.64 | 0.313 | -0.468 | 0.153 |
+
+The charge pump holds no resistor or capacitor of the kit, so the passives' corner does not reach it, and each crossing at 1.2 V repeats the corner of the same transistors and temperature to the last printed digit. The bench holds OUT at half the supply, 0.54 V at 1.08 V, where both currents stay within 2 % of 100 uA.
+
 ## Not run
 
 - The overlap charge is not mended. The switches leave PS at VDD and NS at VSS while they are open, and each closing dumps that node's charge into OUT. Holding both nodes near OUT while the switches are open, for example by steering each current into a branch that sits near mid supply, is the next change to the circuit.
 - Mismatch samples in the long form, overlaps other than 100 ps, and the switching speed and inverter delay apart from the charges above.
-- The supply at 1.08 V, the crossings, and noise.
+- Noise, and the long form at 1.08 V.

@@ -568,6 +568,36 @@ The table of 47f49a6's sources, with the gate path of P3:
 
 Extracting the half-width layout with its wiring at that step found a gap of 0.13 um between the common-source strap's Metal3 and the shorter pair's source spines, which the generator drew for any pair whose fingers end above the strap. The generator runs Metal3 up into the spines in that case, and the design's own layout is unchanged.
 
+## Crossings and mismatch
+
+The five corners pair slow transistors with slow passives and fast with fast. `signoff/crossings.toml` adds the other pairings that the specification's ranges allow as corners of a study configuration, and `signoff sim signoff/crossings.toml tran cp --corner ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs --samples 0` ran the short-form tran bench on our extraction of the VCO (sources of c2772d0 with the study configurations committed beside this section, 7.8 minutes on two cores with the charge pump's runs). The slow and cold crossing (ss, -40 C, wcs) and the fast and hot one at 1.2 V (ff, 125 C, bcs) are ss_cold and ff_hot. Their rows are from `signoff run signoff/vco.toml --only spec` on the sources of 289038d, the same VCO as 9c38c42's above, whose figures they repeat.
+
+| Crossing | MOS, temperature, passives, supply | f_min | f_max | Range | Core | Least swing | Start-up | Stress |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, -40 C, wcs, 1.2 V | 19.287 GHz | 21.451 GHz | 10.63 % | 2.46 mA | 0.925 V | 7.81 ns | 1.473 V |
+| ff_hot | ff, 125 C, bcs, 1.2 V | 18.633 GHz | 21.082 GHz | 12.33 % | 2.59 mA | 0.806 V | 9.68 ns | 1.264 V |
+| ff_hot_low (outside the specification) | ff, 125 C, bcs, 1.08 V | 18.759 GHz | 21.116 GHz | 11.82 % | 2.52 mA | 0.776 V | 9.87 ns | 1.231 V |
+| ss_cold_bcs | ss, -40 C, bcs, 1.2 V | 19.401 GHz | 21.525 GHz | 10.38 % | 2.50 mA | 0.936 V | 7.60 ns | 1.472 V |
+| ss_hot_bcs | ss, 125 C, bcs, 1.2 V | 19.219 GHz | 21.522 GHz | 11.31 % | 2.48 mA | 0.813 V | 11.34 ns | 1.306 V |
+| ff_cold_wcs | ff, -40 C, wcs, 1.2 V | 18.598 GHz | 21.004 GHz | 12.15 % | 2.58 mA | 0.870 V | 7.01 ns | 1.437 V |
+| ff_hot_wcs | ff, 125 C, wcs, 1.2 V | 18.510 GHz | 21.007 GHz | 12.64 % | 2.58 mA | 0.795 V | 9.96 ns | 1.264 V |
+
+Every crossing meets every tran row, with no mend. The passives move the band by less than the transistors do: with bcs in place of wcs the slow corners' f_min rises by 0.11 GHz at -40 C and 0.12 GHz at 125 C, so ss_cold_bcs has the highest f_min of any run, 19.401 GHz, 0.60 GHz inside band_low. The supply at 1.08 V costs 0.03 V of swing at ff and 125 C and leaves 0.176 V above the swing row.
+
+With 10 mismatch samples at each slow corner (`signoff sim signoff/vco_mismatch.toml tran --corner ss_cold,ss_hot --samples 10`, the study configuration that repeats the seven tran rows with samples = 10, sources of c2772d0, 19.5 minutes on four cores), every sample met every row:
+
+| Row | ss_cold over 10 samples | ss_hot over 10 samples | Sample nearest the limit |
+|---|---|---|---|
+| band_low, at most 20 GHz | 19.201 to 19.408 GHz | 19.016 to 19.231 GHz | 19.408 GHz, ss_cold sample 3 |
+| band_high, at least 20 GHz | 21.428 to 21.485 GHz | 21.422 to 21.485 GHz | 21.422 GHz, ss_hot sample 2 |
+| tuning_range, at least 8 % | 10.16 to 11.00 % | 11.07 to 11.95 % | 10.16 %, ss_cold sample 3 |
+| core_current, at most 6 mA | 2.417 to 2.506 mA | 2.448 to 2.502 mA | 2.506 mA, ss_cold sample 1 |
+| swing, at least 0.6 V | 0.908 to 0.946 V | 0.788 to 0.821 V | 0.788 V, ss_hot sample 9 |
+| startup, at most 20 ns | 7.71 to 7.88 ns | 10.97 to 11.77 ns | 11.77 ns, ss_hot sample 9 |
+| device_stress, at most 1.65 V | 1.459 to 1.488 V | 1.298 to 1.315 V | 1.488 V, ss_cold sample 1 |
+
+The spread is small beside each row's margin. f_min moves by 0.21 GHz (sigma 0.07 GHz) and the stress by 0.03 V (sigma 0.010 V at ss_cold). The worst sample's stress, 1.488 V, lies 0.003 V over the resize's 1.485 V target and 0.162 V inside the row, and the least swing, 0.788 V, 0.014 V under the nominal ss_hot figure.
+
 ## Layout
 
 `moorlc/blocks/vco.py` draws the VCO as one flat cell from the cells' own generators, with the buffers, their coupling capacitors and the bias resistors drawn from kit devices beside them. It is 201.5 um wide and 454.1 um high (0.092 mm2). The tank spiral sits on top, and the varactors, the pair and the source spiral follow down its axis. Everything on the tank side of the pair is mirrored about that axis, so TP and TN see the same wiring, and `tests/test_vco_layout.py` holds the mirror on Metal4 up to TopMetal2.
