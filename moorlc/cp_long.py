@@ -2,6 +2,8 @@ import math
 import sys
 from pathlib import Path
 
+from moorlc.cp_match import DataError, read_table
+
 COLUMNS = ("v-sweep", "i_ua", "vds_sink", "vds_sink_diode", "vds_feed", "vsd_source", "vsd_source_diode")
 CENTRE = 0.6  # V at OUT, where the mismatch row holds it
 TOLERANCE = 0.05  # of the current at CENTRE
@@ -9,37 +11,12 @@ ENDS = (0.2, 0.6, 1.0)
 STEP_SLACK = 1e-6  # V, for finding a swept point by its value
 
 
-class DataError(Exception):
-    pass
-
-
 def read_sweep(path):
     """{column: list of values} from one of the sweep deck's files, in ascending OUT."""
-    path = Path(path)
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise DataError(f"{path}: can't be read ({error.strerror or error})") from None
-    if not lines:
-        raise DataError(f"{path}: the file is empty")
-    header, *body = lines
-    if tuple(header) != COLUMNS:
-        raise DataError(f"{path}: the header is {' '.join(header)!r}, where {' '.join(COLUMNS)!r} was expected")
-    if len(body) < 2:
-        raise DataError(f"{path}: {len(body)} rows, where a sweep needs at least 2")
-
-    columns = {name: [] for name in COLUMNS}
-    for words in body:
-        if len(words) != len(COLUMNS):
-            raise DataError(f"{path}: a row of {len(words)} columns, where {len(COLUMNS)} were expected")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise DataError(f"{path}: not a number in {' '.join(words)!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DataError(f"{path}: a value that is not finite in {' '.join(words)!r}")
-        for name, value in zip(COLUMNS, values):
-            columns[name].append(value)
+    rows = read_table(path, COLUMNS)
+    if len(rows) < 2:
+        raise DataError(f"{path}: {len(rows)} rows, where a sweep needs at least 2")
+    columns = {name: [row[index] for row in rows] for index, name in enumerate(COLUMNS)}
 
     out = columns["v-sweep"]
     if any(later <= earlier for earlier, later in zip(out, out[1:])):

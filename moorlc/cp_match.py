@@ -20,8 +20,8 @@ class DataError(Exception):
     pass
 
 
-def read_states(path):
-    """{state: current out of OUT in uA} from the deck's four rows."""
+def read_table(path, columns):
+    """Rows of floats from a file of whitespace columns under the header columns, every value finite."""
     path = Path(path)
     try:
         lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
@@ -30,19 +30,27 @@ def read_states(path):
     if not lines:
         raise DataError(f"{path}: the file is empty")
     header, *body = lines
-    if tuple(header) != COLUMNS:
-        raise DataError(f"{path}: the header is {' '.join(header)!r}, where {' '.join(COLUMNS)!r} was expected")
+    if tuple(header) != tuple(columns):
+        raise DataError(f"{path}: the header is {' '.join(header)!r}, where {' '.join(columns)!r} was expected")
 
-    currents = {}
+    rows = []
     for words in body:
-        if len(words) != len(COLUMNS):
-            raise DataError(f"{path}: a row of {len(words)} columns, where {len(COLUMNS)} were expected")
+        if len(words) != len(columns):
+            raise DataError(f"{path}: a row of {len(words)} columns, where {len(columns)} were expected")
         try:
-            _, up, dn, current = (float(word) for word in words)
+            values = [float(word) for word in words]
         except ValueError:
             raise DataError(f"{path}: not a number in {' '.join(words)!r}") from None
-        if not math.isfinite(current):
-            raise DataError(f"{path}: the current {current} is not finite")
+        if not all(math.isfinite(value) for value in values):
+            raise DataError(f"{path}: a value that is not finite in {' '.join(words)!r}")
+        rows.append(values)
+    return rows
+
+
+def read_states(path):
+    """{state: current out of OUT in uA} from the deck's four rows."""
+    currents = {}
+    for _, up, dn, current in read_table(path, COLUMNS):
         state = STATES.get((up, dn))
         if state is None:
             raise DataError(f"{path}: up {up:g} and dn {dn:g} are not an input state")
@@ -53,7 +61,6 @@ def read_states(path):
     if missing:
         raise DataError(f"{path}: no row for {', '.join(missing)}")
     return currents
-
 
 def judge(currents):
     """The figures of the four states, or DataError naming the first state that went wrong."""
