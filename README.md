@@ -108,6 +108,65 @@ The pair, the varactor fingers and the buffers are placed with the kit's RF symb
 
 Sign-off plants three faults, each a patch under `tests/faults/` applied to a copy: `guard_ring_deleted` (caught by spec:guard_ring), `varactor_cut` (spec:tuning_range) and `xcp_half_width`, whose command `python3 benches/vco_study.py check ss_hot` fails when the run misses any tran row of the specification at ss_hot.
 
+## Use as a library
+
+The generators can be called from Python at sizes of one's own. The example below draws an NMOS mirror of 1:3, with a reference of four fingers of 2 um at l 0.5 um, and writes its layout to `build/gds/mirror_n3.gds` and its schematic to `xschem/mirror_n3.sch`. The schematic goes into `xschem/` because the Makefile's netlist rule reads it from there. Run it from the repository's root, for example as `PYTHONPATH=. python3 example.py`. A generator raises `ValueError` on sizes it cannot draw, such as a reference that is not a multiple of 4 fingers.
+
+```python
+from pathlib import Path
+
+import klayout.db as db
+
+from moorlc import schematic
+from moorlc.primitives import current_mirror
+from moorlc.tech import DBU
+
+name = "mirror_n3"
+sizes = dict(kind="n", finger_width=2.0, fingers=4, ratio=3, length=0.5, dummies=1)
+
+# Layout
+layout = db.Layout()
+layout.dbu = DBU
+current_mirror.generate(layout, name, **sizes)
+Path("build/gds").mkdir(parents=True, exist_ok=True)
+layout.write(f"build/gds/{name}.gds")
+
+# Schematic
+Path("xschem").mkdir(exist_ok=True)
+devices = schematic.mirror(**sizes)
+Path(f"xschem/{name}.sch").write_text(schematic.text("NMOS mirror, 1:3", devices, ["IN", "OUT", "VSS"]))
+```
+
+The cell has the ports of `mirror_n` (IN and OUT on Metal3, VSS on the ring). xschem netlists the schematic with the kit's `xschemrc`, by the Makefile rule of the sign-off cells:
+
+```
+make build/netlist/mirror_n3.spice
+```
+
+Sign-off reads a configuration that lists the cell in `[library] cells` and gives its ports in a `[[cell]]`, for example `signoff/mirror_n3.toml`:
+
+```toml
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[library]
+cells = ["mirror_n3"]
+layout = "build/gds/{cell}.gds"
+schematic = "build/netlist/{cell}.spice"
+
+[[cell]]
+name = "mirror_n3"
+ports = "IN OUT VSS"
+```
+
+DRC and LVS of the cell are then run by
+
+```
+signoff run signoff/mirror_n3.toml --only drc,lvs
+```
+
+Each check prints PASS or FAIL on a line of its own. Because `--only` leaves the other checks out, the last line is `SIGNOFF PARTIAL`, which is no sign-off. We ran these steps on the example with the configuration kept outside the repository. DRC found no violation, and LVS matched 6 devices and the 3 ports in the configuration's order. `tests/test_readme_example.py` runs the example's code block in an empty folder.
+
 ## Tools
 
 | Tool | Use |

@@ -1,0 +1,7 @@
+# moorlc
+
+## Getting started
+
+```
+make
+```
