@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py moorlc/blocks/*.py)
 
-.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements layout-picture cp-study cp-long
+.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements layout-picture cp-study cp-long datasheets
 .DELETE_ON_ERROR:
 
 all: gds netlists build/models/spiral.lib build/benches/vco_loopgain.sp build/benches/vco_loopgain_extracted.sp build/benches/vco_noise.sp pex
@@ -155,3 +155,14 @@ cp-long: build/netlist/cp.spice
 	  done; \
 	done | tee overlap.txt
 	$(PYTHON) -m moorlc.cp_long build/study/cp_long
+
+# The VCO's and the charge pump's datasheets in doc/, committed, from sign-off's spec run, the VCO's six-point
+# long form (python3 benches/vco_study.py whole) and make cp-long, all in build/. Name the commit of the sources
+# of each run when it is not HEAD; DATASHEET_TUNING=signoff plots sign-off's three tuning points instead.
+DATASHEET_TUNING ?= whole
+SIGNOFF_COMMIT ?= $(shell git rev-parse --short HEAD)
+STUDY_COMMIT ?= $(SIGNOFF_COMMIT)
+CP_COMMIT ?= $(SIGNOFF_COMMIT)
+datasheets: | $(REQUIREMENTS)
+	$(PYTHON) -m moorlc.datasheet build --to doc --tuning $(DATASHEET_TUNING) \
+	  --signoff-commit $(SIGNOFF_COMMIT) --study-commit $(STUDY_COMMIT) --cp-commit $(CP_COMMIT)

@@ -1,0 +1,574 @@
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from moorlc import cp_long, measure, noise
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "signoff/vco.toml"
+VALUES = Path("signoff/vco/spec/values.csv")
+SIGNOFF_TRAN = Path("signoff/vco/spec/tran")
+SIGNOFF_NOISE = Path("signoff/vco/spec/noise")
+WHOLE = Path("study/vco")
+CP_LONG = Path("study/cp_long")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+CP_LABELS = {"tt": "tt27", "ss_cold": "ss-40", "ss_hot": "ss125", "ff_cold": "ff-40", "ff_hot": "ff125"}
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
+LOADS = ("load_p", "load_n")
+LOAD_OHMS = 50.0
+WORKERS = 3
+
+# The second estimate of doc/vco.md, Impulse sensitivity, at the noise bench's noisiest point
+ISF_DBC = {"tt": -102.32, "ss_hot": -100.04}
+ISF_TUNE_V = 0.25
+ISF_RUN = "python3 benches/vco_isf.py CORNER --workers 3 on f69ae82's sources"
+OFFSETS_HZ = np.logspace(4, 8, 81)
+LEESON_SLACK_DB = 0.05  # the noise bench's table is rounded to 0.01 dB and three decimals
+
+DPI = 80
+SIZE_IN = (6.4, 4.0)
+GENERATED = "python3 -m moorlc.datasheet"
+
+
+class DataError(Exception):
+    pass
+
+
+# SPECIFICATION
+def read_spec(path=SPEC):
+    """(corners, rows) of a sign-off configuration and the file it includes, the included file's first."""
+    path = Path(path)
+    try:
+        top = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DataError(f"{path}: can't be read ({error})") from None
+    parts = []
+    if "include" in top:
+        included = ROOT / top["include"]
+        try:
+            parts.append(tomllib.loads(included.read_text()))
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DataError(f"{included}: can't be read ({error})") from None
+    parts.append(top)
+    corners = {corner["name"]: corner for part in parts for corner in part.get("corner", [])}
+    rows = [row for part in parts for row in part.get("spec", [])]
+    for row in rows:
+        if ("min" in row) == ("max" in row):
+            raise DataError(f"{path}: row {row.get('name')!r} needs exactly one of min and max")
+    return corners, rows
+
+
+def read_values(path):
+    """{row: [(where, value, unit)]} from sign-off's values.csv, in the file's order."""
+    path = Path(path)
+    try:
+        with path.open(newline="") as stream:
+            lines = list(csv.reader(stream))
+    except OSError as error:
+        raise DataError(f"{path}: can't be read ({error.strerror or error})") from None
+    if not lines:
+        raise DataError(f"{path}: the file is empty")
+    if lines[0] != VALUES_HEADER:
+        raise DataError(f"{path}: the header is {','.join(lines[0])!r}, where {','.join(VALUES_HEADER)!r} was expected")
+    values = {}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(VALUES_HEADER):
+            raise DataError(f"{path}, line {number}: {len(words)} fields, where {len(VALUES_HEADER)} were expected")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise DataError(f"{path}, line {number}: {words[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DataError(f"{path}, line {number}: {words[2]!r} is not finite")
+        values.setdefault(words[0], []).append((words[1], value, words[3]))
+    if not values:
+        raise DataError(f"{path}: no values")
+    return values
+
+
+def limit(row):
+    return row["max"] if "max" in row else row["min"]
+
+
+def worst(row, entries):
+    """(where, value): the greatest value of a row with a maximum, the least of one with a minimum, the first
+    of equal values."""
+    if not entries:
+        raise DataError(f"row {row['name']}: no values")
+    chosen = entries[0]
+    for entry in entries[1:]:
+        if ("max" in row and entry[1] > chosen[1]) or ("min" in row and entry[1] < chosen[1]):
+            chosen = entry
+    return chosen[0], chosen[1]
+
+
+def margin(row, value):
+    """How far value lies inside the row's limit, negative outside it."""
+    return row["max"] - value if "max" in row else value - row["min"]
+
+
+def number(value):
+    return f"{value:.5g}"
+
+
+def spec_table(rows, values, cell):
+    """Markdown lines of every row of a cell: limit, worst figure, where, margin and status."""
+    chosen = [row for row in rows if row.get("cell") == cell]
+    if not chosen:
+        raise DataError(f"the specification has no row of cell {cell}")
+    lines = ["| Row | Requirement | Limit | Worst | Where | Margin | Status |", "|---|---|---|---|---|---|---|"]
+    for row in chosen:
+        if row["name"] not in values:
+            raise DataError(f"row {row['name']}: values.csv holds no value of it")
+        where, value = worst(row, values[row["name"]])
+        unit = row.get("unit", "")
+        spare = margin(row, value)
+        share = ""
+        if limit(row) and not unit.startswith("dB"):  # a share of a logarithmic limit means nothing
+            share = f" ({100 * spare / abs(limit(row)):.3g} %)"
+        status = "met" if spare >= 0 else "missed"
+        if row.get("stretch"):
+            status += " (stretch)"
+        bound = ("at most " if "max" in row else "at least ") + f"{number(limit(row))} {unit}".strip()
+        about = row.get("about", "").replace("|", "\\|")
+        lines.append(f"| `{row['name']}` | {about} | {bound} | {number(value)} {unit} | {where} | "
+                     f"{spare:.4g} {unit}{share} | {status} |".replace("  |", " |"))
+    return lines
+
+
+# TUNING POINTS
+def fundamental_dbm(time, volts, hertz, stop, span=measure.WINDOW_S, ohms=LOAD_OHMS):
+    """Power into ohms of the fundamental of volts at hertz, over the whole cycles that end at stop within span."""
+    cycles = math.floor(span * hertz)
+    if cycles < 1:
+        raise DataError(f"{span * 1e9:g} ns holds no whole cycle at {hertz / 1e9:g} GHz")
+    start = stop - cycles / hertz
+    if start < time[0]:
+        raise DataError(f"the samples start at {time[0] * 1e9:g} ns, after the window's start at {start * 1e9:g} ns")
+    times, samples = measure.window(time, volts, start, stop)
+    phase = 2 * math.pi * hertz * times
+    length = stop - start
+    cosine = 2 / length * np.trapezoid(samples * np.cos(phase), times)
+    sine = 2 / length * np.trapezoid(samples * np.sin(phase), times)
+    watts = (cosine ** 2 + sine ** 2) / (2 * ohms)
+    if watts <= 0:
+        raise DataError("no power at the fundamental")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def tune_of(path):
+    found = re.fullmatch(r"tran_vt(\d+)\.raw", Path(path).name)
+    if not found:
+        raise DataError(f"{path}: the name does not give the tuning voltage (tran_vtNNN.raw)")
+    return int(found.group(1)) / 100
+
+
+def point_figures(path):
+    """VTUNE, frequency, differential swing and fundamental power into each 50 ohm load of one raw file."""
+    waves = measure.read_raw(path)
+    time = waves["time"]
+    stop = float(time[-1])
+    if stop < measure.SHORTEST_RUN_S:
+        raise DataError(f"{path}: the run is {stop * 1e9:g} ns long")
+    plus, minus = (measure.vector(waves, f"v({measure.INSTANCE}.{net})", path) for net in measure.TANK_NETS)
+    difference = plus - minus
+    start = stop - measure.WINDOW_S
+    hertz = measure.frequency(time, difference, start, stop)
+    if hertz <= 0:
+        raise DataError(f"{path}: no oscillation in the last {measure.WINDOW_S * 1e9:g} ns")
+    powers = [fundamental_dbm(time, measure.vector(waves, f"v({load})", path), hertz, stop) for load in LOADS]
+    return {"tune_v": tune_of(path), "frequency_hz": hertz, "swing_v": measure.swing(time, difference, start, stop),
+            "power_dbm": powers}
+
+
+def tuning_files(build, source):
+    """{corner: [raw files]} of the six-point long form (whole) or of sign-off's tran bench (signoff)."""
+    found = {}
+    for corner in CORNERS:
+        if source == "whole":
+            files = sorted((build / WHOLE).glob(f"whole_{corner}_vt*/tran_vt*.raw"))
+        else:
+            files = sorted((build / SIGNOFF_TRAN / corner).glob("tran_vt*.raw"))
+        if len(files) < 2:
+            raise DataError(f"{build}: {len(files)} tuning points of {source} at {corner}, where at least 2 are needed")
+        found[corner] = files
+    return found
+
+
+def tuning_points(files, workers=WORKERS):
+    """{corner: [figures]} in rising VTUNE."""
+    paths = [path for corner in files for path in files[corner]]
+    with ProcessPoolExecutor(workers) as pool:
+        figures = dict(zip(paths, pool.map(point_figures, paths)))
+    return {corner: sorted((figures[path] for path in files[corner]), key=lambda point: point["tune_v"])
+            for corner in files}
+
+
+def kvco(points):
+    """[(VTUNE midway, GHz/V)] between neighbouring points."""
+    slopes = []
+    for lower, upper in zip(points, points[1:]):
+        step = upper["tune_v"] - lower["tune_v"]
+        if step <= 0:
+            raise DataError(f"two tuning points at {lower['tune_v']:g} V")
+        slopes.append(((lower["tune_v"] + upper["tune_v"]) / 2, (upper["frequency_hz"] - lower["frequency_hz"]) / step / 1e9))
+    return slopes
+
+
+# PHASE NOISE
+def read_noise(path):
+    """(noisiest label, {label: {column: value}}) of the noise bench's post.log."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DataError(f"{path}: can't be read ({error.strerror or error})") from None
+    headers = [index for index, line in enumerate(lines) if line.split()[:1] == ["point"]]
+    if len(headers) != 1:
+        raise DataError(f"{path}: {len(headers)} table headers, where one was expected")
+    columns = lines[headers[0]].split()
+    for needed in ("f0_ghz", "q", "noise_f", "psig_dbm", "pn_1mhz_dbc"):
+        if needed not in columns:
+            raise DataError(f"{path}: the table has no column {needed}")
+    points = {}
+    for line in lines[headers[0] + 1:]:
+        words = line.split()
+        if not words or not words[0].startswith("vt"):
+            break
+        if len(words) != len(columns):
+            raise DataError(f"{path}: a row of {len(words)} columns, where {len(columns)} were expected")
+        try:
+            points[words[0]] = {name: float(word) for name, word in zip(columns[1:], words[1:])}
+        except ValueError:
+            raise DataError(f"{path}: not a number in {line!r}") from None
+    noisiest = [line.split()[2].rstrip(",") for line in lines if line.startswith("noisiest point ")]
+    if len(noisiest) != 1 or noisiest[0] not in points:
+        raise DataError(f"{path}: no noisiest point among the table's rows")
+    return noisiest[0], points
+
+
+def leeson(point, kelvin, offsets=OFFSETS_HZ):
+    """dBc/Hz at each offset from the noise bench's F, Q, signal power and carrier."""
+    watts = 1e-3 * 10 ** (point["psig_dbm"] / 10)
+    return np.array([noise.leeson_dbc(point["noise_f"], kelvin, watts, point["f0_ghz"] * 1e9, point["q"], offset)
+                     for offset in offsets])
+
+
+def noise_curves(build, corners):
+    """{corner: (label, point, dBc/Hz at OFFSETS_HZ)} at each corner's noisiest point."""
+    curves = {}
+    for corner in CORNERS:
+        path = build / SIGNOFF_NOISE / corner / "post.log"
+        label, points = read_noise(path)
+        kelvin = corners[corner]["temp"] + 273.15
+        curve = leeson(points[label], kelvin)
+        at_1mhz = leeson(points[label], kelvin, [1e6])[0]
+        if abs(at_1mhz - points[label]["pn_1mhz_dbc"]) > LEESON_SLACK_DB:
+            raise DataError(f"{path}: Leeson gives {at_1mhz:.2f} dBc/Hz at 1 MHz from the table, the bench "
+                            f"{points[label]['pn_1mhz_dbc']:.2f}")
+        curves[corner] = (label, points[label], curve)
+    return curves
+
+
+# CHARGE PUMP
+def cp_curves(build, netlist="extracted"):
+    """{corner: (OUT, I_up, I_dn, mismatch %)} of the long form's sweeps."""
+    curves = {}
+    for corner in CORNERS:
+        label = f"{netlist}-{CP_LABELS[corner]}"
+        try:
+            up = cp_long.read_sweep(build / CP_LONG / f"cp_sweep_up_{label}.data")
+            down = cp_long.read_sweep(build / CP_LONG / f"cp_sweep_dn_{label}.data")
+        except cp_long.DataError as error:
+            raise DataError(str(error)) from None
+        if up["v-sweep"] != down["v-sweep"]:
+            raise DataError(f"{label}: the UP and DN sweeps do not share their OUT points")
+        mismatch = [cp_long.mismatch_pct(source, sink) for source, sink in zip(up["i_ua"], down["i_ua"])]
+        curves[corner] = (up["v-sweep"], up["i_ua"], down["i_ua"], mismatch, cp_long.summarize(up, down))
+    return curves
+
+
+# PLOTS
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def save(plt, figure, path, run):
+    figure.text(0.01, 0.005, run, fontsize=6, color="dimgray", ha="left", va="bottom")
+    figure.savefig(path, dpi=DPI, metadata={"Software": None, "Description": f"generated by {GENERATED}"})
+    plt.close(figure)
+
+
+def plot_tuning(points, path, run):
+    plt = pyplot()
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(SIZE_IN[0], SIZE_IN[1] * 1.4))
+    for corner, series in points.items():
+        tunes = [point["tune_v"] for point in series]
+        upper.plot(tunes, [point["frequency_hz"] / 1e9 for point in series], "o-", color=COLOURS[corner], label=corner)
+        slopes = kvco(series)
+        lower.plot([slope[0] for slope in slopes], [slope[1] for slope in slopes], "o-", color=COLOURS[corner])
+    upper.axhline(20.0, color="gray", linewidth=0.8, linestyle=":")
+    upper.set_ylabel("frequency (GHz)")
+    upper.legend(fontsize=8, ncol=5, loc="upper left")
+    upper.grid(alpha=0.3)
+    lower.set_ylabel("Kvco (GHz/V)")
+    lower.set_xlabel("VTUNE (V), Kvco between neighbouring points")
+    lower.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(plt, figure, path, run)
+
+
+def plot_output(points, path, run):
+    plt = pyplot()
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(SIZE_IN[0], SIZE_IN[1] * 1.4))
+    for corner, series in points.items():
+        tunes = [point["tune_v"] for point in series]
+        upper.plot(tunes, [point["swing_v"] for point in series], "o-", color=COLOURS[corner], label=corner)
+        lower.plot(tunes, [sum(point["power_dbm"]) / 2 for point in series], "o-", color=COLOURS[corner])
+    upper.axhline(0.6, color="gray", linewidth=0.8, linestyle=":")
+    upper.set_ylabel("differential swing, peak (V)")
+    upper.legend(fontsize=8, ncol=5, loc="upper left")
+    upper.grid(alpha=0.3)
+    lower.set_ylabel("power per output (dBm)")
+    lower.set_xlabel("VTUNE (V)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(plt, figure, path, run)
+
+
+def plot_noise(curves, path, run):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE_IN)
+    for corner, (label, point, curve) in curves.items():
+        axes.semilogx(OFFSETS_HZ, curve, color=COLOURS[corner], label=f"{corner}, {label}, Leeson")
+    for corner, value in ISF_DBC.items():
+        axes.semilogx([1e6], [value], "D", color=COLOURS[corner], markersize=6,
+                      label=f"{corner}, vt{round(ISF_TUNE_V * 100)}, impulse sensitivity")
+    axes.axhline(-100.0, color="gray", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(plt, figure, path, run)
+
+
+def plot_cp(curves, path, run):
+    plt = pyplot()
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(SIZE_IN[0], SIZE_IN[1] * 1.4))
+    for corner, (out, up, down, mismatch, _) in curves.items():
+        upper.plot(out, up, "-", color=COLOURS[corner], label=f"{corner} UP")
+        upper.plot(out, down, "--", color=COLOURS[corner], label=f"{corner} DN")
+        lower.plot(out, mismatch, "-", color=COLOURS[corner], label=corner)
+    upper.set_ylabel("current (uA)")
+    upper.legend(fontsize=7, ncol=5, loc="lower center")
+    upper.grid(alpha=0.3)
+    lower.axhline(5.0, color="gray", linewidth=0.8, linestyle=":")
+    lower.set_ylabel("mismatch (%)")
+    lower.set_xlabel("OUT (V)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(plt, figure, path, run)
+
+
+# DOCUMENTS
+VCO_DESIGN = """\
+The VCO is a cross-coupled NMOS LC oscillator for 20 GHz in IHP SG13G2. The pair (2 x 14 um, l 0.13 um) \
+drives a two-turn 580 pH spiral whose centre tap sits on VDD, tuned by MOS varactors (2 x 76 um) whose gates \
+are coupled through 1.18 pF and biased at 0.8 V, so VTUNE tunes from 0 to 1.2 V. A 1:11 mirror takes the \
+tail's 2.2 mA from the 200 uA at IBIAS. Two NMOS buffers, coupled from the tank through 97 fF, drive the \
+outputs. The sizes, and the studies behind them, are in `vco.md`.
+
+Every figure here is taken from the extracted layout at 1.2 V over the five corners (tt at 27 C, ss and ff at \
+-40 and 125 C with the slow and fast passives)."""
+
+VCO_PORTS = """\
+| Port | Function |
+|---|---|
+| VDD, VSS | 1.2 V supply and ground |
+| VTUNE | tuning voltage, 0 to 1.2 V; the frequency rises with it |
+| IBIAS | bias current into the cell, 200 uA |
+| OUTP, OUTN | buffer drains, open; each needs a bias tee to 1.2 V and drives 50 ohm through it |"""
+
+CP_DESIGN = """\
+The charge pump `cp` turns the phase detector's UP and DN pulses into 100 uA sourced into or sunk from OUT. Two \
+NMOS mirrors share the 50 uA at IREF. One feeds the DN switch directly, and the other drives a PMOS mirror \
+that feeds the UP switch, so both currents follow the one reference. UP is active high and inverted before the \
+PMOS switch. The sizes, the headroom and the charge of an overlap of UP and DN are in `cp.md`.
+
+The specification rows below come from sign-off on the extracted layout. The curves come from the long form \
+(`make cp-long`), which sweeps OUT from 0.2 to 1.0 V in 10 mV steps with UP alone and with DN alone."""
+
+CP_PORTS = """\
+| Port | Function |
+|---|---|
+| VDD, VSS | 1.2 V supply and ground |
+| IREF | reference current into the cell, 50 uA |
+| UP | active high; sources 100 uA out of OUT |
+| DN | active high; sinks 100 uA into OUT |
+| OUT | output to the loop filter |"""
+
+
+def header(build, arguments):
+    return [f"<!-- Generated by {GENERATED} {arguments}; edit moorlc/datasheet.py, not this file. -->", ""]
+
+
+def tuning_table(points):
+    lines = ["| Corner | f at VTUNE 0 (GHz) | f at 1.2 V (GHz) | Greatest Kvco (GHz/V) | Least swing (V) | "
+             "Least power per output (dBm) |", "|---|---|---|---|---|---|"]
+    for corner, series in points.items():
+        slopes = kvco(series)
+        steepest = max(slopes, key=lambda slope: slope[1])
+        lines.append(f"| {corner} | {series[0]['frequency_hz'] / 1e9:.3f} ({series[0]['tune_v']:g} V) | "
+                     f"{series[-1]['frequency_hz'] / 1e9:.3f} ({series[-1]['tune_v']:g} V) | "
+                     f"{steepest[1]:.2f} (about {steepest[0]:.3g} V) | "
+                     f"{min(point['swing_v'] for point in series):.3f} | "
+                     f"{min(min(point['power_dbm']) for point in series):.2f} |")
+    return lines
+
+
+def vco_sheet(build, arguments, rows, values, points, curves, runs, source):
+    tunes = ", ".join(f"{tune:g}" for tune in sorted({point["tune_v"] for series in points.values() for point in series}))
+    if source == "whole":
+        tuning_from = (f"`python3 benches/vco_study.py whole` ran `benches/vco_tran_long.sp` at VTUNE {tunes} V "
+                       f"on our own extraction of the whole VCO (`build/pex/vco.spice`), {runs['study']}. The bench "
+                       "is sign-off's tran bench with more tuning points, 30 ns each.")
+        gap = ("The tuning curves have no point between 0.35 and 1.2 V, so Kvco over that step is an average; "
+               "the sign-off run's own three points are not plotted beside them, to keep one netlist a figure.")
+    else:
+        tuning_from = (f"The tuning curves are sign-off's tran bench at VTUNE {tunes} V, from the same run as the "
+                       "table. The six-point long form was not available for this datasheet.")
+        gap = "Three points give two Kvco figures a corner, each an average over its step."
+    noisiest = ", ".join(f"{corner} {label}" for corner, (label, _, _) in curves.items())
+    lines = header(build, arguments) + ["# VCO datasheet", "", VCO_DESIGN, "", "## Ports", "", VCO_PORTS, "",
+             "## Specification", "",
+             f"Every row of the specification, from `{VALUES}` of {runs['signoff']}. The worst figure is the "
+             "greatest of a row with a maximum and the least of a row with a minimum, over the corners (and the "
+             "samples of the mismatch rows). The margin is its distance inside the limit.", "",
+             *spec_table(rows, values, "vco"), "", "## Tuning", "", tuning_from, "", *tuning_table(points), "",
+             "![Frequency and Kvco against VTUNE](datasheet_vco_tuning.png)", "",
+             f"Frequency and Kvco against VTUNE at the five corners. Run: {runs['tuning']}.", "",
+             "![Swing and output power against VTUNE](datasheet_vco_output.png)", "",
+             "Differential tank swing (peak) and the power of the fundamental into each 50 ohm load (the mean of "
+             f"OUTP and OUTN) against VTUNE, over the last 2 ns of each point. Run: {runs['tuning']}.", "",
+             gap, "",
+             "## Phase noise", "",
+             "The curves are Leeson's expression with the noise bench's noise factor, loaded Q, signal power and "
+             f"carrier at each corner's noisiest point ({noisiest}), from {runs['signoff']}. The diamonds are "
+             f"the impulse sensitivity estimate at 1 MHz and VTUNE {ISF_TUNE_V:g} V, which exists at tt and ss_hot "
+             f"only ({ISF_RUN}, in `vco.md`).", "",
+             "![Phase noise against offset](datasheet_vco_noise.png)", "",
+             f"Phase noise against offset. Run: {runs['signoff']}; the diamonds {ISF_RUN}.", "",
+             "The curves carry no flicker noise. The impulse sensitivity study puts the 1/f^3 corner from the "
+             "pair's flicker at 3 kHz (tt) and 59 kHz (ss_hot), so the curves hold down to about 100 kHz. The "
+             "tail's low-frequency noise is not counted in either estimate.", ""]
+    return "\n".join(lines)
+
+
+def cp_table(curves):
+    lines = ["| Corner | UP within 5 % (V) | DN within 5 % (V) | I_up, I_dn at 0.6 V (uA) | Mismatch at 0.2 V (%) | "
+             "at 0.6 V (%) | at 1.0 V (%) |", "|---|---|---|---|---|---|---|"]
+    for corner, (*_, figures) in curves.items():
+        up, down = figures["up_range"], figures["dn_range"]
+        source, sink = figures["currents"][0.6]
+        mismatch = figures["mismatch"]
+        lines.append(f"| {corner} | {up[0]:.2f} to {up[1]:.2f} | {down[0]:.2f} to {down[1]:.2f} | "
+                     f"{source:.2f}, {sink:.2f} | {mismatch[0.2]:.2f} | {mismatch[0.6]:.2f} | {mismatch[1.0]:.2f} |")
+    return lines
+
+
+def cp_sheet(build, arguments, rows, values, curves, runs):
+    lines = header(build, arguments) + ["# Charge pump datasheet", "", CP_DESIGN, "", "## Ports", "", CP_PORTS, "",
+             "## Specification", "",
+             f"Every row of the charge pump, from `{VALUES}` of {runs['signoff']}. The mismatch rows draw 10 "
+             "mismatch samples, at tt alone for the locked row and at every corner for the other. The worst "
+             "figure is the greatest over the corners and samples, and the margin is its distance under the limit.", "",
+             *spec_table(rows, values, "cp"), "", "## Currents against OUT", "",
+             "The long form on the extraction that sign-off wrote, without mismatch. A current is within 5 % where it "
+             "stays within 5 % of its value at OUT 0.6 V, and each end of the range is a swept point.", "",
+             *cp_table(curves), "",
+             "![UP and DN currents and their mismatch against OUT](datasheet_cp_currents.png)", "",
+             f"Both currents and their mismatch against OUT at the five corners. Run: {runs['cp']}.", "",
+             "The schematic's sweeps are not plotted, since they agree with the extraction's to the printed digits "
+             "(`cp.md`, Long form). The charge of an overlap of UP and DN is given in `cp.md` and not repeated here.", ""]
+    return "\n".join(lines)
+
+
+# COMMAND
+def head_commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise DataError("git can't name the sources' commit; give --signoff-commit, --study-commit and --cp-commit")
+    return done.stdout.strip()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATED, description="the VCO's and the charge pump's datasheets")
+    parser.add_argument("build", type=Path, help="build folder with sign-off's spec run and the long-form studies")
+    parser.add_argument("--to", type=Path, default=ROOT / "doc", help="folder for the datasheets and PNG files")
+    parser.add_argument("--tuning", choices=("whole", "signoff"), default="whole",
+                        help="the VCO's tuning points from vco_study.py whole or from sign-off's tran bench")
+    parser.add_argument("--signoff-commit", help="commit of the sources of the sign-off run (default HEAD)")
+    parser.add_argument("--study-commit", help="commit of the sources of vco_study.py whole (default HEAD)")
+    parser.add_argument("--cp-commit", help="commit of the sources of make cp-long (default HEAD)")
+    options = parser.parse_args(argv)
+
+    try:
+        if not options.build.is_dir():
+            raise DataError(f"{options.build} is not a folder")
+        commits = [options.signoff_commit, options.study_commit, options.cp_commit]
+        if None in commits:
+            head = head_commit()
+            commits = [commit or head for commit in commits]
+        runs = {"signoff": f"`signoff run signoff/vco.toml --only spec` on {commits[0]}'s sources",
+                "study": f"on {commits[1]}'s sources",
+                "cp": f"`make cp-long` on {commits[2]}'s sources"}
+        runs["tuning"] = (f"`python3 benches/vco_study.py whole` on {commits[1]}'s sources" if options.tuning == "whole"
+                          else runs["signoff"])
+
+        corners, rows = read_spec()
+        values = read_values(options.build / VALUES)
+        known = {row["name"] for row in rows}
+        for name in values:
+            if name not in known:
+                raise DataError(f"{options.build / VALUES}: row {name!r} is in no specification")
+        points = tuning_points(tuning_files(options.build, options.tuning))
+        curves = noise_curves(options.build, corners)
+        pump = cp_curves(options.build)
+
+        arguments = " ".join(["BUILD", "--tuning", options.tuning, "--signoff-commit", commits[0],
+                              "--study-commit", commits[1], "--cp-commit", commits[2]])
+        options.to.mkdir(parents=True, exist_ok=True)
+        plot_tuning(points, options.to / "datasheet_vco_tuning.png", runs["tuning"].replace("`", ""))
+        plot_output(points, options.to / "datasheet_vco_output.png", runs["tuning"].replace("`", ""))
+        plot_noise(curves, options.to / "datasheet_vco_noise.png",
+                   runs["signoff"].replace("`", "") + "; diamonds " + ISF_RUN)
+        plot_cp(pump, options.to / "datasheet_cp_currents.png", runs["cp"].replace("`", ""))
+        (options.to / "datasheet_vco.md").write_text(vco_sheet(options.build, arguments, rows, values, points, curves,
+                                                               runs, options.tuning))
+        (options.to / "datasheet_cp.md").write_text(cp_sheet(options.build, arguments, rows, values, pump, runs))
+    except (DataError, measure.DataError, cp_long.DataError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    for corner, series in points.items():
+        spread = max(abs(point["power_dbm"][0] - point["power_dbm"][1]) for point in series)
+        print(f"datasheet: {corner}: OUTP and OUTN powers differ by up to {spread:.3f} dB")
+    print(f"datasheet: wrote {options.to}/datasheet_vco.md and datasheet_cp.md with their PNG files")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

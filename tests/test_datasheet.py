@@ -1,0 +1,160 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from moorlc import datasheet
+from moorlc.datasheet import DataError, fundamental_dbm, kvco, leeson, margin, read_noise, read_values, spec_table, worst
+
+CASES = Path(__file__).parent / "cases"
+MOST = {"name": "band_low", "max": 20.0, "unit": "GHz", "cell": "vco", "about": "lowest frequency"}
+LEAST = {"name": "swing", "min": 0.6, "unit": "V", "cell": "vco", "about": "least swing"}
+COMMITS = ["--signoff-commit", "aaaaaaa", "--study-commit", "aaaaaaa", "--cp-commit", "aaaaaaa"]
+
+
+# WORST AND MARGIN
+
+@pytest.mark.parametrize("entries", [[("tt", 19.1), ("ss_cold", 19.3)], [("ss_cold", 19.3), ("tt", 19.1)]])
+def test_worst_of_a_maximum_is_the_greatest_in_either_order(entries):
+    assert worst(MOST, entries) == ("ss_cold", 19.3)
+
+
+@pytest.mark.parametrize("entries", [[("tt", 0.86), ("ss_hot", 0.80)], [("ss_hot", 0.80), ("tt", 0.86)]])
+def test_worst_of_a_minimum_is_the_least_in_either_order(entries):
+    assert worst(LEAST, entries) == ("ss_hot", 0.80)
+
+
+def test_row_without_values_is_refused():
+    with pytest.raises(DataError, match="no values"):
+        worst(MOST, [])
+
+
+def test_margin_by_hand():
+    assert margin(MOST, 19.2867) == pytest.approx(0.7133)
+    assert margin(LEAST, 0.80178) == pytest.approx(0.20178)
+
+
+def test_value_just_past_a_limit_is_missed():
+    lines = spec_table([MOST, LEAST], {"band_low": [("tt", 20.01)], "swing": [("tt", 0.5999)]}, "vco")
+    assert margin(MOST, 20.01) == pytest.approx(-0.01)
+    assert "| -0.01 GHz" in lines[2] and lines[2].endswith("| missed |")
+    assert lines[3].endswith("| missed |")
+
+
+def test_value_at_the_limit_is_met():
+    lines = spec_table([MOST], {"band_low": [("tt", 20.0)]}, "vco")
+    assert lines[2].endswith("| met |")
+
+
+def test_row_missing_from_values_is_refused():
+    with pytest.raises(DataError, match="band_low: values.csv holds no value"):
+        spec_table([MOST], {"swing": [("tt", 0.8)]}, "vco")
+
+
+# VALUES FILE
+
+def test_values_read_in_order():
+    values = read_values(CASES / "datasheet_values_good.csv")
+    assert values["band_low"] == [("tt", 18.9733, "GHz"), ("ss_cold", 19.2867, "GHz")]
+    assert values["cp_mismatch"] == [("tt sample 4", 1.1544, "%")]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("datasheet_values_missing.csv", "can't be read"),
+    ("datasheet_values_empty.csv", "empty"),
+    ("datasheet_values_header.csv", "header"),
+    ("datasheet_values_short_row.csv", "4 fields"),
+    ("datasheet_values_garbled.csv", "'abc' is not a number"),
+])
+def test_bad_values_file_is_refused(name, message):
+    with pytest.raises(DataError, match=message):
+        read_values(CASES / name)
+
+
+def test_command_fails_on_a_build_without_values(tmp_path, capsys):
+    assert datasheet.main([str(tmp_path), "--to", str(tmp_path / "doc"), *COMMITS]) == 1
+    assert "values.csv: can't be read" in capsys.readouterr().err
+    assert not (tmp_path / "doc" / "datasheet_vco.md").exists()
+
+
+def test_command_fails_on_a_missing_build(tmp_path, capsys):
+    assert datasheet.main([str(tmp_path / "nowhere"), *COMMITS]) == 1
+    assert "is not a folder" in capsys.readouterr().err
+
+
+def test_tuning_points_missing_is_refused(tmp_path):
+    with pytest.raises(DataError, match="0 tuning points of whole at tt"):
+        datasheet.tuning_files(tmp_path, "whole")
+
+
+def test_charge_pump_sweeps_missing_are_refused(tmp_path):
+    with pytest.raises(DataError, match="can't be read"):
+        datasheet.cp_curves(tmp_path)
+
+
+# FIGURES BY HAND
+
+def test_kvco_from_two_points_by_hand():
+    points = [{"tune_v": 0.0, "frequency_hz": 19.0e9}, {"tune_v": 0.25, "frequency_hz": 19.5e9}]
+    assert kvco(points) == [pytest.approx((0.125, 2.0))]
+
+
+def test_kvco_refuses_two_points_at_one_voltage():
+    points = [{"tune_v": 0.25, "frequency_hz": 19.0e9}, {"tune_v": 0.25, "frequency_hz": 19.5e9}]
+    with pytest.raises(DataError, match="two tuning points at 0.25 V"):
+        kvco(points)
+
+
+def test_fundamental_power_by_hand():
+    # 0.3 V peak into 50 ohm is 0.9 mW, -0.4576 dBm; the offset and the second harmonic must not count
+    hertz = 20e9
+    time = np.arange(0, 4e-9, 0.5e-12)
+    volts = 0.5 + 0.3 * np.sin(2 * math.pi * hertz * time + 0.4) + 0.1 * np.sin(4 * math.pi * hertz * time)
+    assert fundamental_dbm(time, volts, hertz, float(time[-1])) == pytest.approx(10 * math.log10(0.9), abs=0.01)
+
+
+def test_fundamental_needs_a_whole_cycle():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(DataError, match="no whole cycle"):
+        fundamental_dbm(time, np.sin(time), 0.4e9, 1e-9, span=1e-9)
+
+
+def test_fundamental_needs_samples_over_its_window():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(DataError, match="after the window's start"):
+        fundamental_dbm(time, np.sin(time), 20e9, 1e-9)
+
+
+def test_tuning_voltage_from_the_name():
+    assert datasheet.tune_of("whole_tt_vt25/tran_vt25.raw") == pytest.approx(0.25)
+    with pytest.raises(DataError, match="does not give the tuning voltage"):
+        datasheet.tune_of("tran_vtx.raw")
+
+
+# PHASE NOISE
+
+def test_noise_table_and_leeson_by_hand():
+    # tt, vt25: 2 F k T / Psig = 2 x 3.352 x 1.380649e-23 x 300.15 / 0.5559 mW is -163.01 dB, and
+    # (f0 / (2 Q 1 MHz))^2 = (19.893e9 / 18.352e6)^2 is +60.70 dB, so -102.31 dBc/Hz
+    label, points = read_noise(CASES / "datasheet_noise_tt.post")
+    assert label == "vt25"
+    assert points["vt25"]["q"] == pytest.approx(9.176)
+    assert leeson(points["vt25"], 300.15, [1e6])[0] == pytest.approx(-102.31, abs=0.02)
+
+
+def test_leeson_falls_20_db_a_decade():
+    _, points = read_noise(CASES / "datasheet_noise_tt.post")
+    near, far = leeson(points["vt25"], 300.15, [1e5, 1e6])
+    assert near - far == pytest.approx(20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("datasheet_noise_missing.post", "can't be read"),
+    ("datasheet_noise_no_noisiest.post", "no noisiest point"),
+    ("datasheet_noise_no_q.post", "no column q"),
+    ("datasheet_values_empty.csv", "0 table headers"),
+])
+def test_bad_noise_log_is_refused(name, message):
+    with pytest.raises(DataError, match=message):
+        read_noise(CASES / name)
