@@ -214,6 +214,34 @@ def tuning_points(files, workers=WORKERS):
             for corner in files}
 
 
+def signoff_frequencies(path):
+    """{VTUNE: GHz} that sign-off's tran post.log gives (freq_ghz_vtNNN = value)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DataError(f"{path}: can't be read ({error.strerror or error})") from None
+    found = {int(tune) / 100: float(value) for tune, value in re.findall(r"^freq_ghz_vt(\d+) = (\S+)$", text, re.M)}
+    if not found:
+        raise DataError(f"{path}: no freq_ghz_vtNNN figure")
+    return found
+
+
+def largest_difference(points, build):
+    """(GHz, corner, VTUNE) of the largest difference from sign-off's frequency at the tuning points both ran."""
+    largest = (0.0, None, None)
+    for corner, series in points.items():
+        reference = signoff_frequencies(build / SIGNOFF_TRAN / corner / "post.log")
+        for point in series:
+            if point["tune_v"] in reference:
+                difference = point["frequency_hz"] / 1e9 - reference[point["tune_v"]]
+                if abs(difference) > abs(largest[0]):
+                    largest = (difference, corner, point["tune_v"])
+    if largest[1] is None:
+        raise DataError("the long form shares no tuning point with sign-off")
+    return largest
+
+
 def kvco(points):
     """[(VTUNE midway, GHz/V)] between neighbouring points."""
     slopes = []
@@ -373,6 +401,8 @@ def plot_cp(curves, path, run):
         upper.plot(out, up, "-", color=COLOURS[corner], label=f"{corner} UP")
         upper.plot(out, down, "--", color=COLOURS[corner], label=f"{corner} DN")
         lower.plot(out, mismatch, "-", color=COLOURS[corner], label=corner)
+    lowest = min(min(min(up), min(down)) for _, up, down, *_ in curves.values())
+    upper.set_ylim(bottom=lowest - 0.5 * (110 - lowest))  # room for the legend under the curves
     upper.set_ylabel("current (uA)")
     upper.legend(fontsize=7, ncol=5, loc="lower center")
     upper.grid(alpha=0.3)
@@ -441,11 +471,14 @@ def tuning_table(points):
 
 
 def vco_sheet(build, arguments, rows, values, points, curves, runs, source):
+    difference, corner, tune = largest_difference(points, build)
     tunes = ", ".join(f"{tune:g}" for tune in sorted({point["tune_v"] for series in points.values() for point in series}))
     if source == "whole":
         tuning_from = (f"`python3 benches/vco_study.py whole` ran `benches/vco_tran_long.sp` at VTUNE {tunes} V "
                        f"on our own extraction of the whole VCO (`build/pex/vco.spice`), {runs['study']}. The bench "
-                       "is sign-off's tran bench with more tuning points, 30 ns each.")
+                       "is sign-off's tran bench with more tuning points, 30 ns each. At the tuning points that sign-off "
+                       f"also runs, the frequencies differ from sign-off's by {abs(difference) * 1e3:.0f} MHz at most "
+                       f"({corner}, {tune:g} V).")
         gap = ("The tuning curves have no point between 0.35 and 1.2 V, so Kvco over that step is an average; "
                "the sign-off run's own three points are not plotted beside them, to keep one netlist a figure.")
     else:

@@ -158,3 +158,21 @@ def test_leeson_falls_20_db_a_decade():
 def test_bad_noise_log_is_refused(name, message):
     with pytest.raises(DataError, match=message):
         read_noise(CASES / name)
+
+
+def test_signoff_frequencies_and_their_largest_difference_in_either_order(tmp_path):
+    folder = tmp_path / "signoff/vco/spec/tran"
+    for corner in ("tt", "ss_hot"):
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "post.log").write_text((CASES / "datasheet_tran_post.post").read_text())
+    near = [{"tune_v": 0.0, "frequency_hz": 18.9833e9}, {"tune_v": 0.2, "frequency_hz": 19.5e9}]
+    far = [{"tune_v": 0.0, "frequency_hz": 18.9433e9}, {"tune_v": 1.2, "frequency_hz": 21.2811e9}]
+    for points in ({"tt": near, "ss_hot": far}, {"tt": far, "ss_hot": near}):
+        difference, corner, tune = datasheet.largest_difference(points, tmp_path)
+        assert (difference, tune) == (pytest.approx(-0.03), 0.0)
+        assert points[corner] is far
+
+
+def test_signoff_frequencies_missing_are_refused():
+    with pytest.raises(DataError, match="no freq_ghz_vtNNN"):
+        datasheet.signoff_frequencies(CASES / "datasheet_noise_tt.post")
