@@ -28,8 +28,10 @@ LOADS = ("load_p", "load_n")
 LOAD_OHMS = 50.0
 WORKERS = 3
 
-# The second estimate of doc/vco.md, Impulse sensitivity, at the noise bench's noisiest point
+# The second estimate of doc/vco.md, Impulse sensitivity, at the noise bench's noisiest point, with the noise
+# bench's own figure of that run, which ties the estimate to the sizes it was made on
 ISF_DBC = {"tt": -102.32, "ss_hot": -100.04}
+ISF_BENCH_DBC = {"tt": -102.31, "ss_hot": -100.53}
 ISF_TUNE_V = 0.25
 ISF_RUN = "python3 benches/vco_isf.py CORNER --workers 3 on f69ae82's sources"
 OFFSETS_HZ = np.logspace(4, 8, 81)
@@ -292,6 +294,17 @@ def leeson(point, kelvin, offsets=OFFSETS_HZ):
                      for offset in offsets])
 
 
+def check_isf(corner, points):
+    """Refuse the impulse sensitivity figure of a corner whose noise bench no longer gives the figure it was made beside."""
+    label = f"vt{round(ISF_TUNE_V * 100)}"
+    if label not in points:
+        raise DataError(f"{corner}: the noise bench has no point {label} for the impulse sensitivity figure")
+    bench = points[label]["pn_1mhz_dbc"]
+    if abs(bench - ISF_BENCH_DBC[corner]) > 0.015:
+        raise DataError(f"{corner}: the noise bench gives {bench:.2f} dBc/Hz at {label}, where the impulse sensitivity "
+                        f"figure was made beside {ISF_BENCH_DBC[corner]:.2f}; run benches/vco_isf.py again")
+
+
 def noise_curves(build, corners):
     """{corner: (label, point, dBc/Hz at OFFSETS_HZ)} at each corner's noisiest point."""
     curves = {}
@@ -304,6 +317,8 @@ def noise_curves(build, corners):
         if abs(at_1mhz - points[label]["pn_1mhz_dbc"]) > LEESON_SLACK_DB:
             raise DataError(f"{path}: Leeson gives {at_1mhz:.2f} dBc/Hz at 1 MHz from the table, the bench "
                             f"{points[label]['pn_1mhz_dbc']:.2f}")
+        if corner in ISF_DBC:
+            check_isf(corner, points)
         curves[corner] = (label, points[label], curve)
     return curves
 
@@ -502,7 +517,9 @@ def vco_sheet(build, arguments, rows, values, points, curves, runs, source):
              "The curves are Leeson's expression with the noise bench's noise factor, loaded Q, signal power and "
              f"carrier at each corner's noisiest point ({noisiest}), from {runs['signoff']}. The diamonds are "
              f"the impulse sensitivity estimate at 1 MHz and VTUNE {ISF_TUNE_V:g} V, which exists at tt and ss_hot "
-             f"only ({ISF_RUN}, in `vco.md`).", "",
+             f"only ({ISF_RUN}, in `vco.md`). That run's noise bench gave the same figures at 1 MHz as this one "
+             f"(tt {ISF_BENCH_DBC['tt']:.2f}, ss_hot {ISF_BENCH_DBC['ss_hot']:.2f} dBc/Hz), so the estimate belongs to "
+             "the present sizes.", "",
              "![Phase noise against offset](datasheet_vco_noise.png)", "",
              f"Phase noise against offset. Run: {runs['signoff']}; the diamonds {ISF_RUN}.", "",
              "The curves carry no flicker noise. The impulse sensitivity study puts the 1/f^3 corner from the "

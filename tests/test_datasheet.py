@@ -176,3 +176,15 @@ def test_signoff_frequencies_and_their_largest_difference_in_either_order(tmp_pa
 def test_signoff_frequencies_missing_are_refused():
     with pytest.raises(DataError, match="no freq_ghz_vtNNN"):
         datasheet.signoff_frequencies(CASES / "datasheet_noise_tt.post")
+
+
+def test_impulse_sensitivity_of_the_same_sizes_is_kept():
+    _, points = read_noise(CASES / "datasheet_noise_tt.post")
+    datasheet.check_isf("tt", points)
+
+
+def test_impulse_sensitivity_of_other_sizes_is_refused():
+    _, points = read_noise(CASES / "datasheet_noise_tt.post")
+    points["vt25"]["pn_1mhz_dbc"] = -102.33
+    with pytest.raises(DataError, match="run benches/vco_isf.py again"):
+        datasheet.check_isf("tt", points)
