@@ -475,11 +475,13 @@ def tuning_table(points):
     lines = ["| Corner | f at VTUNE 0 (GHz) | f at 1.2 V (GHz) | Greatest Kvco (GHz/V) | Least swing (V) | "
              "Least power per output (dBm) |", "|---|---|---|---|---|---|"]
     for corner, series in points.items():
+        if (series[0]["tune_v"], series[-1]["tune_v"]) != (0.0, 1.2):
+            raise DataError(f"{corner}: the tuning points run from {series[0]['tune_v']:g} to {series[-1]['tune_v']:g} V, "
+                            "where 0 to 1.2 V was expected")
         slopes = kvco(series)
-        steepest = max(slopes, key=lambda slope: slope[1])
-        lines.append(f"| {corner} | {series[0]['frequency_hz'] / 1e9:.3f} ({series[0]['tune_v']:g} V) | "
-                     f"{series[-1]['frequency_hz'] / 1e9:.3f} ({series[-1]['tune_v']:g} V) | "
-                     f"{steepest[1]:.2f} (about {steepest[0]:.3g} V) | "
+        steepest = max(range(len(slopes)), key=lambda index: slopes[index][1])
+        lines.append(f"| {corner} | {series[0]['frequency_hz'] / 1e9:.3f} | {series[-1]['frequency_hz'] / 1e9:.3f} | "
+                     f"{slopes[steepest][1]:.2f} ({series[steepest]['tune_v']:g} to {series[steepest + 1]['tune_v']:g} V) | "
                      f"{min(point['swing_v'] for point in series):.3f} | "
                      f"{min(min(point['power_dbm']) for point in series):.2f} |")
     return lines

@@ -188,3 +188,24 @@ def test_impulse_sensitivity_of_other_sizes_is_refused():
     points["vt25"]["pn_1mhz_dbc"] = -102.33
     with pytest.raises(DataError, match="run benches/vco_isf.py again"):
         datasheet.check_isf("tt", points)
+
+
+def tuning_point(tune, gigahertz, swing=0.9, power=-20.0):
+    return {"tune_v": tune, "frequency_hz": gigahertz * 1e9, "swing_v": swing, "power_dbm": [power, power - 0.1]}
+
+
+@pytest.mark.parametrize("series", [
+    [tuning_point(0.0, 19.0), tuning_point(0.25, 19.5, 0.8), tuning_point(1.2, 21.0)],
+    [tuning_point(0.0, 19.0, 0.8), tuning_point(0.25, 19.2), tuning_point(1.2, 21.5)],
+])
+def test_tuning_table_picks_the_steepest_step_and_the_least_swing(series):
+    line = datasheet.tuning_table({"tt": series})[2]
+    slopes = [slope for _, slope in kvco(series)]
+    start = slopes.index(max(slopes))
+    assert f"{max(slopes):.2f} ({series[start]['tune_v']:g} to {series[start + 1]['tune_v']:g} V)" in line
+    assert "| 0.800 | -20.10 |" in line
+
+
+def test_tuning_table_refuses_a_short_range():
+    with pytest.raises(DataError, match="where 0 to 1.2 V was expected"):
+        datasheet.tuning_table({"tt": [tuning_point(0.0, 19.0), tuning_point(0.35, 19.5)]})
