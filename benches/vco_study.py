@@ -12,6 +12,8 @@
                                                  specification (the command of the xcp_half_width fault)
     python3 benches/vco_study.py whole           our own extraction of the whole VCO at the five corners, at the
                                                  six tuning points, each a run of its own
+    python3 benches/vco_study.py tuning V [V ...]  the same at tuning points of the command line, 0 to 1.2 V, for
+                                                 the datasheet's curves between the bench's own points
     python3 benches/vco_study.py describe        our own extraction of the whole VCO with the pair's and the buffers'
                                                  fingers (and the varactors') written as one device or groups,
                                                  at the band's binding corners, at VTUNE 0, 0.25 and 1.2 V
@@ -141,10 +143,10 @@ def bench_tunes(text):
     return tuple(float(value) for _, value in sorted(points, key=lambda point: int(point[0])))
 
 
-def with_tunes(text, tunes):
-    """The tran deck with its tuning loop cut to tunes, each one of the deck's own points."""
+def with_tunes(text, tunes, own_only=True):
+    """The tran deck with its tuning loop cut to tunes, each one of the deck's own points unless own_only is false."""
     own = bench_tunes(text)
-    if not tunes or any(tune not in own for tune in tunes):
+    if not tunes or (own_only and any(tune not in own for tune in tunes)):
         raise StudyError(f"tuning points {', '.join(f'{tune:g}' for tune in tunes) or 'none'}, where the deck's are "
                          f"{', '.join(f'{tune:g}' for tune in own)}")
     lines = []
@@ -385,7 +387,8 @@ def ngspice(folder, deck):
     return done.stdout
 
 
-def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=False, whole=False, tunes=None, edit=None):
+def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=False, whole=False, tunes=None, edit=None,
+         any_tunes=False):
     """The tran deck on the schematic, the extracted cells, or our own extraction of the whole VCO (whole),
     with lines added to the vco subcircuit, the vco subcircuit's text passed through edit last and, with tunes,
     only those tuning points.
@@ -432,7 +435,7 @@ def tran(name, corner, vco_lines=(), pair_scale=1.0, extracted=False, routing=Fa
 
     bench = BENCH.read_text()
     if tunes is not None:
-        bench = with_tunes(bench, tunes)
+        bench = with_tunes(bench, tunes, own_only=not any_tunes)
     tunes = bench_tunes(bench)
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text("\n".join(cells.values()) + "\n")
@@ -522,6 +525,19 @@ def main(argv):
             for tune in tunes:
                 jobs.append((f"whole {corner}", lambda corner=corner, tune=tune:
                              tran(f"whole_{corner}_vt{round(tune * 100)}", corner, whole=True, tunes=(tune,))))
+    elif study == "tuning":
+        try:
+            tunes = [float(word) for word in argv[2:]]
+        except ValueError:
+            tunes = []
+        if not tunes or any(not 0 <= tune <= 1.2 for tune in tunes):
+            print("usage: vco_study.py tuning V [V ...], each from 0 to 1.2 V", file=sys.stderr)
+            return 2
+        for corner in CORNERS:
+            for tune in tunes:
+                jobs.append((f"whole {corner}", lambda corner=corner, tune=tune:
+                             tran(f"whole_{corner}_vt{round(tune * 100)}", corner, whole=True, tunes=(tune,),
+                                  any_tunes=True)))
     elif study == "describe":
         for corner in DESCRIBE_CORNERS:
             for alternative, parts in DESCRIBE_ALTERNATIVES.items():

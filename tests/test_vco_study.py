@@ -341,6 +341,23 @@ def test_deck_cut_to_points_it_does_not_hold(tunes):
         study.with_tunes(LOOP, tunes)
 
 
+@pytest.mark.parametrize("tunes", [(0.7,), (0.5, 0.9)])
+def test_deck_set_to_points_of_its_own_when_asked(tunes):
+    cut = study.with_tunes(LOOP, tunes, own_only=False)
+    assert study.bench_tunes(cut) == tunes
+
+
+def test_deck_set_to_no_points_is_refused():
+    with pytest.raises(study.StudyError, match="tuning points none"):
+        study.with_tunes(LOOP, (), own_only=False)
+
+
+@pytest.mark.parametrize("words", [[], ["1.3"], ["-0.1"], ["half"]])
+def test_tuning_study_refuses_points_outside_the_range(words, capsys):
+    assert study.main(["vco_study.py", "tuning", *words]) == 2
+    assert "each from 0 to 1.2 V" in capsys.readouterr().err
+
+
 def test_padded_vector_only_for_one_point():
     one = study.with_tunes(LOOP, (0.3,))
     with pytest.raises(study.StudyError, match="loop count"):
