@@ -244,6 +244,24 @@ def largest_difference(points, build):
     return largest
 
 
+def study_command(points, bench=ROOT / "benches/vco_tran_long.sp"):
+    """The vco_study.py commands that ran the points: whole for the bench's own tuning points, tuning for the rest.
+    Every corner must hold the same points."""
+    tunes = {corner: [point["tune_v"] for point in series] for corner, series in points.items()}
+    first = next(iter(tunes.values()))
+    for corner, series in tunes.items():
+        if series != first:
+            raise DataError(f"{corner} holds the tuning points {series}, another corner {first}")
+    own = {float(value) for value in re.findall(r"^\s*let tunes\[\d+\] = ([\d.]+)\s*$", Path(bench).read_text(), re.M)}
+    if not own:
+        raise DataError(f"{bench}: no tuning points")
+    extra = [tune for tune in first if tune not in own]
+    command = "`python3 benches/vco_study.py whole`"
+    if extra:
+        command += " and `python3 benches/vco_study.py tuning " + " ".join(f"{tune:g}" for tune in extra) + "`"
+    return command
+
+
 def kvco(points):
     """[(VTUNE midway, GHz/V)] between neighbouring points."""
     slopes = []
@@ -491,13 +509,16 @@ def vco_sheet(build, arguments, rows, values, points, curves, runs, source):
     difference, corner, tune = largest_difference(points, build)
     tunes = ", ".join(f"{tune:g}" for tune in sorted({point["tune_v"] for series in points.values() for point in series}))
     if source == "whole":
-        tuning_from = (f"`python3 benches/vco_study.py whole` ran `benches/vco_tran_long.sp` at VTUNE {tunes} V "
-                       f"on our own extraction of the whole VCO (`build/pex/vco.spice`), {runs['study']}. The bench "
+        tuning_from = (f"{study_command(points)} ran `benches/vco_tran_long.sp` at VTUNE {tunes} V "
+                       f"on our own extraction of the whole VCO (`build/pex/vco.spice`, of {runs['study_commit']}'s sources). The bench "
                        "is sign-off's tran bench with more tuning points, 30 ns each. At the tuning points that sign-off "
                        f"also runs, the frequencies differ from sign-off's by {abs(difference) * 1e3:.0f} MHz at most "
                        f"({corner}, {tune:g} V).")
-        gap = ("The tuning curves have no point between 0.35 and 1.2 V, so Kvco over that step is an average; "
-               "the sign-off run's own three points are not plotted beside them, to keep one netlist a figure.")
+        series = next(iter(points.values()))
+        widest = max(range(len(series) - 1), key=lambda index: series[index + 1]["tune_v"] - series[index]["tune_v"])
+        gap = (f"The widest step between tuning points runs from {series[widest]['tune_v']:g} to "
+               f"{series[widest + 1]['tune_v']:g} V, and Kvco over a step is its average. The sign-off run's own three "
+               "points are not plotted beside the curves, to keep one netlist a figure.")
     else:
         tuning_from = (f"The tuning curves are sign-off's tran bench at VTUNE {tunes} V, from the same run as the "
                        "table. The six-point long form was not available for this datasheet.")
@@ -586,10 +607,8 @@ def main(argv=None):
             head = head_commit()
             commits = [commit or head for commit in commits]
         runs = {"signoff": f"`signoff run signoff/vco.toml --only spec` on {commits[0]}'s sources",
-                "study": f"on {commits[1]}'s sources",
+                "study": f"on the extraction of {commits[1]}'s sources", "study_commit": commits[1],
                 "cp": f"`make cp-long` on {commits[2]}'s sources"}
-        runs["tuning"] = (f"`python3 benches/vco_study.py whole` on {commits[1]}'s sources" if options.tuning == "whole"
-                          else runs["signoff"])
 
         corners, rows = read_spec()
         values = read_values(options.build / VALUES)
@@ -598,6 +617,7 @@ def main(argv=None):
             if name not in known:
                 raise DataError(f"{options.build / VALUES}: row {name!r} is in no specification")
         points = tuning_points(tuning_files(options.build, options.tuning))
+        runs["tuning"] = (f"{study_command(points)} {runs['study']}" if options.tuning == "whole" else runs["signoff"])
         curves = noise_curves(options.build, corners)
         pump = cp_curves(options.build)
 

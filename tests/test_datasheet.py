@@ -209,3 +209,20 @@ def test_tuning_table_picks_the_steepest_step_and_the_least_swing(series):
 def test_tuning_table_refuses_a_short_range():
     with pytest.raises(DataError, match="where 0 to 1.2 V was expected"):
         datasheet.tuning_table({"tt": [tuning_point(0.0, 19.0), tuning_point(0.35, 19.5)]})
+
+
+def test_study_command_names_the_points_beyond_the_bench():
+    series = [tuning_point(tune, 19.0 + tune) for tune in (0.0, 0.2, 0.25, 0.3, 0.35, 0.5, 0.9, 1.2)]
+    command = datasheet.study_command({"tt": series, "ff_hot": series})
+    assert command == "`python3 benches/vco_study.py whole` and `python3 benches/vco_study.py tuning 0.5 0.9`"
+
+
+def test_study_command_of_the_bench_alone():
+    series = [tuning_point(tune, 19.0 + tune) for tune in (0.0, 0.2, 0.25, 0.3, 0.35, 1.2)]
+    assert datasheet.study_command({"tt": series}) == "`python3 benches/vco_study.py whole`"
+
+
+def test_corners_with_other_tuning_points_are_refused():
+    full = [tuning_point(tune, 19.0 + tune) for tune in (0.0, 0.5, 1.2)]
+    with pytest.raises(DataError, match="another corner"):
+        datasheet.study_command({"tt": full, "ss_hot": full[::2]})
