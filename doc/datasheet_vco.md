@@ -35,7 +35,7 @@ Every row of the specification, from `signoff/vco/spec/values.csv` of `signoff r
 
 ## Tuning
 
-`python3 benches/vco_study.py whole` ran `benches/vco_tran_long.sp` at VTUNE 0, 0.2, 0.25, 0.3, 0.35, 1.2 V on our own extraction of the whole VCO (`build/pex/vco.spice`), on ec5fea2's sources. The bench is sign-off's tran bench with more tuning points, 30 ns each. At the tuning points that sign-off also runs, the frequencies differ from sign-off's by 2 MHz at most (ff_cold, 0.25 V).
+`python3 benches/vco_study.py whole` and `python3 benches/vco_study.py tuning 0.5 0.6 0.7 0.8 0.9 1` ran `benches/vco_tran_long.sp` at VTUNE 0, 0.2, 0.25, 0.3, 0.35, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.2 V on our own extraction of the whole VCO (`build/pex/vco.spice`, of ec5fea2's sources). The bench is sign-off's tran bench with more tuning points, 30 ns each. At the tuning points that sign-off also runs, the frequencies differ from sign-off's by 2 MHz at most (ff_cold, 0.25 V).
 
 | Corner | f at VTUNE 0 (GHz) | f at 1.2 V (GHz) | Greatest Kvco (GHz/V) | Least swing (V) | Least power per output (dBm) |
 |---|---|---|---|---|---|
@@ -47,13 +47,13 @@ Every row of the specification, from `signoff/vco/spec/values.csv` of `signoff r
 
 ![Frequency and Kvco against VTUNE](datasheet_vco_tuning.png)
 
-Frequency and Kvco against VTUNE at the five corners. Run: `python3 benches/vco_study.py whole` on ec5fea2's sources.
+Frequency and Kvco against VTUNE at the five corners. Run: `python3 benches/vco_study.py whole` and `python3 benches/vco_study.py tuning 0.5 0.6 0.7 0.8 0.9 1` on the extraction of ec5fea2's sources.
 
 ![Swing and output power against VTUNE](datasheet_vco_output.png)
 
-Differential tank swing (peak) and the power of the fundamental into each 50 ohm load (the mean of OUTP and OUTN) against VTUNE, over the last 2 ns of each point. Run: `python3 benches/vco_study.py whole` on ec5fea2's sources.
+Differential tank swing (peak) and the power of the fundamental into each 50 ohm load (the mean of OUTP and OUTN) against VTUNE, over the last 2 ns of each point. Run: `python3 benches/vco_study.py whole` and `python3 benches/vco_study.py tuning 0.5 0.6 0.7 0.8 0.9 1` on the extraction of ec5fea2's sources.
 
-The tuning curves have no point between 0.35 and 1.2 V, so Kvco over that step is an average; the sign-off run's own three points are not plotted beside them, to keep one netlist a figure.
+The widest step between tuning points runs from 0 to 0.2 V, and Kvco over a step is its average. The sign-off run's own three points are not plotted beside the curves, to keep one netlist a figure.
 
 ## Phase noise
 
