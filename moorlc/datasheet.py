@@ -143,8 +143,9 @@ def spec_table(rows, values, cell):
             status += " (stretch)"
         bound = ("at most " if "max" in row else "at least ") + f"{number(limit(row))} {unit}".strip()
         about = row.get("about", "").replace("|", "\\|")
+        spare_unit = "dB" if unit.startswith("dB") else unit  # a difference of two dBc/Hz figures is in dB
         lines.append(f"| `{row['name']}` | {about} | {bound} | {number(value)} {unit} | {where} | "
-                     f"{spare:.4g} {unit}{share} | {status} |".replace("  |", " |"))
+                     f"{spare:.4g} {spare_unit}{share} | {status} |".replace("  |", " |"))
     return lines
 
 
