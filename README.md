@@ -103,8 +103,13 @@ The pair, the varactor fingers and the buffers are placed with the kit's RF symb
 | `loopgain` | `benches/vco_loopgain.sp`, with the vco inlined by `benches/inline_vco.py` | gm, common-source voltage, core current and loop gain |
 | `mirror`, `varactor`, `varactor_tran`, `spiral_ac` | `benches/` | the primitives' figures, by `moorlc/characterise.py` where they are computed |
 | `layout` | command `python3 -m moorlc.checks.rf_layout build/gds/vco.gds` | unguarded_mos and keepout_um, from the drawn layout alone |
+| `noise` | `benches/vco_noise.sp`, post script `python3 -m moorlc.noise` | G, Q, F, swing, L(1 MHz) and FOM at VTUNE 0, 0.25 and 1.2 V |
+| `cp` | `benches/cp_match.sp`, post script `python3 -m moorlc.cp_match` | the charge pump's UP and DN currents and mismatch_pct at OUT 0.6 V, in its four input states |
+| `cp_layout` | command `python3 -m moorlc.checks.rf_layout --gates-only build/gds/cp.gds` | the charge pump's unguarded_mos |
 
 `python3 -m moorlc.varactor` prints C and Q of one varactor finger at 20 GHz against VTUNE in both forms of the model, with the hand bounds. `make primitive-benches`, `make mirror-study` and `python3 benches/vco_study.py allowance|width|extracted|extracted_bare|startup|whole|describe|loopgain|growth` run the studies outside CI; `startup` sweeps the pair's width on our extraction of the whole VCO, `whole` runs the six tuning points on it at the five corners, `describe` runs it with the fingers written in the kit's other descriptions at the band's binding corners, and `loopgain` runs the loop-gain bench on it (`build/benches/vco_loopgain_extracted.sp`). `python3 benches/vco_isf.py CORNER` measures the impulse sensitivity function of the extracted VCO at VTUNE 0.25 V and prints L(1 MHz) from it beside the noise bench's figure; it needs the noise bench's folder of that corner from `signoff run`, and takes about 12 minutes of CPU a corner.
+
+Outside CI, `make cp-study` prints the charge pump's operating points at OUT 0.6 V and `make cp-long` sweeps OUT from 0.2 to 1.0 V and integrates the charge of a 100 ps overlap of UP and DN. `signoff sim signoff/crossings.toml tran cp --corner ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs --samples 0` runs both blocks at the crossings of transistors and passives, and `signoff sim signoff/vco_mismatch.toml tran --corner ss_cold,ss_hot --samples 10` runs the VCO's tran rows over mismatch samples. `make datasheets` writes `doc/datasheet_vco.md` and `doc/datasheet_cp.md` with their plots from those runs and sign-off's `spec/values.csv`.
 
 Sign-off plants three faults, each a patch under `tests/faults/` applied to a copy: `guard_ring_deleted` (caught by spec:guard_ring), `varactor_cut` (spec:tuning_range) and `xcp_half_width`, whose command `python3 benches/vco_study.py check ss_hot` fails when the run misses any tran row of the specification at ss_hot.
 
