@@ -71,6 +71,7 @@ MIM = "cap_cmim"
 PIN_TEXTS = {"LA", "LB", "LC"}
 # The MOS models that take the kit's device conventions. Our extraction writes the wiring, so every MOS takes
 # pre_layout=0 (as Magic writes it), and the kit's default of 1 would count its own estimate of that wiring too.
+# A spiral takes pre_layout=0 as well, since the extraction writes its oxide and substrate network beside it.
 #
 # Fingers are written as single devices (ng=1), and those in parallel merged by m (merge_parallel), as the kit's
 # KLayout deck and Magic write them. The kit's model gives one layout different devices by its description
@@ -342,14 +343,16 @@ def check_network(elements, nets, prefix):
 
 
 def conventions(device, nets, rf):
-    """The device's parameters with the MOS conventions of our extraction: pre_layout=0, and the RF form where
-    the schematic gives it to a device of the same model, finger width and length, dummies excepted."""
+    """The device's parameters with the conventions of our extraction: pre_layout=0 on MOS devices and spirals,
+    and the RF form where the schematic gives it to a device of the same model, finger width and length,
+    dummies excepted."""
     parameters = list(device.parameters)
+    values = dict(parameters)
+    if device.model in SPIRALS or device.model in MOS:
+        if "pre_layout" not in values:
+            parameters.append(("pre_layout", "0"))
     if device.model not in MOS:
         return parameters
-    values = dict(parameters)
-    if "pre_layout" not in values:
-        parameters.append(("pre_layout", "0"))
     signature = (device.model, _finger_width(values), round(spice_number(values.get("l", "0")) * 1e6, 4))
     tied = nets[1] == nets[0] == nets[2]
     if signature in rf and not tied and "rfmode" not in values:

@@ -432,6 +432,41 @@ def terminal_elements(spiral, la, lb, sub, prefix):
 
 # SPICE
 
+def _network():
+    """.param lines and elements of the oxide and substrate network, the expressions of the capacitance section.
+
+    The network is on LA and LB with pre_layout=1 (the kit's default, as its MOS models have it), so that a
+    schematic counts the spiral's capacitance. Our extraction writes pre_layout=0 and the same network beside
+    the instance (terminal_elements), so nothing is counted twice.
+    """
+    oxide = EPSILON0 * OXIDE_PERMITTIVITY
+    high, low = HEIGHT["TopMetal2"], HEIGHT["TopMetal1"]
+    edge = 2.80 * (THICKNESS["TopMetal2"] / high) ** 0.222
+    lines = [
+        f".param fringe={{({1.15 / high!r}*(nr_r*w+(nr_r-1)*s)+{edge!r})/(nr_r*w/{high!r})}}",
+        f".param coxide={{{oxide!r}*w*((track-under)/{high!r}+under/{low!r})*fringe/2}}",
+        f".param radius={{sqrt(track*w*fringe/{2 * math.pi!r})}}",
+        f".param rsub={{{SUBSTRATE_RESISTIVITY / 4!r}/radius}}",
+        f".param csub={{{4 * EPSILON0 * SILICON_PERMITTIVITY!r}*radius}}",
+        f".param cturns={{{oxide * THICKNESS['TopMetal2'] * 8 * TAN8!r}"
+        f"*((nr_r-1)*(d+2*w+s)+(w+s)*(nr_r-1)*(nr_r-2))/s/nr_r**2}}",
+        f".param cunder={{{oxide * math.sqrt(2) / ISOLATOR_TM2_TM1!r}*w**2*(nr_r-1)*(2*nr_r-1)/(6*nr_r)}}",
+    ]
+    return lines + [
+        ".if (pre_layout == 1)",
+        "Cox_a LA sub_a {coxide}",
+        "Rsub_a sub_a SUB {rsub}",
+        "Csub_a sub_a SUB {csub}",
+        "Cox_b LB sub_b {coxide}",
+        "Rsub_b sub_b SUB {rsub}",
+        "Csub_b sub_b SUB {csub}",
+        ".if (nr_r > 1)",
+        "Cturns LA LB {cturns+cunder}",
+        ".endif",
+        ".endif",
+    ]
+
+
 def _body(centre_tap):
     """.param lines and elements of one subcircuit, the same expressions as the Python above."""
     size, space, enclosure = via_rules()
@@ -465,6 +500,7 @@ def _body(centre_tap):
     ]
     # The drawn feeds between each port and the circuit, lfa on LA and lfb on LB, which the extraction sets
     feeds = ["Lfeed_a LA fa {lfa}", "Lfeed_b fb LB {lfb}"]
+    lines += _network()
     if not centre_tap:
         return lines + feeds + [
             "Lmain fa n1 {lser}",
@@ -491,7 +527,7 @@ def _body(centre_tap):
 
 
 def _defaults(spiral):
-    return f"w={spiral.w:.6g} s={spiral.s:.6g} d={spiral.d:.6g} nr_r={spiral.turns} lfa=0 lfb=0"
+    return f"w={spiral.w:.6g} s={spiral.s:.6g} d={spiral.d:.6g} nr_r={spiral.turns} lfa=0 lfb=0 pre_layout=1"
 
 
 def model_text():
@@ -501,7 +537,8 @@ def model_text():
         "* Spiral inductor models, written by python3 -m moorlc.spiral_model",
         "* The kit's deck names every spiral inductor or inductor3 whatever its size, so the bodies",
         "* compute L and R from w, s, d and nr_r in .param lines, which ngspice evaluates per instance.",
-        "* SUB is not used: the oxide and substrate network is written by the extraction.",
+        "* With pre_layout=1, the default, each body holds the oxide and substrate network from LA and LB to SUB.",
+        "* Our extraction writes pre_layout=0 on every spiral and that network beside it.",
         "",
         f".subckt inductor {' '.join(INDUCTOR_PINS)} {_defaults(TAIL)}",
         *_body(centre_tap=False),

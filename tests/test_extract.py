@@ -533,12 +533,15 @@ def test_rf_form_goes_to_the_schematics_rf_sizes_only():
     tail = extract.Device(["CS", "B", "VSS", "VSS"], "sg13_lv_nmos", [("w", "8e-06"), ("l", "1e-06")])
     varactor = extract.Device(["TUNE", "n_5", "TUNE", "VSS"], "sg13_lv_nmos", [("w", "2e-06"), ("l", "1.3e-07")])
     resistor = extract.Device(["A", "B", "VSS"], "rppd", [("w", "5e-07"), ("l", "2e-05")])
+    spiral = extract.Device(["TP", "VDD", "TN", "VSS"], "inductor3", [("w", "8e-06"), ("s", "2e-06"), ("d", "7.4e-05"), ("nr_r", "2")])
     written = {name: dict(extract.conventions(device, device.nets, rf))
-               for name, device in (("finger", finger), ("dummy", dummy), ("tail", tail), ("varactor", varactor), ("resistor", resistor))}
+               for name, device in (("finger", finger), ("dummy", dummy), ("tail", tail), ("varactor", varactor),
+                                    ("resistor", resistor), ("spiral", spiral))}
     assert written["finger"]["rfmode"] == "1" and written["varactor"]["rfmode"] == "1"
     assert "rfmode" not in written["dummy"] and "rfmode" not in written["tail"]
     assert all(written[name]["pre_layout"] == "0" for name in ("finger", "dummy", "tail", "varactor"))
     assert written["resistor"] == {"w": "5e-07", "l": "2e-05"}
+    assert written["spiral"]["pre_layout"] == "0" and "rfmode" not in written["spiral"]
 
 
 def test_a_size_in_both_forms_fails():

@@ -319,9 +319,15 @@ def test_model_file_pins_and_parameters(tmp_path):
     text = path.read_text()
     assert spiral_model.INDUCTOR_PINS == ("LA", "LB", "SUB")
     assert sorted(spiral_model.INDUCTOR3_PINS) == ["LA", "LB", "LC", "SUB"]
-    assert ".subckt inductor LA LB SUB w=8e-06 s=2e-06 d=0.000154 nr_r=1 lfa=0 lfb=0\n" in text
-    assert f".subckt inductor3 {' '.join(spiral_model.INDUCTOR3_PINS)} w=8e-06 s=2e-06 d=7.4e-05 nr_r=2 lfa=0 lfb=0\n" in text
-    assert not [line for line in text.splitlines() if line[:1] in "CcRr" and " SUB" in line.upper()]
+    assert ".subckt inductor LA LB SUB w=8e-06 s=2e-06 d=0.000154 nr_r=1 lfa=0 lfb=0 pre_layout=1\n" in text
+    assert f".subckt inductor3 {' '.join(spiral_model.INDUCTOR3_PINS)} w=8e-06 s=2e-06 d=7.4e-05 nr_r=2 lfa=0 lfb=0 pre_layout=1\n" in text
+
+    # Every element to SUB sits inside the pre_layout branch of its body
+    for body in text.split(".subckt")[1:]:
+        inside = body.split(".if (pre_layout == 1)")[1].split(".endif\n.endif")[0]
+        outside = body.replace(inside, "")
+        assert len([line for line in inside.splitlines() if " SUB " in line]) == 4
+        assert not [line for line in outside.splitlines() if line[:1] in "CcRr" and " SUB" in line.upper()]
 
 
 def test_main_writes_the_model_file(tmp_path):
@@ -367,19 +373,24 @@ def test_main_refuses_garbled_input(arguments, code, capsys):
 
 THREE = Spiral(6e-6, 2.5e-6, 60e-6, 3, centre_tap=True)
 
-# Instance, model, nodes by pin and sizes. The tank is driven from LA to LB with LC open, and its half
-# from LA to LC with LB open.
+# Instance, model, nodes by pin, sizes and extra parameters. The tank is driven from LA to LB with LC open,
+# and its half from LA to LC with LB open. The first four are bodies alone, as our extraction writes them, and
+# the last three carry the model's default pre_layout=1, as a schematic does.
 INSTANCES = (
-    ("X1", "inductor", {"LA": "a1", "LB": "0", "SUB": "0"}, TAIL),
-    ("X2", "inductor3", {"LA": "a2", "LB": "0", "LC": "c2", "SUB": "0"}, TANK),
-    ("X3", "inductor3", {"LA": "a3", "LB": "b3", "LC": "0", "SUB": "0"}, TANK),
-    ("X4", "inductor3", {"LA": "a4", "LB": "0", "LC": "c4", "SUB": "0"}, THREE),
+    ("X1", "inductor", {"LA": "a1", "LB": "0", "SUB": "0"}, TAIL, " pre_layout=0"),
+    ("X2", "inductor3", {"LA": "a2", "LB": "0", "LC": "c2", "SUB": "0"}, TANK, " pre_layout=0"),
+    ("X3", "inductor3", {"LA": "a3", "LB": "b3", "LC": "0", "SUB": "0"}, TANK, " pre_layout=0"),
+    ("X4", "inductor3", {"LA": "a4", "LB": "0", "LC": "c4", "SUB": "0"}, THREE, " pre_layout=0"),
+    ("X5", "inductor", {"LA": "a5", "LB": "0", "SUB": "0"}, TAIL, ""),
+    ("X6", "inductor3", {"LA": "a6", "LB": "0", "LC": "c6", "SUB": "0"}, TANK, ""),
+    ("X7", "inductor3", {"LA": "a7", "LB": "0", "LC": "c7", "SUB": "0"}, THREE, ""),
 )
+CELLS = ("tail", "tank", "half", "three", "tail_net", "tank_net", "three_net")
 
 
-def instance(name, model, nodes, spiral):
+def instance(name, model, nodes, spiral, extra=""):
     pins = spiral_model.INDUCTOR_PINS if model == "inductor" else spiral_model.INDUCTOR3_PINS
-    return f"{name} {' '.join(nodes[pin] for pin in pins)} {model} w={spiral.w:g} s={spiral.s:g} d={spiral.d:g} nr_r={spiral.turns}"
+    return f"{name} {' '.join(nodes[pin] for pin in pins)} {model} w={spiral.w:g} s={spiral.s:g} d={spiral.d:g} nr_r={spiral.turns}{extra}"
 
 
 def run_ac(folder):
@@ -387,8 +398,8 @@ def run_ac(folder):
     model = spiral_model.write_model(folder / "spiral.lib")
     title, *rest = (CASES / "spiral_model_ac.sp").read_text().splitlines()
     circuit = [f'.include "{model}"']
-    for number, (name, model_name, nodes, spiral) in enumerate(INSTANCES, 1):
-        circuit += [instance(name, model_name, nodes, spiral), f"V{number} a{number} 0 dc 0 ac 1"]
+    for number, (name, model_name, nodes, spiral, extra) in enumerate(INSTANCES, 1):
+        circuit += [instance(name, model_name, nodes, spiral, extra), f"V{number} a{number} 0 dc 0 ac 1"]
     (folder / "run.sp").write_text("\n".join([title, *circuit, *rest]) + "\n")
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
@@ -400,9 +411,9 @@ def run_ac(folder):
     results = {}
     for name, temperature in (("cold", -40.0), ("nominal", 27.0), ("hot", 125.0)):
         rows = np.loadtxt(folder / f"{name}.data", skiprows=1)
-        assert rows.shape == (3, 9)
+        assert rows.shape == (3, 1 + 2 * len(CELLS))
         for row in rows:
-            for index, cell in enumerate(("tail", "tank", "half", "three")):
+            for index, cell in enumerate(CELLS):
                 results[cell, temperature, round(row[0])] = complex(row[1 + 2 * index], row[2 + 2 * index])
     return results
 
@@ -424,6 +435,39 @@ def test_subcircuit_against_python(simulated, cell, spiral):
             assert simulated[cell, temperature, frequency].real == pytest.approx(expected, rel=0.01)
 
 
+def network_impedance(spiral, frequency, temperature):
+    """LA to LB and SUB together of the body with the oxide and substrate network, from the Python model."""
+    omega = 2 * math.pi * frequency
+    admittance = 1 / spiral_model.ladder(spiral).impedance(frequency, temperature)
+    oxide = spiral_model.oxide_capacitance(spiral)
+    resistance, capacitance = spiral_model.substrate(spiral)
+    below = 1 / (1 / resistance + 1j * omega * capacitance)
+    admittance += 1 / (1 / (1j * omega * oxide) + below)
+    admittance += 1j * omega * (spiral_model.turn_capacitance(spiral) + spiral_model.underpass_capacitance(spiral))
+    return 1 / admittance
+
+
+@pytest.mark.parametrize("cell, spiral", [("tail_net", TAIL), ("tank_net", TANK), ("three_net", THREE)])
+def test_subcircuit_network_against_python(simulated, cell, spiral):
+    for temperature in (-40.0, 27.0, 125.0):
+        for frequency in (20e9, 30e9, 40e9):
+            expected = network_impedance(spiral, frequency, temperature)
+            assert simulated[cell, temperature, frequency] == pytest.approx(expected, rel=0.01)
+
+
+def test_network_moves_the_tank_by_its_capacitance(simulated):
+    """The network must show as a capacitance of about its own size across the tank, not twice or none of it."""
+    omega = 2 * math.pi * 20e9
+    bare, loaded = simulated["tank", 27.0, 20e9], simulated["tank_net", 27.0, 20e9]
+    added = (1 / loaded - 1 / bare).imag / omega
+    oxide = spiral_model.oxide_capacitance(TANK)
+    resistance, capacitance = spiral_model.substrate(TANK)
+    series = oxide * capacitance / (oxide + capacitance)
+    between = spiral_model.turn_capacitance(TANK) + spiral_model.underpass_capacitance(TANK)
+    # With LB and SUB grounded, LA sees one terminal's series pair and the capacitance between the ends
+    assert added == pytest.approx(series + between, rel=0.10, abs=0)
+
+
 def test_subcircuit_half_against_python(simulated):
     expected = spiral_model.half_ladder(TANK).impedance(20e9)
     assert simulated["half", 27.0, 20e9] == pytest.approx(expected, rel=0.01)
@@ -440,7 +484,7 @@ def test_feed_inductance_adds_in_series(tmp_path):
     """lfa and lfb of 20 pH each add 40 pH to the tank spiral's LA to LB inductance at 20 GHz."""
     shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", tmp_path)
     model = spiral_model.write_model(tmp_path / "spiral.lib")
-    bare = instance("X1", "inductor3", {"LA": "a1", "LB": "0", "LC": "c1", "SUB": "0"}, TANK)
+    bare = instance("X1", "inductor3", {"LA": "a1", "LB": "0", "LC": "c1", "SUB": "0"}, TANK, " pre_layout=0")
     deck = [
         "feed inductance of the spiral model", f'.include "{model}"',
         bare, "V1 a1 0 dc 0 ac 1",
