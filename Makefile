@@ -12,7 +12,7 @@ GDS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 SOURCES := $(wildcard moorlc/*.py moorlc/primitives/*.py moorlc/blocks/*.py)
 
-.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements layout-picture cp-study cp-long datasheets
+.PHONY: all gds netlists test signoff clean varactor-study primitive-benches mirror-study requirements layout-picture cp-study cp-long datasheets schematic-band
 .DELETE_ON_ERROR:
 
 all: gds netlists build/models/spiral.lib build/benches/vco_loopgain.sp build/benches/vco_loopgain_extracted.sp build/benches/vco_noise.sp pex
@@ -55,7 +55,9 @@ build/benches/vco_noise.sp: benches/vco_noise.sp benches/inline_vco.py build/pex
 	$(PYTHON) benches/inline_vco.py $< build/pex/vco.spice $@
 
 # KLayout-PEX installs on Python 3.12 only, so it lives in a virtual environment of its own
-# outside the repository. The stamp is a copy of the requirements it was installed from.
+# outside the repository. The stamp is a copy of the requirements it was installed from. A checkout whose
+# requirements file is only newer than the stamp, as a new checkout's is, touches the stamp and leaves the
+# environment alone, since other checkouts share it.
 KPEX_VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/moorlc/kpex
 PYTHON312 ?= $(or $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12.*/bin/python /root/.pyenv/versions/3.12.*/bin/python)),python3.12)
 PEX_CELLS := spiral_tank spiral_tail vco
@@ -65,12 +67,17 @@ kpex: $(KPEX_VENV)/installed
 pex: $(PEX_CELLS:%=build/pex/%.spice)
 
 $(KPEX_VENV)/installed: requirements-kpex.txt
-	@$(PYTHON312) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null || \
-	  { echo "KLayout-PEX needs Python 3.12, and $(PYTHON312) is missing or another version (set PYTHON312)" >&2; exit 1; }
-	rm -rf $(KPEX_VENV)
-	$(PYTHON312) -m venv $(KPEX_VENV)
-	$(KPEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r $<
-	cp $< $@
+	@if cmp -s $< $@ && [ -x $(KPEX_VENV)/bin/python ]; then \
+	  echo "$(KPEX_VENV) was installed from this $<"; touch $@; \
+	else \
+	  $(PYTHON312) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' 2>/dev/null || \
+	    { echo "KLayout-PEX needs Python 3.12, and $(PYTHON312) is missing or another version (set PYTHON312)" >&2; exit 1; }; \
+	  set -ex; \
+	  rm -rf $(KPEX_VENV); \
+	  $(PYTHON312) -m venv $(KPEX_VENV); \
+	  $(KPEX_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r $<; \
+	  cp $< $@; \
+	fi
 
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice moorlc/extract.py moorlc/spiral_model.py moorlc/wiring.py $(KPEX_VENV)/installed | $(REQUIREMENTS)
 	KPEX_VENV=$(KPEX_VENV) $(PYTHON) -m moorlc.extract $*
@@ -163,6 +170,14 @@ DATASHEET_TUNING ?= whole
 SIGNOFF_COMMIT ?= $(shell git rev-parse --short HEAD)
 STUDY_COMMIT ?= $(SIGNOFF_COMMIT)
 CP_COMMIT ?= $(SIGNOFF_COMMIT)
+SCHEMATIC_COMMIT ?= $(SIGNOFF_COMMIT)
 datasheets: | $(REQUIREMENTS)
 	$(PYTHON) -m moorlc.datasheet build --to doc --tuning $(DATASHEET_TUNING) \
-	  --signoff-commit $(SIGNOFF_COMMIT) --study-commit $(STUDY_COMMIT) --cp-commit $(CP_COMMIT)
+	  --signoff-commit $(SIGNOFF_COMMIT) --study-commit $(STUDY_COMMIT) --cp-commit $(CP_COMMIT) \
+	  --schematic-commit $(SCHEMATIC_COMMIT)
+
+# Study outside CI: sign-off's tran bench on the VCO's schematic at the five corners, for the datasheet's
+# schematic view
+schematic-band: all
+	signoff sim signoff/vco.toml tran --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	  --out build/signoff/vco_schematic

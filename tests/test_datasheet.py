@@ -10,7 +10,7 @@ from moorlc.datasheet import DataError, fundamental_dbm, kvco, leeson, margin, r
 CASES = Path(__file__).parent / "cases"
 MOST = {"name": "band_low", "max": 20.0, "unit": "GHz", "cell": "vco", "about": "lowest frequency"}
 LEAST = {"name": "swing", "min": 0.6, "unit": "V", "cell": "vco", "about": "least swing"}
-COMMITS = ["--signoff-commit", "aaaaaaa", "--study-commit", "aaaaaaa", "--cp-commit", "aaaaaaa"]
+COMMITS = ["--signoff-commit", "aaaaaaa", "--study-commit", "aaaaaaa", "--cp-commit", "aaaaaaa", "--schematic-commit", "aaaaaaa"]
 
 
 # WORST AND MARGIN
@@ -226,3 +226,76 @@ def test_corners_with_other_tuning_points_are_refused():
     full = [tuning_point(tune, 19.0 + tune) for tune in (0.0, 0.5, 1.2)]
     with pytest.raises(DataError, match="another corner"):
         datasheet.study_command({"tt": full, "ss_hot": full[::2]})
+
+
+# SCHEMATIC VIEW
+
+def test_gap_by_hand_and_its_sense():
+    assert datasheet.gap_pct(21.0, 20.0) == pytest.approx(5.0)
+    assert datasheet.gap_pct(19.0, 20.0) == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("lines", [
+    ["freq_ghz_vt0 = 18.9733", "freq_ghz_vt25 = 19.8927", "freq_ghz_vt120 = 21.2811"],
+    ["freq_ghz_vt120 = 21.2811", "freq_ghz_vt25 = 19.8927", "freq_ghz_vt0 = 18.9733"],
+])
+def test_tran_band_takes_the_least_and_the_greatest_in_either_order(tmp_path, lines):
+    (tmp_path / "post.log").write_text("\n".join(lines) + "\n")
+    assert datasheet.tran_band(tmp_path / "post.log") == (18.9733, 21.2811)
+
+
+def test_tran_band_of_one_point_is_refused(tmp_path):
+    (tmp_path / "post.log").write_text("freq_ghz_vt0 = 18.9733\n")
+    with pytest.raises(DataError, match="1 tuning point"):
+        datasheet.tran_band(tmp_path / "post.log")
+
+
+def test_schematic_band_of_a_missing_corner_is_refused(tmp_path):
+    folder = tmp_path / datasheet.SCHEMATIC_TRAN
+    for corner in datasheet.CORNERS[:-1]:
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "post.log").write_text((CASES / "datasheet_tran_post.post").read_text())
+    with pytest.raises(DataError, match="can't be read"):
+        datasheet.schematic_band(tmp_path)
+
+
+def band_values(skip=None, twice=None):
+    values = {"band_low": [], "band_high": []}
+    for index, corner in enumerate(datasheet.CORNERS):
+        for name, base in (("band_low", 19.0), ("band_high", 21.0)):
+            if (name, corner) == skip:
+                continue
+            values[name].append((corner, base + index / 10, "GHz"))
+            if (name, corner) == twice:
+                values[name].append((corner, base, "GHz"))
+    return values
+
+
+def test_extracted_band_takes_each_corner():
+    band = datasheet.extracted_band(band_values())
+    assert band["tt"] == (19.0, 21.0) and band["ff_hot"] == (pytest.approx(19.4), pytest.approx(21.4))
+
+
+@pytest.mark.parametrize("values, message", [
+    (band_values(skip=("band_high", "ss_hot")), "0 values of band_high at ss_hot"),
+    (band_values(twice=("band_low", "tt")), "2 values of band_low at tt"),
+])
+def test_extracted_band_without_one_value_a_corner_is_refused(values, message):
+    with pytest.raises(DataError, match=message):
+        datasheet.extracted_band(values)
+
+
+def test_schematic_table_by_hand():
+    extracted = {corner: (19.0, 21.0) for corner in datasheet.CORNERS}
+    before = {corner: (20.9, 24.15) for corner in datasheet.CORNERS}
+    after = {corner: (19.95, 22.05) for corner in datasheet.CORNERS}
+    lines = datasheet.schematic_table(extracted, before, after)
+    assert lines[2] == "| tt | 19.000 / 21.000 | 20.900 / 24.150 | +10.0 / +15.0 % | 19.950 / 22.050 | +5.0 / +5.0 % |"
+    assert len(lines) == 2 + len(datasheet.CORNERS)
+
+
+def test_schematic_table_without_a_corner_is_refused():
+    extracted = {corner: (19.0, 21.0) for corner in datasheet.CORNERS}
+    after = {corner: (19.95, 22.05) for corner in datasheet.CORNERS if corner != "ff_cold"}
+    with pytest.raises(DataError, match="ff_cold"):
+        datasheet.schematic_table(extracted, extracted, after)

@@ -75,7 +75,7 @@ The tank's current reaches every varactor finger through the gate bars and the V
 | LC | centre tap, `spiral_tank` only (TopMetal2) |
 | VSS | substrate ring (Metal1) |
 
-Magic cannot extract an inductor, so sign-off simulates these two cells on our own extraction, `build/pex/CELL.spice`, written by `moorlc/extract.py` through KLayout-PEX, with the lumped model `build/models/spiral.lib` from `moorlc/spiral_model.py`.
+Magic cannot extract an inductor, so sign-off simulates these two cells on our own extraction, `build/pex/CELL.spice`, written by `moorlc/extract.py` through KLayout-PEX, with the lumped model `build/models/spiral.lib` from `moorlc/spiral_model.py`. The model's subcircuits hold each terminal's oxide and substrate network with `pre_layout=1`, the default, so a schematic counts the spiral's capacitance. Our extraction writes `pre_layout=0` on each spiral and the same network beside it.
 
 ## VCO
 
@@ -109,7 +109,7 @@ The pair, the varactor fingers and the buffers are placed with the kit's RF symb
 
 `python3 -m moorlc.varactor` prints C and Q of one varactor finger at 20 GHz against VTUNE in both forms of the model, with the hand bounds. `make primitive-benches`, `make mirror-study` and `python3 benches/vco_study.py allowance|width|extracted|extracted_bare|startup|whole|describe|loopgain|growth` run the studies outside CI; `startup` sweeps the pair's width on our extraction of the whole VCO, `whole` runs the six tuning points on it at the five corners, `describe` runs it with the fingers written in the kit's other descriptions at the band's binding corners, and `loopgain` runs the loop-gain bench on it (`build/benches/vco_loopgain_extracted.sp`). `python3 benches/vco_isf.py CORNER` measures the impulse sensitivity function of the extracted VCO at VTUNE 0.25 V and prints L(1 MHz) from it beside the noise bench's figure; it needs the noise bench's folder of that corner from `signoff run`, and takes about 12 minutes of CPU a corner.
 
-Outside CI, `make cp-study` prints the charge pump's operating points at OUT 0.6 V and `make cp-long` sweeps OUT from 0.2 to 1.0 V and integrates the charge of a 100 ps overlap of UP and DN. `signoff sim signoff/crossings.toml tran cp --corner ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs --samples 0` runs both blocks at the crossings of transistors and passives, and `signoff sim signoff/vco_mismatch.toml tran --corner ss_cold,ss_hot --samples 10` runs the VCO's tran rows over mismatch samples. `make datasheets` writes `doc/datasheet_vco.md` and `doc/datasheet_cp.md` with their plots from those runs and sign-off's `spec/values.csv`.
+Outside CI, `make cp-study` prints the charge pump's operating points at OUT 0.6 V and `make cp-long` sweeps OUT from 0.2 to 1.0 V and integrates the charge of a 100 ps overlap of UP and DN. `signoff sim signoff/crossings.toml tran cp --corner ff_hot_low,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs --samples 0` runs both blocks at the crossings of transistors and passives, and `signoff sim signoff/vco_mismatch.toml tran --corner ss_cold,ss_hot --samples 10` runs the VCO's tran rows over mismatch samples. `make schematic-band` runs the tran bench on the VCO's schematic at the five corners, and `make datasheets` writes `doc/datasheet_vco.md` and `doc/datasheet_cp.md` with their plots from those runs and sign-off's `spec/values.csv`.
 
 Sign-off plants three faults, each a patch under `tests/faults/` applied to a copy: `guard_ring_deleted` (caught by spec:guard_ring), `varactor_cut` (spec:tuning_range) and `xcp_half_width`, whose command `python3 benches/vco_study.py check ss_hot` fails when the run misses any tran row of the specification at ss_hot.
 
