@@ -6,7 +6,7 @@
 vsupply vdd 0 dc {vdd}
 vout out 0 dc 0
 
-* MIRROR_N: 200 uA into IN, 1:9
+* MIRROR_N: 200 uA into IN, 1:11
 iref_n vdd ref_n dc 200u
 vsense_ref_n ref_n in_n dc 0
 vsense_out_n out out_n dc 0
@@ -29,7 +29,7 @@ dc vout 0 1.2 0.01
 let i_out = i(vsense_out_n)
 let i_ref = i(vsense_ref_n)
 let v_gate = v(in_n)
-let ratio = 0 * i_out + 9
+let ratio = 0 * i_out + 11
 let v_point = 0 * i_out + 0.3
 wrdata mirror_n.data i_out i_ref v_gate ratio v_point
 

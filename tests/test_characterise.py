@@ -136,10 +136,10 @@ def test_mirror_deck_on_stand_in(tmp_path):
     for name, prefix, direction in characterise.MIRRORS:
         figures |= characterise.mirror_figures(read_wrdata(folder / name, MIRROR_COLUMNS), prefix, direction)
     assert figures["n_i_ref_ua"] == pytest.approx(200) and figures["p_i_ref_ua"] == pytest.approx(50)
-    assert figures["n_ratio"] == 9 and figures["p_ratio"] == 2
+    assert figures["n_ratio"] == 11 and figures["p_ratio"] == 2
     assert abs(figures["n_error_gate_pct"]) < 0.01 and abs(figures["p_error_gate_pct"]) < 0.01
     assert 0 < figures["n_compliance_v"] < figures["n_v_gate"] and figures["p_v_gate"] < figures["p_compliance_v"] < 1.2
-    assert 0.8 * 1800 < figures["n_i_out_ua"] < 1800 and 90 < figures["p_i_out_ua"] < 100
+    assert 0.8 * 2200 < figures["n_i_out_ua"] < 2200 and 90 < figures["p_i_out_ua"] < 100
 
 
 # VARACTOR
