@@ -15,7 +15,8 @@ while step < 3
   alter vtune dc = bias
   tran 1p 2n
   let last = time[length(time) - 1] * 1e9
-  * The RF form's gate network draws a spike at the first timepoint, so the peak is read over the second ns.
+  * The RF form starts its non-quasi-static charges away from the operating point, which draws a spike at the
+  * first timepoint, so the peak is read over the second ns.
   let settled = abs(i(vp)) * (time ge 1e-9)
   let peak = maximum(settled) * 1e3
   let tenths = step * 6
