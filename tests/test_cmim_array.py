@@ -108,7 +108,7 @@ def test_dummies_are_tied(tech, tie, nets):
 def test_default_is_the_tail_shunt(tech):
     layout, array = build()
     total = sum(cmim_array.capacitance(unit.mim.width() / 1000, unit.mim.height() / 1000) for *_, unit in array.units)
-    assert total == pytest.approx(2.0e-12, rel=0.01)
+    assert total == pytest.approx(2.0e-12, rel=0.01, abs=0)
     assert not array.dummies
 
 

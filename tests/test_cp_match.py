@@ -34,7 +34,7 @@ def run_bench(folder, source, sink, leak=0.0, cell="cp_standin.spice", errors=Fa
 # READING
 
 def test_hand_file_reads_every_state():
-    assert read_states(CASES / "cp_match_hand.data") == pytest.approx(HAND, rel=1e-9)
+    assert read_states(CASES / "cp_match_hand.data") == pytest.approx(HAND, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name, message", [

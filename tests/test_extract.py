@@ -52,7 +52,7 @@ def statements(text):
     ("2.81828f", 2.81828e-15), ("4.95882e-15", 4.95882e-15), ("1.5MEG", 1.5e6), ("3m", 3e-3), ("-2", -2.0), (".5p", 0.5e-12),
 ])
 def test_spice_numbers(text, value):
-    assert extract.spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert extract.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["2.8x", "", "f", "1e400", "4.9588#e-15", "1..2"])
@@ -67,7 +67,7 @@ def test_kpex_netlist_is_read_whole():
     assert extracted.version == "0.6.12"
     assert [device.model for device in extracted.devices] == ["inductor3", "sg13_lv_nmos"]
     assert extracted.devices[1].parameters[-1] == ("pd", "2e-06")
-    assert sum(value for kind, *_, value in extracted.elements if kind == "C") == pytest.approx(2.26e-15)
+    assert sum(value for kind, *_, value in extracted.elements if kind == "C") == pytest.approx(2.26e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -254,7 +254,7 @@ def test_spiral_without_turns_fails():
 # CAPACITANCE
 
 def test_wiring_capacitance_sums_every_c():
-    assert extract.wiring_capacitance(case("extract_magic_pair.spice")) == pytest.approx(10e-15)
+    assert extract.wiring_capacitance(case("extract_magic_pair.spice")) == pytest.approx(10e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("change", [

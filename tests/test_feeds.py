@@ -24,7 +24,7 @@ def test_tank_feed_against_hand():
     runs = feeds.drawn_feeds(built("vco"))["inductor3"]
     assert runs["LA"].length == pytest.approx(20.27e-6, abs=0.01e-6)
     assert runs["LA"].metal == "TopMetal1" and runs["LA"].width == pytest.approx(8e-6)
-    assert feeds.feed_inductance(runs["LA"], runs["LB"]) == pytest.approx(6.43e-12, rel=0.01)
+    assert feeds.feed_inductance(runs["LA"], runs["LB"]) == pytest.approx(6.43e-12, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("model", ["inductor", "inductor3"])
@@ -37,7 +37,7 @@ def test_feeds_against_segment_summation(model):
 
 
 def test_aligned_filaments_match_grover():
-    assert feeds.filament_mutual((0, 20e-6), (0, 20e-6), 5e-6) == pytest.approx(spiral_model._grover_mutual(20e-6, 5e-6), rel=1e-9)
+    assert feeds.filament_mutual((0, 20e-6), (0, 20e-6), 5e-6) == pytest.approx(spiral_model._grover_mutual(20e-6, 5e-6), rel=1e-9, abs=0)
     shifted = feeds.filament_mutual((0, 20e-6), (10e-6, 30e-6), 5e-6)
     assert 0 < shifted < feeds.filament_mutual((0, 20e-6), (0, 20e-6), 5e-6)
 

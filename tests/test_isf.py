@@ -68,8 +68,8 @@ def test_stand_in_swing_and_period(stand_in):
     _, _, _, figures = stand_in
     # Describing function of the tanh limiter at loop gain 1.9 over 0.3 V: about 0.65 V, and f0 = 1 / (2 pi sqrt(LC))
     assert figures["amplitude_v"] == pytest.approx(SWING, rel=0.01)
-    assert figures["q_max_c"] == pytest.approx(CTANK * figures["amplitude_v"], rel=1e-12)
-    assert figures["period_s"] == pytest.approx(2 * math.pi * math.sqrt(592.9e-12 * CTANK), rel=0.002)
+    assert figures["q_max_c"] == pytest.approx(CTANK * figures["amplitude_v"], rel=1e-12, abs=0)
+    assert figures["period_s"] == pytest.approx(2 * math.pi * math.sqrt(592.9e-12 * CTANK), rel=0.002, abs=0)
 
 
 def test_stand_in_tank_noise_equals_leeson(stand_in):
@@ -153,7 +153,7 @@ def test_gamma_against_hand_calculation():
 def test_cyclostationary_source_against_hand_calculation():
     # S_max 9e-24, so alpha is 2/3, 1/3, 0 and 1
     gammas, peak = isf.cyclostationary([1.0, -1.0, 0.5, 2.0], [4e-24, 1e-24, 0.0, 9e-24])
-    assert peak == pytest.approx(9e-24, rel=1e-12)
+    assert peak == pytest.approx(9e-24, rel=1e-12, abs=0)
     assert gammas == pytest.approx([2 / 3, -1 / 3, 0.0, 2.0], abs=1e-12)
 
 
@@ -202,8 +202,8 @@ def test_injection_pulse_carries_its_charge_at_its_time():
     time, current = numbers[0::2], numbers[1::2]
     charge = np.sum((current[1:] + current[:-1]) * np.diff(time)) / 2
     centre = np.sum((current[1:] * time[1:] + current[:-1] * time[:-1]) * np.diff(time)) / 2 / charge
-    assert charge == pytest.approx(2e-15, rel=1e-6)
-    assert centre == pytest.approx(1e-9, rel=1e-6)
+    assert charge == pytest.approx(2e-15, rel=1e-6, abs=0)
+    assert centre == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert isf.injection_wave([]) == "dc 0"
 
 

@@ -156,7 +156,7 @@ def test_raw_file_that_ngspice_writes(tmp_path):
     waves = measure.read_raw(tmp_path / "tran_vt000.raw")
     assert {"time", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.x1.mid)", "i(vdd)", "v(vdd)"} <= set(waves)
     time = waves["time"]
-    assert time[-1] == pytest.approx(5e-9)
+    assert time[-1] == pytest.approx(5e-9, rel=1e-6, abs=0)
     assert np.interp(1e-9, time, waves["v(xdut.x1.mid)"]) == pytest.approx(1.2 * (1 - math.exp(-1)), rel=2e-3)
 
     figures, _ = measure.measure(tmp_path)
@@ -187,7 +187,7 @@ def test_normal_start_against_hand_calculation(tmp_path):
 def test_kick_that_only_decays(tmp_path):
     figures = single(tmp_path, lambda time: KICK * np.exp(-time / 0.3e-9) * steady(1)(time))
     assert figures["swing_v"] < 1e-15
-    assert figures["startup_s"] == pytest.approx(LENGTH)
+    assert figures["startup_s"] == pytest.approx(LENGTH, rel=1e-6, abs=0)
     assert figures["frequency_hz"] == 0
 
 
@@ -198,7 +198,7 @@ def test_tank_still_growing_at_the_end(tmp_path):
     last_peaks = KICK * (math.exp(9.8625 / 1.2) + math.exp(9.8875 / 1.2)) / 2
     assert figures["swing_v"] == pytest.approx(last_peaks, rel=1e-6)
     assert not figures["settled"]
-    assert figures["startup_s"] == pytest.approx(LENGTH)
+    assert figures["startup_s"] == pytest.approx(LENGTH, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("ratio, settled", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
@@ -207,14 +207,14 @@ def test_settling_limit_both_ways(tmp_path, ratio, settled):
     figures = single(tmp_path, lambda time: np.where(time < 8e-9 - KICK_END, 0.5, 0.5 * ratio) * steady(1)(time))
     assert figures["swing_v"] == pytest.approx(0.5 * ratio)
     assert figures["settled"] == settled
-    assert figures["startup_s"] == pytest.approx(112.5e-12 if settled else LENGTH)
+    assert figures["startup_s"] == pytest.approx(112.5e-12 if settled else LENGTH, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("swing, alive", [(0.0101, True), (0.0099, False)])
 def test_swing_limit_of_a_hundred_kicks(tmp_path, swing, alive):
     figures = single(tmp_path, steady(swing))
     assert figures["settled"]
-    assert figures["startup_s"] == pytest.approx(112.5e-12 if alive else LENGTH)
+    assert figures["startup_s"] == pytest.approx(112.5e-12 if alive else LENGTH, rel=1e-6, abs=0)
     assert figures["frequency_hz"] == (pytest.approx(20e9) if alive else 0)
 
 
@@ -258,9 +258,9 @@ def test_startup_counts_from_the_ibias_step(tmp_path):
     figures = single(tmp_path / "start", lambda time: np.minimum(KICK * np.exp(time / 0.5e-9), 0.8) * steady(1)(time),
                      step=1e-9)
     assert figures["startup_s"] == pytest.approx(4.5625e-9, abs=1e-13)
-    assert figures["step_s"] == pytest.approx(1e-9)
+    assert figures["step_s"] == pytest.approx(1e-9, rel=1e-6, abs=0)
     growing = single(tmp_path / "growing", lambda time: KICK * np.exp(time / 1.2e-9) * steady(1)(time), step=1e-9)
-    assert growing["startup_s"] == pytest.approx(LENGTH - 1e-9)
+    assert growing["startup_s"] == pytest.approx(LENGTH - 1e-9, rel=1e-6, abs=0)
 
 
 def test_kick_is_judged_after_the_step(tmp_path):
@@ -411,14 +411,14 @@ def test_bad_run_prints_no_figure(tmp_path, capsys, damage, message):
 @pytest.mark.parametrize("text, value", [("30n", 30e-9), ("2.5p", 2.5e-12), ("1e-8", 1e-8), ("10ns", 10e-9),
                                          ("1meg", 1e6), ("3m", 3e-3)])
 def test_spice_numbers(text, value):
-    assert measure.spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert measure.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 def test_run_that_reaches_the_stop_time(tmp_path):
     # The stand-in deck stops at 10 ns, and a point of exactly that length passes.
     folder = run_folder(tmp_path, {"vt000": point(steady(0.8), length=10e-9)})
-    assert measure.deck_stop(folder / "run.sp") == pytest.approx(10e-9)
-    assert measure.run_points(folder)["vt000"]["length_s"] == pytest.approx(10e-9)
+    assert measure.deck_stop(folder / "run.sp") == pytest.approx(10e-9, rel=1e-6, abs=0)
+    assert measure.run_points(folder)["vt000"]["length_s"] == pytest.approx(10e-9, rel=1e-6, abs=0)
 
 
 def test_main_reads_signoff_dir(tmp_path, monkeypatch, capsys):

@@ -73,7 +73,7 @@ def test_extracted_cell_is_read_whole():
     cell = netlist.read_cell(CELL, "pair", "case")
     assert cell.ports == ["DA", "DB", "VSS"]
     assert [item.parameters for item in cell.instances] == [[("w", "1.5u"), ("l", "0.13u"), ("m", "2")]]
-    assert cell.elements == [("C", "DA", "DB", pytest.approx(4e-15)), ("R", "DA", "VSS", 10.0)]
+    assert cell.elements == [("C", "DA", "DB", pytest.approx(4e-15, rel=1e-6, abs=0)), ("R", "DA", "VSS", 10.0)]
     assert netlist.read_cell(CELL).name == "pair"
 
 

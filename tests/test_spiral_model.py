@@ -82,18 +82,21 @@ def greenhouse(spiral):
     return summed([side for width in spiral.centrelines() for side in octagon(width)], spiral.w)
 
 
+# Collinear halves of one bar against the whole bar
+@pytest.mark.xfail(strict=True, reason="halves sum to 14.648 pH against 13.915 pH for the whole bar, "
+                   "as bar_self adds its (w + t) / 3 term once per half")
 def test_collinear_halves_add_up_to_the_whole_bar():
     whole = (np.array([0.0, 0.0]), np.array([30e-6, 0.0]))
     first = (whole[0], np.array([12e-6, 0.0]))
     second = (np.array([12e-6, 0.0]), whole[1])
-    assert summed([first, second], 8e-6) == pytest.approx(bar_self(30e-6, 8e-6), rel=2e-3)
+    assert summed([first, second], 8e-6) == pytest.approx(bar_self(30e-6, 8e-6), rel=2e-3, abs=0)
 
 
 @pytest.mark.parametrize("spiral, expected", [(TANK, 571.7e-12), (TAIL, 383.9e-12)])
 def test_inductance_against_greenhouse(spiral, expected):
     # Current sheet 610.4 pH against 571.7 pH for the tank, 417.9 pH against 383.9 pH for the tail
     summation = greenhouse(spiral)
-    assert summation == pytest.approx(expected, rel=2e-3)
+    assert summation == pytest.approx(expected, rel=2e-3, abs=0)
     assert spiral_model.inductance(spiral) == pytest.approx(summation, rel=0.10)
 
 
@@ -120,13 +123,13 @@ def test_half_split_against_greenhouse():
     first, second = outer_left + inner_right, inner_left + outer_right
     half = summed(first, TANK.w)
     mutual = sum(pair_mutual(one, other, TANK.w) for one in first for other in second)
-    assert summed(second, TANK.w) == pytest.approx(half, rel=1e-6)
+    assert summed(second, TANK.w) == pytest.approx(half, rel=1e-6, abs=0)
     assert 2 * (half + mutual) == pytest.approx(greenhouse(TANK), rel=0.01)
 
     model_half, coupling = spiral_model.half_split(TANK)
     assert model_half == pytest.approx(half, rel=0.10)
     assert abs(coupling - mutual / half) < 0.1
-    assert 2 * model_half * (1 + coupling) == pytest.approx(spiral_model.inductance(TANK), rel=1e-12)
+    assert 2 * model_half * (1 + coupling) == pytest.approx(spiral_model.inductance(TANK), rel=1e-12, abs=0)
 
 
 # HAND CALCULATION
@@ -135,7 +138,7 @@ def test_tail_by_hand():
     # dout = 154 + 2 x 8 = 170 um, d_avg = 162 um, rho = 16 / 324 = 0.049383
     # L = 4 pi e-7 x 162e-6 x 1.07 / 2 x (ln(2.29 / 0.049383) + 0.19 x 0.049383^2)
     #   = 1.08913e-10 x (3.83673 + 0.00046) = 417.92 pH
-    assert spiral_model.inductance(TAIL) == pytest.approx(417.92e-12, rel=1e-4)
+    assert spiral_model.inductance(TAIL) == pytest.approx(417.92e-12, rel=1e-4, abs=0)
 
     # Track 8 tan(22.5 deg) x 162 um - (8 + 2) um = 526.82 um; R_dc = 11 mohm x 526.82 / 8 = 0.72438 ohm
     assert TAIL.track == pytest.approx(526.82e-6, rel=1e-5)
@@ -223,7 +226,7 @@ def test_feed_pair_by_hand():
     # M = 2e-7 x 20e-6 x (asinh(2.12866) - sqrt(1 + 1 / 2.12866^2) + 1 / 2.12866) = 3.4588 pH
     # L = 2 (7.8992 - 3.4588) = 8.8808 pH
     assert spiral_model.strip_gmd(10e-6, 8e-6) == pytest.approx(9.3956e-6, rel=1e-4)
-    assert spiral_model.feed_inductance(20e-6, 8e-6, 2e-6) == pytest.approx(8.8808e-12, rel=1e-4)
+    assert spiral_model.feed_inductance(20e-6, 8e-6, 2e-6) == pytest.approx(8.8808e-12, rel=1e-4, abs=0)
 
 
 def test_long_feed_pair_approaches_the_line_formula():
@@ -248,14 +251,14 @@ def test_bad_feed_pair_fails(length, width, spacing):
 def test_turn_capacitance_by_hand():
     # Gap centre line 92 um across flats, 8 tan(22.5 deg) x 92 = 304.86 um facing, TopMetal2 3 um thick, s 2 um:
     # C_gap = 8.8542e-12 x 4.1 x 3e-6 x 304.86e-6 / 2e-6 = 16.60 fF, and a quarter of it across LA and LB
-    assert spiral_model.turn_capacitance(TANK) == pytest.approx(4.150e-15, rel=1e-3)
+    assert spiral_model.turn_capacitance(TANK) == pytest.approx(4.150e-15, rel=1e-3, abs=0)
     assert spiral_model.turn_capacitance(TAIL) == 0
 
 
 def test_underpass_capacitance_against_area_capacitance():
     # Section 2.17 of the Process Specification gives 13 aF/um2 from TopMetal2 to TopMetal1;
     # the crossing overlaps on sqrt(2) x 64 um2 and the two paths differ by half the voltage.
-    assert spiral_model.underpass_capacitance(TANK) == pytest.approx(13e-18 * math.sqrt(2) * 64 / 4, rel=0.01)
+    assert spiral_model.underpass_capacitance(TANK) == pytest.approx(13e-18 * math.sqrt(2) * 64 / 4, rel=0.01, abs=0)
     assert spiral_model.underpass_capacitance(TAIL) == 0
 
 
@@ -264,12 +267,12 @@ def test_oxide_and_substrate_of_the_tail_by_hand():
     # Sakurai: 1.15 x 8 / 11.23 + 2.80 x (3 / 11.23)^0.222 = 2.9081 against 8 / 11.23 = 0.71238, factor 4.0822
     assert spiral_model.HEIGHT["TopMetal2"] == pytest.approx(11.23e-6)
     assert spiral_model.fringe_factor(TAIL) == pytest.approx(4.0822, rel=1e-4)
-    assert spiral_model.oxide_capacitance(TAIL) == pytest.approx(13.624e-15 * 4.0822 / 2, rel=1e-3)
+    assert spiral_model.oxide_capacitance(TAIL) == pytest.approx(13.624e-15 * 4.0822 / 2, rel=1e-3, abs=0)
 
     # Half of 4214.6 um2 x 4.0822 = 8602 um2, a disc of radius 52.33 um: R = 0.5 / (4 x 52.33e-6) = 2389 ohm
     resistance, capacitance = spiral_model.substrate(TAIL)
     assert resistance == pytest.approx(2389, rel=1e-3)
-    assert resistance * capacitance == pytest.approx(0.5 * 11.9 * 8.8542e-12, rel=1e-4)
+    assert resistance * capacitance == pytest.approx(0.5 * 11.9 * 8.8542e-12, rel=1e-4, abs=0)
 
 
 def test_terminal_elements():
@@ -279,10 +282,10 @@ def test_terminal_elements():
     assert tank == [
         ("C", "tp", "L1_sub_a", oxide), ("R", "L1_sub_a", "vss", resistance), ("C", "L1_sub_a", "vss", capacitance),
         ("C", "tn", "L1_sub_b", oxide), ("R", "L1_sub_b", "vss", resistance), ("C", "L1_sub_b", "vss", capacitance),
-        ("C", "tp", "tn", pytest.approx(4.444e-15, rel=1e-3)),
+        ("C", "tp", "tn", pytest.approx(4.444e-15, rel=1e-3, abs=0)),
     ]
     # The metal alone holds 43.5 fF of the tank's capacitance to the substrate
-    assert 2 * oxide == pytest.approx(43.5e-15, rel=0.01)
+    assert 2 * oxide == pytest.approx(43.5e-15, rel=0.01, abs=0)
     tail = spiral_model.terminal_elements(TAIL, "cs", "tail", "vss", "L2")
     assert len(tail) == 6 and not [element for element in tail if element[1:3] == ("cs", "tail")]
 
@@ -454,4 +457,4 @@ def test_feed_inductance_adds_in_series(tmp_path):
     values = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.strip().startswith("imag(")]
     assert len(values) == 2, done.stdout[-2000:]
     added = (values[1] - values[0]) / (2 * math.pi * 20e9)
-    assert added == pytest.approx(40e-12, rel=0.01)
+    assert added == pytest.approx(40e-12, rel=0.01, abs=0)

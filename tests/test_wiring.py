@@ -180,7 +180,7 @@ def test_added_fraction_against_hand():
     """0.25 ohm with 120 fF against an Rp of 700 ohm: 0.25 (w 120 fF)^2 350 = 1.99 %, and 0.26 ohm gives 2.07 %."""
     under = wiring.added_fraction(0.25, "C", 120e-15, 700)
     over = wiring.added_fraction(0.26, "C", 120e-15, 700)
-    assert under == pytest.approx(0.25 * (OMEGA * 120e-15) ** 2 * 350, rel=1e-12)
+    assert under == pytest.approx(0.25 * (OMEGA * 120e-15) ** 2 * 350, rel=1e-12, abs=0)
     assert under == pytest.approx(0.019897, abs=2e-6) and over == pytest.approx(0.020693, abs=2e-6)
     assert wiring.within([under]) and not wiring.within([over])
     assert not wiring.within([0.01, 0.011]) and wiring.within([0.011, 0.0089])
@@ -188,7 +188,7 @@ def test_added_fraction_against_hand():
 
 def test_inductive_fraction_against_hand():
     """0.1 ohm a side in series with 593 pH differential and an Rp of 691 ohm: 2 x 0.1 x 691 / (w L)^2 = 2.49 %."""
-    assert wiring.added_fraction(0.1, "L", 593e-12, 691) == pytest.approx(0.2 * 691 / (OMEGA * 593e-12) ** 2, rel=1e-12)
+    assert wiring.added_fraction(0.1, "L", 593e-12, 691) == pytest.approx(0.2 * 691 / (OMEGA * 593e-12) ** 2, rel=1e-12, abs=0)
     assert wiring.added_fraction(0.1, "L", 593e-12, 691) == pytest.approx(0.02489, abs=2e-5)
 
 
