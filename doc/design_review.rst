@@ -126,7 +126,7 @@ A second reading of the plan and the specification raised four more cases. Each 
      - The spiral's resistance has no temperature coefficient. TopMetal2 rises by 3800 ppm/K (SG13G2 Process Specification, Section 2.13), that is +37 % at 125 C and -25 % at -40 C, or about +18 % and -14 % where skin effect dominates. Hot swing and cold gate stress are then both understated.
      - Serious
      - The metal resistance of the model carries the kit's temperature coefficient of each metal, the skin-effect ladder is fitted at -40, 27 and 125 C, and the emitted subcircuit's R and Q are tested at all three.
-     - ``moorlc/spiral_model.py`` gives each metal its coefficient and fits the ladder at the three temperatures (within 1.1 %); ``tests/test_spiral_model.py`` runs the emitted subcircuit in ngspice and checks its R at -40 and 125 C against the Python figures. Q of ``spiral_tank`` at 20 GHz moves from 22.5 at -40 C to 16.7 at 125 C (primitives note).
+     - ``moorlc/spiral_model.py`` gives each metal its coefficient and fits the ladder at the three temperatures (within 1.1 %); ``tests/test_spiral_model.py`` runs the emitted subcircuit in ngspice and checks its R at -40 and 125 C against the Python figures. Q of ``spiral_tank`` at 20 GHz moves from 22.0 at -40 C to 16.3 at 125 C at the present sizes (primitives note, Spirals).
    * - C3
      - The kit's default sg13_lv_nmos model gives a varactor no channel loss. Its Q is exactly 1/(w Rg C) with a fixed gate resistance of 10.0 ohm for a 10 um unit of 10 fingers. Near threshold the channel dominates: at VTUNE 0.6 V and tt the model gives Q 58, against 13.6 for the channel alone by hand and 11.0 with the gate resistance in series (see below). The tran bench runs only VTUNE 0 and 1.2 V, where the loss is least.
      - Serious
@@ -164,7 +164,7 @@ The varactor figures of C3 come from ``make varactor-study``, which runs ``bench
      - 86.5
      - 0.567
 
-The hand figure takes the channel of each finger, contacted at both ends, as R = L / (12 u Cox W Vov), with u = 0.02 m2/Vs, Cox = 3.9 e0 / 2.2404 nm = 15.41 fF/um2 from the model card's oxide thickness, W = 1 um and L = 0.13 um. At VTUNE 0.6 V, Vov = 0.6 - 0.518 = 0.082 V, so R = 0.13e-6 / (12 x 0.02 x 0.01541 x 1e-6 x 0.0825) = 426 ohm a finger, 42.6 ohm for the unit, and Q = 1 / (1.2566e11 x 42.6 x 13.70e-15) = 13.6. The model's Q is 4.3 times that. At VTUNE 0 the channel alone gives Q 102, and with the 10.0 ohm gate resistance in series 32.8, so there the model's 48.3 is 1.5 times the hand figure. The strong-inversion expression is rough at an overdrive of 0.08 V, so the mid-range figure is an estimate of the size of the loss, not a value to design to. The same deck runs a second unit in the kit's RF form of the model (rfmode=1). It gives 20.6 to 12.7 fF and Q between 7.4 and 10.9 over the sweep, mostly from the model card's gate resistance offset rgo of 40 ohm, which that form switches on. The array's own bench repeats the comparison on ``varactor_array`` (see the primitives note): the quasi-static model gives 4.3 times the hand Q at VTUNE 0.6 V. Since the second round (R11) the VCO's netlists carry the RF form itself, and ``python3 -m moorlc.varactor`` prints both forms beside the two hand bounds (VCO sizing note).
+The hand figure takes the channel of each finger, contacted at both ends, as R = L / (12 u Cox W Vov), with u = 0.02 m2/Vs, Cox = 3.9 e0 / 2.2404 nm = 15.41 fF/um2 from the model card's oxide thickness, W = 1 um and L = 0.13 um. At VTUNE 0.6 V, Vov = 0.6 - 0.518 = 0.082 V, so R = 0.13e-6 / (12 x 0.02 x 0.01541 x 1e-6 x 0.0825) = 426 ohm a finger, 42.6 ohm for the unit, and Q = 1 / (1.2566e11 x 42.6 x 13.70e-15) = 13.6. The model's Q is 4.3 times that. At VTUNE 0 the channel alone gives Q 102, and with the 10.0 ohm gate resistance in series 32.8, so there the model's 48.3 is 1.5 times the hand figure. The strong-inversion expression is rough at an overdrive of 0.08 V, so the mid-range figure is an estimate of the size of the loss, not a value to design to. The same deck runs a second unit in the kit's RF form of the model (rfmode=1). It gives 20.6 to 12.7 fF and Q between 7.4 and 10.9 over the sweep, mostly from the model card's gate resistance offset rgo of 40 ohm, which that form switches on. The array's own bench repeats the comparison on ``varactor_array`` in the RF form at the present sizes (primitives note, Varactor array): the model's Q is 1.4 times the hand figure at VTUNE 0.6 V, and at VTUNE 0 it is 16.0 against 36.6 by hand, since the hand figure leaves out the RF form's gate network. Since the second round (R11) the VCO's netlists carry the RF form itself, and ``python3 -m moorlc.varactor`` prints both forms beside the two hand bounds (VCO sizing note).
 
 Third round
 -----------

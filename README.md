@@ -17,7 +17,7 @@ make test   # the tests
 |---|---|---|
 | `xcp_pair` | `moorlc/primitives/xcp_pair.py` | Two cross-coupled sg13_lv_nmos devices in the kit's RF form (4 fingers of 3.5 um, l 0.13 um each) in two common-centroid rows, one dummy at each row end, substrate guard ring |
 | `mirror_n` | `moorlc/primitives/current_mirror.py` | VCO tail, sg13_lv_nmos 1:11 (32 um to 352 um, l 1 um), common-centroid, end dummies, substrate guard ring |
-| `mirror_p` | `moorlc/primitives/current_mirror.py` | Charge pump source, sg13_lv_pmos 1:2 (16 um to 32 um, l 1 um), common-centroid, end dummies, n-well tap ring |
+| `mirror_p` | `moorlc/primitives/current_mirror.py` | PMOS current source, sg13_lv_pmos 1:2 (16 um to 32 um, l 1 um), signed off as a cell of its own (the charge pump draws its own mirrors), common-centroid, end dummies, n-well tap ring |
 | `cmim_array` | `moorlc/primitives/cmim_array.py` | Tail shunt, 2 x 2 cap_cmim units of 18.2 x 18.2 um, 2.0 pF |
 | `varactor_array` | `moorlc/primitives/varactor_array.py` | Inversion-mode sg13_lv_nmos varactors in the RF form, 80 um a side (l 0.13 um) in two mirrored halves, gates tied to the tank ports, substrate guard ring |
 | `varactor_coupled` | `moorlc/primitives/varactor_array.py` | The same array at 76 um a side (38 fingers of 2 um, l 0.13 um), with each half's gates coupled to its tank port through a 1.18 pF cap_cmim (28 x 28 um) and biased from VB through a 20 kOhm rppd |

@@ -132,11 +132,11 @@ Areas come from `signoff run` on 8e6b5e1. The kit's LVS deck reads w, s, d and n
 
 ### Model
 
-`moorlc/spiral_model.py` writes `build/models/spiral.lib` with the subcircuits `inductor` (LA, LB, SUB) and `inductor3` (LA, LC, LB, SUB), in the pin order that the kit's deck writes (it sorts the ports by position). Each takes w, s, d and nr_r, and the feed inductances lfa and lfb that the extraction measures, and holds only the inductance and the metal resistance.
+`moorlc/spiral_model.py` writes `build/models/spiral.lib` with the subcircuits `inductor` (LA, LB, SUB) and `inductor3` (LA, LC, LB, SUB), in the pin order that the kit's deck writes (it sorts the ports by position). Each takes w, s, d and nr_r, the feed inductances lfa and lfb that the extraction measures, and pre_layout. With `pre_layout=1`, the kit's default and what a schematic takes, the subcircuit holds the inductance, the metal resistance and the capacitance network below. With `pre_layout=0`, which our extraction writes on each spiral, it holds only the inductance and the metal resistance, and the extraction writes the same network beside it.
 
 - The inductance is the current-sheet expression for an octagon (Mohan et al., Simple Accurate Expressions for Planar Spiral Inductances, Section III). For `inductor3`, each half is a current sheet of half the turns on the same mean diameter, and the coupling between the halves follows from the whole.
 - The resistance comes from the sheet resistances of TopMetal2 (11 mOhm/sq) and TopMetal1 (18 mOhm/sq) and 1.1 ohm per TopVia2 (SG13G2 Process Specification, Sections 2.13 and 2.14), with their temperature coefficients (3800 and 3700 ppm/K, Section 2.13). Skin effect follows R/Rdc = (t/delta) / (1 - exp(-t/delta)), and a two-branch ladder is fitted to it at 20 and 40 GHz. It stays within 1.1 % of the skin-effect value at -40, 27 and 125 C.
-- The extraction writes, on each end terminal, the oxide capacitance of half the spiral's metal to a substrate node, with the substrate's resistance and capacitance below it (substrate resistivity 50 ohm cm, Section 2.13), and, between LA and LB, the turn-to-turn sidewall capacitance and the underpass overlap.
+- The network is, on each end terminal, the oxide capacitance of half the spiral's metal to a substrate node, with the substrate's resistance and capacitance below it (substrate resistivity 50 ohm cm, Section 2.13), and, between LA and LB, the turn-to-turn sidewall capacitance and the underpass overlap.
 
 The figures below are metal only, printed by `python3 -m moorlc.spiral_model --show W S D NR_R` on 99718b9 at 27 C, at the sizes that the kit's deck reads from the cells.
 
@@ -147,11 +147,11 @@ The figures below are metal only, printed by `python3 -m moorlc.spiral_model --s
 
 Q at 20 GHz falls to 16.3 (tank) and 13.3 (tail) at 125 C, and rises to 22.0 and 18.0 at -40 C, from the metals' temperature coefficients (second review, C2). The fitted ladder also moves L by -0.5 to +0.7 % over that range.
 
-The current-sheet inductance is checked against a Greenhouse summation of the same octagons, our own code in `tests/test_spiral_model.py` (segments' self-inductance and every pair's mutual inductance), evaluated at the cells' sizes on 99718b9. It gives 537.1 pH for the tank against 573.5 pH from the current sheet (+6.8 %), and 383.9 pH for the tail against 417.9 pH (+8.9 %), both inside the 10 % limit. The tail is also worked by hand in the same file. The emitted subcircuits match the Python model in an ngspice .ac at the cells' sizes (a one-off deck on 99718b9) to the six digits printed, at 20 and 40 GHz.
+The current-sheet inductance is checked against a Greenhouse summation of the same octagons, our own code in `tests/test_spiral_model.py` (segments' self-inductance and every pair's mutual inductance), evaluated at the cells' sizes on 99718b9. It gives 537.1 pH for the tank against 573.5 pH from the current sheet (+6.8 %), and 383.9 pH for the tail against 417.9 pH (+8.9 %), both inside the 10 % limit. The tail is also worked by hand in the same file. The emitted subcircuits match the Python model in an ngspice .ac at the cells' sizes (a one-off deck on 99718b9) to the six digits printed, at 20 and 40 GHz. `tests/test_spiral_model.py` runs both settings of `pre_layout` in an ngspice .ac against the Python model, the network included with `pre_layout=1`.
 
 ### Extracted cells
 
-`moorlc/extract.py` runs KLayout-PEX 0.6.12 (2.5D engine) on each spiral cell and writes `build/pex/CELL.spice`, with the model's oxide and substrate network on the terminal nets. Both KLayout-PEX and the kit's deck leave the metal inside the IND marker out of the wiring, so the spiral's own capacitance comes only from that network, and nothing is counted twice (finding R5). The bench `benches/spiral_ac.sp` drives each cell with 1 V between LA and LB on the extracted netlist. The table comes from `make primitive-benches` on 99718b9 (`signoff sim signoff/vco.toml spiral_ac`).
+`moorlc/extract.py` runs KLayout-PEX 0.6.12 (2.5D engine) on each spiral cell and writes `build/pex/CELL.spice`, with the model's oxide and substrate network on the terminal nets. Both KLayout-PEX and the kit's deck leave the metal inside the IND marker out of the wiring, so the spiral's own capacitance comes only from that network, written beside each spiral with `pre_layout=0` on it, and nothing is counted twice (finding R5). The bench `benches/spiral_ac.sp` drives each cell with 1 V between LA and LB on the extracted netlist. The table comes from `make primitive-benches` on 99718b9 (`signoff sim signoff/vco.toml spiral_ac`).
 
 | Corner | Tank L, 20 GHz | Tank Q, 20 GHz | Tank L, 40 GHz | Tank Q, 40 GHz | Tail L, 20 GHz | Tail Q, 20 GHz | Tail L, 40 GHz | Tail Q, 40 GHz |
 |---|---|---|---|---|---|---|---|---|
