@@ -37,10 +37,16 @@ ISF_TUNE_V = 0.25
 ISF_RUN = "python3 benches/vco_isf.py CORNER --workers 3 on f69ae82's sources"
 OFFSETS_HZ = np.logspace(4, 8, 81)
 
-# The schematic's band (f_min, f_max in GHz) while the spiral model held no oxide and substrate network, a run of
-# the model before pre_layout, kept here because no source of the present commit can make it again
-SCHEMATIC_BEFORE_GHZ = {}
-SCHEMATIC_BEFORE_RUN = "`signoff sim signoff/vco.toml tran --schematic` on 8e6b5e1's sources"
+# The schematic's band (f_min, f_max in GHz) while the spiral model held no oxide and substrate network, copied
+# from the post.log of each corner of that run on 8e6b5e1, whose spiral model the present sources no longer hold
+SCHEMATIC_BEFORE_GHZ = {
+    "tt": (20.4542, 25.228),
+    "ss_cold": (20.7194, 25.5551),
+    "ss_hot": (20.7799, 25.5819),
+    "ff_cold": (20.0675, 24.8337),
+    "ff_hot": (20.159, 24.8874),
+}
+SCHEMATIC_BEFORE_RUN = "`signoff sim signoff/vco.toml tran --schematic` at the five corners on 8e6b5e1's sources"
 LEESON_SLACK_DB = 0.05  # the noise bench's table is rounded to 0.01 dB and three decimals
 
 DPI = 80
@@ -605,13 +611,14 @@ def schematic_section(extracted, after, runs):
             "The spiral model's subcircuits hold each terminal's oxide and substrate network when `pre_layout=1`, "
             "the kit's default, which the schematic takes. Our extraction writes `pre_layout=0` on each spiral and "
             "the same network beside it, so the extraction counts it once. The table gives the band of the tran "
-            f"bench on the schematic before that network was in the model ({SCHEMATIC_BEFORE_RUN}) and with it "
-            f"({runs['schematic']}), each against the extraction's band of the specification table. The gap is how "
+            f"bench on the schematic before that network was in the model, from {SCHEMATIC_BEFORE_RUN}, and with it, "
+            f"from {runs['schematic']}, each against the extraction's band of the specification table. The gap is how "
             "far the schematic's band end lies above the extraction's.", "",
             *schematic_table(extracted, SCHEMATIC_BEFORE_GHZ, after), "",
             f"Without the network the schematic sat {min(before_gaps):.1f} to {max(before_gaps):.1f} % above the "
-            f"extraction, and with it {min(after_gaps):.1f} to {max(after_gaps):.1f} %. The rest of the gap is the "
-            "wiring, the feeds and the device convention, which only the extraction holds (the VCO sizing note, "
+            f"extraction, and with it {min(after_gaps):.1f} to {max(after_gaps):.1f} %. The rest of the gap comes from "
+            "what else differs between the two netlists: the wiring and the feeds, which only the extraction holds, and "
+            "the fingers' description (the VCO sizing note, "
             "The schematic at the present sizes).", ""]
 
 
@@ -675,7 +682,8 @@ def main(argv=None):
         runs = {"signoff": f"`signoff run signoff/vco.toml --only spec` on {commits[0]}'s sources",
                 "study": f"on the extraction of {commits[1]}'s sources", "study_commit": commits[1],
                 "cp": f"`make cp-long` on {commits[2]}'s sources",
-                "schematic": f"`signoff sim signoff/vco.toml tran --schematic` (make schematic-band) on {commits[3]}'s sources"}
+                "schematic": f"`signoff sim signoff/vco.toml tran --schematic` at the five corners, the command of `make schematic-band`, "
+                             f"on {commits[3]}'s sources"}
 
         corners, rows = read_spec()
         values = read_values(options.build / VALUES)

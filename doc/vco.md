@@ -147,17 +147,17 @@ The band's ends, the stress and the greatest start-up are those of the short for
 
 ### The schematic at the present sizes
 
-The VCO is signed off on its extraction, and the present sizes were set on it. `signoff sim signoff/vco.toml tran --schematic --corner NAME`, the short form on the schematic of 446c0d7, gives for comparison:
+The VCO is signed off on its extraction, and the present sizes were set on it. `signoff sim signoff/vco.toml tran --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, the short form on the schematic and the command of `make schematic-band`, ran on 8e6b5e1's sources, before the spiral model held its oxide and substrate network, and on 850da52's, where the model's subcircuits hold it with `pre_layout=1`, the kit's default, which the schematic takes. The gap is how far each band end lies above the extraction's, from `signoff run signoff/vco.toml --only spec` on 850da52's sources (the same figures as CI's on 8e6b5e1, since the extraction differs only by `pre_layout=0` on the spirals). The other columns are the run with the network.
 
-| Corner | f_min / f_max | Range | Core | Least swing (VTUNE 0.25 V) | Start-up | Stress |
-|---|---|---|---|---|---|---|
-| tt | 20.45 / 25.23 GHz | 20.9 % | 2.54 mA | 0.622 V | 8.30 ns | 1.213 V |
-| ss_hot | 20.78 / 25.58 GHz | 20.7 % | 2.48 mA | 0.541 V | 12.50 ns | 1.183 V |
-| ss_cold | 20.72 / 25.56 GHz | 20.9 % | 2.47 mA | 0.590 V | 7.71 ns | 1.247 V |
-| ff_cold | 20.07 / 24.83 GHz | 21.2 % | 2.61 mA | 0.666 V | 6.88 ns | 1.218 V |
-| ff_hot | 20.16 / 24.89 GHz | 21.0 % | 2.60 mA | 0.637 V | 10.09 ns | 1.159 V |
+| Corner | f_min / f_max without the network | Gap | f_min / f_max with it | Gap | Range | Core | Least swing (VTUNE 0.25 V) | Start-up | Stress |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 20.45 / 25.23 GHz | +7.8 / +18.5 % | 19.61 / 23.70 GHz | +3.3 / +11.4 % | 18.9 % | 2.54 mA | 0.630 V | 8.95 ns | 1.213 V |
+| ss_cold | 20.72 / 25.56 GHz | +7.4 / +19.1 % | 19.85 / 23.99 GHz | +2.9 / +11.8 % | 18.9 % | 2.47 mA | 0.606 V | 8.44 ns | 1.248 V |
+| ss_hot | 20.78 / 25.58 GHz | +8.8 / +19.3 % | 19.87 / 23.97 GHz | +4.0 / +11.8 % | 18.7 % | 2.48 mA | 0.549 V | 13.65 ns | 1.177 V |
+| ff_cold | 20.07 / 24.83 GHz | +7.2 / +17.8 % | 19.27 / 23.38 GHz | +3.0 / +10.9 % | 19.3 % | 2.61 mA | 0.672 V | 7.67 ns | 1.224 V |
+| ff_hot | 20.16 / 24.89 GHz | +8.2 / +18.1 % | 19.33 / 23.39 GHz | +3.7 / +10.9 % | 19.0 % | 2.60 mA | 0.638 V | 11.56 ns | 1.158 V |
 
-The schematic misses band_low at every corner and swing at ss_hot and ss_cold. It carries none of the wiring, spiral oxide and feed capacitance that the extraction adds, so its band sits 6 to 19 % higher than the extraction's, and its `pre_layout=1` fingers add the kit's own estimate of the finger wiring and are lossier, so its least swing is 28 to 41 % under the extraction's. Scaled from step 5, the least swing had been expected near 0.60 V at ss_hot; it is 0.541 V. These are figures of a netlist that sign-off does not judge for the VCO, and no row of `signoff/pending` stands for them.
+Without the network the schematic's band sat 7.2 to 19.3 % above the extraction's and missed band_low at every corner. With it the gap is 2.9 to 11.8 %, and the schematic meets every row but swing at ss_hot (0.549 V against at least 0.6 V). The network adds one fixed capacitance across the tank, checked by hand at tt. With the 580 pH of the spiral's metal, the tank holds 1 / (omega^2 L) = 104.4 fF at 20.454 GHz and 68.6 fF at 25.228 GHz. The frequencies fall by the factors 1.0885 and 1.1332 in the square, so the added capacitance is 0.0885 x 104.4 = 9.24 fF at VTUNE 0 and 0.1332 x 68.6 = 9.14 fF at 1.2 V. The model's network gives 9.22 fF across LA and LB at 20 GHz: on each terminal, 20.82 fF of oxide in series with 2810 ohm and 18.75 fF of substrate is 9.92 fF, which makes 4.96 fF differentially, and the turns and the underpass add 4.26 fF. The rest of the gap comes from what else differs between the two netlists: the wiring and the feeds, which only the extraction holds, and the fingers' description (After the probe, P2). These runs do not split it further. The least swing is still 21 to 35 % under the extraction's, since the schematic's `pre_layout=1` fingers are lossier. These are figures of a netlist that sign-off does not judge for the VCO, and no row of `signoff/pending` stands for them.
 
 ## After the probe: kick, fingers and wiring
 
