@@ -219,16 +219,22 @@ def run_deck(work, name, text):
 
 
 def printed(output, start=None, stop=None):
-    """{vector: value} of the 'name = value' lines, between two echoed markers where given."""
-    if start:
-        output = output.split(start, 1)[-1]
-    if stop:
-        output = output.split(stop, 1)[0]
+    """{vector: value} of the 'name = value' lines, between two echoed markers where given. A marker that
+    ngspice did not print, or a value that is no number, is an error."""
+    for marker, keep in ((start, -1), (stop, 0)):
+        if marker:
+            if marker not in output:
+                raise DataError(f"ngspice printed no {marker} marker")
+            output = output.split(marker, 1)[keep]
     values = {}
     for name, value in re.findall(rf"^(\S[^=\n]*?) = {NUMBER}\s*$", output, re.MULTILINE | re.IGNORECASE):
         name = name.strip().lower()
+        try:
+            number = float(value)
+        except ValueError:
+            raise DataError(f"ngspice printed {name} = {value}, which is no number") from None
         # ngspice names two of the PSP model's flicker sources alike, so repeats add as noise does
-        values[name] = math.hypot(values[name], float(value)) if name in values else float(value)
+        values[name] = math.hypot(values[name], number) if name in values else number
     return values
 
 

@@ -285,20 +285,16 @@ def test_unparsed_line_is_no_figure(line):
         hand.need(hand.printed(line + "\n"), "onoise_spectrum", "run.log")
 
 
-@pytest.mark.xfail(strict=True, reason="printed() hands float() any run of digits and points, so a garbled number "
-                                       "such as 1.2.3 raises ValueError, which main() does not catch, instead of DataError")
 def test_garbled_number_is_the_script_error():
-    with pytest.raises(DataError):
+    with pytest.raises(DataError, match="onoise_spectrum = 1.2.3, which is no number"):
         hand.printed("onoise_spectrum = 1.2.3\n")
 
 
-@pytest.mark.xfail(strict=True, reason="printed() reads from the start or on to the end of the output when a marker "
-                                       "is missing, so another section's values join the figure instead of an error")
 @pytest.mark.parametrize("start, stop", [("@@high", "@@middle"), ("@@middle", "@@low")])
 def test_missing_marker_is_an_error(start, stop):
-    # Without @@middle as the stop, high's 3 pV and low's 4 pV come back as one onoise_spectrum of 5 pV, and
-    # without it as the start, high's 3 pV comes back for the section after it
-    with pytest.raises(DataError):
+    # OUTPUT prints no @@middle. Read past it, high's 3 pV and low's 4 pV would come back as one onoise_spectrum of
+    # 5 pV (a missing stop), or high's 3 pV for the section after it (a missing start), so the read must stop
+    with pytest.raises(DataError, match="ngspice printed no @@middle marker"):
         hand.printed(OUTPUT, start, stop)
 
 
