@@ -665,6 +665,6 @@ The run of 1c92f4f, with the wiring's resistance in the extraction and the fault
 
 The run of e0747d3 added the noise bench, which runs the tran bench's transient again beside its .ac and .noise at the same three points. The spec check took 933 s on two cores against 404 s without it, `signoff run` 36.3 minutes and the whole CI 40.6, inside both budgets. `make test` took 200 s, over its 3-minute share, after the double extraction of `varactor_coupled` in `tests/test_extract.py` and the stand-in runs of `tests/test_noise.py` were added; which of them costs most on two cores was not measured. Its lock check passed, and it printed phase_noise and fom at the five corners with the figures of the section Phase noise to the last digit.
 
-Two later runs, each on a clean clone beside the project with an empty HOME and held to two cores, passed with every budget met. The run of 8e6b5e1 (the charge pump, the crossings and the mismatch rows) took 33.5 minutes in all, with `signoff run` 1767 s: spec 902 s, faults 864 s, and pex and lvs 174 s and 350 s within them. The run of de72dfd (the spiral's schematic view) took 43.9 minutes, with 27 s of install, 49 s of `make`, 188 s of `make test` and 2371 s of `signoff run`, of which spec took 1034 s and faults 1336 s. While it ran, other simulations and test runs of this work were using four of the machine's other cores. That load is the likely cause of the slower spec and faults, but no quiet run of de72dfd was made to measure it. `make test` stays over its 3-minute share on two cores, as since e0747d3.
+Two later runs, each on a clean clone beside the project with an empty HOME and held to two cores, passed with every budget met. The run of 8e6b5e1 (the charge pump, the crossings and the mismatch rows) took 33.5 minutes in all, with `signoff run` 1767 s: spec 902 s, faults 864 s, and pex and lvs 174 s and 350 s within them. The run of de72dfd (the spiral's schematic view) took 43.9 minutes, with 27 s of install, 49 s of `make`, 188 s of `make test` and 2371 s of `signoff run`, of which spec took 1034 s and faults 1336 s. While it ran, other simulations and test runs of this work were using four of the machine's other cores. A run of 36b3240 (the same sources, documents added) on the same machine with no other work took 43.7 minutes, with 187 s of `make test` and 2364 s of `signoff run`, of which spec took 1096 s and faults 1267 s. So that load was not the cause. Both runs were on a machine booted after the run of 8e6b5e1. No one commit ran on both machines, so the cause of the slower spec and faults was not measured. `signoff run` keeps 5.6 minutes of its 45, and the whole CI 16.3 of its 60. `make test` stays over its 3-minute share on two cores, as since e0747d3.
 
 `benches/vco_tran.sp` stays the short form (VTUNE 0, 0.25 and 1.2 V for 24 ns). The six points stay in `benches/vco_tran_long.sp`, which `benches/vco_study.py` runs, and the section Six tuning points on the extraction compares the two.
