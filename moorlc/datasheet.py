@@ -589,24 +589,33 @@ def vco_sheet(build, arguments, rows, values, points, curves, runs, source, sche
     return "\n".join(lines)
 
 
+def band_gaps(schematic, extracted):
+    """{corner: (gap at f_min, gap at f_max)} in % of a schematic band over the extraction's."""
+    gaps = {}
+    for corner in CORNERS:
+        if corner not in schematic:
+            raise DataError(f"{corner}: no schematic band before or after the spiral's network")
+        gaps[corner] = tuple(gap_pct(end, extracted_end) for end, extracted_end in zip(schematic[corner], extracted[corner]))
+    return gaps
+
+
 def schematic_table(extracted, before, after):
     lines = ["| Corner | Extracted f_min / f_max (GHz) | Schematic without the network | Gap | "
              "Schematic with the network | Gap |", "|---|---|---|---|---|---|"]
+    bands = [(before, band_gaps(before, extracted)), (after, band_gaps(after, extracted))]
     for corner in CORNERS:
-        if corner not in before or corner not in after:
-            raise DataError(f"{corner}: no schematic band before or after the spiral's network")
         low, high = extracted[corner]
         cells = [f"{low:.3f} / {high:.3f}"]
-        for schematic in (before[corner], after[corner]):
-            cells += [f"{schematic[0]:.3f} / {schematic[1]:.3f}",
-                      f"{gap_pct(schematic[0], low):+.1f} / {gap_pct(schematic[1], high):+.1f} %"]
+        for band, gaps in bands:
+            cells += [f"{band[corner][0]:.3f} / {band[corner][1]:.3f}",
+                      f"{gaps[corner][0]:+.1f} / {gaps[corner][1]:+.1f} %"]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return lines
 
 
 def schematic_section(extracted, after, runs):
-    before_gaps = [gap_pct(SCHEMATIC_BEFORE_GHZ[corner][end], extracted[corner][end]) for corner in CORNERS for end in (0, 1)]
-    after_gaps = [gap_pct(after[corner][end], extracted[corner][end]) for corner in CORNERS for end in (0, 1)]
+    before_gaps, after_gaps = ([gap for ends in band_gaps(band, extracted).values() for gap in ends]
+                               for band in (SCHEMATIC_BEFORE_GHZ, after))
     return ["## Schematic view", "",
             "The spiral model's subcircuits hold each terminal's oxide and substrate network when `pre_layout=1`, "
             "the kit's default, which the schematic takes. Our extraction writes `pre_layout=0` on each spiral and "

@@ -299,3 +299,13 @@ def test_schematic_table_without_a_corner_is_refused():
     after = {corner: (19.95, 22.05) for corner in datasheet.CORNERS if corner != "ff_cold"}
     with pytest.raises(DataError, match="ff_cold"):
         datasheet.schematic_table(extracted, extracted, after)
+
+
+@pytest.mark.parametrize("missing", ["before", "after"])
+def test_schematic_section_without_a_corner_is_refused(monkeypatch, missing):
+    extracted = {corner: (19.0, 21.0) for corner in datasheet.CORNERS}
+    short = {corner: (19.95, 22.05) for corner in datasheet.CORNERS if corner != "ss_hot"}
+    whole = {corner: (19.95, 22.05) for corner in datasheet.CORNERS}
+    monkeypatch.setattr(datasheet, "SCHEMATIC_BEFORE_GHZ", short if missing == "before" else whole)
+    with pytest.raises(DataError, match="ss_hot"):
+        datasheet.schematic_section(extracted, whole if missing == "before" else short, {"schematic": "run"})
