@@ -503,6 +503,12 @@ VCO_PORTS = """\
 | IBIAS | bias current into the cell, 200 uA |
 | OUTP, OUTN | buffer drains, open; each needs a bias tee to 1.2 V and drives 50 ohm through it |"""
 
+VCO_ENABLE = """\
+The startup row counts from the IBIAS step with VDD already up. When VDD comes up together with IBIAS, or within \
+tens of nanoseconds of it, the supply step lifts the varactor gates through their coupling capacitors, and at \
+mid-range VTUNE such a start can miss the startup row while the gates settle back to VVAR through their bias \
+resistors, so the VCO should be enabled by IBIAS once VDD has settled."""
+
 CP_DESIGN = """\
 The charge pump `cp` turns the phase detector's UP and DN pulses into 100 uA sourced into or sunk from OUT. Two \
 NMOS mirrors share the 50 uA at IREF. One feeds the DN switch directly, and the other drives a PMOS mirror \
@@ -562,6 +568,7 @@ def vco_sheet(build, arguments, rows, values, points, curves, runs, source, sche
         gap = "Three points give two Kvco figures a corner, each an average over its step."
     noisiest = ", ".join(f"{corner} {label}" for corner, (label, _, _) in curves.items())
     lines = header(build, arguments) + ["# VCO datasheet", "", VCO_DESIGN, "", "## Ports", "", VCO_PORTS, "",
+             VCO_ENABLE, "",
              "## Specification", "",
              f"Every row of the specification, from `{VALUES}` of {runs['signoff']}. The worst figure is the "
              "greatest of a row with a maximum and the least of a row with a minimum, over the corners (and the "
@@ -584,7 +591,10 @@ def vco_sheet(build, arguments, rows, values, points, curves, runs, source, sche
              f"Phase noise against offset. Run: {runs['signoff']}; the diamonds {ISF_RUN}.", "",
              "The curves carry no flicker noise. The impulse sensitivity study puts the 1/f^3 corner from the "
              "pair's flicker at 3 kHz (tt) and 59 kHz (ss_hot), so the curves hold down to about 100 kHz. The "
-             "tail's low-frequency noise is not counted in either estimate.", "",
+             "tail's low-frequency noise is not counted in either estimate. Neither estimate counts the thermal "
+             "noise of the varactor bias network (the VVAR divider and each gate's 20.5 kOhm resistor), which the "
+             "varactor gates turn into frequency noise and which can dominate the phase noise at 1 MHz, so the "
+             "VCO's phase noise can lie well above these curves and its FOM well under the `fom` row's figure.", "",
              *schematic_section(extracted_band(values), schematic, runs)]
     return "\n".join(lines)
 

@@ -103,7 +103,7 @@ The pair, the varactor fingers and the buffers are placed with the kit's RF symb
 | `loopgain` | `benches/vco_loopgain.sp`, with the vco inlined by `benches/inline_vco.py` | gm, common-source voltage, core current and loop gain |
 | `mirror`, `varactor`, `varactor_tran`, `spiral_ac` | `benches/` | the primitives' figures, by `moorlc/characterise.py` where they are computed |
 | `layout` | command `python3 -m moorlc.checks.rf_layout build/gds/vco.gds` | unguarded_mos and keepout_um, from the drawn layout alone |
-| `noise` | `benches/vco_noise.sp`, post script `python3 -m moorlc.noise` | G, Q, F, swing, L(1 MHz) and FOM at VTUNE 0, 0.25 and 1.2 V |
+| `noise` | `benches/vco_noise.sp`, post script `python3 -m moorlc.noise` | G, Q, F, swing, L(1 MHz) and FOM (Leeson, tank and pair noise only) at VTUNE 0, 0.25 and 1.2 V |
 | `cp` | `benches/cp_match.sp`, post script `python3 -m moorlc.cp_match` | the charge pump's UP and DN currents and mismatch_pct at OUT 0.6 V, in its four input states |
 | `cp_layout` | command `python3 -m moorlc.checks.rf_layout --gates-only build/gds/cp.gds` | the charge pump's unguarded_mos |
 

@@ -15,6 +15,8 @@ Every figure here is taken from the extracted layout at 1.2 V over the five corn
 | IBIAS | bias current into the cell, 200 uA |
 | OUTP, OUTN | buffer drains, open; each needs a bias tee to 1.2 V and drives 50 ohm through it |
 
+The startup row counts from the IBIAS step with VDD already up. When VDD comes up together with IBIAS, or within tens of nanoseconds of it, the supply step lifts the varactor gates through their coupling capacitors, and at mid-range VTUNE such a start can miss the startup row while the gates settle back to VVAR through their bias resistors, so the VCO should be enabled by IBIAS once VDD has settled.
+
 ## Specification
 
 Every row of the specification, from `signoff/vco/spec/values.csv` of `signoff run signoff/vco.toml --only spec` on 850da52's sources. The worst figure is the greatest of a row with a maximum and the least of a row with a minimum, over the corners (and the samples of the mismatch rows). The margin is its distance inside the limit.
@@ -63,7 +65,7 @@ The curves are Leeson's expression with the noise bench's noise factor, loaded Q
 
 Phase noise against offset. Run: `signoff run signoff/vco.toml --only spec` on 850da52's sources; the diamonds python3 benches/vco_isf.py CORNER --workers 3 on f69ae82's sources.
 
-The curves carry no flicker noise. The impulse sensitivity study puts the 1/f^3 corner from the pair's flicker at 3 kHz (tt) and 59 kHz (ss_hot), so the curves hold down to about 100 kHz. The tail's low-frequency noise is not counted in either estimate.
+The curves carry no flicker noise. The impulse sensitivity study puts the 1/f^3 corner from the pair's flicker at 3 kHz (tt) and 59 kHz (ss_hot), so the curves hold down to about 100 kHz. The tail's low-frequency noise is not counted in either estimate. Neither estimate counts the thermal noise of the varactor bias network (the VVAR divider and each gate's 20.5 kOhm resistor), which the varactor gates turn into frequency noise and which can dominate the phase noise at 1 MHz, so the VCO's phase noise can lie well above these curves and its FOM well under the `fom` row's figure.
 
 ## Schematic view
 

@@ -449,7 +449,7 @@ The tail's drain sits at the common-source voltage (the source spiral carries no
 
 Both rows are stretch rows and print at every corner, and both now hold at every corner. The worst phase noise is -100.53 dBc/Hz at ss_hot and VTUNE 0.25 V, 0.53 dB inside the -100 dBc/Hz row, and ff_hot follows at -100.86 dBc/Hz. The lowest FOM is 181.67 dB at ff_hot and VTUNE 0.25 V, 1.67 dB inside the 180 dB row. With the band of that corner's three points (18.63 to 21.08 GHz, 12.33 %) FOM_T there is 183.49 dB, and at ss_hot (11.57 %, FOM 181.87 dB at the noisiest point) 183.14 dB. Before the resize, on the sources of e0747d3, the worst phase noise was -98.90 dBc/Hz (ss_hot, VTUNE 0.25 V) and the lowest FOM 179.64 dB (ff_hot, VTUNE 0), so the resize gained 1.63 dB of phase noise and 2.03 dB of FOM at the worst corners at the same power. Both gains come from the tank: G at ss_hot and VTUNE 0.25 V fell from 1.845 to 1.579 mS, which raised Q from 7.08 to 8.38 and the swing from 0.697 to 0.802 V, while F rose from 2.59 to 2.86 with the loop gain. The hot corners remain the noisiest, since the tank's conductance is highest there and the swing least.
 
-The figure is a linear estimate at the balanced operating point. It takes the pair's noise where its gm is largest, so F is pessimistic against a pair that switches, and it leaves out the tail's noise near 2 f0, which the tail spiral and its capacitors filter, and flicker noise, whose upconversion may reach 1 MHz. The impulse sensitivity study below is the second estimate. Q here is the loaded Q of the whole tank at its small-signal resonance, which lies 0.3 to 0.7 GHz under the .tran's f0, while Leeson's term takes f0 from the .tran.
+The figure is a linear estimate at the balanced operating point. It takes the pair's noise where its gm is largest, so F is pessimistic against a pair that switches, and it leaves out the tail's noise near 2 f0, which the tail spiral and its capacitors filter, and flicker noise, whose upconversion may reach 1 MHz. The impulse sensitivity study below is the second estimate. Neither estimate counts the thermal noise of the varactor bias network (the VVAR divider and each gate's 20.5 kOhm resistor), which the varactor gates turn into frequency noise and which can dominate the phase noise at 1 MHz, so the VCO's phase noise can lie well above these figures and its FOM well under the fom row's figure. Q here is the loaded Q of the whole tank at its small-signal resonance, which lies 0.3 to 0.7 GHz under the .tran's f0, while Leeson's term takes f0 from the .tran.
 
 A probe of the bench at tt, on the sources of e0747d3: the local fit of Im(Y) and the noise density over 3 to 8 samples either side and of order 1 to 3 moved Q by at most 0.11 % and L by at most 0.01 dB. The .tran is the tran bench's own and gives its figures to the last digit at tt (swing 0.7718 V, 19.040 GHz at VTUNE 0 on those sources, and 0.9593 V, 18.97 GHz on 9c38c42's).
 
